@@ -1,0 +1,92 @@
+# -----------------------------------------------------------------------------
+# common.py  Shared file readers and figure reporting
+# -----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+# -- Reading ------------------------------------------------------------------
+
+def read_columns(path, real_names=(), complex_names=()):
+    """Vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name.
+
+    A real vector fills one column and a complex vector two adjacent columns
+    (real and imaginary part) under the same name.
+    """
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path.name} is empty")
+    header = [name.lower() for name in lines[0].split()]
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path.name} line {number} is not a row of numbers") from None
+        if len(row) != len(header):
+            raise ValueError(f"{path.name} line {number} has {len(row)} columns, the header {len(header)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path.name} holds fewer than two rows of data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path.name} contains NaN or infinite values")
+
+    vectors = {}
+    for name, width in [(name, 1) for name in real_names] + [(name, 2) for name in complex_names]:
+        where = [index for index, field in enumerate(header) if field == name.lower()]
+        if not where:
+            raise ValueError(f"{path.name} has no column {name}")
+        if len(where) != width or where[-1] - where[0] != width - 1:
+            kind = "real" if width == 1 else "complex"
+            raise ValueError(f"{path.name} column {name} is not one {kind} vector")
+        columns = table[:, where]
+        vectors[name] = columns[:, 0] if width == 1 else columns[:, 0] + 1j * columns[:, 1]
+    return vectors
+
+
+def check_increasing(scale, name):
+    if np.any(np.diff(scale) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+
+
+def read_number(path):
+    path = Path(path)
+    fields = path.read_text().split()
+    if len(fields) != 1:
+        raise ValueError(f"{path.name} should hold exactly one number")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise ValueError(f"{path.name} does not hold a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{path.name} holds {fields[0]}")
+    return value
+
+
+# -- Reporting ----------------------------------------------------------------
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} came out as {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(program, measure, argv):
+    """Print the figures of measure(argv), or a one-line reason and exit 1."""
+    try:
+        figures = measure(argv)
+        report(figures)
+    except (OSError, ValueError) as error:
+        reason = " ".join(str(error).split())
+        print(f"{program}: {reason}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,149 @@
+# -----------------------------------------------------------------------------
+# noise.py  Noise figure, matching device share and cancellation depth
+# -----------------------------------------------------------------------------
+import argparse
+import math
+import os
+import re
+from pathlib import Path
+
+from post.common import run
+
+F_NOISE   = 1e9             # Hz
+T_REF     = 290.0           # K
+KELVIN    = 273.15
+WIDTH_TOL = 0.01
+
+MOS_LINE = re.compile(
+    r"\s*\d+\s*:\s*([^.\s]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S*sg13g2_lv_[np]mos\S*)(.*)")
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+# -- Reading ------------------------------------------------------------------
+
+def read_mos(path):
+    """MOS devices of a `listing expand` output as dicts."""
+    devices = []
+    for line in Path(path).read_text().splitlines():
+        match = MOS_LINE.match(line.lower())
+        if not match:
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        parameters = dict(PARAMETER.findall(rest))
+        try:
+            width = float(parameters["w"]) * float(parameters.get("mult", "1"))
+        except (KeyError, ValueError):
+            raise ValueError(f"{path.name}: no readable w or mult on {name}") from None
+        devices.append({"name": name, "drain": drain, "gate": gate, "source": source, "width": width})
+    return devices
+
+
+def read_noise(path):
+    """Entries of `print all` as (name, value) pairs, repeats kept."""
+    entries = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.rpartition("=")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or not name.strip() or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{path.name} line {number} is not 'name = density'")
+        entries.append((name.strip().lower(), value))
+
+    frequency = entry(entries, "frequency", path)
+    if not math.isclose(frequency, F_NOISE, rel_tol=1e-6):
+        raise ValueError(f"{path.name} is at {frequency:g} Hz, not {F_NOISE:g} Hz")
+    return entries
+
+
+def entry(entries, name, path):
+    values = [value for key, value in entries if key == name]
+    if not values:
+        raise ValueError(f"{path.name} has no entry {name}")
+    if len(values) > 1:
+        raise ValueError(f"{path.name} has {len(values)} entries {name}")
+    return values[0]
+
+
+# -- Figures ------------------------------------------------------------------
+
+def matching_devices(devices, gate, drain, width):
+    # Either channel side can sit on the drain net, depending on the extractor.
+    chosen = [device for device in devices
+              if device["gate"] == gate and drain in (device["drain"], device["source"])]
+    found = sum(device["width"] for device in chosen)
+    if abs(found - width) > WIDTH_TOL * width:
+        raise ValueError(f"matching devices on gate {gate} and drain {drain} are {found:g} m wide, "
+                         f"expected {width:g} m")
+    return [device["name"] for device in chosen]
+
+
+def device_noise(entries, names, path):
+    return math.sqrt(sum(entry(entries, "onoise_" + name, path) ** 2 for name in names))
+
+
+def figures(rundir, gate, drain, resistor, width, celsius):
+    listing = rundir / "listing.txt"
+    closed_path, open_path = rundir / "noise.txt", rundir / "noise_open.txt"
+    names = matching_devices(read_mos(listing), gate.lower(), drain.lower(), width)
+    closed, opened = read_noise(closed_path), read_noise(open_path)
+
+    total = entry(closed, "onoise_spectrum", closed_path)
+    source = entry(closed, "onoise_" + resistor.lower(), closed_path)
+    if not 0 < source <= total:
+        raise ValueError(f"source noise {source:g} is not within the total {total:g}")
+
+    # The source resistor is simulated at the bench temperature, so refer it to 290 K.
+    source_ref = source ** 2 * T_REF / (celsius + KELVIN)
+    factor = (total ** 2 - source ** 2 + source_ref) / source_ref
+
+    matching = device_noise(closed, names, closed_path)
+    matching_open = device_noise(opened, names, open_path)
+    if matching == 0 or matching_open == 0:
+        raise ValueError("the matching device shows no noise")
+
+    return {
+        "nf_db":        10 * math.log10(factor),
+        "m1_share_pct": 100 * matching ** 2 / total ** 2,
+        "cancel_db":    20 * math.log10(matching_open / matching),
+    }
+
+
+# -- Command line -------------------------------------------------------------
+
+def measure(argv):
+    parser = argparse.ArgumentParser(prog="post.noise")
+    parser.add_argument("rundir", type=Path)
+    parser.add_argument("--gate", required=True)
+    parser.add_argument("--drain", required=True)
+    parser.add_argument("--source-resistor", required=True)
+    parser.add_argument("--width", type=float, required=True)
+    parser.add_argument("--temp", type=float)
+    args = parser.parse_args(argv)
+
+    celsius = args.temp
+    if celsius is None:
+        text = os.environ.get("SIGNOFF_TEMP")
+        if text is None:
+            raise ValueError("no temperature: give --temp or set SIGNOFF_TEMP")
+        try:
+            celsius = float(text)
+        except ValueError:
+            raise ValueError(f"SIGNOFF_TEMP={text!r} is not a number") from None
+    if not math.isfinite(celsius) or celsius + KELVIN <= 0:
+        raise ValueError(f"temperature {celsius} C is not physical")
+    if not args.width > 0:
+        raise ValueError("--width must be positive")
+
+    return figures(args.rundir, args.gate, args.drain, args.source_resistor, args.width, celsius)
+
+
+def main(argv=None):
+    run("post.noise", measure, argv)
+
+
+if __name__ == "__main__":
+    main()

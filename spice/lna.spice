@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* lna.spice    wideband noise-canceling LNA, top level
+* ----------------------------------------------------------------------------
+.subckt lna RFIN RFOUT VDD VSS
+
+* input coupling and gate peaking
+XCIN RFIN X cap_cmim w=115u l=115u
+XLG X G lna_lg
+
+XCORE G OUT VDD VSS VBP VBN VCAS VBS lna_core
+XBIAS VDD VSS VBP VBN VCAS VBS lna_bias
+
+* output coupling
+XCOUT OUT RFOUT cap_cmim w=115u l=115u
+
+.ends lna

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* lna_bias.spice    constant-gm bias with start-up and replicas
+* ----------------------------------------------------------------------------
+.subckt lna_bias VDD VSS VBP VBN VCAS VBS
+
+* beta multiplier, K = 4
+XMP1 BP BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
+XMP2 NR BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
+XMN1 NR NR VSS VSS sg13_lv_nmos w=15u l=0.13u ng=2
+XMN2 BP NR NS VSS sg13_lv_nmos w=60u l=0.13u ng=8
+XRB NS VSS VSS rsil w=2u l=200u
+
+* start-up
+XMS2 SU VSS VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
+XMS3 SU NR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMS1 BP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+
+* cascode gate
+XMP3 BC BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
+XM4C BC BC NC VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
+XRCAS NC VSS VSS rsil w=1u l=700u
+
+* sensing-device gate, low-voltage cascode replica
+XMP4 BS BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
+XM4R BS BC NB VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
+XM3R NB BS VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
+
+* sink gate
+XMP5 BN BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
+XM7R BN BN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
+
+* output filters
+XRFP BP VBP VSS rsil w=1u l=280u
+XCFP VBP VDD cap_cmim w=115u l=115u
+XRFN BN VBN VSS rsil w=1u l=280u
+XCFN VBN VSS cap_cmim w=80u l=80u
+XRFC BC VCAS VSS rsil w=1u l=280u
+XCFC VCAS VSS cap_cmim w=80u l=80u
+XRFS BS VBS VSS rsil w=1u l=280u
+XCFS VBS VSS cap_cmim w=80u l=80u
+
+.ends lna_bias

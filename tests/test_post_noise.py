@@ -1,0 +1,163 @@
+# -----------------------------------------------------------------------------
+# test_post_noise.py  Known-answer tests of the noise figures
+# -----------------------------------------------------------------------------
+import math
+import shutil
+
+import pytest
+
+from conftest import CASES
+
+WIDTH = 20e-6
+ARGS  = ["--gate", "xlna.g", "--drain", "xlna.xcore.y", "--source-resistor", "rs"]
+
+# Matching fingers in the stored case, closed and open: rss 5e-11 and 1e-10 V/sqrt(Hz).
+MATCHING      = math.sqrt(2e-11 ** 2 + 2e-11 ** 2 + 4e-11 ** 2 + 1e-11 ** 2)
+MATCHING_OPEN = math.sqrt(6e-11 ** 2 + 8e-11 ** 2)
+TOTAL         = 2e-10
+
+
+@pytest.fixture
+def rundir(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "noise", folder)
+    return folder
+
+
+def run_noise(run_post, folder, temp=16.85, width=WIDTH):
+    extra = [] if temp is None else ["--temp", temp]
+    return run_post("noise", folder, *ARGS, "--width", width, *extra)
+
+
+def edit(path, old, new, count=1):
+    text = path.read_text()
+    assert text.count(old) >= count
+    path.write_text(text.replace(old, new, count))
+
+
+# -- Known answers ------------------------------------------------------------
+
+def test_reference_temperature(rundir, run_post):
+    status, figures, _ = run_noise(run_post, rundir)
+    assert status == 0
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(4), abs=0.005)
+    assert figures["m1_share_pct"] == pytest.approx(100 * MATCHING ** 2 / TOTAL ** 2, rel=1e-4)
+    assert figures["m1_share_pct"] == pytest.approx(6.25, rel=1e-4)
+    assert figures["cancel_db"] == pytest.approx(20 * math.log10(MATCHING_OPEN / MATCHING), abs=0.005)
+    assert figures["cancel_db"] == pytest.approx(20 * math.log10(2), abs=0.005)
+
+
+@pytest.mark.parametrize("celsius", [-40.0, 27.0, 125.0])
+def test_source_referred_to_290_kelvin(rundir, run_post, celsius):
+    status, figures, _ = run_noise(run_post, rundir, temp=celsius)
+    assert status == 0
+    expected = 1 + 3 * (celsius + 273.15) / 290
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(expected), abs=0.005)
+
+
+def test_temperature_from_environment(rundir, run_post, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    status, figures, _ = run_noise(run_post, rundir, temp=None)
+    assert status == 0
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(1 + 3 * 300.15 / 290), abs=0.005)
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert run_noise(run_post, rundir, temp=None)[0] == 1
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    status, _, reason = run_noise(run_post, rundir, temp=None)
+    assert status == 1 and "SIGNOFF_TEMP" in reason
+
+
+def test_wrong_sums_miss_by_far():
+    # Plain sums, or sub-entries added again, would change the share a lot.
+    linear = (2e-11 + 2e-11 + 4e-11 + 1e-11) ** 2 / TOTAL ** 2 * 100
+    with_parts = MATCHING ** 2 * (1 + 0.3 ** 2 + 0.9 ** 2 + 0.4 ** 2) / TOTAL ** 2 * 100
+    assert abs(linear - 6.25) > 10 and abs(with_parts - 6.25) > 3
+
+
+def test_cancellation_sign(rundir, run_post):
+    closed, opened = rundir / "noise.txt", rundir / "noise_open.txt"
+    text = closed.read_text()
+    closed.write_text(opened.read_text())
+    opened.write_text(text)
+    status, figures, _ = run_noise(run_post, rundir)
+    assert status == 0
+    assert figures["cancel_db"] == pytest.approx(-20 * math.log10(2), abs=0.005)
+
+
+def test_width_within_one_percent(rundir, run_post):
+    assert run_noise(run_post, rundir, width=WIDTH * 1.005)[0] == 0
+    assert run_noise(run_post, rundir, width=WIDTH * 1.02)[0] == 1
+
+
+def test_swapped_fingers_are_counted(rundir, run_post):
+    # Two of the four fingers sit with their source on the drain net.
+    listing = (rundir / "listing.txt").read_text()
+    assert listing.count(" 0 xlna.g xlna.xcore.y 0 ") == 2
+    status, figures, _ = run_noise(run_post, rundir)
+    assert status == 0 and figures["m1_share_pct"] == pytest.approx(6.25, rel=1e-4)
+
+
+# -- Failures -----------------------------------------------------------------
+
+def test_half_the_fingers_missing(rundir, run_post):
+    path = rundir / "listing.txt"
+    lines = [line for line in path.read_text().splitlines()
+             if "xmatch.xm3.n" not in line and "xmatch.xm4.n" not in line]
+    path.write_text("\n".join(lines) + "\n")
+    status, _, reason = run_noise(run_post, rundir)
+    assert status == 1 and "wide" in reason
+
+
+def test_wrong_gate_net(rundir, run_post):
+    status, _, _ = run_post("noise", rundir, "--gate", "xlna.gin", *ARGS[2:], "--width", WIDTH,
+                            "--temp", 27)
+    assert status == 1
+
+
+def test_duplicate_total(rundir, run_post):
+    path = rundir / "noise_open.txt"
+    path.write_text(path.read_text() + "onoise_n.xlna.xcore.xmatch.xm2.nsg13_lv_nmos = 1.000000e-11\n")
+    status, _, reason = run_noise(run_post, rundir)
+    assert status == 1 and "xm2" in reason
+
+
+def test_missing_device_entry(rundir, run_post):
+    edit(rundir / "noise_open.txt", "onoise_n.xlna.xcore.xmatch.xm4.nsg13_lv_nmos = 0.000000e+00\n", "")
+    status, _, reason = run_noise(run_post, rundir)
+    assert status == 1 and "xm4" in reason
+
+
+@pytest.mark.parametrize("old, new", [
+    ("onoise_spectrum = 2.000000e-10", "onoise_spectrum = 2.00000x-10"),
+    ("onoise_spectrum = 2.000000e-10", "onoise_spectrum = nan"),
+    ("onoise_spectrum = 2.000000e-10", "onoise_spectrum 2.000000e-10"),
+    ("onoise_rs = 1.000000e-10", "onoise_rs = -1.000000e-10"),
+    ("frequency = 1.000000e+09", "frequency = 1.000000e+08"),
+])
+def test_garbled_noise_file(rundir, run_post, old, new):
+    edit(rundir / "noise.txt", old, new)
+    assert run_noise(run_post, rundir)[0] == 1
+
+
+def test_source_above_total(rundir, run_post):
+    edit(rundir / "noise.txt", "onoise_rs = 1.000000e-10", "onoise_rs = 3.000000e-10")
+    assert run_noise(run_post, rundir)[0] == 1
+
+
+def test_missing_source_entry(rundir, run_post):
+    status, _, reason = run_post("noise", rundir, *ARGS[:4], "--source-resistor", "rsrc",
+                                 "--width", WIDTH, "--temp", 27)
+    assert status == 1 and "onoise_rsrc" in reason
+
+
+@pytest.mark.parametrize("name", ["listing.txt", "noise.txt", "noise_open.txt"])
+def test_missing_file(rundir, run_post, name):
+    (rundir / name).unlink()
+    status, _, reason = run_noise(run_post, rundir)
+    assert status == 1 and name in reason
+
+
+def test_command_line(rundir, run_cli):
+    status, figures, _ = run_cli("noise", rundir, *ARGS, "--width", WIDTH, "--temp", 16.85)
+    assert status == 0 and list(figures) == ["nf_db", "m1_share_pct", "cancel_db"]

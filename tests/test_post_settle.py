@@ -1,0 +1,106 @@
+# -----------------------------------------------------------------------------
+# test_post_settle.py  Known-answer tests of start-up settling and leakage
+# -----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+WORKING = 100e-6            # A
+RAMP    = 1e-6              # s
+LENGTH  = 20e-6             # s
+TAU     = 0.5e-6            # s
+
+
+def write_run(folder, iref, istart, working=WORKING):
+    time = np.linspace(0, LENGTH, 2001)
+    table = np.column_stack([time, iref(time), istart(time)])
+    np.savetxt(folder / "startup.txt", table, fmt="% .8e",
+               header=" time            iref            istart", comments="")
+    (folder / "iref_work.txt").write_text(f"{working:.8e}\n")
+
+
+def exponential(start, sign=1):
+    # Current that rises (or falls) to its working value with one time constant after start.
+    def iref(time):
+        late = np.clip(time - start, 0, None)
+        return sign * WORKING * (1 - np.exp(-late / TAU)) * (time >= start)
+    return iref
+
+
+def run_settle(run_post, folder, ramp=RAMP):
+    return run_post("settle", folder, "--ramp", ramp)
+
+
+# -- Known answers ------------------------------------------------------------
+
+def test_exponential_rise(tmp_path, run_post):
+    # Within 5% after ln(20) time constants from the start at 3 us.
+    write_run(tmp_path, exponential(3e-6), lambda time: 0.5e-6 * np.exp(-time / 1e-6))
+    status, figures, _ = run_settle(run_post, tmp_path)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx((3e-6 + TAU * np.log(20) - RAMP) * 1e6, abs=0.02)
+    assert figures["leak_pct"] == pytest.approx(100 * 0.5e-6 * np.exp(-20) / WORKING, rel=1e-3)
+
+
+def test_sign_of_the_current_is_ignored(tmp_path, run_post):
+    write_run(tmp_path, exponential(3e-6, sign=-1), lambda time: -2e-6 + 0 * time)
+    status, figures, _ = run_settle(run_post, tmp_path)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx((3e-6 + TAU * np.log(20) - RAMP) * 1e6, abs=0.02)
+    assert figures["leak_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_overshoot_settles_from_above(tmp_path, run_post):
+    def iref(time):
+        return WORKING * (1 + 0.5 * np.exp(-time / TAU))
+    write_run(tmp_path, iref, lambda time: 0 * time)
+    status, figures, _ = run_settle(run_post, tmp_path, ramp=0)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(TAU * np.log(10) * 1e6, abs=0.02)
+
+
+def test_never_starts_prints_the_run_length(tmp_path, run_post):
+    write_run(tmp_path, lambda time: 1e-9 + 0 * time, lambda time: 0 * time)
+    status, figures, _ = run_settle(run_post, tmp_path)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(LENGTH * 1e6)
+
+
+def test_settles_on_the_run_end_value_only(tmp_path, run_post):
+    # Settled at 80% of the working value: judged against .nodeset, so it never settles.
+    write_run(tmp_path, lambda time: 0.8 * WORKING + 0 * time, lambda time: 0 * time)
+    status, figures, _ = run_settle(run_post, tmp_path)
+    assert status == 0 and figures["settle_us"] == pytest.approx(LENGTH * 1e6)
+
+
+# -- Failures -----------------------------------------------------------------
+
+def test_missing_working_value(tmp_path, run_post):
+    write_run(tmp_path, exponential(3e-6), lambda time: 0 * time)
+    (tmp_path / "iref_work.txt").unlink()
+    status, _, reason = run_settle(run_post, tmp_path)
+    assert status == 1 and "iref_work.txt" in reason
+
+
+def test_zero_working_value(tmp_path, run_post):
+    write_run(tmp_path, exponential(3e-6), lambda time: 0 * time, working=0.0)
+    assert run_settle(run_post, tmp_path)[0] == 1
+
+
+def test_garbled_row(tmp_path, run_post):
+    write_run(tmp_path, exponential(3e-6), lambda time: 0 * time)
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500][:12] + " nan?"
+    path.write_text("\n".join(lines) + "\n")
+    assert run_settle(run_post, tmp_path)[0] == 1
+
+
+def test_ramp_past_the_run(tmp_path, run_post):
+    write_run(tmp_path, exponential(3e-6), lambda time: 0 * time)
+    assert run_settle(run_post, tmp_path, ramp=LENGTH * 2)[0] == 1
+
+
+def test_command_line(tmp_path, run_cli):
+    write_run(tmp_path, exponential(3e-6), lambda time: 0 * time)
+    status, figures, _ = run_cli("settle", tmp_path, "--ramp", RAMP)
+    assert status == 0 and list(figures) == ["settle_us", "leak_pct"]
