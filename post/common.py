@@ -2,6 +2,7 @@
 # common.py  Shared file readers and figure reporting
 # -----------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -68,6 +69,22 @@ def read_number(path):
         raise ValueError(f"{path.name} does not hold a number") from None
     if not math.isfinite(value):
         raise ValueError(f"{path.name} holds {fields[0]}")
+    return value
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A number as SPICE writes it, with an optional scale suffix (1u, 2.5meg)."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
     return value
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from post.common import check_increasing, read_columns, read_number, run
+from post.common import check_increasing, read_columns, read_number, run, spice_number
 
 BAND = 0.05
 
@@ -34,7 +34,7 @@ def settling_time(time, iref, working, ramp):
 def measure(argv):
     parser = argparse.ArgumentParser(prog="post.settle")
     parser.add_argument("rundir", type=Path)
-    parser.add_argument("--ramp", type=float, required=True)
+    parser.add_argument("--ramp", type=spice_number, required=True)
     parser.add_argument("--iref", default="iref")
     parser.add_argument("--istart", default="istart")
     args = parser.parse_args(argv)

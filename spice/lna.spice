@@ -4,8 +4,9 @@
 .subckt lna RFIN RFOUT VDD VSS
 
 * input coupling and gate peaking
+* about 20 pF, 8 ohm at 1 GHz and well below Rs at 300 MHz
 XCIN RFIN X cap_cmim w=115u l=115u
-XLG X G lna_lg
+XLG X G lna_lg lg=1.7n
 
 XCORE G OUT VDD VSS VBP VBN VCAS VBS lna_core
 XBIAS VDD VSS VBP VBN VCAS VBS lna_bias

@@ -3,33 +3,42 @@
 * ----------------------------------------------------------------------------
 .subckt lna_bias VDD VSS VBP VBN VCAS VBS
 
-* beta multiplier, K = 4
+* beta multiplier, K = 8
+* NMOS at the core's L so that gm R tracks in M1 and M3; K = 8 rather than 4
+* keeps the DIBL error of MN2's low Vds small against I*RB at ss_cold
 XMP1 BP BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XMP2 NR BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XMN1 NR NR VSS VSS sg13_lv_nmos w=15u l=0.13u ng=2
-XMN2 BP NR NS VSS sg13_lv_nmos w=60u l=0.13u ng=8
-XRB NS VSS VSS rsil w=2u l=200u
+XMN2 BP NR NS VSS sg13_lv_nmos w=120u l=0.13u ng=16
+* 132.5 squares, about 930 ohm, for 110 uA at tt
+XRB NS VSS VSS rsil w=2u l=265u
 
 * start-up
+* MS2 is a weak pull-up that MS3 overrides once NR rises, so MS1 lets go of BP
 XMS2 SU VSS VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
 XMS3 SU NR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMS1 BP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cascode gate
+* M4 replica at its core density over about 6.6 kOhm, sets M3's Vds near 0.3 V
 XMP3 BC BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
 XM4C BC BC NC VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
-XRCAS NC VSS VSS rsil w=1u l=700u
+XRCAS NC VSS VSS rsil w=1u l=950u
 
 * sensing-device gate, low-voltage cascode replica
+* M3 and M4 at 1/58 of the core widths, so VBS holds M3's density at its real Vds
 XMP4 BS BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
 XM4R BS BC NB VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
 XM3R NB BS VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
 
 * sink gate
+* M7 at 1/54 of its width
 XMP5 BN BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XM7R BN BN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 
 * output filters
+* about 2 kOhm into 10 to 20 pF; RF on M2's and M5's gates would otherwise
+* reach VBP through Cgd and move the load currents
 XRFP BP VBP VSS rsil w=1u l=280u
 XCFP VBP VDD cap_cmim w=115u l=115u
 XRFN BN VBN VSS rsil w=1u l=280u

@@ -104,3 +104,24 @@ def test_command_line(tmp_path, run_cli):
     write_run(tmp_path, exponential(3e-6), lambda time: 0 * time)
     status, figures, _ = run_cli("settle", tmp_path, "--ramp", RAMP)
     assert status == 0 and list(figures) == ["settle_us", "leak_pct"]
+
+
+@pytest.mark.parametrize("text, value", [("1u", 1e-6), ("100u", 1e-4), ("2.5meg", 2.5e6),
+                                         ("3M", 3e-3), ("1e-6", 1e-6), ("-4n", -4e-9)])
+def test_spice_numbers(text, value):
+    from post.common import spice_number
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1x", "1 u", "1uu"])
+def test_garbled_spice_numbers(text):
+    from post.common import spice_number
+    with pytest.raises(ValueError):
+        spice_number(text)
+
+
+def test_ramp_with_suffix(tmp_path, run_post):
+    write_run(tmp_path, exponential(3e-6), lambda time: 0 * time)
+    status, figures, _ = run_settle(run_post, tmp_path, ramp="1u")
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx((3e-6 + TAU * np.log(20) - RAMP) * 1e6, abs=0.02)

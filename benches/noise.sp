@@ -1,0 +1,29 @@
+lna noise bench
+* ----------------------------------------------------------------------------
+* noise.sp    noise figure, M1 share and cancellation at 1 GHz
+* ----------------------------------------------------------------------------
+.include ../spice/lna.spice
+.include ../spice/lna_lg.spice
+
+VDD vdd 0 {vdd}
+
+* source and load, load noise excluded
+VS e1 0 dc 0 ac 1
+RS e1 p1 50
+RLOAD p2 0 50 noisy=0
+XLNA p1 p2 vdd 0 lna
+
+* AC short at the sensing drain, open in the first run
+CCUT xlna.xcore.xsense.sc 0 {ccut}
+.param ccut=1e-21
+
+.control
+listing expand > listing.txt
+noise v(p2) VS lin 1 1g 1g 1
+print all > noise.txt
+alterparam ccut=1e-9
+reset
+noise v(p2) VS lin 1 1g 1g 1
+print all > noise_open.txt
+.endc
+.end

@@ -1,0 +1,31 @@
+lna sp bench
+* ----------------------------------------------------------------------------
+* sp.sp    two-port S-parameters, 10 MHz to 10 GHz
+* ----------------------------------------------------------------------------
+.include ../spice/lna.spice
+.include ../spice/lna_lg.spice
+
+* supply
+VDD vdd 0 {vdd}
+
+* ports: 2 V EMF behind 50 ohm, so the incident wave is 1 V
+V1 e1 0 dc 0 ac {drive1}
+R1 e1 p1 50
+V2 e2 0 dc 0 ac {drive2}
+R2 e2 p2 50
+XLNA p1 p2 vdd 0 lna
+
+.param drive1=2 drive2=0
+.control
+save v(p1) v(p2)
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10meg 10g
+wrdata sp_port1.txt v(p1) v(p2)
+alterparam drive1=0
+alterparam drive2=2
+reset
+ac dec 40 10meg 10g
+wrdata sp_port2.txt v(p1) v(p2)
+.endc
+.end

@@ -1,0 +1,43 @@
+lna startup bench
+* ----------------------------------------------------------------------------
+* startup.sp    bias start-up from a zero state on a supply ramp
+* ----------------------------------------------------------------------------
+.include ../spice/lna.spice
+.include ../spice/lna_lg.spice
+
+.param ramp=1u
+.csparam stop={ramp+15u}
+
+* supply ramp from zero
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* 50 ohm ports
+R1 p1 0 50
+R2 p2 0 50
+XLNA p1 p2 vdd 0 lna
+
+* Bench-only leakage. It holds the reference in its zero state, which ngspice
+* otherwise leaves on its own, so only a working start-up can turn it on.
+RLKP vdd xlna.xbias.bp 1meg
+RLKN xlna.xbias.nr 0 1meg
+
+* working point for the judge
+.nodeset v(xlna.xbias.bp)=0.55 v(xlna.xbias.nr)=0.5
+
+.control
+save @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids] @n.xlna.xbias.xms1.nsg13_lv_nmos[ids]
+
+* working value with the supply at its end value
+op
+let iref_work = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids]
+echo $&iref_work > iref_work.txt
+
+* ramp from zero
+tran 10n $&stop uic
+let iref = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids]
+let istart = @n.xlna.xbias.xms1.nsg13_lv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt iref istart
+.endc
+.end
