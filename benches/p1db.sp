@@ -1,6 +1,6 @@
 lna p1db bench
 * ----------------------------------------------------------------------------
-* p1db.sp    1 GHz tone stepped in 1 dB steps, -32 to -10 dBm available
+* p1db.sp    1 GHz tone stepped in 1 dB steps, -32 to -2 dBm available
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
@@ -19,7 +19,7 @@ XLNA p1 p2 vdd 0 lna
 
 .control
 save v(emf) v(p2)
-tran 10p 920n 0 10p
+tran 10p 1240n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.txt v(emf) v(p2)

@@ -1,0 +1,28 @@
+lna function bench
+* ----------------------------------------------------------------------------
+* function.sp    whole LNA from zero: supply ramp, bias start, 1 GHz tone
+* ----------------------------------------------------------------------------
+* Every node and the supply start at zero (uic). The supply ramps in 100 ns;
+* the bias settles within 0.7 us at every corner (startup bench) and its
+* filters (about 40 ns) follow, so the -30 dBm tone starts at 1.5 us and the
+* gain is read over 2.0 to 2.2 us.
+.include ../spice/lna.spice
+.include ../spice/lna_lg.spice
+
+* -30 dBm available from 50 ohm: EMF peak sqrt(8 Rs P)
+.param pin=-30 emfpk={sqrt(8*50*1e-3*pwr(10,pin/10))}
+
+VDD vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+VEMF emf 0 dc 0 sin(0 {emfpk} 1g 1.5u)
+RS emf p1 50
+RLOAD p2 0 50
+XLNA p1 p2 vdd 0 lna
+
+.control
+save v(emf) v(p2)
+tran 20p 2.2u 0 20p uic
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt v(emf) v(p2)
+.endc
+.end
