@@ -7,6 +7,9 @@
 
 .subckt lna_core G OUT VDD VSS VBP VBN VCAS VBS
 
+* Junction areas are left at zero, so the kit's MOS subcircuits compute as,
+* ad, ps and pd from w and ng with shared diffusions.
+
 XMATCH G Y VDD VSS VBP lna_match
 XSENSE G Z VSS VBS VCAS lna_sense
 XCOMB Y Z OUT VDD VSS VBP VBN lna_comb

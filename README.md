@@ -1,0 +1,129 @@
+<!--
+  ----------------------------------------------------------------------------
+  README.md    wideband noise-canceling LNA for IHP SG13G2
+  ----------------------------------------------------------------------------
+-->
+
+# koupled-cancel-lna
+
+## 1. Overview
+
+koupled-cancel-lna is a wideband noise-canceling low-noise amplifier for
+0.3 to 2.2 GHz on IHP SG13G2, for the front end of a multi-standard receiver.
+It runs from 1.2 V (1.08 to 1.32 V) from -40 to 85 C and is built from
+sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only, with a 50 ohm
+source and load.
+
+A common-source device M1 with feedback resistor Rf from its drain Y to its
+gate G sets the 50 ohm input. The gate peaking inductor Lg, a lumped part with
+a Q of 8 at 1 GHz outside the core, sits between the input node X and G and
+tunes out the gate capacitance up to 2.2 GHz. A cascode stage M3 and M4 senses
+v(G) through its own coupling capacitor. M1's channel noise appears in phase
+at G and Y, while the signal is in antiphase, so the current v(Y)/Rc and M3's
+current cancel the noise at the summing node Z and add the signal. A source
+follower M6 drives the 50 ohm load. A constant-gm beta multiplier with its
+own start-up and replicas biases all three stages.
+
+The technique follows Bruccoleri, Klumperink and Nauta, "Wide-band CMOS
+low-noise amplifier exploiting thermal noise canceling" (Section II), and the
+gate peaking follows Bao Kuan et al., "A wideband LNA employing
+gate-inductive-peaking and noise-canceling techniques in 0.18 um CMOS"
+(Section 3).
+
+## 2. Block diagram
+
+The diagram shows the signal path and the bias lines.
+
+```
+RFIN -- Cin -- X -- Lg (Q = 8) -- G --+---- Cs --+-- M3 -- M4 (cascode) ----+
+                                      |          Rb3 from VBS               |
+                                      +-- Rf -- Y (M1 to VSS, M2 to VDD)    |
+                                                |                           v
+                                                +-- Cc -- Rc -------------> Z <-- RL, M5 from VDD
+                                                                            |
+                                                       Cf, Rg to VDD -- M6 follower, M7 sink
+                                                                            |
+                                                                   OUT -- Cout -- RFOUT
+
+lna_bias: beta multiplier (K = 8), start-up, replicas -> VBP (M2, M5), VBS (M3),
+          VCAS (M4), VBN (M7), each through an RC filter
+```
+
+The blocks are one subcircuit each under spice/, listed in the table below.
+
+| Block | Ports | Contents |
+|---|---|---|
+| lna | RFIN RFOUT VDD VSS | Cin, lna_lg, lna_core, lna_bias, Cout |
+| lna_core | G OUT VDD VSS VBP VBN VCAS VBS | lna_match, lna_sense, lna_comb |
+| lna_match | G Y VDD VSS VBP | M1, M2, Rf |
+| lna_sense | G Z VSS VBS VCAS | Cs, Rb3, M3, M4 |
+| lna_comb | Y Z OUT VDD VSS VBP VBN | Cc, Rc, RL, M5, Cf, Rg, M6, M7 |
+| lna_bias | VDD VSS VBP VBN VCAS VBS | beta multiplier, start-up, replicas, filters |
+| lna_lg | A B | Lg with its series resistance |
+
+## 3. Results
+
+The table gives the worst figure of each row over the four corners (tt;
+ss at 1.08 V and 85 C; ss at 1.08 V and -40 C; ff at 1.32 V and -40 C). Every
+figure is from the schematic with estimated wire loads, made by
+`signoff run signoff/lna.toml`. The core is not drawn yet, so no figure is
+from an extracted layout.
+
+| Row | Figure | Limit | Worst | Where | State |
+|---|---|---|---|---|---|
+| s21 | S21 at 1 GHz | at least 10 dB | 10.33 dB | ss_cold | met |
+| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -8.93 dB | ff_cold | met |
+| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 45.7 | ff_cold | met |
+| stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.995 | ff_cold | met |
+| nf | NF at 1 GHz | at most 5 dB | 3.98 dB | ss_hot | met |
+| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 3.37 dB | tt | met |
+| noise_share | M1's share of the output noise | at most 25% | 0.018% | tt | met |
+| p1db | input P1dB at 1 GHz | at least -22 dBm | -15.26 dBm | ss_hot | met |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -15.71 dBm | ss_hot | met (own row) |
+| power | supply power | at most 20 mW | 17.92 mW | tt | met |
+| function_typ | tone gain from a cold start | at least 10 dB | 11.73 dB | tt | met |
+| function | tone gain from a cold start | at least 10 dB | 10.30 dB | ss_cold | met |
+| startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.66 us | ss_cold | met |
+| startup_leak | start-up current at the end | at most 1% | 0.0016% | ss_hot | met (own row) |
+| m3_gm_id | gm/Id of M3 | at least 14 1/V | 13.26 1/V | ff_cold | missed (own row), pending |
+| rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | tt | met (own row) |
+| model_agreement | model NF against the transistors | at most 0.5 dB | none |  | model not built, pending |
+| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 3.26 dB | tt | met |
+| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 1.79 GHz | ss_hot | missed, gates nothing |
+
+The LNA design notes give every figure at every corner, the operating point
+and the design failures met on the way. The LNA design review lists each
+finding of the plan reviews with the test or run that covers it.
+
+## 4. Use
+
+The project needs these tools on PATH: ngspice (45 or later, with the kit's
+OSDI models), the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with the packages
+of requirements.txt (scikit-rf, NumPy, pytest), GNU make, patch, and
+`signoff`, the sign-off command of this machine.
+
+| Command | Action |
+|---|---|
+| `make` | installs the Python packages and runs every bench at tt, then prints the table of results |
+| `make test` | runs the tests of the measurement scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `bash .ci/run` | what CI runs: installs what it uses into a venv under build/, then `make test` |
+
+## 5. Sign-off
+
+The sign-off is `signoff run signoff/lna.toml`. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. The design is at SIGNOFF OPEN: every
+item that fails is on the pending list, signoff/pending, which CI prints with
+each item's figure and reason. The list also holds the parts not built yet.
+
+## 6. Files
+
+The repository holds the following.
+
+| Path | Contents |
+|---|---|
+| spice/ | the blocks, one subcircuit a file |
+| benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, rsil_noise |
+| post/ | measurement scripts for the S-parameters, noise, P1dB, tone gain and settling |
+| tests/ | tests of the measurement scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| doc/ | design notes and the review table |
