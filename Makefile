@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := op sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results test pytest signoff clean
+.PHONY: all setup results test pytest signoff lg_sweep clean
 
 all: results
 
@@ -37,6 +37,19 @@ pytest:
 signoff:
 	@set -e; for config in $(CONFIGS); do \
 	    signoff run $$config; \
+	done
+
+# sp at tt and ss_hot for each gate inductance, each in a copy under build/
+LG_VALUES := 1.2n 1.5n 1.7n 2.0n
+lg_sweep:
+	@set -e; for lg in $(LG_VALUES); do \
+	    dir=build/lg_sweep/$$lg; rm -rf $$dir; mkdir -p $$dir; \
+	    git ls-files | tar cf - -T - | tar xf - -C $$dir; \
+	    sed -i "s/lna_lg lg=1.7n/lna_lg lg=$$lg/" $$dir/spice/lna.spice; \
+	    grep -q "lna_lg lg=$$lg" $$dir/spice/lna.spice; \
+	    for corner in tt ss_hot; do \
+	        (cd $$dir && signoff sim signoff/lna.toml sp --corner $$corner | head -n 1 | sed "s/^/Lg $$lg: /"); \
+	    done; \
 	done
 
 clean:

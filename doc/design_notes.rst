@@ -123,8 +123,9 @@ ss_hot.
 4. Gate inductor
 ================
 
-Lg was swept in copies of the design, with the sp bench at tt and ss_hot.
-The table gives S21 and the worst S11 from 0.3 to 2.2 GHz.
+Lg was swept by ``make lg_sweep``, which runs the sp bench at tt and ss_hot
+in a copy of the design for each value. The table gives S21 and the worst S11
+from 0.3 to 2.2 GHz.
 
 =======  ==========  ==========  ==============  ==============
 Lg (nH)  S21 tt      S11 tt      S21 ss_hot      S11 ss_hot
@@ -223,6 +224,10 @@ startup     3.8 to 6.1 s                  both ramps
 function    34 to 38 s                    the plan allowed 150 s
 power       1.1 to 1.7 s
 ==========  ============================  ===============================
+
+The whole of CI (``bash .ci/run`` in a clean clone, with ``signoff run
+signoff/lna.toml`` and its two planted faults) took 4.5 min of wall time and
+30 min of CPU.
 
 8. Design failures
 ==================

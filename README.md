@@ -86,7 +86,7 @@ from an extracted layout.
 | startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.66 us | ss_cold | met |
 | startup_leak | start-up current at the end | at most 1% | 0.0016% | ss_hot | met (own row) |
 | m3_gm_id | gm/Id of M3 | at least 14 1/V | 13.26 1/V | ff_cold | missed (own row), pending |
-| rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | tt | met (own row) |
+| rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
 | model_agreement | model NF against the transistors | at most 0.5 dB | none |  | model not built, pending |
 | nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 3.26 dB | tt | met |
 | bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 1.79 GHz | ss_hot | missed, gates nothing |
@@ -106,6 +106,7 @@ of requirements.txt (scikit-rf, NumPy, pytest), GNU make, patch, and
 |---|---|
 | `make` | installs the Python packages and runs every bench at tt, then prints the table of results |
 | `make test` | runs the tests of the measurement scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make lg_sweep` | runs the sp bench at tt and ss_hot for gate inductances of 1.2 to 2.0 nH, each in a copy under build/ |
 | `bash .ci/run` | what CI runs: installs what it uses into a venv under build/, then `make test` |
 
 ## 5. Sign-off
