@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := op sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results test pytest signoff lg_sweep clean
+.PHONY: all setup results table test pytest signoff lg_sweep clean
 
 all: results
 
@@ -18,12 +18,15 @@ results: setup
 	@set -e; for bench in $(BENCHES); do \
 	    signoff sim signoff/lna.toml $$bench --corner $(CORNER); \
 	done
-	@echo
-	@echo "Results at $(CORNER), schematic"
-	@echo
+	@$(MAKE) --no-print-directory table
+
+# the tables of the last runs, under one header
+table:
+	@printf '\nResults at $(CORNER), schematic\n\n'
+	@head -n 2 build/signoff/lna.sim.sp/spec/table.md
 	@for bench in $(BENCHES); do \
 	    tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
-	done | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+	done
 
 test: setup pytest signoff
 	@echo

@@ -10,7 +10,7 @@ XCC Y YC cap_cmim w=80u l=80u
 XRC YC Z VSS rsil w=2u l=70u
 
 * load at Z
-* 27.5 squares, about 190 ohm, RL drop near 0.4 V at tt
+* 27.5 squares, about 190 ohm, RL drop near 0.45 V at tt
 XRL VDD Z VSS rsil w=2u l=55u
 * bleeds about 1 mA so that RL can be larger for the same drop
 XM5 Z VBP VDD VDD sg13_lv_pmos w=110u l=0.20u ng=10
@@ -19,7 +19,7 @@ XM5 Z VBP VDD VDD sg13_lv_pmos w=110u l=0.20u ng=10
 * about 5.4 pF into 9.8 kOhm, corner near 3 MHz
 XCF Z FG cap_cmim w=60u l=60u
 XRG VDD FG VSS rsil w=1u l=1400u
-* 400 um for a follower gain of 0.62 into 50 ohm at tt
+* 400 um for a follower gain near 0.66 into 50 ohm at tt, above the 0.62 budgeted
 XM6 VDD FG OUT VSS sg13_lv_nmos w=400u l=0.13u ng=40
 * sinks about 6 mA, keeps 0.1 V above its Vdsat at OUT
 XM7 OUT VBN VSS VSS sg13_lv_nmos w=270u l=0.13u ng=54
