@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := op sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep clean
+.PHONY: all setup results table test pytest signoff lg_sweep gds clean
 
 all: results
 
@@ -54,6 +54,14 @@ lg_sweep:
 	        (cd $$dir && signoff sim signoff/lna.toml sp --corner $$corner | head -n 1 | sed "s/^/Lg $$lg: /"); \
 	    done; \
 	done
+
+# drawn core from the kit's PCells
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+gds: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py -rd out=$@
 
 clean:
 	rm -rf build

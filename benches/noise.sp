@@ -14,7 +14,7 @@ RLOAD p2 0 50 noisy=0
 XLNA p1 p2 vdd 0 lna
 
 * AC short at the sensing drain, open in the first run
-CCUT xlna.xcore.xsense.sc 0 {ccut}
+CCUT xlna.sc 0 {ccut}
 .param ccut=1e-21
 
 .control

@@ -22,7 +22,7 @@ op
 let id1_ma     = @n.xlna.xcore.xmatch.xm1.nsg13_lv_nmos[ids] * 1e3
 let gm1_ms     = @n.xlna.xcore.xmatch.xm1.nsg13_lv_nmos[gm] * 1e3
 let m2_margin  = abs(@n.xlna.xcore.xmatch.xm2.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xmatch.xm2.nsg13_lv_pmos[vdss])
-let y_v        = v(xlna.xcore.y)
+let y_v        = v(xlna.y)
 
 * sensing cascode
 let id3_ma     = @n.xlna.xcore.xsense.xm3.nsg13_lv_nmos[ids] * 1e3
@@ -36,8 +36,8 @@ let id5_ma     = abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[ids]) * 1e3
 let m5_margin  = abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[vdss])
 let id6_ma     = @n.xlna.xcore.xcomb.xm6.nsg13_lv_nmos[ids] * 1e3
 let m7_margin  = @n.xlna.xcore.xcomb.xm7.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcomb.xm7.nsg13_lv_nmos[vdss]
-let z_v        = v(xlna.xcore.z)
-let rl_drop_v  = v(vdd) - v(xlna.xcore.z)
+let z_v        = v(xlna.z)
+let rl_drop_v  = v(vdd) - v(xlna.z)
 let out_v      = v(xlna.out)
 
 print id1_ma gm1_ms m2_margin y_v
@@ -46,8 +46,8 @@ print id5_ma m5_margin id6_ma m7_margin z_v rl_drop_v out_v
 
 * stage gains at 1 GHz
 ac lin 1 1g 1g
-let a1            = mag(v(xlna.xcore.y) / v(xlna.g))
-let follower_gain = mag(v(p2) / v(xlna.xcore.xcomb.fg))
+let a1            = mag(v(xlna.y) / v(xlna.g))
+let follower_gain = mag(v(p2) / v(xlna.fg))
 print a1 follower_gain
 .endc
 .end

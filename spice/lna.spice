@@ -8,7 +8,7 @@
 XCIN RFIN X cap_cmim w=115u l=115u
 XLG X G lna_lg lg=1.7n
 
-XCORE G OUT VDD VSS VBP VBN VCAS VBS lna_core
+XCORE G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG lna_core
 XBIAS VDD VSS VBP VBN VCAS VBS lna_bias
 
 * output coupling

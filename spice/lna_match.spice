@@ -12,8 +12,19 @@ XM1 Y G VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
 XM2 Y VBP VDD VDD sg13_lv_pmos w=506u l=0.20u ng=46
 
 * feedback resistor
-* 70 squares, about 490 ohm, sets Rf/Rs near 10 for the match
-XRF Y G VSS rsil w=2u l=140u
+* 12 matched units of 2 um by 10 um (about 40 ohm each), 474 ohm, Rf/Rs near 10
+XRF1 Y RF1 VSS rsil w=2u l=10u
+XRF2 RF1 RF2 VSS rsil w=2u l=10u
+XRF3 RF2 RF3 VSS rsil w=2u l=10u
+XRF4 RF3 RF4 VSS rsil w=2u l=10u
+XRF5 RF4 RF5 VSS rsil w=2u l=10u
+XRF6 RF5 RF6 VSS rsil w=2u l=10u
+XRF7 RF6 RF7 VSS rsil w=2u l=10u
+XRF8 RF7 RF8 VSS rsil w=2u l=10u
+XRF9 RF8 RF9 VSS rsil w=2u l=10u
+XRF10 RF9 RF10 VSS rsil w=2u l=10u
+XRF11 RF10 RF11 VSS rsil w=2u l=10u
+XRF12 RF11 G VSS rsil w=2u l=10u
 
 * wire loads, removed once extracted
 * G: 120 um strap from the pad side to M1, M3's coupling cap and Rf

@@ -1,13 +1,23 @@
 * ----------------------------------------------------------------------------
 * lna_sense.spice    sensing cascode
 * ----------------------------------------------------------------------------
-.subckt lna_sense G Z VSS VBS VCAS
+.subckt lna_sense G Z SC GS VSS VBS VCAS
 
 * input coupling and gate bias
 * about 9.6 pF, ten times M3's input capacitance, so M3 sees 0.92 of v(G)
 XCS G GS cap_cmim w=80u l=80u
-* about 4.9 kOhm, far above the source impedance at 300 MHz
-XRB GS VBS VSS rsil w=1u l=700u
+* ten bias units of 0.5 um by 25 um, about 3.7 kOhm, far above the source
+* impedance at 300 MHz
+XRB1 GS RB1 VSS rsil w=0.5u l=25u
+XRB2 RB1 RB2 VSS rsil w=0.5u l=25u
+XRB3 RB2 RB3 VSS rsil w=0.5u l=25u
+XRB4 RB3 RB4 VSS rsil w=0.5u l=25u
+XRB5 RB4 RB5 VSS rsil w=0.5u l=25u
+XRB6 RB5 RB6 VSS rsil w=0.5u l=25u
+XRB7 RB6 RB7 VSS rsil w=0.5u l=25u
+XRB8 RB7 RB8 VSS rsil w=0.5u l=25u
+XRB9 RB8 RB9 VSS rsil w=0.5u l=25u
+XRB10 RB9 VBS VSS rsil w=0.5u l=25u
 
 * sensing device
 * 3.3 mA at the reference density, gm/Id near 14.5, gm3 about 47 mS
