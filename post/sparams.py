@@ -10,8 +10,8 @@ import skrf
 from post.common import check_increasing, read_columns, run
 
 F_GAIN    = 1e9             # Hz
-MATCH_LOW = 0.3e9           # Hz
-MATCH_TOP = 2.2e9           # Hz
+BAND_LOW  = 0.3e9           # Hz
+BAND_TOP  = 2.2e9           # Hz
 Z0        = 50.0            # ohm
 FLOOR     = 1e-10           # magnitude shown as -200 dB
 
@@ -50,12 +50,13 @@ def load_network(rundir):
 
 # -- Figures ------------------------------------------------------------------
 
-def worst_match(freq, s11_db):
-    if freq[0] > MATCH_LOW or freq[-1] < MATCH_TOP:
-        raise ValueError(f"the data does not span {MATCH_LOW / 1e9:g} to {MATCH_TOP / 1e9:g} GHz")
-    inside = (freq > MATCH_LOW) & (freq < MATCH_TOP)
-    edges = [value_at(freq, s11_db, MATCH_LOW), value_at(freq, s11_db, MATCH_TOP)]
-    return max(edges + list(s11_db[inside]))
+def worst_in_band(freq, values_db, worst):
+    """The worst (min or max) of a curve over the band, edges interpolated."""
+    if freq[0] > BAND_LOW or freq[-1] < BAND_TOP:
+        raise ValueError(f"the data does not span {BAND_LOW / 1e9:g} to {BAND_TOP / 1e9:g} GHz")
+    inside = (freq > BAND_LOW) & (freq < BAND_TOP)
+    edges = [value_at(freq, values_db, BAND_LOW), value_at(freq, values_db, BAND_TOP)]
+    return float(worst(edges + list(values_db[inside])))
 
 
 def bandwidth(freq, gain_db, reference_db):
@@ -85,11 +86,13 @@ def figures(network):
     gain_db = db(s21)
     s21_db = value_at(freq, gain_db, F_GAIN)
     return {
-        "s21_db":    s21_db,
-        "s11_db":    worst_match(freq, db(s11)),
-        "k_min":     float(k.min()),
-        "delta_max": float(abs(delta).max()),
-        "bw_ghz":    bandwidth(freq, gain_db, s21_db) / 1e9,
+        "s21_db":      s21_db,
+        "s11_db":      worst_in_band(freq, db(s11), max),
+        "k_min":       float(k.min()),
+        "delta_max":   float(abs(delta).max()),
+        "bw_ghz":      bandwidth(freq, gain_db, s21_db) / 1e9,
+        "s21_band_db": worst_in_band(freq, gain_db, min),
+        "s22_db":      worst_in_band(freq, db(s22), max),
     }
 
 

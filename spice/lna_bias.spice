@@ -4,19 +4,30 @@
 .subckt lna_bias VDD VSS VBP VBN VCAS VBS
 
 * beta multiplier, K = 8
-* NMOS at the core's L so that gm R tracks in M1 and M3; K = 8 rather than 4
-* keeps the DIBL error of MN2's low Vds small against I*RB at ss_cold
+* NMOS at the core's L so that gm R tracks in M1 and M3
 XMP1 BP BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XMP2 NR BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
-XMN1 NR NR VSS VSS sg13_lv_nmos w=15u l=0.13u ng=2
-XMN2 BP NR NS VSS sg13_lv_nmos w=120u l=0.13u ng=16
+XMN1 D1 NR VSS VSS sg13_lv_nmos w=15u l=0.13u ng=2
+XMN2 D2 NR NS VSS sg13_lv_nmos w=120u l=0.13u ng=16
+
+* NMOS cascodes
+* MN2's Vds followed the supply, and at L = 0.13 um its DIBL moved the
+* 70 mV across RB by a quarter between 1.08 and 1.32 V. MC1 and MC2 hold
+* MN1 and MN2 near 0.1 V of Vds at every supply.
+XMC1 NR VC D1 VSS sg13_lv_nmos w=15u l=0.13u ng=2
+XMC2 BP VC D2 VSS sg13_lv_nmos w=120u l=0.13u ng=16
+XMP6 VC BP VDD VDD sg13_lv_pmos w=2.75u l=0.20u ng=1
+XMVC VC VC VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 * 132.5 squares, about 930 ohm, for 110 uA at tt
 XRB NS VSS VSS rsil w=2u l=265u
 
 * start-up
-* MS2 is a weak pull-up that MS3 overrides once NR rises, so MS1 lets go of BP
-XMS2 SU VSS VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1
-XMS3 SU NR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* MS2 is a weak pull-up that MS3 and MS4 override once both NR and VC are
+* up. NR alone can rise with the cascodes still off, which was a second
+* stable state with no current.
+XMS2 SU VSS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
+XMS3 SU NR SM VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMS4 SM VC VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMS1 BP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cascode gate
@@ -29,7 +40,7 @@ XRCAS NC VSS VSS rsil w=1u l=950u
 * M3 and M4 at 1/58 of the core widths, so VBS holds M3's density at its real Vds
 XMP4 BS BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
 XM4R BS BC NB VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
-XM3R NB BS VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
+XM3R NB BS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 
 * sink gate
 * M7 at 1/54 of its width

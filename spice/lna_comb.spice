@@ -1,28 +1,39 @@
 * ----------------------------------------------------------------------------
 * lna_comb.spice    current combiner and output follower
 * ----------------------------------------------------------------------------
-.subckt lna_comb Y Z YC FG OUT VDD VSS VBP VBN
+.subckt lna_comb G Y Z YC FG OUT VDD VSS VBP VBN
 
 * feed-forward branch from Y
 * about 9.6 pF, so the branch is resistive down to 300 MHz
 XCC Y YC cap_cmim w=80u l=80u
-* six matched units, 237 ohm, set for the deepest cancellation at tt
+* three matched units, 119 ohm, near (1 + Rf/Rs)/(gm3 + gm5) at tt
 XRC1 YC RC1 VSS rsil w=2u l=10u
 XRC2 RC1 RC2 VSS rsil w=2u l=10u
-XRC3 RC2 RC3 VSS rsil w=2u l=10u
-XRC4 RC3 RC4 VSS rsil w=2u l=10u
-XRC5 RC4 RC5 VSS rsil w=2u l=10u
-XRC6 RC5 Z VSS rsil w=2u l=10u
+XRC3 RC2 Z VSS rsil w=2u l=10u
 
 * load at Z
-* five matched units, 198 ohm, RL drop near 0.45 V at tt
+* six matched units, 237 ohm, RL drop near 0.4 V at tt
 XRL1 VDD RL1 VSS rsil w=2u l=10u
 XRL2 RL1 RL2 VSS rsil w=2u l=10u
 XRL3 RL2 RL3 VSS rsil w=2u l=10u
 XRL4 RL3 RL4 VSS rsil w=2u l=10u
-XRL5 RL4 Z VSS rsil w=2u l=10u
-* bleeds about 1 mA so that RL can be larger for the same drop
-XM5 Z VBP VDD VDD sg13_lv_pmos w=110u l=0.20u ng=10
+XRL5 RL4 RL5 VSS rsil w=2u l=10u
+XRL6 RL5 Z VSS rsil w=2u l=10u
+* Bleed device, AC-coupled from G. It carries 1.5 mA so that RL can be
+* larger, and its gm adds to gm3 in phase, so its noise is no longer waste.
+XM5 Z GP VDD VDD sg13_lv_pmos w=165u l=0.20u ng=15
+XCP G GP cap_cmim w=60u l=60u
+* ten bias units, 3.7 kOhm from the filtered VBP
+XRP1 VBP RP1 VSS rsil w=0.5u l=25u
+XRP2 RP1 RP2 VSS rsil w=0.5u l=25u
+XRP3 RP2 RP3 VSS rsil w=0.5u l=25u
+XRP4 RP3 RP4 VSS rsil w=0.5u l=25u
+XRP5 RP4 RP5 VSS rsil w=0.5u l=25u
+XRP6 RP5 RP6 VSS rsil w=0.5u l=25u
+XRP7 RP6 RP7 VSS rsil w=0.5u l=25u
+XRP8 RP7 RP8 VSS rsil w=0.5u l=25u
+XRP9 RP8 RP9 VSS rsil w=0.5u l=25u
+XRP10 RP9 GP VSS rsil w=0.5u l=25u
 
 * follower, gate biased at the supply
 * about 5.4 pF into 14 bias units (5.2 kOhm), corner near 6 MHz

@@ -1,18 +1,21 @@
 * ----------------------------------------------------------------------------
 * lna_match.spice    shunt-feedback matching stage
 * ----------------------------------------------------------------------------
-.subckt lna_match G Y VDD VSS VBP
+.subckt lna_match G Y Y1 VDD VSS VBP VCAS
 
-* matching device
-* 5 mA at L = 0.13 um for gm1 of about 60 mS, 10 um fingers
-XM1 Y G VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
+* matching device and its cascode
+* 5 mA in 5 um fingers; half the earlier width keeps G's capacitance low
+XM1 Y1 G VSS VSS sg13_lv_nmos w=200u l=0.13u ng=40
+* The cascode shares VCAS with M4, so M1 sits near 0.3 V of Vds. It lifts
+* M1's output resistance (A1 near 8) and removes Cgd's Miller share at G.
+XM1C Y VCAS Y1 VSS sg13_lv_nmos w=200u l=0.13u ng=40
 
 * current-source load
 * L = 0.2 um for output resistance; width keeps its Vdsat near 0.2 V at ss_cold
 XM2 Y VBP VDD VDD sg13_lv_pmos w=506u l=0.20u ng=46
 
 * feedback resistor
-* 12 matched units of 2 um by 10 um (about 40 ohm each), 474 ohm, Rf/Rs near 10
+* ten matched units of 2 um by 10 um (about 40 ohm each), 396 ohm
 XRF1 Y RF1 VSS rsil w=2u l=10u
 XRF2 RF1 RF2 VSS rsil w=2u l=10u
 XRF3 RF2 RF3 VSS rsil w=2u l=10u
@@ -22,9 +25,7 @@ XRF6 RF5 RF6 VSS rsil w=2u l=10u
 XRF7 RF6 RF7 VSS rsil w=2u l=10u
 XRF8 RF7 RF8 VSS rsil w=2u l=10u
 XRF9 RF8 RF9 VSS rsil w=2u l=10u
-XRF10 RF9 RF10 VSS rsil w=2u l=10u
-XRF11 RF10 RF11 VSS rsil w=2u l=10u
-XRF12 RF11 G VSS rsil w=2u l=10u
+XRF10 RF9 G VSS rsil w=2u l=10u
 
 * wire loads, removed once extracted
 * G: 120 um strap from the pad side to M1, M3's coupling cap and Rf

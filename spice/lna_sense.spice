@@ -4,7 +4,7 @@
 .subckt lna_sense G Z SC GS VSS VBS VCAS
 
 * input coupling and gate bias
-* about 9.6 pF, ten times M3's input capacitance, so M3 sees 0.92 of v(G)
+* about 9.6 pF, so M3 sees about 0.9 of v(G)
 XCS G GS cap_cmim w=80u l=80u
 * ten bias units of 0.5 um by 25 um, about 3.7 kOhm, far above the source
 * impedance at 300 MHz
@@ -20,8 +20,8 @@ XRB9 RB8 RB9 VSS rsil w=0.5u l=25u
 XRB10 RB9 VBS VSS rsil w=0.5u l=25u
 
 * sensing device
-* 3.3 mA at the reference density, gm/Id near 14.5, gm3 about 47 mS
-XM3 SC GS VSS VSS sg13_lv_nmos w=435u l=0.13u ng=58
+* 3.4 mA in 10 um fingers, gm/Id near 15.6 at tt and 14.7 at ff_cold
+XM3 SC GS VSS VSS sg13_lv_nmos w=580u l=0.13u ng=58
 
 * cascode
 * smaller than M3 to keep the capacitance at Z low, same finger count

@@ -2,15 +2,19 @@
 # test_post_sparams.py  Known-answer tests of the S-parameter figures
 # -----------------------------------------------------------------------------
 import math
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 import skrf
 
+from conftest import ROOT
 from post.common import read_columns
 
 Z0   = 50.0
 GRID = np.linspace(1e7, 1e10, 1000)
+LOG  = np.logspace(np.log10(1.1e7), 10, 300)
 TOL  = 0.01                 # dB
 
 
@@ -51,6 +55,15 @@ def series_resistor(resistance):
     return resistance / (resistance + 2 * Z0), 2 * Z0 / (resistance + 2 * Z0)
 
 
+def l_pad(series, shunt):
+    """S11, S21, S22 of a series resistor at port 1 and a shunt resistor at port 2."""
+    a, b, c, d = 1 + series / shunt, series, 1 / shunt, 1.0
+    denominator = a + b / Z0 + c * Z0 + d
+    s11 = (a + b / Z0 - c * Z0 - d) / denominator
+    s22 = (-a + b / Z0 - c * Z0 + d) / denominator
+    return s11, 2 / denominator, s22
+
+
 # -- Known answers ------------------------------------------------------------
 
 def test_tee_attenuator(tmp_path, run_post):
@@ -64,6 +77,8 @@ def test_tee_attenuator(tmp_path, run_post):
     assert figures["k_min"] == pytest.approx((1 + 0.0625) / (2 * 0.25), abs=1e-4)
     assert figures["delta_max"] == pytest.approx(0.25, abs=1e-5)
     assert figures["s11_db"] < -150
+    assert figures["s22_db"] < -150
+    assert figures["s21_band_db"] == pytest.approx(20 * math.log10(0.5), abs=TOL)
     assert figures["bw_ghz"] == pytest.approx(10.0)
 
 
@@ -74,9 +89,27 @@ def test_series_resistor(tmp_path, run_post):
     status, figures, _ = run_post("sparams", tmp_path)
     assert status == 0
     assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=TOL)
+    assert figures["s22_db"] == pytest.approx(20 * math.log10(1 / 3), abs=TOL)
     assert figures["s21_db"] == pytest.approx(20 * math.log10(2 / 3), abs=TOL)
+    assert figures["s21_band_db"] == pytest.approx(20 * math.log10(2 / 3), abs=TOL)
     assert figures["delta_max"] == pytest.approx(1 / 3, abs=1e-5)
     assert figures["k_min"] == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_l_pad_output_match(tmp_path, run_post, reverse):
+    # 100 ohm in series, then 50 ohm to ground: S11 = 3/7, S21 = 2/7, S22 = -1/7.
+    s11, s21, s22 = l_pad(100.0, 50.0)
+    assert (s11, s21, s22) == pytest.approx((3 / 7, 2 / 7, -1 / 7))
+    if reverse:
+        s11, s22 = s22, s11
+    write_ports(tmp_path, GRID, constant(s11), constant(s21), constant(s21), constant(s22))
+
+    status, figures, _ = run_post("sparams", tmp_path)
+    assert status == 0
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(abs(s11)), abs=TOL)
+    assert figures["s22_db"] == pytest.approx(20 * math.log10(abs(s22)), abs=TOL)
+    assert figures["s21_band_db"] == pytest.approx(20 * math.log10(2 / 7), abs=TOL)
 
 
 def test_wrong_conventions_miss_by_far_more_than_tolerance(tmp_path, run_post):
@@ -146,6 +179,48 @@ def test_worst_match_at_either_band_edge(tmp_path, run_post, match_db, worst):
     status, figures, _ = run_post("sparams", tmp_path)
     assert status == 0
     assert figures["s11_db"] == pytest.approx(worst, abs=TOL)
+
+
+@pytest.mark.parametrize("gain_db, worst", [
+    (lambda ghz: 20 - 10 * ghz, 20 - 10 * 2.2),
+    (lambda ghz: -4 + 10 * ghz, -4 + 10 * 0.3),
+])
+def test_least_gain_at_either_band_edge(tmp_path, run_post, gain_db, worst):
+    # Neither edge is a point of the log grid, and the next point inside lies
+    # 0.06 dB (0.3 GHz) or 0.27 dB (2.2 GHz) away, so the edges must be interpolated.
+    assert not np.isclose(LOG, 0.3e9, rtol=1e-3).any()
+    assert not np.isclose(LOG, 2.2e9, rtol=1e-3).any()
+    s21 = 10 ** (gain_db(LOG / 1e9) / 20)
+    write_ports(tmp_path, LOG, constant(0.1, LOG), s21, constant(0.01, LOG), constant(0.1, LOG))
+
+    status, figures, _ = run_post("sparams", tmp_path)
+    assert status == 0
+    assert figures["s21_band_db"] == pytest.approx(worst, abs=TOL)
+
+
+def test_least_gain_inside_band(tmp_path, run_post):
+    # A notch of 3 dB at 1.4 GHz, on a grid point, below flat 12 dB.
+    gain_db = 12 - 3 * np.exp(-((GRID - 1.4e9) / 0.1e9) ** 2)
+    write_ports(tmp_path, GRID, constant(0.1), 10 ** (gain_db / 20), constant(0.01), constant(0.1))
+
+    status, figures, _ = run_post("sparams", tmp_path)
+    assert status == 0
+    assert figures["s21_band_db"] == pytest.approx(9.0, abs=TOL)
+    assert figures["s21_db"] == pytest.approx(12 - 3 * math.exp(-16), abs=TOL)
+
+
+@pytest.mark.parametrize("match_db, worst", [
+    (lambda ghz: -30 + 10 * ghz, -30 + 10 * 2.2),
+    (lambda ghz: -4 - 10 * ghz, -4 - 10 * 0.3),
+])
+def test_worst_output_match_at_either_band_edge(tmp_path, run_post, match_db, worst):
+    s22 = 10 ** (match_db(LOG / 1e9) / 20)
+    write_ports(tmp_path, LOG, constant(0.05, LOG), constant(3.0, LOG), constant(0.01, LOG), s22)
+
+    status, figures, _ = run_post("sparams", tmp_path)
+    assert status == 0
+    assert figures["s22_db"] == pytest.approx(worst, abs=TOL)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(0.05), abs=TOL)
 
 
 def test_touchstone_written(tmp_path, run_post):
@@ -221,7 +296,26 @@ def test_unilateral_network_fails_on_k(tmp_path, run_post):
 def test_command_line(good_ports, run_cli):
     status, figures, _ = run_cli("sparams", good_ports)
     assert status == 0
-    assert list(figures) == ["s21_db", "s11_db", "k_min", "delta_max", "bw_ghz"]
+    assert list(figures) == ["s21_db", "s11_db", "k_min", "delta_max", "bw_ghz",
+                             "s21_band_db", "s22_db"]
     (good_ports / "sp_port1.txt").unlink()
     status, figures, reason = run_cli("sparams", good_ports)
     assert status == 1 and figures == {} and len(reason.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("damage", ["missing port file", "text row"])
+def test_command_line_failure_prints_no_figures(good_ports, damage):
+    if damage == "missing port file":
+        (good_ports / "sp_port2.txt").unlink()
+    else:
+        path = good_ports / "sp_port2.txt"
+        lines = path.read_text().splitlines()
+        lines[300] = " 3.0e+09 ringing ringing 0.0 0.0"
+        path.write_text("\n".join(lines) + "\n")
+
+    result = subprocess.run([sys.executable, "-m", "post.sparams", str(good_ports)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sp_port2.txt" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert not (good_ports / "lna.s2p").exists()

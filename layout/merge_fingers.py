@@ -1,0 +1,294 @@
+# -----------------------------------------------------------------------------
+# merge_fingers.py  Parallel MOS fingers of an extracted netlist merged
+# -----------------------------------------------------------------------------
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from post.common import spice_number  # noqa: E402
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+SUMMED     = ("w", "as", "ad", "ps", "pd")
+SWAPPED    = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+SHORTEST   = {"x": 3, "m": 3, "c": 4, "r": 4, "d": 4, "q": 5, "l": 4}
+PARAMETER  = re.compile(r"([a-z_][a-z0-9_]*)=(\S+)", re.IGNORECASE)
+EXPRESSION = re.compile(r"\{.*\}|'.*'")
+UNITS      = {"w": (1e-6, "u"), "ps": (1e-6, "u"), "pd": (1e-6, "u"),
+              "as": (1e-12, "p"), "ad": (1e-12, "p")}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass
+class Statement:
+    number: int                         # first line, for messages
+    lines: list                         # physical lines as read
+    text: str = ""                      # logical line, continuations joined
+
+    def add(self, line):
+        self.lines.append(line)
+        self.text += " " + line.lstrip()[1:]
+
+
+@dataclass
+class Transistor:
+    statement: Statement
+    name: str
+    nets: list                          # drain, gate, source, bulk
+    model: str
+    parameters: dict                    # name in lower case -> text, in order
+    fingers_key: str                    # ng on a subcircuit, nf on an M card
+    merged: list = field(default_factory=list)
+
+
+# -- Numbers ------------------------------------------------------------------
+
+def number(text, what, statement):
+    try:
+        value = spice_number(text)
+    except ValueError:
+        raise NetlistError(f"line {statement.number}: cannot read {what}={text}") from None
+    if not math.isfinite(value):
+        raise NetlistError(f"line {statement.number}: cannot read {what}={text}")
+    return value
+
+
+def fingers(device):
+    text = device.parameters.get(device.fingers_key, "1")
+    value = number(text, device.fingers_key, device.statement)
+    if value < 1 or value != int(value):
+        raise NetlistError(f"line {device.statement.number}: {device.fingers_key}={text} is not a whole number of fingers")
+    return int(value)
+
+
+def format_number(value, key):
+    scale, suffix = UNITS[key]
+    return f"{value / scale:.9g}{suffix}"
+
+
+def number_key(text):
+    # Compare numbers by value, so that 0.13u and 130n are the same length.
+    try:
+        return f"{spice_number(text):.6g}"
+    except ValueError:
+        return text.lower()
+
+
+# -- Reading ------------------------------------------------------------------
+
+def statements(text):
+    """Physical lines grouped into statements and comments, in order."""
+    items = []
+    last = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if last is None:
+                raise NetlistError(f"line {number}: a continuation with no line before it")
+            last.add(line)
+            continue
+        item = Statement(number, [line], stripped)
+        items.append(item)
+        if stripped and not stripped.startswith("*"):
+            last = item
+    return items
+
+
+def code_of(text):
+    # Inline comments end a card in ngspice ($ or ; after a blank).
+    return re.split(r"\s[$;]", text, maxsplit=1)[0].strip()
+
+
+def split_card(statement):
+    """Name, nodes, model and parameters of a device card."""
+    text = re.sub(r"\s*=\s*", "=", code_of(statement.text))
+    tokens = text.split()
+    first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    head, tail = tokens[:first], tokens[first:]
+
+    parameters = {}
+    for token in tail:
+        match = PARAMETER.fullmatch(token)
+        if not match:
+            raise NetlistError(f"line {statement.number}: cannot read the parameter {token!r}")
+        key, value = match.group(1).lower(), match.group(2)
+        if not EXPRESSION.fullmatch(value):
+            number(value, key, statement)
+        parameters[key] = value
+    return head, parameters
+
+
+def parse_device(statement):
+    head, parameters = split_card(statement)
+    letter = head[0][0].lower() if head else ""
+    if letter not in SHORTEST or len(head) < SHORTEST[letter]:
+        raise NetlistError(f"line {statement.number}: cannot read the device line {code_of(statement.text)!r}")
+    name = head[0]
+
+    if letter == "x":
+        model = head[-1].lower()
+        if model not in MOS_MODELS:
+            if any(token.lower() in MOS_MODELS for token in head[1:-1]):
+                raise NetlistError(f"line {statement.number}: {name} has a MOS model among its terminals")
+            return None
+        nets, fingers_key = head[1:-1], "ng"
+    elif letter == "m":
+        model, nets, fingers_key = head[-1].lower(), head[1:-1], "nf"
+    else:
+        if letter in "cr":
+            if len(head) != 4:
+                raise NetlistError(f"line {statement.number}: cannot read the device line {code_of(statement.text)!r}")
+            number(head[3], "value", statement)
+        return None
+
+    if len(nets) != 4:
+        raise NetlistError(f"line {statement.number}: {name} has {len(nets)} terminals, a MOS device has 4")
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"line {statement.number}: {name} has no {key}")
+    device = Transistor(statement, name, [net.lower() for net in nets], model, parameters, fingers_key)
+    for key in ("w", "l", *SUMMED):
+        if key in parameters:
+            number(parameters[key], key, statement)
+    fingers(device)
+    return device
+
+
+def group_key(device, scope):
+    drain, gate, source, bulk = device.nets
+    finger_width = number(device.parameters["w"], "w", device.statement) / fingers(device)
+    others = tuple((key, number_key(value)) for key, value in sorted(device.parameters.items())
+                   if key not in SUMMED and key != device.fingers_key)
+    present = tuple(key for key in SUMMED if key in device.parameters)
+    # Fingers of unequal width stay apart because the model spreads w evenly over ng.
+    return (scope, device.statement.text[0].lower(), device.model, gate, bulk,
+            frozenset((drain, source)), f"{finger_width:.6g}", others, present)
+
+
+def read_netlist(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the file ({error.strerror})") from None
+    items = statements(text)
+
+    scope = 0
+    subcircuits = 0
+    depth = 0
+    groups = {}
+    devices = []
+    for item in items:
+        code = code_of(item.text)
+        if not code or code.startswith("*"):
+            continue
+        word = code.split()[0].lower()
+        if word == ".subckt":
+            subcircuits += 1
+            depth += 1
+            scope += 1
+            continue
+        if word == ".ends":
+            if depth == 0:
+                raise NetlistError(f"line {item.number}: .ends with no .subckt")
+            depth -= 1
+            scope += 1
+            continue
+        if word.startswith("."):
+            continue
+
+        device = parse_device(item)
+        if device is None:
+            continue
+        key = group_key(device, scope)
+        if key in groups:
+            groups[key].merged.append(device)
+        else:
+            groups[key] = device
+            devices.append(device)
+
+    if subcircuits == 0:
+        raise NetlistError("no .subckt in the file")
+    if depth != 0:
+        raise NetlistError("the file ends inside a .subckt")
+    return items, devices
+
+
+# -- Merging ------------------------------------------------------------------
+
+def merged_card(device):
+    drain = device.nets[0]
+    totals = {key: number(device.parameters[key], key, device.statement)
+              for key in SUMMED if key in device.parameters}
+    count = fingers(device)
+    for other in device.merged:
+        swapped = other.nets[0] != drain
+        for key in totals:
+            source_key = SWAPPED[key] if swapped and key in SWAPPED else key
+            totals[key] += number(other.parameters[source_key], source_key, other.statement)
+        count += fingers(other)
+
+    parameters = {}
+    for key, value in device.parameters.items():
+        if key in totals:
+            value = format_number(totals[key], key)
+        elif key == device.fingers_key:
+            value = str(count)
+        parameters[key] = value
+        if key == "w" and device.fingers_key not in device.parameters:
+            parameters[device.fingers_key] = str(count)
+
+    head = code_of(device.statement.text).split()[:6]
+    return " ".join(head + [f"{key}={value}" for key, value in parameters.items()])
+
+
+def merge(items, devices):
+    removed = {id(other.statement) for device in devices for other in device.merged}
+    rewritten = {id(device.statement): merged_card(device) for device in devices if device.merged}
+
+    lines = []
+    for item in items:
+        if id(item) in removed:
+            continue
+        if id(item) in rewritten:
+            lines.append(rewritten[id(item)])
+        else:
+            lines.extend(item.lines)
+    return lines
+
+
+# -- Command line -------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="merge_fingers.py",
+                                     description="Merge the parallel MOS fingers of an extracted netlist.")
+    parser.add_argument("input", type=Path)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args(argv)
+
+    try:
+        items, devices = read_netlist(args.input)
+        lines = merge(items, devices)
+    except NetlistError as error:
+        reason = " ".join(str(error).split())
+        print(f"merge_fingers.py: {args.input}: {reason}", file=sys.stderr)
+        return 1
+
+    before = sum(1 + len(device.merged) for device in devices)
+    header = (f"* Generated by layout/merge_fingers.py from {args.input}, "
+              f"{before} MOS fingers merged into {len(devices)} devices")
+    try:
+        args.output.write_text("\n".join([header, *lines]) + "\n")
+    except OSError as error:
+        print(f"merge_fingers.py: cannot write {args.output}: {error.strerror}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
