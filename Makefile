@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := op sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep gds clean
+.PHONY: all setup results table test pytest signoff lg_sweep gds extracted crossings clean
 
 all: results
 
@@ -28,7 +28,7 @@ table:
 	    tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
 	done
 
-test: setup pytest signoff
+test: setup extracted pytest signoff
 	@echo
 	@echo "Open items (signoff/pending)"
 	@cat signoff/pending
@@ -62,6 +62,19 @@ gds: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py -rd out=$@
+
+# Magic's netlist with parallel fingers merged, which the benches simulate
+extracted: build/extracted/lna_core.merged.spice
+
+build/extracted/lna_core.merged.spice: build/gds/lna_core.gds layout/merge_fingers.py $(wildcard spice/lna_*.spice)
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+
+# sp and startup at every crossing of the ranges, outside CI
+CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)
+crossings: extracted
+	signoff sim sweeps/crossings.toml sp startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings
+	@cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build

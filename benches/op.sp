@@ -1,11 +1,12 @@
 lna operating point
 * ----------------------------------------------------------------------------
-* op.sp    bias point, saturation margins and stage gains
+* op.sp    bias point, saturation margins and gm R products
 * ----------------------------------------------------------------------------
 * Margins are Vds less the model's saturation voltage (vdss), in volts, with
-* the signs of the PMOS devices taken off. The stage gains are read at 1 GHz
-* with the 50 ohm source and load in place, the follower's at the load.
-* Device names hold on the schematic only, since extraction renumbers them.
+* the signs of the PMOS devices taken off. Device names hold on the schematic
+* only, so this bench runs in the schematic configuration. A bench-only rsil
+* unit, equal to those of Rf, Rc and RL, reads the unit's resistance at the
+* corner for the gm R products.
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
 
@@ -15,39 +16,54 @@ RS emf p1 50
 RLOAD p2 0 50
 XLNA p1 p2 vdd 0 lna
 
+* unit resistor probe
+XRU ru 0 0 rsil w=2u l=10u
+IRU 0 ru dc 1m
+
 .control
 op
 
 * matching stage
 let id1_ma     = @n.xlna.xcore.xmatch.xm1.nsg13_lv_nmos[ids] * 1e3
 let gm1_ms     = @n.xlna.xcore.xmatch.xm1.nsg13_lv_nmos[gm] * 1e3
+let m1_margin  = @n.xlna.xcore.xmatch.xm1.nsg13_lv_nmos[vds] - @n.xlna.xcore.xmatch.xm1.nsg13_lv_nmos[vdss]
+let m1c_margin = @n.xlna.xcore.xmatch.xm1c.nsg13_lv_nmos[vds] - @n.xlna.xcore.xmatch.xm1c.nsg13_lv_nmos[vdss]
 let m2_margin  = abs(@n.xlna.xcore.xmatch.xm2.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xmatch.xm2.nsg13_lv_pmos[vdss])
 let y_v        = v(xlna.y)
 
-* sensing cascode
+* sensing cascode and bleed
 let id3_ma     = @n.xlna.xcore.xsense.xm3.nsg13_lv_nmos[ids] * 1e3
 let gm3_ms     = @n.xlna.xcore.xsense.xm3.nsg13_lv_nmos[gm] * 1e3
 let gm3_id     = gm3_ms / id3_ma
 let m3_margin  = @n.xlna.xcore.xsense.xm3.nsg13_lv_nmos[vds] - @n.xlna.xcore.xsense.xm3.nsg13_lv_nmos[vdss]
 let m4_margin  = @n.xlna.xcore.xsense.xm4.nsg13_lv_nmos[vds] - @n.xlna.xcore.xsense.xm4.nsg13_lv_nmos[vdss]
+let id5_ma     = abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[ids]) * 1e3
+let gm5_ms     = @n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[gm] * 1e3
+let m5_margin  = abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[vdss])
 
 * combiner and follower
-let id5_ma     = abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[ids]) * 1e3
-let m5_margin  = abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xcomb.xm5.nsg13_lv_pmos[vdss])
 let id6_ma     = @n.xlna.xcore.xcomb.xm6.nsg13_lv_nmos[ids] * 1e3
 let m7_margin  = @n.xlna.xcore.xcomb.xm7.nsg13_lv_nmos[vds] - @n.xlna.xcore.xcomb.xm7.nsg13_lv_nmos[vdss]
 let z_v        = v(xlna.z)
 let rl_drop_v  = v(vdd) - v(xlna.z)
 let out_v      = v(xlna.out)
 
-print id1_ma gm1_ms m2_margin y_v
-print id3_ma gm3_ms gm3_id m3_margin m4_margin
-print id5_ma m5_margin id6_ma m7_margin z_v rl_drop_v out_v
+* gm R products, Rf 10 units, RL 6, Rc 3
+let unit_ohm     = v(ru) / 1m
+let gm1_rf       = gm1_ms * 1e-3 * 10 * unit_ohm
+let gm3_rl       = gm3_ms * 1e-3 * 6 * unit_ohm
+let cancel_ratio = (gm3_ms + gm5_ms) * 1e-3 * 3 * unit_ohm / (1 + 10 * unit_ohm / 50)
+
+print id1_ma gm1_ms m1_margin m1c_margin m2_margin y_v
+print id3_ma gm3_ms gm3_id m3_margin m4_margin id5_ma gm5_ms m5_margin
+print id6_ma m7_margin z_v rl_drop_v out_v
+print unit_ohm gm1_rf gm3_rl cancel_ratio
 
 * stage gains at 1 GHz
 ac lin 1 1g 1g
 let a1            = mag(v(xlna.y) / v(xlna.g))
+let z_over_g      = mag(v(xlna.z) / v(xlna.g))
 let follower_gain = mag(v(p2) / v(xlna.fg))
-print a1 follower_gain
+print a1 z_over_g follower_gain
 .endc
 .end

@@ -4,6 +4,7 @@ lna sp bench
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_bias.spice
 
 * supply
 VDD vdd 0 {vdd}

@@ -6,9 +6,10 @@
 * matching device and its cascode
 * 5 mA in 5 um fingers; half the earlier width keeps G's capacitance low
 XM1 Y1 G VSS VSS sg13_lv_nmos w=200u l=0.13u ng=40
-* The cascode shares VCAS with M4, so M1 sits near 0.3 V of Vds. It lifts
-* M1's output resistance (A1 near 8) and removes Cgd's Miller share at G.
-XM1C Y VCAS Y1 VSS sg13_lv_nmos w=200u l=0.13u ng=40
+* The cascode shares VCAS with M4 and lifts M1's output resistance (A1 near
+* 7.7 at tt) and removes Cgd's Miller share at G. At 300 um it leaves M1
+* 40 to 95 mV above saturation, and a wider one loads Y and raises S11 at ss_hot.
+XM1C Y VCAS Y1 VSS sg13_lv_nmos w=300u l=0.13u ng=40
 
 * current-source load
 * L = 0.2 um for output resistance; width keeps its Vdsat near 0.2 V at ss_cold
