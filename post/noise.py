@@ -81,14 +81,22 @@ def matching_devices(devices, gate, drain, width):
     return [device["name"] for device in chosen]
 
 
+def check_cut(devices, net):
+    # ngspice makes a new dangling node for an unknown net, so a cut that
+    # misses the circuit would leave the cancellation figure at 0 dB.
+    if not any(net in (device["drain"], device["source"]) for device in devices):
+        raise ValueError(f"the cut net {net} is no MOS diffusion in the listing")
+
+
 def device_noise(entries, names, path):
     return math.sqrt(sum(entry(entries, "onoise_" + name, path) ** 2 for name in names))
 
 
-def figures(rundir, gate, drain, resistor, width, celsius):
-    listing = rundir / "listing.txt"
+def figures(rundir, gate, drain, cut, resistor, width, celsius):
     closed_path, open_path = rundir / "noise.txt", rundir / "noise_open.txt"
-    names = matching_devices(read_mos(listing), gate.lower(), drain.lower(), width)
+    devices = read_mos(rundir / "listing.txt")
+    names = matching_devices(devices, gate.lower(), drain.lower(), width)
+    check_cut(devices, cut.lower())
     closed, opened = read_noise(closed_path), read_noise(open_path)
 
     total = entry(closed, "onoise_spectrum", closed_path)
@@ -119,6 +127,7 @@ def measure(argv):
     parser.add_argument("rundir", type=Path)
     parser.add_argument("--gate", required=True)
     parser.add_argument("--drain", required=True)
+    parser.add_argument("--cut", required=True)
     parser.add_argument("--source-resistor", required=True)
     parser.add_argument("--width", type=float, required=True)
     parser.add_argument("--temp", type=float)
@@ -138,7 +147,7 @@ def measure(argv):
     if not args.width > 0:
         raise ValueError("--width must be positive")
 
-    return figures(args.rundir, args.gate, args.drain, args.source_resistor, args.width, celsius)
+    return figures(args.rundir, args.gate, args.drain, args.cut, args.source_resistor, args.width, celsius)
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ import pytest
 from conftest import CASES
 
 WIDTH = 20e-6
-ARGS  = ["--gate", "xlna.g", "--drain", "xlna.xcore.y", "--source-resistor", "rs"]
+ARGS  = ["--gate", "xlna.g", "--drain", "xlna.xcore.y", "--cut", "xlna.xcore.a", "--source-resistor", "rs"]
 
 # Matching fingers in the stored case, closed and open: rss 5e-11 and 1e-10 V/sqrt(Hz).
 MATCHING      = math.sqrt(2e-11 ** 2 + 2e-11 ** 2 + 4e-11 ** 2 + 1e-11 ** 2)
@@ -146,9 +146,17 @@ def test_source_above_total(rundir, run_post):
 
 
 def test_missing_source_entry(rundir, run_post):
-    status, _, reason = run_post("noise", rundir, *ARGS[:4], "--source-resistor", "rsrc",
+    status, _, reason = run_post("noise", rundir, *ARGS[:6], "--source-resistor", "rsrc",
                                  "--width", WIDTH, "--temp", 27)
     assert status == 1 and "onoise_rsrc" in reason
+
+
+@pytest.mark.parametrize("cut", ["xlna.xcore.nowhere", "xlna.g"])
+def test_cut_net_not_on_a_diffusion(rundir, run_post, cut):
+    args = list(ARGS)
+    args[args.index("--cut") + 1] = cut
+    status, _, reason = run_post("noise", rundir, *args, "--width", WIDTH, "--temp", 27)
+    assert status == 1 and cut in reason
 
 
 @pytest.mark.parametrize("name", ["listing.txt", "noise.txt", "noise_open.txt"])
