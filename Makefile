@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := op sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep gds extracted crossings clean
+.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings clean
 
 all: results
 
@@ -28,7 +28,7 @@ table:
 	    tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
 	done
 
-test: setup extracted pytest signoff
+test: setup extracted rules pytest signoff
 	@echo
 	@echo "Open items (signoff/pending)"
 	@cat signoff/pending
@@ -69,6 +69,15 @@ extracted: build/extracted/lna_core.merged.spice
 build/extracted/lna_core.merged.spice: build/gds/lna_core.gds layout/merge_fingers.py $(wildcard spice/lna_*.spice)
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+
+# The project's own LU.b and wide-metal counts on the drawn core. signoff
+# takes no figure from a command that reads no netlist, so this stands in
+# for the rows lu_b and wide_space of lna_core.toml.
+rules: build/gds/lna_core.gds
+	$(PYTHON) layout/rules.py $< --top lna_core > build/rules.txt
+	@cat build/rules.txt
+	@grep -qx 'lu_b_violations = 0' build/rules.txt && grep -qx 'wide_space_violations = 0' build/rules.txt \
+	    || { echo "rules: the drawn core breaks LU.b or the wide-metal spacing" >&2; exit 1; }
 
 # sp and startup at every crossing of the ranges, outside CI
 CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)

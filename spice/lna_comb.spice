@@ -4,8 +4,9 @@
 .subckt lna_comb G Y Z YC FG OUT VDD VSS VBP VBN
 
 * feed-forward branch from Y
-* about 9.6 pF, so the branch is resistive down to 300 MHz
-XCC Y YC cap_cmim w=80u l=80u
+* two units, about 9.6 pF, so the branch is resistive down to 300 MHz
+XCC1 Y YC cap_cmim w=40u l=80u
+XCC2 Y YC cap_cmim w=40u l=80u
 * three matched units, 119 ohm, near (1 + Rf/Rs)/(gm3 + gm5) at tt
 XRC1 YC RC1 VSS rsil w=2u l=10u
 XRC2 RC1 RC2 VSS rsil w=2u l=10u
@@ -56,14 +57,5 @@ XRG14 RG13 FG VSS rsil w=0.5u l=25u
 XM6 VDD FG OUT VSS sg13_lv_nmos w=400u l=0.13u ng=40
 * sinks about 6 mA, keeps 0.1 V above its Vdsat at OUT
 XM7 OUT VBN VSS VSS sg13_lv_nmos w=270u l=0.13u ng=54
-
-* wire loads, removed once extracted
-* Z: 150 um joining Rc, RL, M4, M5 and Cf
-* YC, FG: short links between a capacitor and its resistor
-* OUT: 100 um from M6 and M7 to the core edge
-CWZ  Z   VSS 35f
-CWYC YC  VSS 20f
-CWFG FG  VSS 20f
-CWO  OUT VSS 25f
 
 .ends lna_comb

@@ -28,10 +28,4 @@ XRF8 RF7 RF8 VSS rsil w=2u l=10u
 XRF9 RF8 RF9 VSS rsil w=2u l=10u
 XRF10 RF9 G VSS rsil w=2u l=10u
 
-* wire loads, removed once extracted
-* G: 120 um strap from the pad side to M1, M3's coupling cap and Rf
-* Y: 100 um from M1's drain row to M2, Rf and the combiner's Cc
-CWG G VSS 30f
-CWY Y VSS 25f
-
 .ends lna_match

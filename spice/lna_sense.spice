@@ -4,8 +4,10 @@
 .subckt lna_sense G Z SC GS VSS VBS VCAS
 
 * input coupling and gate bias
-* about 9.6 pF, so M3 sees about 0.9 of v(G)
-XCS G GS cap_cmim w=80u l=80u
+* two 40 um by 80 um units, about 9.6 pF, so M3 sees about 0.9 of v(G); one
+* 80 um square is above the kit's largest MIM
+XCS1 G GS cap_cmim w=40u l=80u
+XCS2 G GS cap_cmim w=40u l=80u
 * ten bias units of 0.5 um by 25 um, about 3.7 kOhm, far above the source
 * impedance at 300 MHz
 XRB1 GS RB1 VSS rsil w=0.5u l=25u
@@ -26,11 +28,5 @@ XM3 SC GS VSS VSS sg13_lv_nmos w=580u l=0.13u ng=58
 * cascode
 * smaller than M3 to keep the capacitance at Z low, same finger count
 XM4 Z VCAS SC VSS sg13_lv_nmos w=273u l=0.13u ng=58
-
-* wire loads, removed once extracted
-* GS: 40 um from Cs to M3's gate strap
-* SC: 30 um between the M3 and M4 rows
-CWGS GS VSS 20f
-CWSC SC VSS 20f
 
 .ends lna_sense
