@@ -375,8 +375,10 @@ x0 = rp_vbp[2] - 1.08
 rect("Metal1", x0, VBP_BUS[0], rp_vbp[2], rp_vbp[3])
 stack(x0, VBP_BUS[0], rp_vbp[2], VBP_BUS[1], 0, 3)
 
-# SC: M3 drain to M4 source
-rect("Metal2", m4["source"][0], m3["drain"][3] - 0.2, m4["source"][2], m4["source"][1] + 0.2)
+# SC: M3 drain to M4 source, over the span the two rows share
+sc = (max(m3["drain"][0], m4["source"][0]), m3["drain"][3] - 0.2,
+      min(m3["drain"][2], m4["source"][2]), m4["source"][1] + 0.2)
+rect("Metal2", *sc)
 
 # GS: M3 gates, Rb, and the bottom plate of Cs
 stack(*m3["pad"], 0, 2)
@@ -457,7 +459,7 @@ PORTS = [
     ("VBS",  "Metal1", middle(rb_vbs)),
     ("Y",    "Metal3", (m1c["drain"][2] - 1.2, 30.0)),
     ("Z",    "Metal4", (100.0, sum(Z_BUS) / 2)),
-    ("SC",   "Metal2", (middle(m4["source"])[0], m3["drain"][3] + 0.45)),
+    ("SC",   "Metal2", (middle(sc)[0], m3["drain"][3] + 0.45)),
     ("GS",   "Metal3", (middle(m3["pad"])[0], 30.0)),
     ("YC",   "Metal4", (100.0, sum(YC_BUS) / 2)),
     ("FG",   "Metal3", (middle(m6["pad"])[0], 30.0)),
