@@ -4,14 +4,20 @@
 .subckt lna RFIN RFOUT VDD VSS
 
 * input coupling and gate peaking
-* about 34 pF, 16 ohm at 300 MHz
-XCIN RFIN X cap_cmim w=150u l=150u
+* four 75 um units (the kit's largest MIM), about 34 pF, 16 ohm at 300 MHz
+XCIN1 RFIN X cap_cmim w=75u l=75u
+XCIN2 RFIN X cap_cmim w=75u l=75u
+XCIN3 RFIN X cap_cmim w=75u l=75u
+XCIN4 RFIN X cap_cmim w=75u l=75u
 XLG X G lna_lg lg=1.7n
 
 XCORE G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 lna_core
 XBIAS VDD VSS VBP VBN VCAS VBS lna_bias
 
 * output coupling
-XCOUT OUT RFOUT cap_cmim w=115u l=115u
+* three 75 um units, about 25 pF
+XCOUT1 OUT RFOUT cap_cmim w=75u l=75u
+XCOUT2 OUT RFOUT cap_cmim w=75u l=75u
+XCOUT3 OUT RFOUT cap_cmim w=75u l=75u
 
 .ends lna

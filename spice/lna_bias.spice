@@ -18,6 +18,10 @@ XMC1 NR VC D1 VSS sg13_lv_nmos w=15u l=0.13u ng=2
 XMC2 BP VC D2 VSS sg13_lv_nmos w=120u l=0.13u ng=16
 XMP6 VC BP VDD VDD sg13_lv_pmos w=2.75u l=0.20u ng=1
 XMVC VC VC VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+* A trickle of about 1 uA keeps VC near the cascodes' threshold while the
+* reference is off. Without it a state with NR high, VC near 0.39 V and the
+* start-up let go held the reference below 1 uA at ss_cold in some samples.
+XMP8 VC VSS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
 * 132.5 squares, about 930 ohm, for 110 uA at tt
 XRB NS VSS VSS rsil w=2u l=265u
 
@@ -37,10 +41,12 @@ XM4C BC BC NC VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
 XRCAS NC VSS VSS rsil w=1u l=950u
 
 * sensing-device gate, low-voltage cascode replica
-* M3 and M4 at 1/58 of the core widths, so VBS holds M3's density at its real Vds
-XMP4 BS BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
-XM4R BS BC NB VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
-XM3R NB BS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
+* M3 and M4 at 1/19 of the core widths in three core fingers each, so VBS
+* holds M3's density at its real Vds; 1/58 left S21 at 10.85 dB in one
+* mismatch sample of a slow crossing
+XMP4 BS BP VDD VDD sg13_lv_pmos w=16.5u l=0.20u ng=3
+XM4R BS BC NB VSS sg13_lv_nmos w=14.1u l=0.13u ng=3
+XM3R NB BS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=3
 
 * sink gate
 * M7 at 1/54 of its width
@@ -48,15 +54,16 @@ XMP5 BN BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XM7R BN BN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 
 * output filters
-* about 2 kOhm into 10 to 20 pF; RF on M2's and M5's gates would otherwise
-* reach VBP through Cgd and move the load currents
+* About 2 kOhm into 8 to 17 pF, in MIM units of 75 um (the kit's largest).
+* RF on M2's gate would otherwise reach VBP through Cgd and move I1.
 XRFP BP VBP VSS rsil w=1u l=280u
-XCFP VBP VDD cap_cmim w=115u l=115u
+XCFP1 VBP VDD cap_cmim w=75u l=75u
+XCFP2 VBP VDD cap_cmim w=75u l=75u
 XRFN BN VBN VSS rsil w=1u l=280u
-XCFN VBN VSS cap_cmim w=80u l=80u
+XCFN VBN VSS cap_cmim w=75u l=75u
 XRFC BC VCAS VSS rsil w=1u l=280u
-XCFC VCAS VSS cap_cmim w=80u l=80u
+XCFC VCAS VSS cap_cmim w=75u l=75u
 XRFS BS VBS VSS rsil w=1u l=280u
-XCFS VBS VSS cap_cmim w=80u l=80u
+XCFS VBS VSS cap_cmim w=75u l=75u
 
 .ends lna_bias
