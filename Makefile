@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
-BENCHES := op sp noise p1db startup function power rsil_noise
+BENCHES := sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings clean
@@ -14,19 +14,16 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # one corner of every bench, then its table
-results: setup
-	@set -e; for bench in $(BENCHES); do \
-	    signoff sim signoff/lna.toml $$bench --corner $(CORNER); \
-	done
+results: setup extracted
+	signoff sim signoff/lna.toml $(BENCHES) --corner $(CORNER) --out build/results/lna
+	signoff sim signoff/lna_schematic.toml op --corner $(CORNER) --out build/results/op
 	@$(MAKE) --no-print-directory table
 
-# the tables of the last runs, under one header
+# the last runs' tables, rows named; op is on the schematic
 table:
-	@printf '\nResults at $(CORNER), schematic\n\n'
-	@head -n 2 build/signoff/lna.sim.sp/spec/table.md
-	@for bench in $(BENCHES); do \
-	    tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; \
-	done
+	@printf '\nResults at $(CORNER), extracted core (op: schematic)\n\n'
+	@$(PYTHON) -m post.results signoff/lna.toml=build/results/lna/spec/table.md \
+	    signoff/lna_schematic.toml=build/results/op/spec/table.md
 
 test: setup extracted rules pytest signoff
 	@echo
@@ -50,6 +47,7 @@ lg_sweep:
 	    git ls-files | tar cf - -T - | tar xf - -C $$dir; \
 	    sed -i "s/lna_lg lg=1.7n/lna_lg lg=$$lg/" $$dir/spice/lna.spice; \
 	    grep -q "lna_lg lg=$$lg" $$dir/spice/lna.spice; \
+	    $(MAKE) --no-print-directory -C $$dir extracted >/dev/null; \
 	    for corner in tt ss_hot; do \
 	        (cd $$dir && signoff sim signoff/lna.toml sp --corner $$corner | head -n 1 | sed "s/^/Lg $$lg: /"); \
 	    done; \
@@ -79,11 +77,13 @@ rules: build/gds/lna_core.gds
 	@grep -qx 'lu_b_violations = 0' build/rules.txt && grep -qx 'wide_space_violations = 0' build/rules.txt \
 	    || { echo "rules: the drawn core breaks LU.b or the wide-metal spacing" >&2; exit 1; }
 
-# sp and startup at every crossing of the ranges, outside CI
+# sp and startup on the extracted core, and op on the schematic, at every
+# crossing of the ranges, outside CI
 CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)
 crossings: extracted
-	signoff sim sweeps/crossings.toml sp startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings
-	@cat build/crossings/spec/table.md
+	signoff sim sweeps/crossings.toml sp startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna
+	signoff sim sweeps/crossings_schematic.toml op --corner $(CROSSINGS) -j 4 --out build/crossings/op
+	@cat build/crossings/lna/spec/table.md build/crossings/op/spec/table.md
 
 clean:
 	rm -rf build
