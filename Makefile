@@ -81,9 +81,12 @@ rules: build/gds/lna_core.gds
 # crossing of the ranges, outside CI
 CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)
 crossings: extracted
-	signoff sim sweeps/crossings.toml sp startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna
-	signoff sim sweeps/crossings_schematic.toml op --corner $(CROSSINGS) -j 4 --out build/crossings/op
-	@cat build/crossings/lna/spec/table.md build/crossings/op/spec/table.md
+	@status=0; \
+	signoff sim sweeps/crossings.toml sp startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna || status=1; \
+	signoff sim sweeps/crossings_schematic.toml op --corner $(CROSSINGS) -j 4 --out build/crossings/op || status=1; \
+	$(PYTHON) -m post.results sweeps/crossings.toml=build/crossings/lna/spec/table.md \
+	    sweeps/crossings_schematic.toml=build/crossings/op/spec/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build
