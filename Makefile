@@ -39,7 +39,7 @@ signoff:
 	    signoff run $$config; \
 	done
 
-# sp at tt and ss_hot for each gate inductance, each in a copy under build/
+# sp at tt, ss_hot and ff_cold for each gate inductance, each in a copy under build/
 LG_VALUES := 1.7n 2.0n 2.3n 2.6n 3.0n
 lg_sweep:
 	@set -e; for lg in $(LG_VALUES); do \
@@ -48,8 +48,8 @@ lg_sweep:
 	    sed -i "s/lna_lg lg=2.6n/lna_lg lg=$$lg/" $$dir/spice/lna.spice; \
 	    grep -q "lna_lg lg=$$lg" $$dir/spice/lna.spice; \
 	    $(MAKE) --no-print-directory -C $$dir extracted >/dev/null; \
-	    for corner in tt ss_hot; do \
-	        (cd $$dir && signoff sim signoff/lna.toml sp --corner $$corner | head -n 1 | sed "s/^/Lg $$lg: /"); \
+	    for corner in tt ss_hot ff_cold; do \
+	        (cd $$dir && signoff sim signoff/lna.toml sp --corner $$corner --samples 0 | head -n 1 | sed "s/^/Lg $$lg: /"); \
 	    done; \
 	done
 

@@ -1,294 +1,491 @@
 ..
    ----------------------------------------------------------------------------
-   design_notes.rst    first-cut records, design failures and open points
+   design_notes.rst    design records, design failures and open points
    ----------------------------------------------------------------------------
 
 =================
 LNA design notes
 =================
 
-1. First cut
-============
+1. Design
+=========
 
-The first cut is the whole LNA as transistors on the schematic: the
-shunt-feedback matching stage, the sensing cascode, the combiner with its
-follower, the beta-multiplier bias with start-up and replicas, and the lumped
-gate inductor. Every MOS is sg13_lv, every resistor rsil and every capacitor
-cap_cmim. Each RF node carries an estimated wire load, written beside it with
-the route it stands for. Junction areas are left to the kit's MOS
-subcircuits, which compute as, ad, ps and pd from w and ng with shared
-diffusions when they are given as zero. The simulated netlists show them
-(M1 has as = 79 um2 and ad = 76 um2).
+The LNA is built from sg13_lv MOS, rsil resistors and cap_cmim capacitors.
+The matching device M1 (200 um in 40 fingers, about 5 mA) is cascoded by M1C
+and carries the feedback resistor Rf from Y to G. The gate inductor Lg
+(1.7 nH, Q of 8 at 1 GHz) runs from the input X to G outside the drawn core.
+The sensing device M3 (580 um) senses v(G) through Cs under its cascode M4.
+The bleed device M5 at Z takes its gate from G through Cp, so its gm adds to
+gm3 in phase and its current lets RL be larger. The combiner node Z sums
+v(Y)/Rc and the sensing current, and the follower M6 with its sink M7 drives
+the 50 ohm load. Rf, Rc and RL are 10, 3 and 6 units of one matched rsil
+unit (2 um by 10 um, about 39 ohm at tt).
 
-Unless a line says otherwise, every figure here is from the schematic and was
-made by ``signoff sim signoff/lna.toml BENCH --corner CORNER``, one bench at one
-corner, with the bench's name given beside the figure.
+The bias is a beta multiplier (K = 8) whose NMOS pair is cascoded, with a
+start-up that lets go only when both the reference's gate NR and the
+cascode gate VC are up. Replicas set VBS at M3's density (1/19 of M3 and M4)
+and VCAS at M3's real Vds. VCAS also biases M1C.
 
-The plan set targets for the first cut at tt. The table compares them with
-the runs.
+The changes from the first cut, and the reason for each, are listed in the
+table.
 
-================  ============  ========  ==========  ==============
-Figure            Target at tt  tt        Bench       State
-================  ============  ========  ==========  ==============
-S21 at 1 GHz      13 dB         11.76 dB  sp          missed
-S11 to 2.2 GHz    -10 dB        -11.19 dB sp          met
-NF at 1 GHz       3.3 dB        3.26 dB   noise       met
-input P1dB        -20 dBm       -12.57    p1db        met
-supply power      18 mW         17.92 mW  power       met
-start-up          5 us          0.19 us   startup     met
-function gain     10 dB         11.73 dB  function    met
-================  ============  ========  ==========  ==============
+==============================  ===============================================
+Change                          Reason
+==============================  ===============================================
+M1 cascoded by M1C (300 um)     A1 from 6.9 to 7.9 at tt, and no Miller share
+                                of Cgd1 at G
+M1 halved to 200 um             less capacitance at G for the match at 2.2 GHz
+M5 driven from G through Cp     gm5 adds to gm3, so Rc falls to 119 ohm and
+                                Zz/(Zz + Rc) rises; M5's noise is signal now
+Rc 3 units, RL 6, Rf 10         cancellation near gm3 + gm5 = (1 + Rf/Rs)/Rc,
+                                and S11 balanced between ss_hot and ff_cold
+M3 widened to 580 um            gm/Id of 14 or more at ff_cold
+NMOS cascodes in the reference  MN2's Vds no longer follows the supply
+replicas at 1/19, not 1/58      S21 sigma over mismatch from 0.38 to 0.26 dB
+Cin 34 pF                       S11 at 0.3 GHz
+==============================  ===============================================
 
-The S21 target of 13 dB is missed by 1.2 dB, and the plan's 11.5 dB at every
-corner is missed at ss_hot (10.87 dB), ss_cold (10.33 dB) and ff_cold
-(11.46 dB). The specification's 10 dB holds at every corner. Section 8 lists
-the causes found on the way, and the pending list carries the miss.
+The change of topology was reviewed before the core was drawn, and the
+findings are in the review table (section 5 there). Inner nets that a bench
+reaches (Y, Y1, Z, SC, GS, YC, FG) are ports of lna_core and are labelled
+in the layout, so every bench runs on the extracted core unchanged.
 
-2. Results at the corners
-=========================
+Unless a line says otherwise, the figures below were made by
+``signoff run signoff/lna.toml`` (or by ``signoff sim`` of the same
+configuration, named beside the table) on the extracted core with the bias,
+the gate inductor and the coupling capacitors on the schematic. signoff's
+table labels such rows "met on the schematic", because lna_bias has no
+layout. The simulated netlist is the extraction, which each run's
+cells.spice names as "lna_core, extracted by the project".
 
-The table gives each bench's figures at the four corners. The noise and P1dB
-mismatch columns are the worst of 10 fixed-seed samples.
+2. Results on the extracted core
+================================
 
-=====================  =======  =======  =======  =======  ==========
-Figure                 tt       ss_hot   ss_cold  ff_cold  Bench
-=====================  =======  =======  =======  =======  ==========
-S21 (dB)               11.76    10.87    10.33    11.46    sp
-S11 worst (dB)         -11.19   -9.83    -12.46   -8.93    sp
-K least                50.2     55.5     47.8     45.7     sp
-delta greatest         0.990    0.982    0.988    0.995    sp
--3 dB bandwidth (GHz)  2.04     1.79     2.14     2.47     sp
-NF (dB)                3.26     3.98     2.89     2.73     noise
-NF, mismatch (dB)      3.37     4.14     3.05     2.79     noise
-M1 share (%)           0.018    0.143    0.036    0.348    noise
-cancel_db (dB)         18.9     10.8     17.9     5.2      noise
-P1dB (dBm)             -12.57   -15.26   -14.81   -9.58    p1db
-P1dB, mismatch (dBm)   -12.98   -15.71   -15.61   -10.10   p1db
-settle, 1 us (us)      0.19     0.61     0.66     0        startup
-settle, 100 us (us)    0        0        0        0        startup
-function gain (dB)     11.73    10.83    10.30    11.45    function
-power (mW)             17.92    10.21    10.93    32.55    power
-=====================  =======  =======  =======  =======  ==========
+The table gives each figure at the four corners from ``signoff run
+signoff/lna.toml``. The mismatch columns hold the worst of 10 fixed-seed
+samples.
 
-A settling time of 0 means that the reference was within 5% of its working
-value when the ramp ended. The start-up device's current at the end of every
-run is at most 0.0016% of the reference. The power row is stated at tt only,
-and ff_cold's 32.55 mW follows from its 1.32 V supply and fast devices.
+=======================  =======  =======  =======  =======
+Figure                   tt       ss_hot   ss_cold  ff_cold
+=======================  =======  =======  =======  =======
+S21 at 1 GHz (dB)        13.93    13.81    12.95    12.99
+S21, mismatch (dB)       13.52    13.26    12.48
+S21 0.3 to 2.2 GHz (dB)  12.53    11.13    11.83    12.38
+S11 worst (dB)           -15.11   -9.25    -15.95   -9.08
+S11, mismatch (dB)       -14.40   -8.64             -8.73
+S22 worst (dB)           -3.82    -5.50    -4.43    -2.54
+K least                  27.1     30.5     26.2     23.9
+delta greatest           0.981    0.967    0.975    0.989
+-3 dB bandwidth (GHz)    3.02     2.32     3.20     4.09
+NF (dB)                  2.38     2.83     2.08     2.06
+NF, mismatch (dB)        2.47
+M1 share (%)             0.55     1.00     0.57     0.56
+cancel_db (dB)           5.0      3.3      5.6      3.8
+P1dB (dBm)               -14.86   -17.91   -16.41   -11.08
+P1dB, mismatch (dBm)     -15.31   -18.50   -16.99
+settle, 1 us ramp (us)   0.18     0.55     0.65     0.03
+function gain (dB)       13.90    13.76    12.91    12.99
+power (mW)               17.86
+=======================  =======  =======  =======  =======
 
-In the P1dB mismatch runs the small-signal gain g0_db of the worst ss_cold
-sample is 9.46 dB, below the 10 dB of the S21 row, which is run without
-mismatch. This is on the pending list until the corners and mismatch are
-closed.
+Every binding row holds at every corner, and every mismatch sample holds.
+The start-up settles within 1.8 us in every sample of a ``signoff sim`` run
+with 10 samples at each corner, and the start-up device's current at the
+end is at most 0.0018% of the reference. The -3 dB bandwidth misses the
+stretch row at ss_hot, where the pole at Y is lowest, and is on the pending
+list. S22 is no row, and is -2.5 dB at worst because the follower's output
+resistance is below 50 ohm at ff_cold.
 
-The cancellation is deepest at tt, where Rc was set, and is 5.2 dB at
-ff_cold, where gm3 Rc exceeds 1 + Rf/Rs. M1's share stays below 0.4% at
-every corner, because the feedback already keeps its noise low at the input.
+The cancellation depth cancel_db compares M1's noise at the output with the
+sensing drain open and AC-shorted. It is 3 to 6 dB because Rc was set for
+gain and the input match as well as for cancellation, and the feedback
+already keeps M1's share below 1% of the output noise.
 
-3. Operating point
+3. Extraction
+=============
+
+The core is drawn by layout/lna_core.py (section 6). Magic writes one device
+a finger, 420 devices in all. ``make extracted`` merges the parallel fingers
+of equal nets into one device with summed w, ng and junction areas
+(layout/merge_fingers.py) and keeps all 669 wiring capacitors. signoff checks
+that this netlist matches the schematic and holds at least half of Magic's
+capacitance (it holds all 1062 fF).
+
+The two netlists do not simulate alike. The kit's MOS model sets the outer
+fringe capacitance as cfrw/ng, so a merged 40-finger device carries the
+fringe that the kit gives its own multi-finger device, while Magic's
+one-finger devices each carry a whole device's fringe. The merged netlist is
+the one the kit's model describes, and it is the one signed off. The table
+compares the schematic (no wire loads), the merged extraction and Magic's
+per-finger netlist, from ``signoff sim signoff/lna.toml sp noise
+--schematic``, ``signoff run signoff/lna.toml`` and ``signoff run
+signoff/lna_core.toml``.
+
+===================  ===========  ===========  ===========  ===========
+Figure               tt           ss_hot       ss_cold      ff_cold
+===================  ===========  ===========  ===========  ===========
+S21, schematic       13.62        13.50        12.69        12.72
+S21, merged          13.93        13.81        12.95        12.99
+S21, per finger      13.20        12.74        12.34        12.48
+S11, schematic       -15.01       -10.48       -15.74       -9.28
+S11, merged          -15.11       -9.25        -15.95       -9.08
+S11, per finger      -12.27       -7.45        -12.32       -9.52
+NF, schematic        2.44         2.89         2.13         2.10
+NF, merged           2.38         2.83         2.08         2.06
+===================  ===========  ===========  ===========  ===========
+
+The merged extraction reads about 0.3 dB more S21 than the schematic. The
+kit lowers the overlap length by 9 nm on post-layout devices (pre_layout=0,
+which Magic writes), because the gate-to-contact capacitance then comes from
+the extraction, and the wiring adds less than that removes. Extraction costs
+most at ss_hot, 1.2 dB of S11 and 0.3 dB of the band's least S21.
+
+Magic's per-finger netlist is 0.5 to 1.1 dB lower in S21 and reaches
+-7.45 dB of S11 at ss_hot, above the specification's -8 dB. The core_s21
+row of the analog configuration holds there with 12.34 dB at ss_cold. This
+is on the pending list until the difference is settled.
+
+4. Operating point
 ==================
 
-The op bench prints the bias point, the saturation margins (Vds less the
-model's vdss) and the stage gains at 1 GHz with the 50 ohm source and load in
-place. The table gives its figures.
+The op bench runs on the schematic in signoff/lna_schematic.toml, because
+the extracted core has no device names. It prints the saturation margins
+(Vds less the model's vdss) and the gm R products, with the rsil unit read
+at the same corner. The cancellation ratio is (gm3 + gm5) Rc over
+1 + Rf/Rs. The table is from ``signoff sim signoff/lna_schematic.toml op``.
 
 =====================  =======  =======  =======  =======
 Figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
-I1 (mA)                5.13     3.32     3.66     8.40
-gm1 (mS)               63.1     44.0     55.0     94.8
-I3 (mA)                3.35     2.17     2.37     5.48
-gm3 (mS)               48.3     33.4     42.1     72.7
-gm3/Id (1/V)           14.4     15.4     17.8     13.3
-I5 (mA)                1.05     0.68     0.72     1.70
-I6 (mA)                6.01     3.68     3.78     10.06
-Y (V)                  0.523    0.513    0.585    0.545
-Z (V)                  0.749    0.691    0.790    0.815
-RL drop (V)            0.451    0.389    0.290    0.505
-OUT (V)                0.610    0.515    0.455    0.697
-M2 margin (V)          0.450    0.346    0.318    0.539
-M3 margin (V)          0.153    0.109    0.077    0.193
-M4 margin (V)          0.275    0.266    0.459    0.291
-M5 margin (V)          0.225    0.169    0.114    0.272
-M7 margin (V)          0.424    0.339    0.305    0.494
-A1 = v(Y)/v(G)         6.89     5.87     6.37     7.98
-follower gain          0.659    0.598    0.638    0.716
+I1 (mA)                4.97     3.42     4.15     7.83
+I3 (mA)                3.37     2.32     2.81     5.28
+I5 (mA)                1.54     1.08     1.30     2.40
+I6 (mA)                5.97     3.88     4.41     9.63
+gm3/Id (1/V)           15.66    16.43    18.55    14.77
+rsil unit (ohm)        39.2     52.0     34.9     27.2
+gm1 Rf                 18.9     18.4     15.9     18.7
+gm3 RL                 12.4     11.9     10.9     12.7
+cancellation ratio     0.87     0.65     0.84     1.22
+A1 = v(Y)/v(G)         7.88     6.78     6.90     8.67
+v(Z)/v(G)              8.13     7.06     7.31     8.97
+follower gain          0.660    0.605    0.656    0.716
+Y (V)                  0.617    0.611    0.687    0.638
+Z (V)                  0.771    0.694    0.764    0.850
+RL drop (V)            0.429    0.386    0.316    0.470
+M1 margin (V)          0.084    0.065    0.037    0.094
+M1C margin (V)         0.150    0.178    0.324    0.133
+M2 margin (V)          0.357    0.245    0.206    0.451
+M3 margin (V)          0.159    0.123    0.105    0.192
+M4 margin (V)          0.299    0.257    0.401    0.341
+M5 margin (V)          0.204    0.162    0.130    0.241
+M7 margin (V)          0.425    0.333    0.288    0.500
 =====================  =======  =======  =======  =======
 
-M3 reaches a gm/Id of 14 or more at tt and both slow corners, and 13.3 at
-ff_cold, where its density is highest. The m3_gm_id row holds the plan's 14
-at every corner, and ff_cold is on the pending list. The follower's gain into
-the 50 ohm load is 0.60 to 0.72, at or above the 0.62 budgeted except at
-ss_hot.
+With the cascoded reference the gm R products stay within 8% of tt at
+ss_hot and ff_cold. At ss_cold they fall by 14%, where the reference runs in
+weaker inversion and gm R of a beta multiplier moves from
+2(1 - 1/sqrt(K)) towards ln K. The gain there is still 12.95 dB. The first
+cut's gm3 RL moved by 22% between tt and ss_cold.
 
-4. Gate inductor
-================
+5. Crossings and mismatch
+=========================
 
-Lg was swept by ``make lg_sweep``, which runs the sp bench at tt and ss_hot
-in a copy of the design for each value. The table gives S21 and the worst S11
-from 0.3 to 2.2 GHz.
+5.1 Crossings
+-------------
 
-=======  ==========  ==========  ==============  ==============
-Lg (nH)  S21 tt      S11 tt      S21 ss_hot      S11 ss_hot
-=======  ==========  ==========  ==============  ==============
-1.2      11.75 dB    -10.93 dB   10.84 dB        -9.55 dB
-1.5      11.76 dB    -11.08 dB   10.86 dB        -9.78 dB
-1.7      11.76 dB    -11.19 dB   10.87 dB        -9.83 dB
-2.0      11.77 dB    -11.34 dB   10.89 dB        -9.89 dB
-=======  ==========  ==========  ==============  ==============
+``make crossings`` runs sp and startup on the extracted core and op on the
+schematic at every combination of MOS ss and ff, passives wcs and bcs,
+-40 and 85 C, and 1.08 and 1.32 V. The configurations are
+sweeps/crossings.toml and sweeps/crossings_schematic.toml, written by
+sweeps/crossings.py. The table gives the run's figures (names read as
+process, passives, temperature, supply; the worst ramp for settling).
 
-With Rf returned from Y to G, a larger Lg improves S11 slightly and S21 does
-not move, so the match no longer degrades near 2.2 GHz as it did with the
-feedback returned to X. The design keeps 1.7 nH, which leaves room for the
-capacitance that extraction adds at G.
+====================  =====  ======  =======  =======  ======  =======
+Crossing              S21    S11     S21      settle   gm3/Id  M1
+                      (dB)   (dB)    band     (us)     (1/V)   margin
+                                     (dB)                      (V)
+====================  =====  ======  =======  =======  ======  =======
+ss wcs -40 C 1.08 V   12.95  -15.95  11.83    0.65     18.55   0.037
+ss wcs -40 C 1.32 V   13.86  -13.29  12.91    0.41     17.76   0.077
+ss wcs 85 C 1.08 V    13.81  -9.25   11.13    0.55     16.43   0.065
+ss wcs 85 C 1.32 V    14.81  -10.09  12.30    0.46     15.87   0.108
+ss bcs -40 C 1.08 V   11.85  -11.88  11.30    0.29     16.67   0.019
+ss bcs -40 C 1.32 V   12.67  -9.84   12.09    0.14     15.95   0.070
+ss bcs 85 C 1.08 V    13.21  -14.42  11.60    0.19     15.11   0.049
+ss bcs 85 C 1.32 V    14.12  -14.97  12.67    0.14     14.55   0.101
+ff wcs -40 C 1.08 V   13.54  -13.95  12.44    0.22     16.90   0.063
+ff wcs -40 C 1.32 V   14.26  -12.10  13.31    0.16     16.27   0.102
+ff wcs 85 C 1.08 V    14.56  -10.81  11.92    0.19     15.07   0.094
+ff wcs 85 C 1.32 V    15.40  -11.82  12.90    0.20     14.58   0.134
+ff bcs -40 C 1.08 V   12.35  -10.45  11.79    0.04     15.35   0.046
+ff bcs -40 C 1.32 V   12.99  -9.08   12.38    0.03     14.77   0.094
+ff bcs 85 C 1.08 V    13.82  -15.48  12.20    0.03     13.95   0.079
+ff bcs 85 C 1.32 V    14.59  -13.90  13.10    0.05     13.46   0.126
+====================  =====  ======  =======  =======  ======  =======
 
-5. Start-up, noise and compression checks
-=========================================
+S21 holds 11.85 dB or more and S11 -9.08 dB or less at every crossing, and
+the bias starts at every crossing with its start-up current at most 0.035%
+of the reference at the end. Two misses are listed, not mended: M3's gm/Id
+falls to 13.46 at fast and hot with the low passives, and M1C sits 31 mV
+below saturation at fast, hot and 1.32 V, because one VCAS serves both
+cascodes. S21 is 14.6 dB or more at those crossings.
 
-5.1 Start-up
+Before drawing, the same sp and startup runs on the schematic with its
+estimated wire loads (commit 8a46f8c) gave S21 of 11.53 dB or more, S11 of
+-9.24 dB or less and settling within 1.55 us at every crossing.
+
+5.2 Mismatch
 ------------
 
-The startup bench holds the zero state with bench-only leakage on the bias
-nets and judges settling against the working value forced by .nodeset. With
-the start-up device's drain moved to the cascode-gate net (the planted
-startup_slip, run in a copy), the reference never starts: the bench prints
-the run's length, 16 us at the 1 us ramp and 115 us at the 100 us ramp, at
-all four corners, and the startup row fails.
+The rows s21_mismatch, s11_mismatch, p1db_mismatch, startup_mismatch and
+nf_mismatch run 10 fixed-seed samples (section 2). At the slowest crossing
+(ss, bcs, -40 C, 1.08 V) ``signoff sim sweeps/crossings.toml sp startup``
+with seeds 1, 4 and 5 gave S21 of 11.32 dB or more and settling within
+2.04 us in every sample.
 
-5.2 Resistor noise
-------------------
+6. Layout
+=========
 
-The rsil_noise bench drives one rsil of M3's gate-bias size from a noiseless
-transconductor and compares its output noise with 4kTR at the same
-temperature. The ratio is 1.000 at tt, so rsil makes its thermal noise in
-.noise and the noise figures above count every resistor.
+layout/lna_core.py places the kit's PCells (nmos, pmos, rsil, cmim) and
+draws straight routes, and ``make gds`` writes build/gds/lna_core.gds. The
+cell is 231.6 um by 158.1 um. doc/lna_core_layout.png is drawn from it by
+layout/plot_layout.py.
 
-5.3 Noise share by connectivity
--------------------------------
+The transistors sit in one row of stacks along the VSS rail: M1 under M1C
+under M2, M3 under M4, and M7 under M6, with M5 beside M2. M1 and M3 have two
+dummy fingers at each end. Rf, Rc and RL are one array of 19 units in one
+orientation with a dummy unit at each end. The bias strings Rb, Rp and Rg
+stand beside it, and the MIMs (Cs and Cc as two 40 um by 80 um units each,
+within the kit's largest MIM) fill the top. A ptap strip runs under the VSS
+rail with ptap columns between the stacks.
 
-The noise script reads the expanded netlist of the run and takes every MOS
-with its gate on G and either diffusion on Y. It fails unless their widths
-add up to M1's 400 um. Its tests cover fingers written with drain and source
-swapped, half the fingers missing, and fingers on the wrong gate net.
+The table gives the extracted wiring capacitance of each RF net, including
+its coupling to other nets.
 
-5.4 Sensing device with half its fingers
-----------------------------------------
+========  ===========  ===================
+Net       Total (fF)   To VSS or VDD (fF)
+========  ===========  ===================
+G         63.6         36.0
+Y         159.2        81.7
+Y1        79.0         31.0
+Z         97.6         42.1
+YC        82.0         62.9
+FG        62.4         53.4
+GS        106.6        81.2
+SC        130.9        80.9
+OUT       102.7        92.7
+========  ===========  ===================
 
-With M3 at 29 of its 58 fingers (the planted sense_finger_slip, run in a
-copy), S21 falls to 8.30 dB at tt, 7.36 dB at ss_hot, 6.75 dB at ss_cold and
-8.05 dB at ff_cold, so the s21 row fails at every corner.
+``signoff run signoff/lna_core.toml`` passes DRC (the kit's deck, zero
+errors) and LVS (a match, 15 ports), and catches the planted layout fault
+layout_open (a missing via in M1's gate strap) by LVS. Its core_s21 row,
+on Magic's per-finger netlist, holds 12.34 dB at ss_cold and 13.20 dB at tt.
 
-5.5 Compression
----------------
+``make rules`` runs the project's own layout/rules.py on the drawn core and
+finds no LU.b violation and no wide-metal spacing violation. The script
+counts two facing wide lines too, which the kit's deck passes, and an N+
+area only partly beyond 20 um of a tie. signoff takes no figure from a
+command that reads no netlist, so its rows in lna_core.toml stand open with
+a 'tool:' reason and ``make rules``, run by ``make test``, stands in.
 
-P1dB is -15.26 dBm at ss_hot and -14.81 dBm at ss_cold, 6.7 dB or more above
-the specification's -22 dBm. At ff_cold the gain falls only 0.83 dB by
--10 dBm, so the sweep runs to -2 dBm.
-
-6. Trim pins
+7. Trim pins
 ============
 
-The trim pins are not built yet. They will follow this rule, and the
-headroom table of section 3 gets a column for each end setting.
+The trim pins are not built yet. They will follow this rule.
 
 ============  =================================================================
 Item          Rule
 ============  =================================================================
 pins          TRIM1 and TRIM0, static, tied to VDD or VSS
 polarity      a pin tied to VDD is 1
-default       code 01, the nominal reference of this first cut
+default       code 01, the nominal reference
 range         code 00 is -7.5%, 10 is +7.5% and 11 is +15% of the reference
 headroom      the RL drop at ss_hot at code 11 stays at 0.45 V or less
 benches       startup, sp (S21 and S11), noise and p1db at codes 00 and 11 at
-              every corner
+              every corner, power at tt at every code
 ============  =================================================================
 
-The range stops at +15% because the RL drop at ss_hot is 0.39 V at the
-default, and 0.45 V is the plan's limit there. Start-up is run at code 00
-because the reference is weakest there.
+8. Checks and records
+=====================
 
-7. CPU time
+8.1 Start-up
+------------
+
+The startup bench holds the zero state with bench-only leakage on the bias
+nets and judges settling against the working value forced by .nodeset. With
+the start-up device's drain moved to the cascode-gate net (the planted
+startup_slip), the reference never starts and the startup row fails. This
+is caught in every ``signoff run signoff/lna.toml``.
+
+8.2 Resistor noise
+------------------
+
+The rsil_noise bench drives one rsil of the bias unit's size from a
+noiseless transconductor and compares its output noise with 4kTR at the
+same temperature. The ratio is 1.000 at every corner.
+
+8.3 Noise share by connectivity
+-------------------------------
+
+The noise script reads the expanded netlist of the run and takes every MOS
+with its gate on G and either diffusion on M1's drain Y1. It fails unless
+their widths add up to M1's 200 um, and it fails when the net that the bench
+AC-shorts for cancel_db (the sensing drain SC) is no MOS diffusion, since
+ngspice would make a new dangling node for it.
+
+8.4 Sensing device with half its fingers
+----------------------------------------
+
+The planted sense_finger_slip draws M3 with 28 of its 58 fingers in the
+schematic and in the layout script, and its build remakes the extraction.
+In a copy, the extracted netlist holds M3 as 28 fingers of 10 um, and S21
+falls to 9.69 dB at tt, 9.30 dB at ss_hot, 8.39 dB at ss_cold and 8.95 dB at
+ff_cold (sp bench, extracted core), so the s21 row fails at every corner.
+
+8.5 Gate inductor
+-----------------
+
+``make lg_sweep`` runs the sp bench at tt, ss_hot and ff_cold in a copy of the design
+for each Lg, each with its own extraction. The table gives S21 and the worst
+S11 from 0.3 to 2.2 GHz (dB, extracted core).
+
+=======  =========  =========  ==========  ==========  ==========  ==========
+Lg (nH)  S21 tt     S11 tt     S21 ss_hot  S11 ss_hot  S21 ff_cld  S11 ff_cld
+=======  =========  =========  ==========  ==========  ==========  ==========
+1.7      13.93      -15.11     13.81       -9.25       12.99       -9.08
+2.0      13.89      -15.43     13.79       -10.18      12.94       -9.25
+2.3      13.85      -15.17     13.76       -10.64      12.88       -9.42
+2.6      13.80      -14.16     13.73       -10.79      12.82       -9.59
+3.0      13.73      -12.99     13.69       -10.79      12.74       -8.79
+=======  =========  =========  ==========  ==========  ==========  ==========
+
+A larger Lg lowers S11 at ss_hot, where the input resistance is highest,
+and raises it at ff_cold beyond 2.6 nH. The design keeps 2.6 nH, which also
+brings Magic's per-finger extraction to -9.66 dB at ss_hot. Lg costs 0.13 dB
+of S21 at tt against 1.7 nH and adds 0.04 dB of NF through its loss.
+
+9. CPU time
 ===========
 
-The table gives the time of each bench at one corner from the runs above, as
-printed by ``time`` on 8 cores. Mismatch samples run in parallel.
+One whole ``signoff run signoff/lna.toml`` on the extracted core took
+9.6 min of wall time and 70 min of CPU on 8 cores, with its two planted
+faults. The P1dB bench dominates, with 34 runs of 110 to 300 s each. Magic's
+per-finger netlist took the same bench from 70 s on the schematic to 195 s
+at tt, so the sweep now starts at -30 dBm and ends at -6 dBm with a 20 ps
+step, which gave the P1dB of the 10 ps sweep within 0.01 dB. The analog
+configuration takes 11 s and the schematic one 2 s.
 
-==========  ============================  ===============================
-Bench       Wall time                     Notes
-==========  ============================  ===============================
-sp          1.2 to 1.7 s
-noise       1.9 s                         7 s of CPU with 10 samples
-p1db        33 to 37 s (sweep to -10      9 min of CPU and 1.6 min of wall
-            dBm), 95 to 101 s with 10     time with the sweep to -2 dBm
-            samples
-startup     3.8 to 6.1 s                  both ramps
-function    34 to 38 s                    the plan allowed 150 s
-power       1.1 to 1.7 s
-==========  ============================  ===============================
+10. Design failures
+===================
 
-The whole of CI (``bash .ci/run`` in a clean clone, with ``signoff run
-signoff/lna.toml`` and its two planted faults) took 4.5 min of wall time and
-30 min of CPU.
+Each failure met while building the design is listed with its cause and fix.
 
-8. Design failures
-==================
+10.1 Bias lines carried RF
+  S21 was 8.3 dB at tt in the first cut. RF on the gates of M2 and M5
+  reached VBP through their gate-drain capacitance and moved both load
+  currents with the signal. Each bias line got an RC filter (about 2 kOhm)
+  with a cap_cmim decoupling capacitor, and S21 rose to 10.8 dB.
 
-Each failure met while building the first cut is listed with its cause and
-fix.
-
-8.1 Bias lines carried RF
-  S21 was 8.3 dB at tt. RF on the gates of M2 and M5 reached VBP through
-  their gate-drain capacitance and moved both load currents with the signal.
-  Each bias line got an RC filter (about 2 kOhm) with a cap_cmim decoupling
-  capacitor at the core, and S21 rose to 10.8 dB.
-
-8.2 Bleed device noise
+10.2 Bleed device noise
   With a larger bleed current M5 gave about 11% of the output noise, because
-  its channel noise enters Z directly and is not canceled. The bleed was cut
-  to about 1 mA at tt.
+  its channel noise entered Z directly and was not canceled. The bleed was
+  cut to about 1 mA. Since M5 is now driven from G, its noise is part of the
+  sensing path's and the bleed carries 1.5 mA again.
 
-8.3 M1's output resistance limits A1
-  At L = 0.13 um, M1's output resistance in parallel with M2 and Rf holds A1
-  near 6.9 at tt, against about 9 in the plan. This is the main part of the
-  1.2 dB S21 shortfall. Rc was set for the deepest cancellation at this A1.
+10.3 M1's output resistance limits A1
+  At L = 0.13 um, M1's output resistance held A1 near 6.9 at tt, against
+  about 9 in the plan. The cascode M1C raised it to 7.9.
 
-8.4 Cs divider
-  With Cs at 40 um by 40 um, M3's gate saw 0.75 of v(G). Cs became 80 um by
-  80 um (about 9.6 pF), ten times M3's input capacitance, which gave about
-  1 dB of S21.
+10.4 Cs divider
+  With Cs at 40 um by 40 um, M3's gate saw 0.75 of v(G). Cs became about
+  9.6 pF, which gave about 1 dB of S21.
 
-8.5 Beta multiplier at ss_cold
+10.5 Beta multiplier at ss_cold
   With K = 4, gm R of the reference fell to 0.83 of its tt value at ss_cold,
-  because MN2 runs at a low Vds and DIBL moves its current. S21 was 9.03 dB
-  there. K = 8 lowers that error, and gave 0.45 dB.
+  because MN2 ran at a low Vds and DIBL moved its current. K = 8 gave
+  0.45 dB.
 
-8.6 M3's Vds at ss_cold
+10.6 M3's Vds at ss_cold
   M3 kept only 20 mV above saturation at ss_cold. The cascode-gate replica
-  resistor went from 700 um to 950 um of length, which raised VCAS. The margin
-  is now 77 mV and S21 rose 0.14 dB.
+  resistor went from 700 um to 950 um of length, which raised VCAS.
 
-8.7 Start-up bench read 0 V at its operating point
-  The startup deck's .nodeset operating point took the supply's PWL value at
-  time zero, which is 0 V, so the working value was wrong. The supply got its
-  final value as its dc value, which the transient with uic does not use.
+10.7 Start-up bench read 0 V at its operating point
+  The startup deck's .nodeset operating point took the supply's PWL value
+  at time zero. The supply got its final value as its dc value.
 
-8.8 Ramp with a unit suffix
+10.8 Ramp with a unit suffix
   The settling script failed to read the ramp given as "1u". It now reads
-  SPICE numbers with their suffixes, and a test covers it.
+  SPICE numbers with their suffixes.
 
-8.9 P1dB sweep too short at ff_cold
-  The sweep ended at -10 dBm, where ff_cold had compressed 0.83 dB, so the
-  script correctly gave no value. The sweep now ends at -2 dBm.
+10.9 P1dB sweep too short at ff_cold
+  The first cut's sweep ended at -10 dBm, where ff_cold had compressed
+  0.83 dB, so the script gave no value. The sweep was extended.
 
-8.10 Start-up leak row without ramps
-  The startup_leak row at first had no ramp list, so the bench ran once more
-  without a ramp and its script failed. The row now names both ramps, as the
-  startup row does.
+10.10 Start-up leak row without ramps
+  The startup_leak row at first had no ramp list, so the bench ran once
+  more without a ramp and its script failed.
 
-9. Open points
-==============
+10.11 Reference current followed the supply
+  Between 1.08 and 1.32 V at ss, -40 C the reference moved from 80 to
+  107 uA and S21 by 1.6 dB, because MN2's Vds followed the supply and the
+  70 mV across RB is small against DIBL at L = 0.13 um. NMOS cascodes MC1
+  and MC2 hold both Vds near 0.1 V, which raised the worst crossing's S21
+  by 0.8 dB.
 
-Every open point is on the pending list, which CI prints. The drawn core and
-its analog configuration, the layout fault, the rule script, the model with
-its bench and its S21 row, the trim pins and the datasheet are not built yet.
-The crossings (fast and hot at 1.08 V, slow transistors against fast
-passives) have not been run.
+10.12 Start-up let go with the cascodes off
+  With the cascodes, NR could rise through MP2 while VC was still low, so
+  the start-up, which watched NR alone, let go with no current flowing, and
+  the power bench read 0.008 mW. The release now needs NR and VC both up
+  (MS3 and MS4 in series).
+
+10.13 Start-up node held low at ss_cold
+  With the pull-up MS2 at 0.5 um by 20 um, subthreshold current in MS3 and
+  MS4 held SU at 0.25 V at ss_cold, so MS1 could not start the reference.
+  MS2 became 0.5 um by 8 um.
+
+10.14 Near-zero state in mismatch samples
+  The design review found 3 of 10 samples at ss_cold resting at about
+  1 uA of reference with VC at 0.39 V, enough for MS4 to release the
+  start-up. A trickle of about 1 uA into VC (MP8) keeps the cascodes on
+  while the reference is off, and the startup_mismatch row now runs 10
+  samples at every corner.
+
+10.15 S11 at ff_cold after driving M5 from G
+  Driving M5 from G and raising Rf to 14 units gave S11 of -7.4 dB at
+  ff_cold, limited at 2.2 GHz by the capacitance at G. M1's cascode, M1 at
+  half its width and Rf at 10 units gave -9.3 dB.
+
+10.16 M1 near triode under its cascode
+  With M1C at 200 um, M1 kept 40 mV above saturation at tt. At 400 um
+  S11 at ss_hot rose to -8.8 dB, so M1C is 300 um.
+
+10.17 MIMs above the kit's largest
+  Cs and Cc at 80 um square broke MIM.g (5625 um2 at most). They are two
+  40 um by 80 um units each, and Cin, Cout and the bias capacitors are
+  75 um units.
+
+10.18 Rule counts refused as figures
+  The rule script's counts were first a command bench of the analog
+  configuration, but signoff takes no figure from a command that reads no
+  netlist. ``make rules`` stands in, and the rows are listed with a 'tool:'
+  reason.
+
+10.19 Halved M3 could not be drawn
+  M3's row needs an even finger count for its dummies, and its SC strap
+  spanned M4's full width, so a 29-finger M3 did not build and a 28-finger
+  one shorted SC to GS. The strap now covers only the width the two rows
+  share, and the fault draws 28 fingers.
+
+10.20 P1dB bench too slow on the extraction
+  On the extracted core the P1dB bench took 195 to 309 s a run, and a whole
+  run took 23 min. The sweep was shortened and its step doubled
+  (section 9).
+
+11. Open points
+===============
+
+Every open point is on the pending list, which CI prints: the model with
+its bench and its S21 row, the trim pins, the datasheet, the bandwidth
+stretch row, M3's gm/Id and M1C's margin at two fast and hot crossings, the
+rule rows that signoff cannot take, and the difference between the merged
+and the per-finger extraction.

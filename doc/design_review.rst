@@ -30,16 +30,17 @@ or fault of ``signoff/lna.toml`` or a record in the design notes.
        by about 1.7 dB.
      - serious
      - M3 is AC-coupled through Cs and biased from VBS by a replica at its real
-       Vds. It reaches gm/Id 14.4 at tt, 15.4 at ss_hot and 17.8 at ss_cold,
-       and 13.3 at ff_cold, which is still open.
-     - s21 row at every corner; op bench and the m3_gm_id row; design notes,
-       section 3
+       Vds, and is 580 um wide. It reaches gm/Id 14.8 to 18.6 at the four
+       corners, and 13.5 at the crossing ff, bcs, 85 C, 1.32 V, which is
+       listed.
+     - s21 row at every corner; op bench and the m3_gm_id row of
+       lna_schematic.toml; crossing record, design notes, section 5
    * - R2
      - With Rf returned to the input, Lg raises v(G)/v(X) near 2.2 GHz and
        S11 there reaches -7.6 dB.
      - serious
      - Rf runs from Y to G and Lg sits between X and G.
-     - s11 row at every corner; Lg sweep in the design notes, section 4
+     - s11 and s11_mismatch rows; Lg sweep in the design notes, section 8.5
    * - R3
      - The startup bench passed with no start-up, because ngspice escapes the
        zero state by itself and settling was judged against the run's end.
@@ -54,24 +55,25 @@ or fault of ``signoff/lna.toml`` or a record in the design notes.
      - serious
      - The noise script finds M1's fingers by their nets in the simulated
        netlist.
-     - noise bench on the schematic; its tests with swapped and missing
-       fingers. The extracted core is not drawn yet.
+     - noise bench on the extracted core (nf, noise_share, nf_mismatch rows);
+       its tests with swapped and missing fingers
    * - R5
      - Halving M3 moves M1's noise share only from 0% to 1.6%, so the share
        row cannot catch sense_finger_slip.
      - serious
      - The fault is caught by the s21 row, and the noise bench also prints
        cancel_db. The model's S21 row is not built yet.
-     - fault sense_finger_slip (S21 falls to 6.8 to 8.3 dB at the four
-       corners); nf_mismatch row
+     - fault sense_finger_slip (S21 falls to 8.4 to 9.7 dB at the four
+       corners on the extracted core); nf_mismatch row
    * - R6
      - With rsil's temperature coefficient the RL drop reaches 0.54 V at
        ss_hot, and Z's trough at the input P1dB falls below the cascode's
        need.
      - moderate
-     - RL is smaller and the bleed device M5 carries part of I3. The RL drop
-       is 0.39 V at ss_hot.
-     - p1db row at ss_hot; the crossing at fast-hot 1.08 V is not run yet
+     - The bleed device M5 carries part of I3. The RL drop is 0.39 V at
+       ss_hot and 0.47 V at ff_cold.
+     - p1db and p1db_mismatch rows at ss_hot; op bench at every crossing,
+       design notes, section 5
    * - R7
      - At ss_cold Y's swing at the input P1dB pushes M2 out of saturation, and
        A1 and the match compress together.
@@ -82,7 +84,7 @@ or fault of ``signoff/lna.toml`` or a record in the design notes.
      - The follower gives 0.60 to 0.62 into 50 ohm at 4.5 mA, not 0.65.
      - moderate
      - M6 carries 6 mA and the budget takes 0.62.
-     - s21 row; op bench (follower_gain), design notes, section 3
+     - s21 row; op bench (follower_gain), design notes, section 4
    * - R9
      - A long-channel reference moves gm R by 0.88 to 1.11 across corners,
        about 1.1 dB of S21.
@@ -93,7 +95,7 @@ or fault of ``signoff/lna.toml`` or a record in the design notes.
      - The function bench takes 100 to 150 s of CPU a corner, not 60 s.
      - moderate
      - The tone starts after the bias settles and the run ends at 2.2 us.
-     - CPU time of each bench in the design notes, section 7
+     - CPU time in the design notes, section 9
 
 2. Second review
 ================
@@ -133,6 +135,197 @@ cases. The table gives the state of each in the design.
        bench runs one setting, so a setting that raises the reference can
        push M3 and M4 out of saturation unseen.
      - moderate
-     - The pins are defined in the design notes, section 6, with their range
-       in the headroom table. They are not built yet.
+     - The pins are defined in the design notes, section 7. They are not
+       built yet.
      - trim_pins on the pending list
+
+3. Review of the first cut
+==========================
+
+The first cut was read and simulated at the four corners, at crossings of
+the specification's ranges and over mismatch, with the project's benches
+and with decks of the review's own. The table gives each finding, the fix
+now in the design and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - S21 over 20 mismatch samples at ss_cold falls to 9.49 dB (sigma
+       0.38 dB), and no row runs S21 over mismatch. The replicas are 1/54
+       to 1/58 of the core devices.
+     - serious
+     - The sensing replica is 1/19 of M3 and M4 in three core fingers, and
+       the gain has 2.5 dB more margin. S21 sigma is 0.26 dB, and the worst
+       sample is 12.48 dB.
+     - s21_mismatch row (10 samples at tt, ss_hot and ss_cold)
+   * - F2
+     - The constant-gm reference does not hold the gm R products, so S21
+       is 10.33 dB at ss_cold and below 10 dB at a crossing.
+     - serious
+     - The reference's NMOS are cascoded, so its current no longer follows
+       the supply, and M1's cascode and M5's drive from G add gain. The op
+       bench prints gm1 Rf, gm3 RL and the cancellation ratio, which stay
+       within 8% of tt at ss_hot and ff_cold and 16% at ss_cold. S21 is
+       11.85 dB or more at every crossing on the extracted core.
+     - op bench; crossing record, design notes, section 5; s21 row
+   * - F3
+     - 0.33 dB of S21 margin at ss_cold leaves no room for extraction.
+     - serious
+     - 11.53 dB or more at every corner and crossing on the schematic with
+       wire loads before drawing. On the extracted core S21 is 12.95 dB at
+       worst.
+     - s21 and s21_mismatch rows on the extracted core; core_s21 row
+   * - F4
+     - S21 falls to 6.34 dB at 2.2 GHz at ss_hot, from the pole at Y, the Cf
+       divider and the follower.
+     - moderate
+     - M1's cascode lifts A1 and moves the pole at Y up. The band's least S21
+       is 11.13 dB at ss_hot on the extracted core.
+     - s21_band stretch row (met); bandwidth_stretch (missed at ss_hot,
+       listed)
+   * - F5
+     - S22 is -3.5 to -4.7 dB in the band and printed nowhere.
+     - moderate
+     - The sp script prints s22_db, the worst S22 from 0.3 to 2.2 GHz. It is
+       -2.5 dB at worst (ff_cold), because the follower's output resistance
+       is below 50 ohm. The datasheet is not written yet.
+     - sp bench output; datasheet on the pending list
+   * - F6
+     - Extraction renames and flattens, so the op bench's device probes and
+       the noise bench's probe at the sensing drain stop working.
+     - serious
+     - Every inner net a bench reaches is a port of lna_core, labelled in the
+       layout. Device figures moved to lna_schematic.toml, which simulates the
+       schematic and says so.
+     - signoff run signoff/lna.toml on the extracted core, every row
+
+4. Review of the plan for the drawn core
+========================================
+
+The plan for the drawn core was reviewed with trial runs on copies (a flat
+stand-in for the extracted core, and a shortened bias resistor for the top
+trim code).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - sense_finger_slip edits only the schematic, so on the extracted core
+       S21 does not move and the fault is not caught.
+     - serious
+     - The patch draws M3 with 28 of 58 fingers in the schematic and in the
+       layout script, and its build remakes the extraction. A copy's
+       extracted netlist holds M3 as 28 fingers of 10 um.
+     - faults check of signoff/lna.toml; design notes, section 8.4
+   * - G2
+     - On the flat core the noise bench's probe lands on a new dangling node
+       and prints cancel_db of 0 dB, and the op bench's probes stop the run.
+     - serious
+     - The probed nets are ports of lna_core. The noise script fails when the
+       cut net is no MOS diffusion, and the op bench runs on the schematic.
+     - noise bench on the extracted core; tests of the noise script
+   * - G3
+     - The model's block figures cannot come from sub-blocks or device names
+       on the flat core.
+     - serious
+     - Not built yet. The block nets the model needs (Y, Y1, Z, SC, GS, YC,
+       FG) are ports of the core.
+     - model_agreement row, on the pending list
+   * - G4
+     - A per-finger netlist took the P1dB bench from 40 s to 560 s and would
+       put CI near 50 minutes.
+     - serious
+     - The extraction with parallel fingers merged and every capacitance
+       kept is signed off through ``extracted``. The P1dB sweep runs from
+       -30 to -6 dBm with a 20 ps step. A whole run of lna.toml took 9.6 min.
+     - CI wall time in the closing record; design notes, section 9
+   * - G5
+     - The top trim code at +15% gives 20.6 mW at tt and takes M4's margin
+       below zero at fast-hot 1.08 V.
+     - moderate
+     - Not built yet.
+     - trim_pins on the pending list
+
+5. Review of revision 4
+=======================
+
+The change of topology (M1's cascode, M5 driven from G, the cascoded
+reference, the wider M3 and the new resistor counts) was reviewed before the
+core was drawn, by one reviewer given only the requirements and the changed
+plan, with trial runs on a copy at the corners, the crossings and several
+mismatch seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The start-up lets go in a near-zero state: at ss_cold, 100 us ramp,
+       3 of 10 samples hold the reference at 0.7 to 0.94 uA with VC at
+       0.39 V, enough for MS4 to release. The same happens at the cold 1.08 V
+       crossings.
+     - serious
+     - A trickle of about 1 uA into VC (MP8) keeps the cascodes on while the
+       reference is off. Seeds 1, 4 and 5 at the cold crossings and 10
+       samples at every corner now start within 2.04 us.
+     - startup_mismatch row (10 samples at every corner, both ramps);
+       design notes, section 5.2
+   * - H2
+     - S11 reaches -8.69 dB in mismatch samples at ff_cold (nominal
+       -9.37 dB), at the 0.3 GHz edge.
+     - moderate
+     - Lg is 2.6 nH, which gives S11 margin at ss_hot and ff_cold on both
+       extractions.
+     - s11_mismatch row (10 samples at tt, ss_hot and ff_cold); Lg sweep,
+       design notes, section 8.5
+   * - H3
+     - S21 is 10.85 dB in one sample at ss, bcs, -40 C, 1.08 V, from M3's
+       1/58 replica.
+     - moderate
+     - The replica is 1/19 in three core fingers with MP4 sized to match.
+       Seeds 1, 4 and 5 there give 11.32 dB or more on the extracted core.
+     - s21_mismatch row; design notes, section 5.2
+   * - H4
+     - M3's gm/Id is 13.46 at ff, bcs, 85 C, 1.32 V and 13.95 at 1.08 V.
+     - moderate
+     - None. Widening M3 further adds capacitance at G and costs S11.
+     - crossing record; listed on the pending list
+   * - H5
+     - One VCAS cannot suit M1 and M1C at every crossing: M1 is below
+       saturation at ss_cold in some samples, and M1C at ff, hot, 1.32 V.
+     - minor
+     - M1C is 300 um, which leaves M1 37 mV or more at the four corners and
+       19 mV or more at every crossing. M1C's 31 mV deficit at fast and hot
+       stays, and S21 is 14.6 dB or more there.
+     - m1_margin row of lna_schematic.toml; crossing record; M1C's margin
+       listed on the pending list
+   * - H6
+     - The reference still moves 12 to 15% between 1.08 and 1.32 V, because
+       the PMOS mirror is not cascoded.
+     - minor
+     - None. No row fails, and S21 moves by about 1 dB between the two
+       supplies at the crossings.
+     - crossing record, design notes, section 5
+
+The reviewer also checked and found sound: S21, S11, NF, P1dB, start-up,
+stability and power at the nominal corners and crossings, the cancellation
+with M5 driven from G (Rp gives 0.8% and M5 7.7% of the output noise at tt),
+and a single equilibrium of the bias loop at every nominal case.

@@ -14,15 +14,19 @@ It runs from 1.2 V (1.08 to 1.32 V) from -40 to 85 C and is built from
 sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only, with a 50 ohm
 source and load.
 
-A common-source device M1 with feedback resistor Rf from its drain Y to its
-gate G sets the 50 ohm input. The gate peaking inductor Lg, a lumped part with
-a Q of 8 at 1 GHz outside the core, sits between the input node X and G and
-tunes out the gate capacitance up to 2.2 GHz. A cascode stage M3 and M4 senses
-v(G) through its own coupling capacitor. M1's channel noise appears in phase
-at G and Y, while the signal is in antiphase, so the current v(Y)/Rc and M3's
-current cancel the noise at the summing node Z and add the signal. A source
-follower M6 drives the 50 ohm load. A constant-gm beta multiplier with its
-own start-up and replicas biases all three stages.
+A common-source device M1 under its cascode M1C, with feedback resistor Rf
+from the drain node Y to its gate G, sets the 50 ohm input. The gate peaking
+inductor Lg, a lumped part with a Q of 8 at 1 GHz outside the core, sits
+between the input node X and G and tunes out the gate capacitance up to
+2.2 GHz. A cascode stage M3 and M4 senses v(G) through its own coupling
+capacitor, and the bleed device M5 at Z takes its gate from G as well, so
+its gm adds to M3's. M1's channel noise appears in phase at G and Y, while
+the signal is in antiphase, so the current v(Y)/Rc and the sensing current
+cancel the noise at the summing node Z and add the signal. A source follower
+M6 drives the 50 ohm load. A constant-gm beta multiplier with cascoded NMOS,
+its own start-up and replicas biases all three stages. The core (matching
+stage, sensing cascode and combiner) is drawn from the kit's PCells and is
+signed off on its extracted netlist.
 
 The technique follows Bruccoleri, Klumperink and Nauta, "Wide-band CMOS
 low-noise amplifier exploiting thermal noise canceling" (Section II), and the
@@ -35,29 +39,33 @@ gate-inductive-peaking and noise-canceling techniques in 0.18 um CMOS"
 The diagram shows the signal path and the bias lines.
 
 ```
-RFIN -- Cin -- X -- Lg (Q = 8) -- G --+---- Cs --+-- M3 -- M4 (cascode) ----+
-                                      |          Rb3 from VBS               |
-                                      +-- Rf -- Y (M1 to VSS, M2 to VDD)    |
-                                                |                           v
-                                                +-- Cc -- Rc -------------> Z <-- RL, M5 from VDD
-                                                                            |
-                                                       Cf, Rg to VDD -- M6 follower, M7 sink
-                                                                            |
-                                                                   OUT -- Cout -- RFOUT
+RFIN -- Cin -- X -- Lg (Q = 8) -- G --+---- Cs --+-- M3 -- M4 (cascode) ----------+
+                                      |          Rb from VBS                      |
+                                      +---- Cp --+-- M5 gate, Rp from VBP         |
+                                      |                                           |
+                                      +-- Rf -- Y (M1C over M1 to VSS, M2 to VDD) |
+                                                |                                 v
+                                                +-- Cc -- Rc -------------------> Z <-- RL, M5 from VDD
+                                                                                  |
+                                                          Cf, Rg to VDD -- M6 follower, M7 sink
+                                                                                  |
+                                                                         OUT -- Cout -- RFOUT
 
-lna_bias: beta multiplier (K = 8), start-up, replicas -> VBP (M2, M5), VBS (M3),
-          VCAS (M4), VBN (M7), each through an RC filter
+lna_bias: beta multiplier (K = 8) with NMOS cascodes, start-up, replicas ->
+          VBP (M2, M5), VBS (M3), VCAS (M4, M1C), VBN (M7), each through an RC filter
 ```
 
 The blocks are one subcircuit each under spice/, listed in the table below.
+Inner nets that the benches reach are ports of lna_core, labelled in its
+layout.
 
 | Block | Ports | Contents |
 |---|---|---|
 | lna | RFIN RFOUT VDD VSS | Cin, lna_lg, lna_core, lna_bias, Cout |
-| lna_core | G OUT VDD VSS VBP VBN VCAS VBS | lna_match, lna_sense, lna_comb |
-| lna_match | G Y VDD VSS VBP | M1, M2, Rf |
-| lna_sense | G Z VSS VBS VCAS | Cs, Rb3, M3, M4 |
-| lna_comb | Y Z OUT VDD VSS VBP VBN | Cc, Rc, RL, M5, Cf, Rg, M6, M7 |
+| lna_core | G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 | lna_match, lna_sense, lna_comb; the drawn cell |
+| lna_match | G Y Y1 VDD VSS VBP VCAS | M1, M1C, M2, Rf |
+| lna_sense | G Z SC GS VSS VBS VCAS | Cs, Rb, M3, M4 |
+| lna_comb | G Y Z YC FG OUT VDD VSS VBP VBN | Cc, Rc, RL, M5, Cp, Rp, Cf, Rg, M6, M7 |
 | lna_bias | VDD VSS VBP VBN VCAS VBS | beta multiplier, start-up, replicas, filters |
 | lna_lg | A B | Lg with its series resistance |
 
@@ -106,7 +114,7 @@ of requirements.txt (scikit-rf, NumPy, pytest), GNU make, patch, and
 |---|---|
 | `make` | installs the Python packages and runs every bench at tt, then prints the table of results |
 | `make test` | runs the tests of the measurement scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make lg_sweep` | runs the sp bench at tt and ss_hot for gate inductances of 1.2 to 2.0 nH, each in a copy under build/ |
+| `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 1.7 to 3.0 nH, each in a copy under build/ |
 | `bash .ci/run` | what CI runs: installs what it uses into a venv under build/, then `make test` |
 
 ## 5. Sign-off
