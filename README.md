@@ -106,20 +106,29 @@ finding of the plan reviews with the test or run that covers it.
 ## 4. Use
 
 The project needs these tools on PATH: ngspice (45 or later, with the kit's
-OSDI models), the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with the packages
-of requirements.txt (scikit-rf, NumPy, pytest), GNU make, patch, and
-`signoff`, the sign-off command of this machine.
+OSDI models), KLayout, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with
+the packages of requirements.txt (scikit-rf, NumPy, pytest and the klayout
+module), GNU make, patch, and `signoff`, the sign-off command of this
+machine, which also runs Magic and netgen for extraction and LVS.
 
 | Command | Action |
 |---|---|
-| `make` | installs the Python packages and runs every bench at tt, then prints the table of results |
-| `make test` | runs the tests of the measurement scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make` | installs the Python packages, draws and extracts the core, runs every bench at tt and prints the table of results |
+| `make test` | draws and extracts the core, runs the rule script on it, the tests of the project's scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make gds` | draws the core into build/gds/lna_core.gds |
+| `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into build/extracted/lna_core.merged.spice |
+| `make rules` | counts LU.b and wide-metal spacing violations on the drawn core |
+| `make crossings` | runs sp and startup on the extracted core and op on the schematic at the 16 crossings of the ranges |
 | `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 1.7 to 3.0 nH, each in a copy under build/ |
 | `bash .ci/run` | what CI runs: installs what it uses into a venv under build/, then `make test` |
 
 ## 5. Sign-off
 
-The sign-off is `signoff run signoff/lna.toml`. Its last line is the verdict,
+The sign-off is `signoff run` on the three configurations in signoff/:
+lna.toml judges every row of the specification on the LNA with the core
+extracted, lna_core.toml judges the drawn core (DRC, LVS, extraction and
+core_s21), and lna_schematic.toml judges the operating-point rows that read
+device probes on the schematic. The last line of each run is its verdict,
 and only SIGNOFF PASS is signed off. The design is at SIGNOFF OPEN: every
 item that fails is on the pending list, signoff/pending, which CI prints with
 each item's figure and reason. The list also holds the parts not built yet.
@@ -131,8 +140,10 @@ The repository holds the following.
 | Path | Contents |
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
+| layout/ | the layout script of the core, its plot, the finger merge script and the rule script |
 | benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, rsil_noise |
-| post/ | measurement scripts for the S-parameters, noise, P1dB, tone gain and settling |
-| tests/ | tests of the measurement scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design notes and the review table |
+| post/ | measurement scripts for the S-parameters, noise, P1dB, tone gain and settling, and the results table |
+| tests/ | tests of the project's scripts, their inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the specification's limits and the pending list |
+| sweeps/ | the crossings configurations and their generator |
+| doc/ | design notes, the review table and the layout plot |
