@@ -13,7 +13,7 @@ LNA design notes
 The LNA is built from sg13_lv MOS, rsil resistors and cap_cmim capacitors.
 The matching device M1 (200 um in 40 fingers, about 5 mA) is cascoded by M1C
 and carries the feedback resistor Rf from Y to G. The gate inductor Lg
-(1.7 nH, Q of 8 at 1 GHz) runs from the input X to G outside the drawn core.
+(2.6 nH, Q of 8 at 1 GHz) runs from the input X to G outside the drawn core.
 The sensing device M3 (580 um) senses v(G) through Cs under its cascode M4.
 The bleed device M5 at Z takes its gate from G through Cp, so its gm adds to
 gm3 in phase and its current lets RL be larger. The combiner node Z sums
@@ -41,8 +41,9 @@ Rc 3 units, RL 6, Rf 10         cancellation near gm3 + gm5 = (1 + Rf/Rs)/Rc,
                                 and S11 balanced between ss_hot and ff_cold
 M3 widened to 580 um            gm/Id of 14 or more at ff_cold
 NMOS cascodes in the reference  MN2's Vds no longer follows the supply
-replicas at 1/19, not 1/58      S21 sigma over mismatch from 0.38 to 0.26 dB
+replicas at 1/19, not 1/58      S21 sigma over mismatch from 0.38 to 0.27 dB
 Cin 34 pF                       S11 at 0.3 GHz
+Lg 2.6 nH, not 1.7 nH           S11 at ss_hot on both extractions
 ==============================  ===============================================
 
 The change of topology was reviewed before the core was drawn, and the
@@ -68,36 +69,36 @@ samples.
 =======================  =======  =======  =======  =======
 Figure                   tt       ss_hot   ss_cold  ff_cold
 =======================  =======  =======  =======  =======
-S21 at 1 GHz (dB)        13.93    13.81    12.95    12.99
-S21, mismatch (dB)       13.52    13.26    12.48
-S21 0.3 to 2.2 GHz (dB)  12.53    11.13    11.83    12.38
-S11 worst (dB)           -15.11   -9.25    -15.95   -9.08
-S11, mismatch (dB)       -14.40   -8.64             -8.73
+S21 at 1 GHz (dB)        13.80    13.73    12.83    12.82
+S21, mismatch (dB)       13.40    13.19    12.36
+S21 0.3 to 2.2 GHz (dB)  12.50    11.37    11.80    12.19
+S11 worst (dB)           -14.16   -10.79   -14.89   -9.59
+S11, mismatch (dB)       -13.92   -10.20            -9.23
 S22 worst (dB)           -3.82    -5.50    -4.43    -2.54
-K least                  27.1     30.5     26.2     23.9
-delta greatest           0.981    0.967    0.975    0.989
--3 dB bandwidth (GHz)    3.02     2.32     3.20     4.09
-NF (dB)                  2.38     2.83     2.08     2.06
-NF, mismatch (dB)        2.47
-M1 share (%)             0.55     1.00     0.57     0.56
-cancel_db (dB)           5.0      3.3      5.6      3.8
-P1dB (dBm)               -14.86   -17.91   -16.41   -11.08
-P1dB, mismatch (dBm)     -15.31   -18.50   -16.99
+K least                  27.4     30.7     26.5     24.2
+delta greatest           0.980    0.967    0.974    0.989
+-3 dB bandwidth (GHz)    3.06     2.45     3.20     3.86
+NF (dB)                  2.42     2.85     2.12     2.12
+NF, mismatch (dB)        2.51
+M1 share (%)             0.35     0.75     0.38     0.43
+cancel_db (dB)           6.6      4.3      7.1      4.5
+P1dB (dBm)               -14.67   -17.79   -16.21   -10.84
+P1dB, mismatch (dBm)     -15.09   -18.38   -16.83
 settle, 1 us ramp (us)   0.18     0.55     0.65     0.03
-function gain (dB)       13.90    13.76    12.91    12.99
+settle, mismatch (us)    0.25     0.73     1.77     0.04
+function gain (dB)       13.77    13.67    12.79    12.81
 power (mW)               17.86
 =======================  =======  =======  =======  =======
 
 Every binding row holds at every corner, and every mismatch sample holds.
-The start-up settles within 1.8 us in every sample of a ``signoff sim`` run
-with 10 samples at each corner, and the start-up device's current at the
-end is at most 0.0018% of the reference. The -3 dB bandwidth misses the
+The 100 us ramp settles before the ramp ends in every case, and the
+start-up device's current at the end is at most 0.0018% of the reference. The -3 dB bandwidth misses the
 stretch row at ss_hot, where the pole at Y is lowest, and is on the pending
 list. S22 is no row, and is -2.5 dB at worst because the follower's output
 resistance is below 50 ohm at ff_cold.
 
 The cancellation depth cancel_db compares M1's noise at the output with the
-sensing drain open and AC-shorted. It is 3 to 6 dB because Rc was set for
+sensing drain open and AC-shorted. It is 4 to 7 dB because Rc was set for
 gain and the input match as well as for cancellation, and the feedback
 already keeps M1's share below 1% of the output noise.
 
@@ -124,26 +125,27 @@ signoff/lna_core.toml``.
 ===================  ===========  ===========  ===========  ===========
 Figure               tt           ss_hot       ss_cold      ff_cold
 ===================  ===========  ===========  ===========  ===========
-S21, schematic       13.62        13.50        12.69        12.72
-S21, merged          13.93        13.81        12.95        12.99
-S21, per finger      13.20        12.74        12.34        12.48
-S11, schematic       -15.01       -10.48       -15.74       -9.28
-S11, merged          -15.11       -9.25        -15.95       -9.08
-S11, per finger      -12.27       -7.45        -12.32       -9.52
-NF, schematic        2.44         2.89         2.13         2.10
-NF, merged           2.38         2.83         2.08         2.06
+S21, schematic       13.52        13.44        12.59        12.57
+S21, merged          13.80        13.73        12.83        12.82
+S21, per finger      13.11        12.72        12.25        12.34
+S11, schematic       -16.04       -13.94       -16.86       -9.81
+S11, merged          -14.16       -10.79       -14.89       -9.59
+S11, per finger      -16.45       -9.66        -16.25       -10.06
+NF, schematic        2.47         2.90         2.16         2.16
+NF, merged           2.42         2.85         2.12         2.12
 ===================  ===========  ===========  ===========  ===========
 
 The merged extraction reads about 0.3 dB more S21 than the schematic. The
 kit lowers the overlap length by 9 nm on post-layout devices (pre_layout=0,
 which Magic writes), because the gate-to-contact capacitance then comes from
 the extraction, and the wiring adds less than that removes. Extraction costs
-most at ss_hot, 1.2 dB of S11 and 0.3 dB of the band's least S21.
+most at ss_hot, 3.2 dB of S11, which stays at -10.8 dB.
 
-Magic's per-finger netlist is 0.5 to 1.1 dB lower in S21 and reaches
--7.45 dB of S11 at ss_hot, above the specification's -8 dB. The core_s21
-row of the analog configuration holds there with 12.34 dB at ss_cold. This
-is on the pending list until the difference is settled.
+Magic's per-finger netlist is 0.5 to 1.0 dB lower in S21 and its S11 is
+-9.66 dB at worst (ss_hot), with Lg at 2.6 nH. With Lg at 1.7 nH it reached
+-7.45 dB there, which set the gate inductor (section 8.5). Only the sp bench
+was run on the per-finger netlist, through the core_s21 row of the analog
+configuration, which holds 12.25 dB at ss_cold.
 
 4. Operating point
 ==================
@@ -182,10 +184,9 @@ M7 margin (V)          0.425    0.333    0.288    0.500
 =====================  =======  =======  =======  =======
 
 With the cascoded reference the gm R products stay within 8% of tt at
-ss_hot and ff_cold. At ss_cold they fall by 14%, where the reference runs in
-weaker inversion and gm R of a beta multiplier moves from
-2(1 - 1/sqrt(K)) towards ln K. The gain there is still 12.95 dB. The first
-cut's gm3 RL moved by 22% between tt and ss_cold.
+ss_hot and ff_cold. At ss_cold they fall by 12 to 16%, which the bias does
+not hold, and the gain there is still 12.83 dB. The first cut's gm3 RL moved
+by 22% between tt and ss_cold.
 
 5. Crossings and mismatch
 =========================
@@ -205,30 +206,31 @@ Crossing              S21    S11     S21      settle   gm3/Id  M1
                       (dB)   (dB)    band     (us)     (1/V)   margin
                                      (dB)                      (V)
 ====================  =====  ======  =======  =======  ======  =======
-ss wcs -40 C 1.08 V   12.95  -15.95  11.83    0.65     18.55   0.037
-ss wcs -40 C 1.32 V   13.86  -13.29  12.91    0.41     17.76   0.077
-ss wcs 85 C 1.08 V    13.81  -9.25   11.13    0.55     16.43   0.065
-ss wcs 85 C 1.32 V    14.81  -10.09  12.30    0.46     15.87   0.108
-ss bcs -40 C 1.08 V   11.85  -11.88  11.30    0.29     16.67   0.019
-ss bcs -40 C 1.32 V   12.67  -9.84   12.09    0.14     15.95   0.070
-ss bcs 85 C 1.08 V    13.21  -14.42  11.60    0.19     15.11   0.049
-ss bcs 85 C 1.32 V    14.12  -14.97  12.67    0.14     14.55   0.101
-ff wcs -40 C 1.08 V   13.54  -13.95  12.44    0.22     16.90   0.063
-ff wcs -40 C 1.32 V   14.26  -12.10  13.31    0.16     16.27   0.102
-ff wcs 85 C 1.08 V    14.56  -10.81  11.92    0.19     15.07   0.094
-ff wcs 85 C 1.32 V    15.40  -11.82  12.90    0.20     14.58   0.134
-ff bcs -40 C 1.08 V   12.35  -10.45  11.79    0.04     15.35   0.046
-ff bcs -40 C 1.32 V   12.99  -9.08   12.38    0.03     14.77   0.094
-ff bcs 85 C 1.08 V    13.82  -15.48  12.20    0.03     13.95   0.079
-ff bcs 85 C 1.32 V    14.59  -13.90  13.10    0.05     13.46   0.126
+ss wcs -40 C 1.08 V   12.83  -14.89  11.80    0.65     18.55   0.037
+ss wcs -40 C 1.32 V   13.71  -12.90  12.80    0.41     17.76   0.077
+ss wcs 85 C 1.08 V    13.73  -10.79  11.37    0.55     16.43   0.065
+ss wcs 85 C 1.32 V    14.70  -11.22  12.50    0.46     15.87   0.108
+ss bcs -40 C 1.08 V   11.72  -12.60  11.08    0.29     16.67   0.019
+ss bcs -40 C 1.32 V   12.51  -10.40  11.94    0.14     15.95   0.070
+ss bcs 85 C 1.08 V    13.11  -14.44  11.66    0.19     15.11   0.049
+ss bcs 85 C 1.32 V    13.99  -13.55  12.66    0.14     14.55   0.101
+ff wcs -40 C 1.08 V   13.40  -14.37  12.35    0.22     16.90   0.063
+ff wcs -40 C 1.32 V   14.10  -12.58  13.15    0.16     16.27   0.102
+ff wcs 85 C 1.08 V    14.47  -12.49  12.10    0.19     15.07   0.094
+ff wcs 85 C 1.32 V    15.29  -12.97  13.05    0.20     14.58   0.134
+ff bcs -40 C 1.08 V   12.20  -11.06  11.52    0.04     15.35   0.046
+ff bcs -40 C 1.32 V   12.82  -9.59   12.19    0.02     14.77   0.094
+ff bcs 85 C 1.08 V    13.70  -15.49  12.20    0.03     13.95   0.079
+ff bcs 85 C 1.32 V    14.46  -14.46  13.05    0.05     13.46   0.126
 ====================  =====  ======  =======  =======  ======  =======
 
-S21 holds 11.85 dB or more and S11 -9.08 dB or less at every crossing, and
+S21 holds 11.72 dB or more and S11 -9.59 dB or less at every crossing, and
 the bias starts at every crossing with its start-up current at most 0.035%
 of the reference at the end. Two misses are listed, not mended: M3's gm/Id
 falls to 13.46 at fast and hot with the low passives, and M1C sits 31 mV
 below saturation at fast, hot and 1.32 V, because one VCAS serves both
-cascodes. S21 is 14.6 dB or more at those crossings.
+cascodes. S21 is 14.4 dB or more at those crossings. ``make crossings``
+exits non-zero for the gm/Id miss.
 
 Before drawing, the same sp and startup runs on the schematic with its
 estimated wire loads (commit 8a46f8c) gave S21 of 11.53 dB or more, S11 of
@@ -241,7 +243,8 @@ The rows s21_mismatch, s11_mismatch, p1db_mismatch, startup_mismatch and
 nf_mismatch run 10 fixed-seed samples (section 2). At the slowest crossing
 (ss, bcs, -40 C, 1.08 V) ``signoff sim sweeps/crossings.toml sp startup``
 with seeds 1, 4 and 5 gave S21 of 11.32 dB or more and settling within
-2.04 us in every sample.
+2.04 us in every sample (Lg at 1.7 nH, which moves S21 there by about
+0.1 dB).
 
 6. Layout
 =========
@@ -279,7 +282,7 @@ OUT       102.7        92.7
 ``signoff run signoff/lna_core.toml`` passes DRC (the kit's deck, zero
 errors) and LVS (a match, 15 ports), and catches the planted layout fault
 layout_open (a missing via in M1's gate strap) by LVS. Its core_s21 row,
-on Magic's per-finger netlist, holds 12.34 dB at ss_cold and 13.20 dB at tt.
+on Magic's per-finger netlist, holds 12.25 dB at ss_cold and 13.11 dB at tt.
 
 ``make rules`` runs the project's own layout/rules.py on the drawn core and
 finds no LU.b violation and no wide-metal spacing violation. The script
@@ -367,9 +370,10 @@ of S21 at tt against 1.7 nH and adds 0.04 dB of NF through its loss.
 9. CPU time
 ===========
 
-One whole ``signoff run signoff/lna.toml`` on the extracted core took
-9.6 min of wall time and 70 min of CPU on 8 cores, with its two planted
-faults. The P1dB bench dominates, with 34 runs of 110 to 300 s each. Magic's
+One whole ``signoff run`` of the three configurations (``make signoff``)
+took 10.5 min of wall time and 73 min of CPU on 8 cores, with the three
+planted faults. The P1dB bench dominates, with 34 runs of 100 to 140 s
+each under that load. Magic's
 per-finger netlist took the same bench from 70 s on the schematic to 195 s
 at tt, so the sweep now starts at -30 dBm and ends at -6 dBm with a 20 ps
 step, which gave the P1dB of the 10 ps sweep within 0.01 dB. The analog

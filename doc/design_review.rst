@@ -162,8 +162,8 @@ now in the design and its cover.
        to 1/58 of the core devices.
      - serious
      - The sensing replica is 1/19 of M3 and M4 in three core fingers, and
-       the gain has 2.5 dB more margin. S21 sigma is 0.26 dB, and the worst
-       sample is 12.48 dB.
+       the gain has 2.5 dB more margin. S21 sigma is 0.23 to 0.27 dB, and the worst
+       sample is 12.36 dB.
      - s21_mismatch row (10 samples at tt, ss_hot and ss_cold)
    * - F2
      - The constant-gm reference does not hold the gm R products, so S21
@@ -173,13 +173,13 @@ now in the design and its cover.
        the supply, and M1's cascode and M5's drive from G add gain. The op
        bench prints gm1 Rf, gm3 RL and the cancellation ratio, which stay
        within 8% of tt at ss_hot and ff_cold and 16% at ss_cold. S21 is
-       11.85 dB or more at every crossing on the extracted core.
+       11.72 dB or more at every crossing on the extracted core.
      - op bench; crossing record, design notes, section 5; s21 row
    * - F3
      - 0.33 dB of S21 margin at ss_cold leaves no room for extraction.
      - serious
      - 11.53 dB or more at every corner and crossing on the schematic with
-       wire loads before drawing. On the extracted core S21 is 12.95 dB at
+       wire loads before drawing. On the extracted core S21 is 12.82 dB at
        worst.
      - s21 and s21_mismatch rows on the extracted core; core_s21 row
    * - F4
@@ -187,7 +187,7 @@ now in the design and its cover.
        divider and the follower.
      - moderate
      - M1's cascode lifts A1 and moves the pole at Y up. The band's least S21
-       is 11.13 dB at ss_hot on the extracted core.
+       is 11.37 dB at ss_hot on the extracted core.
      - s21_band stretch row (met); bandwidth_stretch (missed at ss_hot,
        listed)
    * - F5
@@ -250,7 +250,8 @@ trim code).
      - serious
      - The extraction with parallel fingers merged and every capacitance
        kept is signed off through ``extracted``. The P1dB sweep runs from
-       -30 to -6 dBm with a 20 ps step. A whole run of lna.toml took 9.6 min.
+       -30 to -6 dBm with a 20 ps step. A whole run of the three
+       configurations took 10.5 min.
      - CI wall time in the closing record; design notes, section 9
    * - G5
      - The top trim code at +15% gives 20.6 mW at tt and takes M4's margin
@@ -314,7 +315,7 @@ mismatch seeds.
      - minor
      - M1C is 300 um, which leaves M1 37 mV or more at the four corners and
        19 mV or more at every crossing. M1C's 31 mV deficit at fast and hot
-       stays, and S21 is 14.6 dB or more there.
+       stays, and S21 is 14.4 dB or more there.
      - m1_margin row of lna_schematic.toml; crossing record; M1C's margin
        listed on the pending list
    * - H6

@@ -72,36 +72,46 @@ layout.
 ## 3. Results
 
 The table gives the worst figure of each row over the four corners (tt;
-ss at 1.08 V and 85 C; ss at 1.08 V and -40 C; ff at 1.32 V and -40 C). Every
-figure is from the schematic with estimated wire loads, made by
-`signoff run signoff/lna.toml`. The core is not drawn yet, so no figure is
-from an extracted layout.
+ss at 1.08 V and 85 C; ss at 1.08 V and -40 C; ff at 1.32 V and -40 C), made
+by `make signoff`. Every figure of lna.toml is from the extracted core (the
+bias, Lg, Cin and Cout stay schematic), with its parallel fingers merged;
+core_s21 is from Magic's per-finger extraction in lna_core.toml, and the
+operating-point rows are from the schematic in lna_schematic.toml.
 
 | Row | Figure | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
-| s21 | S21 at 1 GHz | at least 10 dB | 10.33 dB | ss_cold | met |
-| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -8.93 dB | ff_cold | met |
-| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 45.7 | ff_cold | met |
-| stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.995 | ff_cold | met |
-| nf | NF at 1 GHz | at most 5 dB | 3.98 dB | ss_hot | met |
-| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 3.37 dB | tt | met |
-| noise_share | M1's share of the output noise | at most 25% | 0.018% | tt | met |
-| p1db | input P1dB at 1 GHz | at least -22 dBm | -15.26 dBm | ss_hot | met |
-| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -15.71 dBm | ss_hot | met (own row) |
-| power | supply power | at most 20 mW | 17.92 mW | tt | met |
-| function_typ | tone gain from a cold start | at least 10 dB | 11.73 dB | tt | met |
-| function | tone gain from a cold start | at least 10 dB | 10.30 dB | ss_cold | met |
-| startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.66 us | ss_cold | met |
-| startup_leak | start-up current at the end | at most 1% | 0.0016% | ss_hot | met (own row) |
-| m3_gm_id | gm/Id of M3 | at least 14 1/V | 13.26 1/V | ff_cold | missed (own row), pending |
+| s21 | S21 at 1 GHz | at least 10 dB | 12.82 dB | ff_cold | met |
+| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.36 dB | ss_cold | met (own row) |
+| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -9.59 dB | ff_cold | met |
+| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.23 dB | ff_cold | met (own row) |
+| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 24.2 | ff_cold | met |
+| stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.989 | ff_cold | met |
+| nf | NF at 1 GHz | at most 5 dB | 2.85 dB | ss_hot | met |
+| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.51 dB | tt | met |
+| noise_share | M1's share of the output noise | at most 25% | 0.35% | tt | met |
+| p1db | input P1dB at 1 GHz | at least -22 dBm | -17.79 dBm | ss_hot | met |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.38 dBm | ss_hot | met (own row) |
+| power | supply power | at most 20 mW | 17.86 mW | tt | met |
+| function_typ | tone gain from a cold start | at least 10 dB | 13.77 dB | tt | met |
+| function | tone gain from a cold start | at least 10 dB | 12.79 dB | ss_cold | met |
+| startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.65 us | ss_cold | met |
+| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 1.77 us | ss_cold | met (own row) |
+| startup_leak | start-up current at the end | at most 1% | 0.0018% | ss_hot | met (own row) |
 | rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
+| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.25 dB | ss_cold | met |
+| m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.77 1/V | ff_cold | met (own row) |
+| m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.037 V | ss_cold | met (own row) |
+| lu_b, wide_space | layout rule counts | 0 | 0 and 0 | drawn core | met by `make rules`; open in signoff as a tool item |
 | model_agreement | model NF against the transistors | at most 0.5 dB | none |  | model not built, pending |
-| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 3.26 dB | tt | met |
-| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 1.79 GHz | ss_hot | missed, gates nothing |
+| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.42 dB | tt | met |
+| s21_band | least S21, 0.3 to 2.2 GHz (stretch) | at least 10 dB | 11.37 dB | ss_hot | met (own row) |
+| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.45 GHz | ss_hot | missed, gates nothing |
 
-The LNA design notes give every figure at every corner, the operating point
-and the design failures met on the way. The LNA design review lists each
-finding of the plan reviews with the test or run that covers it.
+DRC of the drawn core finds no error and LVS matches it (lna_core.toml).
+The design notes give every figure at every corner and crossing, the
+schematic's figures beside the extracted ones, the operating point, the
+layout and the design failures met on the way. The LNA design review lists
+each finding of the plan reviews with the test or run that covers it.
 
 ## 4. Use
 
