@@ -377,7 +377,9 @@ each under that load. Magic's
 per-finger netlist took the same bench from 70 s on the schematic to 195 s
 at tt, so the sweep now starts at -30 dBm and ends at -6 dBm with a 20 ps
 step, which gave the P1dB of the 10 ps sweep within 0.01 dB. The analog
-configuration takes 11 s and the schematic one 2 s.
+configuration takes 11 s and the schematic one 2 s. The whole of CI
+(``bash .ci/run`` in a clean clone with an empty HOME) took 11.2 min of
+wall time and 75 min of CPU on 8 cores.
 
 10. Design failures
 ===================
