@@ -275,6 +275,8 @@ def main(argv=None):
         items, devices = read_netlist(args.input)
         lines = merge(items, devices)
     except NetlistError as error:
+        # A netlist left from an earlier run would be simulated as this one.
+        args.output.unlink(missing_ok=True)
         reason = " ".join(str(error).split())
         print(f"merge_fingers.py: {args.input}: {reason}", file=sys.stderr)
         return 1

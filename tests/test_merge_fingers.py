@@ -267,6 +267,13 @@ def assert_fails(tmp_path, source, words):
     assert not output.exists()
 
 
+def test_failure_removes_an_earlier_output(tmp_path):
+    source = broken(tmp_path, ".ends four", "* end")
+    result, output = merge(tmp_path, CASES / "four_fingers.spice")
+    assert result.returncode == 0 and output.exists()
+    assert_fails(tmp_path, source, "ends inside")
+
+
 def test_missing_input(tmp_path):
     assert_fails(tmp_path, tmp_path / "absent.spice", "cannot read")
 
