@@ -38,8 +38,9 @@ def read_mos(path):
     return devices
 
 
-def read_noise(path):
+def read_noise(path, frequency=F_NOISE):
     """Entries of `print all` as (name, value) pairs, repeats kept."""
+    path = Path(path)
     entries = []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         if not line.strip():
@@ -53,9 +54,9 @@ def read_noise(path):
             raise ValueError(f"{path.name} line {number} is not 'name = density'")
         entries.append((name.strip().lower(), value))
 
-    frequency = entry(entries, "frequency", path)
-    if not math.isclose(frequency, F_NOISE, rel_tol=1e-6):
-        raise ValueError(f"{path.name} is at {frequency:g} Hz, not {F_NOISE:g} Hz")
+    found = entry(entries, "frequency", path)
+    if not math.isclose(found, frequency, rel_tol=1e-6):
+        raise ValueError(f"{path.name} is at {found:g} Hz, not {frequency:g} Hz")
     return entries
 
 
