@@ -88,6 +88,13 @@ def check_cut(devices, net):
         raise ValueError(f"the cut net {net} is no MOS diffusion in the listing")
 
 
+def noise_factor(total, source, celsius):
+    """Noise factor from the output noise densities of everything and of the source."""
+    # The source resistor is simulated at the bench temperature, so refer it to 290 K.
+    source_ref = source ** 2 * T_REF / (celsius + KELVIN)
+    return (total ** 2 - source ** 2 + source_ref) / source_ref
+
+
 def device_noise(entries, names, path):
     return math.sqrt(sum(entry(entries, "onoise_" + name, path) ** 2 for name in names))
 
@@ -104,9 +111,7 @@ def figures(rundir, gate, drain, cut, resistor, width, celsius):
     if not 0 < source <= total:
         raise ValueError(f"source noise {source:g} is not within the total {total:g}")
 
-    # The source resistor is simulated at the bench temperature, so refer it to 290 K.
-    source_ref = source ** 2 * T_REF / (celsius + KELVIN)
-    factor = (total ** 2 - source ** 2 + source_ref) / source_ref
+    factor = noise_factor(total, source, celsius)
 
     matching = device_noise(closed, names, closed_path)
     matching_open = device_noise(opened, names, open_path)
@@ -122,6 +127,21 @@ def figures(rundir, gate, drain, cut, resistor, width, celsius):
 
 # -- Command line -------------------------------------------------------------
 
+def bench_temperature(celsius=None):
+    """The given temperature, or signoff's SIGNOFF_TEMP when none is given."""
+    if celsius is None:
+        text = os.environ.get("SIGNOFF_TEMP")
+        if text is None:
+            raise ValueError("no temperature: give --temp or set SIGNOFF_TEMP")
+        try:
+            celsius = float(text)
+        except ValueError:
+            raise ValueError(f"SIGNOFF_TEMP={text!r} is not a number") from None
+    if not math.isfinite(celsius) or celsius + KELVIN <= 0:
+        raise ValueError(f"temperature {celsius} C is not physical")
+    return celsius
+
+
 def measure(argv):
     parser = argparse.ArgumentParser(prog="post.noise")
     parser.add_argument("rundir", type=Path)
@@ -133,17 +153,7 @@ def measure(argv):
     parser.add_argument("--temp", type=float)
     args = parser.parse_args(argv)
 
-    celsius = args.temp
-    if celsius is None:
-        text = os.environ.get("SIGNOFF_TEMP")
-        if text is None:
-            raise ValueError("no temperature: give --temp or set SIGNOFF_TEMP")
-        try:
-            celsius = float(text)
-        except ValueError:
-            raise ValueError(f"SIGNOFF_TEMP={text!r} is not a number") from None
-    if not math.isfinite(celsius) or celsius + KELVIN <= 0:
-        raise ValueError(f"temperature {celsius} C is not physical")
+    celsius = bench_temperature(args.temp)
     if not args.width > 0:
         raise ValueError("--width must be positive")
 

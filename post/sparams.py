@@ -73,15 +73,21 @@ def bandwidth(freq, gain_db, reference_db):
     return points[index - 1] + fraction * (points[index] - points[index - 1])
 
 
-def figures(network):
-    freq = network.f
+def stability(network):
+    """Rollett K and abs(delta) at every frequency."""
     s11, s21 = network.s[:, 0, 0], network.s[:, 1, 0]
     s12, s22 = network.s[:, 0, 1], network.s[:, 1, 1]
-
     if np.any(s12 * s21 == 0):
         raise ValueError("S12 * S21 is zero, so the Rollett factor is undefined")
     delta = s11 * s22 - s12 * s21
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k, abs(delta)
+
+
+def figures(network):
+    freq = network.f
+    s11, s21, s22 = network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 1, 1]
+    k, delta = stability(network)
 
     gain_db = db(s21)
     s21_db = value_at(freq, gain_db, F_GAIN)
@@ -89,7 +95,7 @@ def figures(network):
         "s21_db":      s21_db,
         "s11_db":      worst_in_band(freq, db(s11), max),
         "k_min":       float(k.min()),
-        "delta_max":   float(abs(delta).max()),
+        "delta_max":   float(delta.max()),
         "bw_ghz":      bandwidth(freq, gain_db, s21_db) / 1e9,
         "s21_band_db": worst_in_band(freq, gain_db, min),
         "s22_db":      worst_in_band(freq, db(s22), max),
