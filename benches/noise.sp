@@ -1,6 +1,6 @@
 lna noise bench
 * ----------------------------------------------------------------------------
-* noise.sp    noise figure, M1 share and cancellation at 1 GHz
+* noise.sp    noise figure and its sweep, M1 share and cancellation
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
@@ -25,5 +25,16 @@ alterparam ccut=1e-9
 reset
 noise v(p2) VS lin 1 1g 1g 1
 print all > noise_open.txt
+
+* NF against frequency, sensing drain open as in the first run. The last
+* argument keeps each source's density at every point, and noise leaves the
+* integrated plot current, so the density plot is selected before writing.
+alterparam ccut=1e-21
+reset
+noise v(p2) VS dec 20 100meg 5g 1
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_sweep.txt onoise_spectrum onoise_rs
 .endc
 .end
