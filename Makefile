@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings clean
+.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone clean
 
 all: results
 
@@ -87,6 +87,21 @@ crossings: extracted
 	$(PYTHON) -m post.results sweeps/crossings.toml=build/crossings/lna/spec/table.md \
 	    sweeps/crossings_schematic.toml=build/crossings/op/spec/table.md; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet, outside CI
+# ----------------------------------------------------------------------------
+CORNERS     := tt ss_hot ss_cold ff_cold
+CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ,)
+
+# one S2P file a corner, from the sp bench on the extracted core
+touchstone: setup extracted
+	signoff sim signoff/lna.toml sp --corner $(CORNER_LIST) --samples 0 -j 3 --out build/touchstone/runs
+	@set -e; for corner in $(CORNERS); do \
+	    echo "build/touchstone/lna_$$corner.s2p"; \
+	    $(PYTHON) -m post.touchstone build/touchstone/runs/spec/sp/$$corner --corner $$corner \
+	        --out build/touchstone/lna_$$corner.s2p; \
+	done
 
 clean:
 	rm -rf build

@@ -88,6 +88,38 @@ def spice_number(text):
     return value
 
 
+# -- Run folders --------------------------------------------------------------
+
+RUN_TITLE = "* run at "
+
+
+def run_conditions(rundir):
+    """Process, supply and temperature of a signoff run, from its deck's title."""
+    path = Path(rundir) / "run.sp"
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(RUN_TITLE) or not lines[0][len(RUN_TITLE):].strip():
+        raise ValueError(f"{path} does not begin with a title '{RUN_TITLE}...'")
+    return lines[0][len(RUN_TITLE):].strip()
+
+
+def run_temperature(rundir):
+    path = Path(rundir) / "run.sp"
+    cards = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".temp")]
+    if len(cards) != 1 or len(cards[0]) != 2:
+        raise ValueError(f"{path} should hold exactly one '.temp' card with one value")
+    celsius = spice_number(cards[0][1])
+    if not math.isfinite(celsius) or celsius <= -273.15:
+        raise ValueError(f"{path} sets a temperature of {cards[0][1]} C")
+    return celsius
+
+
+def check_extracted(rundir, cell):
+    """Fail unless the run simulated the cell from its extraction."""
+    path = Path(rundir) / "cells.spice"
+    if f"* {cell}, extracted by the project" not in path.read_text().splitlines():
+        raise ValueError(f"{path} holds no extraction of {cell}, so the run simulated its schematic")
+
+
 # -- Reporting ----------------------------------------------------------------
 
 def report(figures):
