@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone clean
+.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone plots clean
 
 all: results
 
@@ -102,6 +102,12 @@ touchstone: setup extracted
 	    $(PYTHON) -m post.touchstone build/touchstone/runs/spec/sp/$$corner --corner $$corner \
 	        --out build/touchstone/lna_$$corner.s2p; \
 	done
+
+# the datasheet's curves under doc/, from runs on the extracted core
+plots: setup extracted
+	signoff sim signoff/lna.toml sp noise --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
+	signoff sim signoff/lna.toml p1db startup --corner tt --samples 0 -j 3 --out build/datasheet/typical
+	$(PYTHON) doc/plot_datasheet.py build/datasheet
 
 clean:
 	rm -rf build

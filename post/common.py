@@ -107,7 +107,10 @@ def run_temperature(rundir):
     cards = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".temp")]
     if len(cards) != 1 or len(cards[0]) != 2:
         raise ValueError(f"{path} should hold exactly one '.temp' card with one value")
-    celsius = spice_number(cards[0][1])
+    try:
+        celsius = spice_number(cards[0][1])
+    except ValueError:
+        raise ValueError(f"{path} sets a temperature of {cards[0][1]!r}") from None
     if not math.isfinite(celsius) or celsius <= -273.15:
         raise ValueError(f"{path} sets a temperature of {cards[0][1]} C")
     return celsius
