@@ -113,13 +113,30 @@ schematic's figures beside the extracted ones, the operating point, the
 layout and the design failures met on the way. The LNA design review lists
 each finding of the plan reviews with the test or run that covers it.
 
+The datasheet's curves are drawn by doc/plot_datasheet.py from runs of the
+benches on the extracted core (`make plots`), and are listed in the table
+below. CI does not draw them again, so `make plots` must be run after a
+change that moves them.
+
+| Curve | File | Corners |
+|---|---|---|
+| S21, S11 and S22, 10 MHz to 10 GHz | doc/lna_s21.png, doc/lna_s11.png, doc/lna_s22.png | all four |
+| Rollett K, 10 MHz to 10 GHz | doc/lna_stability.png | all four |
+| noise figure, 0.1 to 4.5 GHz | doc/lna_nf.png | all four |
+| gain and output power against input power at 1 GHz | doc/lna_p1db.png | tt |
+| reference current on a 1 us supply ramp | doc/lna_startup.png | tt |
+| layout of lna_core | doc/lna_core_layout.png | drawn core |
+
+`make touchstone` writes the S-parameters of each corner, with a 50 ohm
+reference, to build/touchstone/lna_CORNER.s2p. These files are not committed.
+
 ## 4. Use
 
 The project needs these tools on PATH: ngspice (45 or later, with the kit's
 OSDI models), KLayout, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with
-the packages of requirements.txt (scikit-rf, NumPy, pytest and the klayout
-module), GNU make, patch, and `signoff`, the sign-off command of this
-machine, which also runs Magic and netgen for extraction and LVS.
+the packages of requirements.txt (scikit-rf, NumPy, Matplotlib, pytest and
+the klayout module), GNU make, patch, and `signoff`, the sign-off command of
+this machine, which also runs Magic and netgen for extraction and LVS.
 
 | Command | Action |
 |---|---|
@@ -130,6 +147,8 @@ machine, which also runs Magic and netgen for extraction and LVS.
 | `make rules` | counts LU.b and wide-metal spacing violations on the drawn core |
 | `make crossings` | runs sp and startup on the extracted core and op on the schematic at the 16 crossings of the ranges |
 | `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 1.7 to 3.0 nH, each in a copy under build/ |
+| `make touchstone` | runs the sp bench at the four corners and writes one S2P file a corner into build/touchstone/ |
+| `make plots` | runs sp and noise at the four corners and p1db and startup at tt into build/datasheet/, then draws the datasheet's curves into doc/ |
 | `bash .ci/run` | what CI runs: installs what it uses into a venv under build/, then `make test` |
 
 ## 5. Sign-off
@@ -152,8 +171,8 @@ The repository holds the following.
 | spice/ | the blocks, one subcircuit a file |
 | layout/ | the layout script of the core, its plot, the finger merge script and the rule script |
 | benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, rsil_noise |
-| post/ | measurement scripts for the S-parameters, noise, P1dB, tone gain and settling, and the results table |
+| post/ | measurement scripts for the S-parameters, noise, the noise figure sweep, P1dB, tone gain and settling, the Touchstone writer and the results table |
 | tests/ | tests of the project's scripts, their inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
 | sweeps/ | the crossings configurations and their generator |
-| doc/ | design notes, the review table and the layout plot |
+| doc/ | design notes, the review table, the layout plot, and the datasheet's curves with their plotting script |
