@@ -367,6 +367,74 @@ and raises it at ff_cold beyond 2.6 nH. The design keeps 2.6 nH, which also
 brings Magic's per-finger extraction to -9.66 dB at ss_hot. Lg costs 0.13 dB
 of S21 at tt against 1.7 nH and adds 0.04 dB of NF through its loss.
 
+8.6 Model
+---------
+
+The model (model/lna_model.py) reduces the core to its three signal nets G,
+Y and Z and writes Kirchhoff's current law at each, with the source network
+(Rs, Cin, Lg and their series loss) at G and the follower's gain Af from Z
+into the 50 ohm load. Its parameters are those of the blocks, each read from
+one entry of the core's admittance matrix at G, Y and Z.
+
+============  ==================================================================
+Parameter     Meaning and source
+============  ==================================================================
+Rf            feedback resistor, -1/Y(G,Y)
+gm1           M1 through its cascode, Y(Y,G) - Y(G,Y)
+Y_G           gate load at G apart from Rf (M1, Cs to M3, Cp to M5, wiring)
+Y_Y           load at Y apart from Rf and the branch (M2, M1C, wiring)
+Rc, Cc        branch from Y to Z, -1/Y(Y,Z)
+gm3           sensing transconductance from G into Z, M3 and M5 together
+Y_Z           load at Z apart from the branch (RL, M4, M5, the follower's gate)
+Y_fb          feedback from Z to G (M5's Cgd through Cp), Y(G,Z)
+Af            follower and output coupling into 50 ohm, v(RFOUT)/v(Z)
+Cin, Lg       input network, each driven alone
+============  ==================================================================
+
+The model bench (model/bench.py, the command bench ``model``) builds these
+from the netlist that the configuration simulates, so in signoff/lna.toml
+from the extracted core with the bias as schematic. AC runs hold G, Y and Z
+at AC ground through 1 F and drive one of them at a time, and the currents
+in the holding sources give the matrix. Noise runs probe one node through
+1 ohm with the other two held, and the follower's noise is read at the load
+with Z held. M1, M3 and M5 are found by their nets as in the noise script,
+and Rf, Rc and RL by following their rsil units from net to net. What else
+reaches a node is that node's rest (match, gate, sense). Rf and Rc enter
+the model as sources between their two nets. The same command then runs the
+whole LNA's .noise and AC at 0.3, 1 and 2.2 GHz.
+
+The cancellation condition gm3 Rc = 1 + Rf/Rs is printed as its ratio
+(model_cancel_ratio), 0.76 at tt, 0.57 at ss_hot, 0.75 at ss_cold and 1.07
+at ff_cold. M1's share of the output noise stays near 1% or less in every
+case, because at 1 GHz the source side of G also carries Lg and the gate
+capacitance and M1's noise is a small part of the total. The table compares
+the model with the transistors at 1 GHz (``signoff run signoff/lna.toml``,
+model bench, extracted core).
+
+=========  ========  ========  =======  =========  =========  =======
+Corner     NF model  NF tran.  gap      S21 model  S21 tran.  gap
+=========  ========  ========  =======  =========  =========  =======
+tt         2.431     2.425     0.006    13.85      13.80      0.05
+ss_hot     2.857     2.851     0.005    13.80      13.73      0.07
+ss_cold    2.124     2.117     0.007    12.86      12.83      0.03
+ff_cold    2.123     2.118     0.006    12.86      12.82      0.03
+=========  ========  ========  =======  =========  =========  =======
+
+Across the band the model keeps the conductances of 1 GHz and scales every
+susceptance with frequency, and it takes the follower's phase lead at 1 GHz
+as the output coupling's high-pass. At 0.3 GHz it is within 0.04 dB of the
+transistors in S21 and 0.03 dB in NF. At 2.2 GHz it reads 0.2 to 0.6 dB
+more S21 and up to 0.13 dB less NF, because gm3 and gm1 lose about 4% of
+their conductance there and the gate's conductance doubles. The noise
+budget at tt is 57% source, 13% M3, 9% Rf, 8% M5, 3% Rc, 2% each for Lg's
+loss, the gate's rest, RL and the follower, and 0.5% M1.
+
+The planted sense_finger_slip_model is the patch of sense_finger_slip
+(M3 at 28 of 58 fingers, remade in the layout), held to the model's own
+S21 row (model_s21, at least 10 dB). Over the four corners the model's S21
+falls to 8.30 to 9.63 dB (worst at ss_cold), against 8.29 to 9.60 dB on the
+transistors, so the row fails at every corner (faults check of the same run).
+
 9. CPU time
 ===========
 
@@ -486,6 +554,25 @@ Each failure met while building the design is listed with its cause and fix.
   On the extracted core the P1dB bench took 195 to 309 s a run, and a whole
   run took 23 min. The sweep was shortened and its step doubled
   (section 9).
+
+10.21 Model without the feedback from Z to G
+---------------------------------------------
+
+The first model left out Y(G,Z) and read 0.49 dB more S21 than the
+transistors at 1 GHz and 2.2 dB more at 2.2 GHz (ss_hot), with the noise
+figure within 0.01 dB. The entry is M5's Cgd reaching G through Cp, 0.36 mS
+at 1 GHz, and Z swings several times G in antiphase, so it acts as a Miller
+capacitance at G. The model now carries it as Y_fb, and the gap is 0.07 dB
+at 1 GHz and 0.62 dB at 2.2 GHz.
+
+10.22 Follower's phase scaled as a susceptance
+----------------------------------------------
+
+Scaling the imaginary part of Af with frequency, as for the admittances,
+left the model 0.36 dB high in S21 at 0.3 GHz (tt). Af's phase at 1 GHz is
+the lead of the output coupling into 50 ohm, which shrinks with frequency.
+The model now takes that lead as a first-order high-pass, and the gap at
+0.3 GHz is 0.04 dB.
 
 11. Open points
 ===============
