@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := sp noise p1db startup function power rsil_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone plots clean
+.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone plots datasheet clean
 
 all: results
 
@@ -108,6 +108,10 @@ plots: setup extracted
 	signoff sim signoff/lna.toml sp noise --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
 	signoff sim signoff/lna.toml p1db startup --corner tt --samples 0 -j 3 --out build/datasheet/typical
 	$(PYTHON) doc/plot_datasheet.py build/datasheet
+
+# the datasheet's tables, from the last `make signoff` (build/signoff)
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py --runs build/signoff --out doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,96 @@
+# -----------------------------------------------------------------------------
+# test_datasheet_tables.py  Least, typical and greatest of the datasheet
+# -----------------------------------------------------------------------------
+import shutil
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_tables  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "doc"
+
+
+@pytest.fixture
+def spec(tmp_path):
+    folder = tmp_path / "spec"
+    shutil.copytree(CASES / "spec", folder)
+    return folder
+
+
+def test_spread_over_corners_and_samples(spec):
+    values = datasheet_tables.read_values(spec / "values.csv")
+    assert datasheet_tables.spread(values, ["s21", "s21_mismatch"]) == (12.0, 13.5, 14.0)
+
+
+def test_spread_in_both_orders(spec):
+    values = datasheet_tables.read_values(spec / "values.csv")
+    assert datasheet_tables.spread(values[::-1], ["s21", "s21_mismatch"]) == (12.0, 13.5, 14.0)
+
+
+def test_typical_takes_the_slower_ramp(spec):
+    values = datasheet_tables.read_values(spec / "values.csv")
+    assert datasheet_tables.spread(values, ["startup"]) == (0.1, 0.2, 0.6)
+
+
+def test_trim_codes(spec):
+    lines = datasheet_tables.trim_table(datasheet_tables.read_values(spec / "values.csv"))
+    assert ["Power gain S21", "00", "11.90", "12.90", "12.90", "dB"] in lines
+    assert ["Power gain S21", "11", "13.10", "14.10", "14.10", "dB"] in lines
+
+
+def test_post_figure_per_folder(spec):
+    values = datasheet_tables.read_post_figure(spec, "sp", "s22_db")
+    assert datasheet_tables.spread(values, ["@sp.s22_db"]) == (-4.5, -3.5, -2.5)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        datasheet_tables.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("line", ["s21,tt,abc,dB,schematic", "s21,,13,dB,schematic", "s21,tt,nan,dB,schematic"])
+def test_garbled_values_fail(spec, line):
+    path = spec / "values.csv"
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(ValueError):
+        datasheet_tables.read_values(path)
+
+
+def test_post_figure_missing_fails(spec):
+    (spec / "sp" / "ss_hot" / "post.log").write_text("s21_db = 12.5\n")
+    with pytest.raises(ValueError, match="s22_db"):
+        datasheet_tables.read_post_figure(spec, "sp", "s22_db")
+
+
+def test_row_without_values_fails(spec):
+    values = datasheet_tables.read_values(spec / "values.csv")
+    with pytest.raises(ValueError, match="no values"):
+        datasheet_tables.spread(values, ["nf"])
+
+
+def test_command_fails_without_runs(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        datasheet_tables.main(["--runs", str(tmp_path), "--out", str(tmp_path)])
+    assert stop.value.code == 1
+    assert not list(tmp_path.glob("*.rst"))
+
+
+def test_band_record(spec):
+    lines = datasheet_tables.read_band(spec, ["tt"])
+    assert lines[1] == ["tt", "1", "13.80", "13.85", "2.42", "2.43"]
+
+
+def test_band_record_missing_corner_fails(spec):
+    with pytest.raises(ValueError, match="missing"):
+        datasheet_tables.read_band(spec, ["tt", "ss_hot"])
+
+
+def test_band_record_garbled_fails(spec):
+    path = spec / "model" / "tt" / "model_band.csv"
+    path.write_text(path.read_text().replace("13.8533", "n/a"))
+    with pytest.raises(ValueError, match="no number"):
+        datasheet_tables.read_band(spec, ["tt"])
