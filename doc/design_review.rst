@@ -62,9 +62,11 @@ or fault of ``signoff/lna.toml`` or a record in the design notes.
        row cannot catch sense_finger_slip.
      - serious
      - The fault is caught by the s21 row, and the noise bench also prints
-       cancel_db. The model's S21 row is not built yet.
-     - fault sense_finger_slip (S21 falls to 8.4 to 9.7 dB at the four
-       corners on the extracted core); nf_mismatch row
+       cancel_db. The same patch is held to the model's own S21 row
+       (model_s21) as sense_finger_slip_model, so the model moves with it.
+     - faults sense_finger_slip (S21 falls to 8.29 to 9.60 dB at the four
+       corners on the extracted core) and sense_finger_slip_model (the
+       model's S21 falls to 8.30 to 9.63 dB); nf_mismatch row
    * - R6
      - With rsil's temperature coefficient the RL drop reaches 0.54 V at
        ss_hot, and Z's trough at the input P1dB falls below the cascode's
@@ -241,9 +243,14 @@ trim code).
      - The model's block figures cannot come from sub-blocks or device names
        on the flat core.
      - serious
-     - Not built yet. The block nets the model needs (Y, Y1, Z, SC, GS, YC,
-       FG) are ports of the core.
-     - model_agreement row, on the pending list
+     - The model bench measures the core's admittances at G, Y and Z and
+       the noise into each by AC and .noise runs at lna_core's own nets on
+       the netlist that the configuration simulates, and groups device
+       noise by connectivity (M1, M3, M5 by their nets, Rf, Rc and RL by
+       following their rsil units). The model's NF is within 0.007 dB of
+       the transistors' at every corner on the extracted core.
+     - model_agreement row at every corner; tests of the model and its
+       bench; design notes, section 8.6
    * - G4
      - A per-finger netlist took the P1dB bench from 40 s to 560 s and would
        put CI near 50 minutes.
