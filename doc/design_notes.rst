@@ -44,7 +44,15 @@ NMOS cascodes in the reference  MN2's Vds no longer follows the supply
 replicas at 1/19, not 1/58      S21 sigma over mismatch from 0.38 to 0.27 dB
 Cin 34 pF                       S11 at 0.3 GHz
 Lg 2.6 nH, not 1.7 nH           S11 at ss_hot on both extractions
+M4 narrowed to 203 um           less capacitance at Z, which with FG sets the
+                                -3 dB point at ss_hot
+M6 narrowed to 340 um           less capacitance at FG, so the bandwidth at
+                                ss_hot reaches 2.53 GHz
 ==============================  ===============================================
+
+The figures in sections 2 to 8 were made before M4 and M6 were narrowed.
+runs/attempts/bandwidth_stretch-2.md gives the rows of lna.toml at the four
+corners after the change.
 
 The change of topology was reviewed before the core was drawn, and the
 findings are in the review table (section 5 there). Inner nets that a bench
@@ -491,7 +499,7 @@ Each failure met while building the design is listed with its cause and fix.
 ===============
 
 Every open point is on the pending list, which CI prints: the model with
-its bench and its S21 row, the trim pins, the datasheet, the bandwidth
-stretch row, M3's gm/Id and M1C's margin at two fast and hot crossings, the
-rule rows that signoff cannot take, and the difference between the merged
-and the per-finger extraction.
+its bench and its S21 row, the trim pins, the datasheet, M3's gm/Id and
+M1C's margin at two fast and hot crossings, the rule rows that signoff
+cannot take, and the difference between the merged and the per-finger
+extraction.

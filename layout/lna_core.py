@@ -19,10 +19,10 @@ MOS = [
     ("M1C", "nmos", 300, 0.13, 40,  6.00, 13.50, False, "right", False),
     ("M2",  "pmos", 506, 0.20, 46,  4.00, VDD_AT, True, "right", False),
     ("M3",  "nmos", 580, 0.13, 58, 40.00,  5.00, False, "right", True),
-    ("M4",  "nmos", 273, 0.13, 58, 40.00, 18.50, False, "left",  False),
+    ("M4",  "nmos", 203, 0.13, 58, 40.00, 18.50, False, "left",  False),
     ("M5",  "pmos", 165, 0.20, 15, 79.00, VDD_AT, True, "right", False),
     ("M7",  "nmos", 270, 0.13, 54, 95.00,  5.00, False, "right", False),
-    ("M6",  "nmos", 400, 0.13, 40, 98.00, 13.30, False, "right", False),
+    ("M6",  "nmos", 340, 0.13, 40, 98.00, 13.30, False, "right", False),
 ]
 
 # Matched rsil array: segments left to right with their unit count and the

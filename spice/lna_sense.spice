@@ -26,7 +26,7 @@ XRB10 RB9 VBS VSS rsil w=0.5u l=25u
 XM3 SC GS VSS VSS sg13_lv_nmos w=580u l=0.13u ng=58
 
 * cascode
-* smaller than M3 to keep the capacitance at Z low, same finger count
-XM4 Z VCAS SC VSS sg13_lv_nmos w=273u l=0.13u ng=58
+* narrow to keep the capacitance at Z low, same finger count as M3
+XM4 Z VCAS SC VSS sg13_lv_nmos w=203u l=0.13u ng=58
 
 .ends lna_sense
