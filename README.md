@@ -105,7 +105,11 @@ operating-point rows are from the schematic in lna_schematic.toml.
 | model_agreement | model NF against the transistors | at most 0.5 dB | none |  | model not built, pending |
 | nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.42 dB | tt | met |
 | s21_band | least S21, 0.3 to 2.2 GHz (stretch) | at least 10 dB | 11.37 dB | ss_hot | met (own row) |
-| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.45 GHz | ss_hot | missed, gates nothing |
+| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.53 GHz | ss_hot | met |
+
+The other figures were made before M4 and M6 were narrowed for the
+bandwidth (design notes, section 1), and runs/attempts/bandwidth_stretch-2.md
+gives every row after that change.
 
 DRC of the drawn core finds no error and LVS matches it (lna_core.toml).
 The design notes give every figure at every corner and crossing, the
