@@ -79,3 +79,11 @@ kept: the noise bench in signoff/lna.toml passes M1's width as 200 um, and
 that file may not be edited on this branch, so the nf row would fail as
 configured. With `--width 130e-6` in that bench the change could be taken
 as it is. Reverted to the kept circuit.
+
+## Decision
+
+Not taken. The margin is a plan figure at two fast, hot, high-supply
+crossings where S21 stays above 14.38 dB, while the change spends 1.4 dB of
+S11 margin at ss_hot and 0.6 dB of S21 in the worst mismatch sample, both
+on rows of the specification. The item stays on the pending list with this
+record.
