@@ -108,6 +108,7 @@ plots: setup extracted
 	signoff sim signoff/lna.toml sp noise --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
 	signoff sim signoff/lna.toml p1db startup --corner tt --samples 0 -j 3 --out build/datasheet/typical
 	$(PYTHON) doc/plot_datasheet.py build/datasheet
+	$(PYTHON) layout/plot_layout.py
 
 # the datasheet's tables, from the last `make signoff` (build/signoff)
 datasheet:
