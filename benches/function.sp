@@ -13,10 +13,16 @@ lna function bench
 .param pin=-30 emfpk={sqrt(8*50*1e-3*pwr(10,pin/10))}
 
 VDD vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+
+* trim pins from one code, 0 to 3, TRIM1 its high bit
+.param code=1 bit1={floor(code/2)} bit0={code-2*floor(code/2)}
+VTRIM1 trim1 0 dc {vdd*bit1} pwl(0 0 100n {vdd*bit1})
+VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 100n {vdd*bit0})
+
 VEMF emf 0 dc 0 sin(0 {emfpk} 1g 1.5u)
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 .control
 save v(emf) v(p2)

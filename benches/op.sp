@@ -11,10 +11,16 @@ lna operating point
 .include ../spice/lna_lg.spice
 
 VDD vdd 0 {vdd}
+
+* trim pins from one code, 0 to 3, TRIM1 its high bit
+.param code=1 bit1={floor(code/2)} bit0={code-2*floor(code/2)}
+VTRIM1 trim1 0 {vdd*bit1}
+VTRIM0 trim0 0 {vdd*bit0}
+
 VIN emf 0 dc 0 ac 1
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 * unit resistor probe
 XRU ru 0 0 rsil w=2u l=10u
@@ -48,6 +54,9 @@ let z_v        = v(xlna.z)
 let rl_drop_v  = v(vdd) - v(xlna.z)
 let out_v      = v(xlna.out)
 
+* bias reference
+let iref_ua      = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids] * 1e6
+
 * gm R products, Rf 10 units, RL 6, Rc 3
 let unit_ohm     = v(ru) / 1m
 let gm1_rf       = gm1_ms * 1e-3 * 10 * unit_ohm
@@ -57,7 +66,7 @@ let cancel_ratio = (gm3_ms + gm5_ms) * 1e-3 * 3 * unit_ohm / (1 + 10 * unit_ohm 
 print id1_ma gm1_ms m1_margin m1c_margin m2_margin y_v
 print id3_ma gm3_ms gm3_id m3_margin m4_margin id5_ma gm5_ms m5_margin
 print id6_ma m7_margin z_v rl_drop_v out_v
-print unit_ohm gm1_rf gm3_rl cancel_ratio
+print iref_ua unit_ohm gm1_rf gm3_rl cancel_ratio
 
 * stage gains at 1 GHz
 ac lin 1 1g 1g

@@ -7,6 +7,11 @@ lna p1db bench
 
 VDD vdd 0 {vdd}
 
+* trim pins from one code, 0 to 3, TRIM1 its high bit
+.param code=1 bit1={floor(code/2)} bit0={code-2*floor(code/2)}
+VTRIM1 trim1 0 {vdd*bit1}
+VTRIM0 trim0 0 {vdd*bit0}
+
 * Each step lasts 40 ns, so the Cs and Cf bias networks (about 50 ns) and the
 * bias filters mostly follow the rectified shift before the last 10 ns are
 * measured. Steps fall on zero crossings of the tone, so the EMF stays continuous.
@@ -17,7 +22,7 @@ VDD vdd 0 {vdd}
 BEMF emf 0 v = {emfpk(p0)} * pwr(10, floor(time/step)/20) * sin(2*3.14159265*1e9*time)
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 .control
 save v(emf) v(p2)

@@ -8,9 +8,15 @@ lna power bench
 .include ../spice/lna_lg.spice
 
 VDD vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+
+* trim pins from one code, 0 to 3, TRIM1 its high bit
+.param code=1 bit1={floor(code/2)} bit0={code-2*floor(code/2)}
+VTRIM1 trim1 0 dc {vdd*bit1} pwl(0 0 100n {vdd*bit1})
+VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 100n {vdd*bit0})
+
 RS p1 0 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 .control
 save v(vdd) i(vdd)

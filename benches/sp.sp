@@ -9,12 +9,17 @@ lna sp bench
 * supply
 VDD vdd 0 {vdd}
 
+* trim pins from one code, 0 to 3, TRIM1 its high bit
+.param code=1 bit1={floor(code/2)} bit0={code-2*floor(code/2)}
+VTRIM1 trim1 0 {vdd*bit1}
+VTRIM0 trim0 0 {vdd*bit0}
+
 * ports: 2 V EMF behind 50 ohm, so the incident wave is 1 V
 V1 e1 0 dc 0 ac {drive1}
 R1 e1 p1 50
 V2 e2 0 dc 0 ac {drive2}
 R2 e2 p2 50
-XLNA p1 p2 vdd 0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 .param drive1=2 drive2=0
 .control

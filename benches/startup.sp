@@ -11,10 +11,15 @@ lna startup bench
 * supply ramp from zero
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
+* trim pins from one code, 0 to 3, TRIM1 its high bit
+.param code=1 bit1={floor(code/2)} bit0={code-2*floor(code/2)}
+VTRIM1 trim1 0 dc {vdd*bit1} pwl(0 0 {ramp} {vdd*bit1})
+VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 {ramp} {vdd*bit0})
+
 * 50 ohm ports
 R1 p1 0 50
 R2 p2 0 50
-XLNA p1 p2 vdd 0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 * Bench-only leakage. It holds the reference in its zero state, which ngspice
 * otherwise leaves on its own, so only a working start-up can turn it on.

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * lna_bias.spice    constant-gm bias with start-up and replicas
 * ----------------------------------------------------------------------------
-.subckt lna_bias VDD VSS VBP VBN VCAS VBS
+.subckt lna_bias VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0
 
 * beta multiplier, K = 8
 * NMOS at the core's L so that gm R tracks in M1 and M3
@@ -22,8 +22,22 @@ XMVC VC VC VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 * reference is off. Without it a state with NR high, VC near 0.39 V and the
 * start-up let go held the reference below 1 uA at ss_cold in some samples.
 XMP8 VC VSS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
-* 132.5 squares, about 930 ohm, for 110 uA at tt
-XRB NS VSS VSS rsil w=2u l=265u
+
+* reference resistor and trim
+* XRB with three pieces of its width in series. TRIM0 shorts XRT2 and XRT3,
+* TRIM1 shorts XRT1 and XRT2, so each code has a length of its own. The
+* reference goes about as R^-1.2 here, not R^-2, so the lengths were fitted
+* in simulation at tt with the switches' on-resistance included.
+XRB  NS T1 VSS rsil w=2u l=239.33u
+XRT1 T1 T2 VSS rsil w=2u l=23.55u
+XRT2 T2 T3 VSS rsil w=2u l=9.17u
+XRT3 T3 VSS VSS rsil w=2u l=7.57u
+
+* trim switches
+* 200 um each, about 2.9 ohm on at tt and 3.9 ohm at ss_hot against the
+* 930 ohm reference, so their corner spread moves the reference by 0.1%
+XMT1 T1 TRIM1 T3 VSS sg13_lv_nmos w=200u l=0.13u ng=20
+XMT0 T2 TRIM0 VSS VSS sg13_lv_nmos w=200u l=0.13u ng=20
 
 * start-up
 * MS2 is a weak pull-up that MS3 and MS4 override once both NR and VC are
