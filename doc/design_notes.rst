@@ -24,7 +24,9 @@ unit (2 um by 10 um, about 39 ohm at tt).
 The bias is a beta multiplier (K = 8) whose NMOS pair is cascoded, with a
 start-up that lets go only when both the reference's gate NR and the
 cascode gate VC are up. Replicas set VBS at M3's density (1/19 of M3 and M4)
-and VCAS at M3's real Vds. VCAS also biases M1C.
+and VCAS at M3's real Vds. VCAS also biases M1C. Two static pins, TRIM1
+and TRIM0, short pieces of the reference resistor and set the reference
+current in four steps (section 7).
 
 The changes from the first cut, and the reason for each, are listed in the
 table.
@@ -63,29 +65,31 @@ cells.spice names as "lna_core, extracted by the project".
 ================================
 
 The table gives each figure at the four corners from ``signoff run
-signoff/lna.toml``. The mismatch columns hold the worst of 10 fixed-seed
-samples.
+signoff/lna.toml``. The mismatch rows hold the worst of 10 fixed-seed
+samples, from ``signoff sim signoff/lna.toml sp noise startup p1db
+--samples 10`` on the revision with the trim pins, whose new devices take
+mismatch draws of their own (section 7).
 
 =======================  =======  =======  =======  =======
 Figure                   tt       ss_hot   ss_cold  ff_cold
 =======================  =======  =======  =======  =======
 S21 at 1 GHz (dB)        13.80    13.73    12.83    12.82
-S21, mismatch (dB)       13.40    13.19    12.36
+S21, mismatch (dB)       13.46    13.31    12.41
 S21 0.3 to 2.2 GHz (dB)  12.50    11.37    11.80    12.19
 S11 worst (dB)           -14.16   -10.79   -14.89   -9.59
-S11, mismatch (dB)       -13.92   -10.20            -9.23
+S11, mismatch (dB)       -13.96   -10.25            -9.26
 S22 worst (dB)           -3.82    -5.50    -4.43    -2.54
 K least                  27.4     30.7     26.5     24.2
 delta greatest           0.980    0.967    0.974    0.989
 -3 dB bandwidth (GHz)    3.06     2.45     3.20     3.86
 NF (dB)                  2.42     2.85     2.12     2.12
-NF, mismatch (dB)        2.51
+NF, mismatch (dB)        2.50
 M1 share (%)             0.35     0.75     0.38     0.43
 cancel_db (dB)           6.6      4.3      7.1      4.5
 P1dB (dBm)               -14.67   -17.79   -16.21   -10.84
-P1dB, mismatch (dBm)     -15.09   -18.38   -16.83
+P1dB, mismatch (dBm)     -14.97   -18.25   -16.81
 settle, 1 us ramp (us)   0.18     0.55     0.65     0.03
-settle, mismatch (us)    0.25     0.73     1.77     0.04
+settle, mismatch (us)    0.26     0.75     2.02     0.04
 function gain (dB)       13.77    13.67    12.79    12.81
 power (mW)               17.86
 =======================  =======  =======  =======  =======
@@ -151,14 +155,15 @@ configuration, which holds 12.25 dB at ss_cold.
 ==================
 
 The op bench runs on the schematic in signoff/lna_schematic.toml, because
-the extracted core has no device names. It prints the saturation margins
-(Vds less the model's vdss) and the gm R products, with the rsil unit read
-at the same corner. The cancellation ratio is (gm3 + gm5) Rc over
+the extracted core has no device names. It prints the reference current
+(MN1's drain current), the saturation margins (Vds less the model's vdss)
+and the gm R products, with the rsil unit read at the same corner. The cancellation ratio is (gm3 + gm5) Rc over
 1 + Rf/Rs. The table is from ``signoff sim signoff/lna_schematic.toml op``.
 
 =====================  =======  =======  =======  =======
 Figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
+Iref (uA)              110.78   76.48    93.52    174.23
 I1 (mA)                4.97     3.42     4.15     7.83
 I3 (mA)                3.37     2.32     2.81     5.28
 I5 (mA)                1.54     1.08     1.30     2.40
@@ -246,6 +251,76 @@ with seeds 1, 4 and 5 gave S21 of 11.32 dB or more and settling within
 2.04 us in every sample (Lg at 1.7 nH, which moves S21 there by about
 0.1 dB).
 
+5.3 Headroom over the trim codes
+--------------------------------
+
+The op bench was run on the schematic at the 16 crossings at codes 00, 01
+and 11 (``signoff sim sweeps/crossings_schematic.toml op --at code=N``). The
+first table gives the drop across RL and M4's saturation margin, and the
+second the margins of M3 and M5, all in volts.
+
+====================  ======  ======  ======  ======  ======  ======
+Crossing              RL      RL      RL      M4      M4      M4
+                      drop    drop    drop    margin  margin  margin
+                      00      01      11      00      01      11
+====================  ======  ======  ======  ======  ======  ======
+ss wcs -40 C 1.08 V   0.297   0.316   0.343   0.436   0.401   0.357
+ss wcs -40 C 1.32 V   0.354   0.378   0.409   0.568   0.523   0.464
+ss wcs 85 C 1.08 V    0.363   0.386   0.416   0.294   0.257   0.209
+ss wcs 85 C 1.32 V    0.426   0.453   0.489   0.420   0.371   0.308
+ss bcs -40 C 1.08 V   0.317   0.339   0.368   0.401   0.365   0.320
+ss bcs -40 C 1.32 V   0.377   0.404   0.440   0.520   0.469   0.404
+ss bcs 85 C 1.08 V    0.380   0.405   0.438   0.269   0.230   0.183
+ss bcs 85 C 1.32 V    0.445   0.476   0.515   0.384   0.330   0.261
+ff wcs -40 C 1.08 V   0.358   0.381   0.411   0.314   0.274   0.222
+ff wcs -40 C 1.32 V   0.418   0.445   0.481   0.444   0.394   0.327
+ff wcs 85 C 1.08 V    0.444   0.474   0.513   0.148   0.102   0.042
+ff wcs 85 C 1.32 V    0.521   0.560   0.613   0.261   0.199   0.117
+ff bcs -40 C 1.08 V   0.377   0.402   0.436   0.278   0.236   0.183
+ff bcs -40 C 1.32 V   0.439   0.470   0.511   0.399   0.342   0.269
+ff bcs 85 C 1.08 V    0.459   0.490   0.529   0.124   0.076   0.018
+ff bcs 85 C 1.32 V    0.537   0.578   0.634   0.229   0.162   0.076
+====================  ======  ======  ======  ======  ======  ======
+
+====================  ======  ======  ======  ======  ======  ======
+Crossing              M3      M3      M3      M5      M5      M5
+                      margin  margin  margin  margin  margin  margin
+                      00      01      11      00      01      11
+====================  ======  ======  ======  ======  ======  ======
+ss wcs -40 C 1.08 V   0.095   0.105   0.116   0.115   0.130   0.149
+ss wcs -40 C 1.32 V   0.142   0.157   0.178   0.168   0.186   0.210
+ss wcs 85 C 1.08 V    0.112   0.123   0.136   0.144   0.162   0.185
+ss wcs 85 C 1.32 V    0.163   0.180   0.203   0.203   0.225   0.254
+ss bcs -40 C 1.08 V   0.089   0.096   0.102   0.111   0.126   0.147
+ss bcs -40 C 1.32 V   0.144   0.160   0.180   0.165   0.185   0.212
+ss bcs 85 C 1.08 V    0.106   0.115   0.123   0.139   0.157   0.182
+ss bcs 85 C 1.32 V    0.164   0.182   0.204   0.199   0.222   0.253
+ff wcs -40 C 1.08 V   0.125   0.138   0.152   0.165   0.183   0.206
+ff wcs -40 C 1.32 V   0.173   0.190   0.213   0.221   0.243   0.272
+ff wcs 85 C 1.08 V    0.144   0.157   0.172   0.217   0.241   0.273
+ff wcs 85 C 1.32 V    0.194   0.212   0.234   0.290   0.324   0.370
+ff bcs -40 C 1.08 V   0.120   0.130   0.140   0.160   0.179   0.204
+ff bcs -40 C 1.32 V   0.173   0.192   0.214   0.217   0.241   0.272
+ff bcs 85 C 1.08 V    0.139   0.150   0.160   0.209   0.234   0.265
+ff bcs 85 C 1.32 V    0.194   0.212   0.234   0.283   0.318   0.365
+====================  ======  ======  ======  ======  ======  ======
+
+M3, M4 and M5 stay in saturation at every crossing and code. The RL drop at
+ss_hot (ss, wcs, 85 C, 1.08 V) is 0.416 V at code 11, and M4's margin is
+least at ff, bcs, 85 C, 1.08 V, 18 mV at code 11. M1 keeps 13 mV or more
+(ss, bcs, -40 C, 1.08 V at code 00).
+
+Two listed misses grow with the reference. M1C is below saturation at ff,
+wcs, 85 C, 1.32 V at every code (-12, -31 and -55 mV at codes 00, 01 and
+11), at ff, bcs, 85 C, 1.32 V at codes 01 and 11 (-19 and -43 mV), and at
+ff, wcs, 85 C, 1.08 V at code 11 (-4 mV). M3's gm/Id is below 14 at ff,
+bcs, 85 C, 1.32 V at every code (13.77, 13.46 and 13.08) and at ff, bcs,
+85 C, 1.08 V at codes 01 and 11 (13.96 and 13.61). The sp bench on the
+extracted core at the crossings (``signoff sim sweeps/crossings.toml sp
+--at code=0,3``) gives S21 of 11.41 dB or more and S11 of -9.17 dB or less
+at both end codes, and S21 of 13.42 dB or more at the four fast and hot
+crossings.
+
 6. Layout
 =========
 
@@ -294,19 +369,84 @@ a 'tool:' reason and ``make rules``, run by ``make test``, stands in.
 7. Trim pins
 ============
 
-The trim pins are not built yet. They will follow this rule.
+Two static pins, TRIM1 and TRIM0, trim the reference current of the bias.
+A pin tied to VDD is 1, and the default code 01 gives the reference of the
+untrimmed design. The reference resistor is XRB with three rsil pieces of
+its width in series (XRT1, XRT2 and XRT3). The sg13_lv_nmos switch XMT0,
+driven by TRIM0, shorts XRT2 and XRT3, and XMT1, driven by TRIM1, shorts
+XRT1 and XRT2, so two switches give four independent resistances. Each
+switch is 200 um wide and about 2.9 ohm on at tt (3.9 ohm at ss_hot), and
+the lengths were fitted at tt with that resistance included. The reference
+of this beta multiplier goes about as R^-1.17 at tt, not R^-2, because MN1
+and MN2 run near weak inversion, so a step of 7.5% in current takes 6 to 7%
+in resistance.
+
+The rule as built is given in the table.
 
 ============  =================================================================
 Item          Rule
 ============  =================================================================
 pins          TRIM1 and TRIM0, static, tied to VDD or VSS
 polarity      a pin tied to VDD is 1
-default       code 01, the nominal reference
-range         code 00 is -7.5%, 10 is +7.5% and 11 is +15% of the reference
+default       code 01, the reference of the untrimmed design
+range         code 00 is -7.5%, 10 is +7.5% and 11 is +10% of the reference at
+              tt
 headroom      the RL drop at ss_hot at code 11 stays at 0.45 V or less
-benches       startup, sp (S21 and S11), noise and p1db at codes 00 and 11 at
-              every corner, power at tt at every code
+benches       every bench that holds the LNA takes the code as the parameter
+              code (0 to 3, default 1) and ties each pin to {vdd} or 0
+rows          startup_trim, s21_trim, s11_trim, nf_trim and p1db_trim at codes
+              00 and 11 at every corner, power_trim at tt at every code
 ============  =================================================================
+
+The top code was +15% at first, which missed the power row and M4's
+headroom (section 10.21). The table gives the reference current (MN1's
+drain current) of each code from ``signoff sim signoff/lna_schematic.toml op
+--at code=0,1,2,3`` on the schematic, and the supply power at tt from
+``signoff sim signoff/lna.toml power`` with the core extracted. The
+resistance is from a one-off deck that drives the network alone with
+110 uA.
+
+====  ========  ========  ========  ========  ========  ========  ========
+Code  R at tt   Iref tt   Iref      Iref      Iref      Step at   Power
+      (ohm)     (uA)      ss_hot    ss_cold   ff_cold   tt (%)    at tt
+                          (uA)      (uA)      (uA)                (mW)
+====  ========  ========  ========  ========  ========  ========  ========
+00    987.0     102.47    70.97     86.44     160.53    -7.50     16.59
+01    922.8     110.78    76.48     93.52     174.23    0         17.86
+10    867.5     119.09    82.08     100.80    187.78    +7.50     19.13
+11    850.7     121.86    83.90     103.18    192.43    +10.00    19.56
+====  ========  ========  ========  ========  ========  ========  ========
+
+The steps at the other corners lie within 0.5 points of those at tt. At
+code 01 the sp and noise benches give the figures of section 2 within
+0.01 dB (``signoff sim signoff/lna.toml sp noise``, where S11 is -10.80 dB
+at ss_hot and -9.60 dB at ff_cold), because the switches' on-resistance
+does not follow rsil over the corners. The mismatch figures
+move by up to 0.25 us and 0.13 dB, and section 2 holds the new ones.
+
+The table gives the trim rows at each corner, with the core extracted.
+They are from ``signoff run --only spec`` on a copy of lna.toml's corners,
+cells and benches that holds one trim row at a time, because ``--only``
+selects checks and not rows. Settling is for the 1 us ramp, and the 100 us
+ramp settles before its end at every corner and code.
+
+=========================  =======  =======  =======  =======
+Figure                     tt       ss_hot   ss_cold  ff_cold
+=========================  =======  =======  =======  =======
+S21, code 00 (dB)          13.49    13.36    12.50    12.57
+S21, code 11 (dB)          14.16    14.17    13.21    13.10
+S11 worst, code 00 (dB)    -14.23   -10.34   -14.99   -10.00
+S11 worst, code 11 (dB)    -14.00   -11.38   -14.71   -9.17
+NF, code 00 (dB)           2.48     2.94     2.18     2.15
+NF, code 11 (dB)           2.36     2.75     2.05     2.09
+P1dB, code 00 (dBm)        -14.75   -17.90   -16.46   -10.75
+P1dB, code 11 (dBm)        -14.75   -17.73   -15.93   -11.07
+settle, code 00 (us)       0.22     0.62     0.71     0.04
+settle, code 11 (us)       0.14     0.46     0.57     0.01
+=========================  =======  =======  =======  =======
+
+Every trim row holds at every corner and code. The headroom at the end codes
+over the crossings is in section 5.3.
 
 8. Checks and records
 =====================
@@ -380,6 +520,11 @@ step, which gave the P1dB of the 10 ps sweep within 0.01 dB. The analog
 configuration takes 11 s and the schematic one 2 s. The whole of CI
 (``bash .ci/run`` in a clean clone with an empty HOME) took 11.2 min of
 wall time and 75 min of CPU on 8 cores.
+
+These times are from before the trim rows, which add 8 P1dB runs, 16
+startup runs and 20 short runs. The p1db_trim row alone took 5.6 min of
+wall time on 3 cores and startup_trim 46 s (section 7). A whole run with
+them has not been timed.
 
 10. Design failures
 ===================
@@ -487,11 +632,18 @@ Each failure met while building the design is listed with its cause and fix.
   run took 23 min. The sweep was shortened and its step doubled
   (section 9).
 
+10.21 Top trim code at +15%
+  With code 11 at +15% of the reference, the power bench read 20.40 mW at
+  tt, and M4's margin fell to -7 mV at the crossing ff, bcs, 85 C, 1.08 V
+  (op bench, schematic). Every bias current follows the reference, so the
+  power and the drop across RL grow with it. Code 11 became +10%, which
+  gives 19.56 mW and 18 mV.
+
 11. Open points
 ===============
 
 Every open point is on the pending list, which CI prints: the model with
-its bench and its S21 row, the trim pins, the datasheet, the bandwidth
-stretch row, M3's gm/Id and M1C's margin at two fast and hot crossings, the
-rule rows that signoff cannot take, and the difference between the merged
-and the per-finger extraction.
+its bench and its S21 row, the datasheet, the bandwidth stretch row, M3's
+gm/Id and M1C's margin at fast and hot crossings (worse at trim code 11),
+the rule rows that signoff cannot take, and the difference between the
+merged and the per-finger extraction.

@@ -135,9 +135,12 @@ cases. The table gives the state of each in the design.
        bench runs one setting, so a setting that raises the reference can
        push M3 and M4 out of saturation unseen.
      - moderate
-     - The pins are defined in the design notes, section 7. They are not
-       built yet.
-     - trim_pins on the pending list
+     - TRIM1 and TRIM0 switch pieces of the reference resistor, from -7.5%
+       to +10% of the reference at tt (design notes, section 7), and every
+       bench takes the code as a parameter.
+     - startup_trim, s21_trim, s11_trim, nf_trim and p1db_trim rows at codes
+       00 and 11 at every corner; power_trim at every code; op at the
+       crossings at codes 00 and 11 (design notes, section 5.3)
 
 3. Review of the first cut
 ==========================
@@ -257,8 +260,10 @@ trim code).
      - The top trim code at +15% gives 20.6 mW at tt and takes M4's margin
        below zero at fast-hot 1.08 V.
      - moderate
-     - Not built yet.
-     - trim_pins on the pending list
+     - Code 11 is +10% of the reference: 19.56 mW at tt, and M4 keeps 18 mV
+       at that crossing (design notes, section 10.21).
+     - power_trim row; op at the crossings at codes 00 and 11 (design notes,
+       section 5.3)
 
 5. Review of revision 4
 =======================
