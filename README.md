@@ -24,9 +24,11 @@ its gm adds to M3's. M1's channel noise appears in phase at G and Y, while
 the signal is in antiphase, so the current v(Y)/Rc and the sensing current
 cancel the noise at the summing node Z and add the signal. A source follower
 M6 drives the 50 ohm load. A constant-gm beta multiplier with cascoded NMOS,
-its own start-up and replicas biases all three stages. The core (matching
-stage, sensing cascode and combiner) is drawn from the kit's PCells and is
-signed off on its extracted netlist.
+its own start-up and replicas biases all three stages. Two static pins,
+TRIM1 and TRIM0, trim its reference current in four steps. A pin tied to VDD
+is 1, and the default code 01 gives the nominal reference (design notes,
+section 7). The core (matching stage, sensing cascode and combiner) is drawn
+from the kit's PCells and is signed off on its extracted netlist.
 
 The technique follows Bruccoleri, Klumperink and Nauta, "Wide-band CMOS
 low-noise amplifier exploiting thermal noise canceling" (Section II), and the
@@ -52,7 +54,8 @@ RFIN -- Cin -- X -- Lg (Q = 8) -- G --+---- Cs --+-- M3 -- M4 (cascode) --------
                                                                          OUT -- Cout -- RFOUT
 
 lna_bias: beta multiplier (K = 8) with NMOS cascodes, start-up, replicas ->
-          VBP (M2, M5), VBS (M3), VCAS (M4, M1C), VBN (M7), each through an RC filter
+          VBP (M2, M5), VBS (M3), VCAS (M4, M1C), VBN (M7), each through an RC filter;
+          TRIM1 and TRIM0 short pieces of its reference resistor
 ```
 
 The blocks are one subcircuit each under spice/, listed in the table below.
@@ -61,12 +64,12 @@ layout.
 
 | Block | Ports | Contents |
 |---|---|---|
-| lna | RFIN RFOUT VDD VSS | Cin, lna_lg, lna_core, lna_bias, Cout |
+| lna | RFIN RFOUT VDD VSS TRIM1 TRIM0 | Cin, lna_lg, lna_core, lna_bias, Cout |
 | lna_core | G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 | lna_match, lna_sense, lna_comb; the drawn cell |
 | lna_match | G Y Y1 VDD VSS VBP VCAS | M1, M1C, M2, Rf |
 | lna_sense | G Z SC GS VSS VBS VCAS | Cs, Rb, M3, M4 |
 | lna_comb | G Y Z YC FG OUT VDD VSS VBP VBN | Cc, Rc, RL, M5, Cp, Rp, Cf, Rg, M6, M7 |
-| lna_bias | VDD VSS VBP VBN VCAS VBS | beta multiplier, start-up, replicas, filters |
+| lna_bias | VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 | beta multiplier, trim switches, start-up, replicas, filters |
 | lna_lg | A B | Lg with its series resistance |
 
 ## 3. Results
@@ -76,28 +79,37 @@ ss at 1.08 V and 85 C; ss at 1.08 V and -40 C; ff at 1.32 V and -40 C), made
 by `make signoff`. Every figure of lna.toml is from the extracted core (the
 bias, Lg, Cin and Cout stay schematic), with its parallel fingers merged;
 core_s21 is from Magic's per-finger extraction in lna_core.toml, and the
-operating-point rows are from the schematic in lna_schematic.toml.
+operating-point rows are from the schematic in lna_schematic.toml. The rows
+that the trim pins moved or added (s11, the mismatch rows and the trim rows)
+are from `signoff sim` and `signoff run --only spec` on the revision with the
+pins (design notes, section 7).
 
 | Row | Figure | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
 | s21 | S21 at 1 GHz | at least 10 dB | 12.82 dB | ff_cold | met |
-| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.36 dB | ss_cold | met (own row) |
-| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -9.59 dB | ff_cold | met |
-| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.23 dB | ff_cold | met (own row) |
+| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.41 dB | ss_cold | met (own row) |
+| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -9.60 dB | ff_cold | met |
+| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.26 dB | ff_cold | met (own row) |
 | stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 24.2 | ff_cold | met |
 | stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.989 | ff_cold | met |
 | nf | NF at 1 GHz | at most 5 dB | 2.85 dB | ss_hot | met |
-| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.51 dB | tt | met |
+| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.50 dB | tt | met |
 | noise_share | M1's share of the output noise | at most 25% | 0.35% | tt | met |
 | p1db | input P1dB at 1 GHz | at least -22 dBm | -17.79 dBm | ss_hot | met |
-| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.38 dBm | ss_hot | met (own row) |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.25 dBm | ss_hot | met (own row) |
 | power | supply power | at most 20 mW | 17.86 mW | tt | met |
 | function_typ | tone gain from a cold start | at least 10 dB | 13.77 dB | tt | met |
 | function | tone gain from a cold start | at least 10 dB | 12.79 dB | ss_cold | met |
 | startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.65 us | ss_cold | met |
-| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 1.77 us | ss_cold | met (own row) |
+| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 2.02 us | ss_cold | met (own row) |
 | startup_leak | start-up current at the end | at most 1% | 0.0018% | ss_hot | met (own row) |
 | rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
+| startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.71 us | ss_cold, 00 | met (own row) |
+| s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 12.50 dB | ss_cold, 00 | met (own row) |
+| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -9.17 dB | ff_cold, 11 | met (own row) |
+| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 2.94 dB | ss_hot, 00 | met (own row) |
+| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.90 dBm | ss_hot, 00 | met (own row) |
+| power_trim | supply power at every trim code | at most 20 mW | 19.56 mW | tt, 11 | met (own row) |
 | core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.25 dB | ss_cold | met |
 | m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.77 1/V | ff_cold | met (own row) |
 | m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.037 V | ss_cold | met (own row) |
