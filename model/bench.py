@@ -32,8 +32,9 @@ BLOCKS = """model block benches
 .include {root}/spice/lna_lg.spice
 
 VDD vdd 0 {{vdd}}
+{trim}
 XCORE G OUT vdd 0 VBP VBN VCAS VBS Y Z SC GS YC FG Y1 lna_core
-XBIAS vdd 0 VBP VBN VCAS VBS lna_bias
+XBIAS vdd 0 VBP VBN VCAS VBS trim1 trim0 lna_bias
 
 * follower's own load, as in the LNA
 XCOUT1 OUT p2 cap_cmim w=75u l=75u
@@ -115,12 +116,13 @@ LNA = """model transistor reference
 .include {root}/spice/lna_lg.spice
 
 VDD vdd 0 {{vdd}}
+{trim}
 
 * source at the bench temperature, load noise excluded
 VS e1 0 dc 0 ac 1
 RS e1 p1 50
 RLOAD p2 0 50 noisy=0
-XLNA p1 p2 vdd 0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 .control
 set numdgt=10
@@ -129,14 +131,20 @@ set numdgt=10
 .end
 """
 
+TRIM = """
+* trim pins from one code, 0 to 3, TRIM1 its high bit
+.param code={code} bit1={{floor(code/2)}} bit0={{code-2*floor(code/2)}}
+VTRIM1 trim1 0 {{vdd*bit1}}
+VTRIM0 trim0 0 {{vdd*bit0}}"""
+
 LNA_RUN = """ac lin 1 {f} {f}
 print v(p2) > lna_ac_{index}.txt
 noise v(p2) VS lin 1 {f} {f} 1
 print all > lna_noise_{index}.txt"""
 
 
-def write_decks(rundir, root, header, netlist):
-    common = {"root": root, "header": header, "netlist": netlist}
+def write_decks(rundir, root, header, netlist, code):
+    common = {"root": root, "header": header, "netlist": netlist, "trim": TRIM.format(code=code)}
     (rundir / "blocks.sp").write_text(BLOCKS.format(
         **common, f=f"{lna_model.F_MODEL:g}", probe=f"{PROBE:g}", hold=f"{HOLD:g}"))
     runs = "\n".join(LNA_RUN.format(f=f"{frequency:g}", index=index) for index, frequency in enumerate(BAND))
@@ -393,8 +401,11 @@ def measure():
     except ValueError:
         raise ValueError("SIGNOFF_TEMP is not a number") from None
     root = Path.cwd().resolve()
+    code = os.environ.get("SIGNOFF_CODE", "1")
+    if code not in ("0", "1", "2", "3"):
+        raise ValueError(f"SIGNOFF_CODE={code!r} is no trim code from 0 to 3")
 
-    write_decks(rundir, root, header, netlist)
+    write_decks(rundir, root, header, netlist, int(code))
     simulate(rundir, "blocks.sp")
     simulate(rundir, "lna.sp")
 

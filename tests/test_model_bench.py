@@ -151,3 +151,15 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
         bench.main()
     assert stop.value.code == 1
     assert capsys.readouterr().out == ""
+
+
+def test_bench_with_a_wrong_trim_code_fails(tmp_path, monkeypatch, capsys):
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_CODE": "4"}.items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    assert stop.value.code == 1
+    assert "trim code" in capsys.readouterr().err
+    assert not (tmp_path / "blocks.sp").exists()
