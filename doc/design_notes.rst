@@ -263,31 +263,32 @@ with seeds 1, 4 and 5 gave S21 of 11.32 dB or more and settling within
 --------------------------------
 
 The op bench was run on the schematic at the 16 crossings at codes 00, 01
-and 11 (``signoff sim sweeps/crossings_schematic.toml op --at code=N``). The
-first table gives the drop across RL and M4's saturation margin, and the
-second the margins of M3 and M5, all in volts.
+and 11 (``signoff sim sweeps/crossings_schematic.toml op --at code=N``),
+with M4 at 203 um and M6 at 340 um. The first table gives the drop across
+RL and M4's saturation margin, and the second the margins of M3 and M5, all
+in volts.
 
 ====================  ======  ======  ======  ======  ======  ======
 Crossing              RL      RL      RL      M4      M4      M4
                       drop    drop    drop    margin  margin  margin
                       00      01      11      00      01      11
 ====================  ======  ======  ======  ======  ======  ======
-ss wcs -40 C 1.08 V   0.297   0.316   0.343   0.436   0.401   0.357
-ss wcs -40 C 1.32 V   0.354   0.378   0.409   0.568   0.523   0.464
-ss wcs 85 C 1.08 V    0.363   0.386   0.416   0.294   0.257   0.209
-ss wcs 85 C 1.32 V    0.426   0.453   0.489   0.420   0.371   0.308
-ss bcs -40 C 1.08 V   0.317   0.339   0.368   0.401   0.365   0.320
-ss bcs -40 C 1.32 V   0.377   0.404   0.440   0.520   0.469   0.404
-ss bcs 85 C 1.08 V    0.380   0.405   0.438   0.269   0.230   0.183
-ss bcs 85 C 1.32 V    0.445   0.476   0.515   0.384   0.330   0.261
-ff wcs -40 C 1.08 V   0.358   0.381   0.411   0.314   0.274   0.222
-ff wcs -40 C 1.32 V   0.418   0.445   0.481   0.444   0.394   0.327
-ff wcs 85 C 1.08 V    0.444   0.474   0.513   0.148   0.102   0.042
-ff wcs 85 C 1.32 V    0.521   0.560   0.613   0.261   0.199   0.117
-ff bcs -40 C 1.08 V   0.377   0.402   0.436   0.278   0.236   0.183
-ff bcs -40 C 1.32 V   0.439   0.470   0.511   0.399   0.342   0.269
-ff bcs 85 C 1.08 V    0.459   0.490   0.529   0.124   0.076   0.018
-ff bcs 85 C 1.32 V    0.537   0.578   0.634   0.229   0.162   0.076
+ss wcs -40 C 1.08 V   0.283   0.302   0.327   0.463   0.429   0.386
+ss wcs -40 C 1.32 V   0.339   0.362   0.392   0.597   0.552   0.494
+ss wcs 85 C 1.08 V    0.344   0.365   0.394   0.330   0.293   0.247
+ss wcs 85 C 1.32 V    0.404   0.431   0.465   0.458   0.410   0.348
+ss bcs -40 C 1.08 V   0.302   0.323   0.351   0.429   0.394   0.351
+ss bcs -40 C 1.32 V   0.361   0.387   0.422   0.550   0.500   0.436
+ss bcs 85 C 1.08 V    0.359   0.383   0.414   0.306   0.268   0.222
+ss bcs 85 C 1.32 V    0.423   0.452   0.491   0.423   0.370   0.303
+ff wcs -40 C 1.08 V   0.342   0.364   0.393   0.343   0.303   0.252
+ff wcs -40 C 1.32 V   0.400   0.426   0.462   0.475   0.425   0.360
+ff wcs 85 C 1.08 V    0.422   0.451   0.489   0.186   0.139   0.081
+ff wcs 85 C 1.32 V    0.497   0.535   0.587   0.301   0.240   0.159
+ff bcs -40 C 1.08 V   0.360   0.384   0.417   0.308   0.266   0.215
+ff bcs -40 C 1.32 V   0.421   0.451   0.490   0.430   0.375   0.303
+ff bcs 85 C 1.08 V    0.436   0.466   0.504   0.163   0.115   0.058
+ff bcs 85 C 1.32 V    0.512   0.552   0.606   0.270   0.204   0.119
 ====================  ======  ======  ======  ======  ======  ======
 
 ====================  ======  ======  ======  ======  ======  ======
@@ -295,39 +296,40 @@ Crossing              M3      M3      M3      M5      M5      M5
                       margin  margin  margin  margin  margin  margin
                       00      01      11      00      01      11
 ====================  ======  ======  ======  ======  ======  ======
-ss wcs -40 C 1.08 V   0.095   0.105   0.116   0.115   0.130   0.149
-ss wcs -40 C 1.32 V   0.142   0.157   0.178   0.168   0.186   0.210
-ss wcs 85 C 1.08 V    0.112   0.123   0.136   0.144   0.162   0.185
-ss wcs 85 C 1.32 V    0.163   0.180   0.203   0.203   0.225   0.254
-ss bcs -40 C 1.08 V   0.089   0.096   0.102   0.111   0.126   0.147
-ss bcs -40 C 1.32 V   0.144   0.160   0.180   0.165   0.185   0.212
-ss bcs 85 C 1.08 V    0.106   0.115   0.123   0.139   0.157   0.182
-ss bcs 85 C 1.32 V    0.164   0.182   0.204   0.199   0.222   0.253
-ff wcs -40 C 1.08 V   0.125   0.138   0.152   0.165   0.183   0.206
-ff wcs -40 C 1.32 V   0.173   0.190   0.213   0.221   0.243   0.272
-ff wcs 85 C 1.08 V    0.144   0.157   0.172   0.217   0.241   0.273
-ff wcs 85 C 1.32 V    0.194   0.212   0.234   0.290   0.324   0.370
-ff bcs -40 C 1.08 V   0.120   0.130   0.140   0.160   0.179   0.204
-ff bcs -40 C 1.32 V   0.173   0.192   0.214   0.217   0.241   0.272
-ff bcs 85 C 1.08 V    0.139   0.150   0.160   0.209   0.234   0.265
-ff bcs 85 C 1.32 V    0.194   0.212   0.234   0.283   0.318   0.365
+ss wcs -40 C 1.08 V   0.072   0.082   0.092   0.101   0.115   0.133
+ss wcs -40 C 1.32 V   0.118   0.133   0.153   0.153   0.170   0.193
+ss wcs 85 C 1.08 V    0.089   0.101   0.113   0.125   0.141   0.163
+ss wcs 85 C 1.32 V    0.139   0.156   0.178   0.181   0.202   0.230
+ss bcs -40 C 1.08 V   0.064   0.071   0.077   0.096   0.110   0.130
+ss bcs -40 C 1.32 V   0.117   0.133   0.152   0.149   0.168   0.194
+ss bcs 85 C 1.08 V    0.081   0.090   0.098   0.118   0.135   0.158
+ss bcs 85 C 1.32 V    0.138   0.156   0.177   0.176   0.199   0.229
+ff wcs -40 C 1.08 V   0.102   0.114   0.128   0.149   0.166   0.188
+ff wcs -40 C 1.32 V   0.148   0.165   0.187   0.204   0.224   0.252
+ff wcs 85 C 1.08 V    0.122   0.135   0.149   0.195   0.218   0.250
+ff wcs 85 C 1.32 V    0.170   0.188   0.209   0.266   0.299   0.344
+ff bcs -40 C 1.08 V   0.095   0.105   0.114   0.143   0.161   0.184
+ff bcs -40 C 1.32 V   0.147   0.165   0.186   0.199   0.222   0.252
+ff bcs 85 C 1.08 V    0.114   0.125   0.136   0.186   0.210   0.240
+ff bcs 85 C 1.32 V    0.168   0.186   0.207   0.258   0.292   0.338
 ====================  ======  ======  ======  ======  ======  ======
 
 M3, M4 and M5 stay in saturation at every crossing and code. The RL drop at
-ss_hot (ss, wcs, 85 C, 1.08 V) is 0.416 V at code 11, and M4's margin is
-least at ff, bcs, 85 C, 1.08 V, 18 mV at code 11. M1 keeps 13 mV or more
-(ss, bcs, -40 C, 1.08 V at code 00).
+ss_hot (ss, wcs, 85 C, 1.08 V) is 0.394 V at code 11, and M4's margin is
+least at ff, bcs, 85 C, 1.08 V, 58 mV at code 11. M3's margin is least at
+ss, bcs, -40 C, 1.08 V, 64 mV at code 00. M1 keeps 13 mV or more (ss, bcs,
+-40 C, 1.08 V at code 00).
 
 Two listed misses grow with the reference. M1C is below saturation at ff,
 wcs, 85 C, 1.32 V at every code (-12, -31 and -55 mV at codes 00, 01 and
 11), at ff, bcs, 85 C, 1.32 V at codes 01 and 11 (-19 and -43 mV), and at
 ff, wcs, 85 C, 1.08 V at code 11 (-4 mV). M3's gm/Id is below 14 at ff,
-bcs, 85 C, 1.32 V at every code (13.77, 13.46 and 13.08) and at ff, bcs,
-85 C, 1.08 V at codes 01 and 11 (13.96 and 13.61). The sp bench on the
-extracted core at the crossings (``signoff sim sweeps/crossings.toml sp
---at code=0,3``) gives S21 of 11.41 dB or more and S11 of -9.17 dB or less
-at both end codes, and S21 of 13.42 dB or more at the four fast and hot
-crossings.
+bcs, 85 C, 1.32 V at every code (13.89, 13.58 and 13.20) and at ff, bcs,
+85 C, 1.08 V at code 11 (13.73). The sp bench on the extracted core at the
+crossings (``signoff sim sweeps/crossings.toml sp --at code=N``) gives S21
+of 11.20, 11.50 and 11.86 dB or more at codes 00, 01 and 11, S11 of
+-9.23 dB or less at every code, and S21 of 13.31 dB or more at the four
+fast and hot crossings.
 
 6. Layout
 =========
