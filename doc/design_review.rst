@@ -191,17 +191,20 @@ now in the design and its cover.
      - S21 falls to 6.34 dB at 2.2 GHz at ss_hot, from the pole at Y, the Cf
        divider and the follower.
      - moderate
-     - M1's cascode lifts A1 and moves the pole at Y up. The band's least S21
-       is 11.37 dB at ss_hot on the extracted core.
-     - s21_band stretch row (met); bandwidth_stretch (missed at ss_hot,
-       listed)
+     - M1's cascode lifts A1 and moves the pole at Y up, and M4 and M6 were
+       narrowed to take capacitance off Z and FG. The band's least S21 is
+       11.41 dB at ss_hot on the extracted core, and the -3 dB bandwidth
+       2.53 GHz (runs/attempts/bandwidth_stretch-1.md and -2.md).
+     - s21_band and bandwidth_stretch stretch rows (both met)
    * - F5
      - S22 is -3.5 to -4.7 dB in the band and printed nowhere.
      - moderate
-     - The sp script prints s22_db, the worst S22 from 0.3 to 2.2 GHz. It is
-       -2.5 dB at worst (ff_cold), because the follower's output resistance
-       is below 50 ohm. The datasheet is not written yet.
-     - sp bench output; datasheet on the pending list
+     - The sp script prints s22_db, the worst S22 from 0.3 to 2.2 GHz. The
+       follower's output resistance is below 50 ohm, and the datasheet
+       states S22 with its least, typical and greatest value over the
+       corners and mismatch samples, and warns that a following stage must
+       provide the output match.
+     - sp bench output; datasheet, sections 4 and 5
    * - F6
      - Extraction renames and flattens, so the op bench's device probes and
        the noise bench's probe at the sensing drain stop working.
@@ -267,8 +270,9 @@ trim code).
      - The top trim code at +15% gives 20.6 mW at tt and takes M4's margin
        below zero at fast-hot 1.08 V.
      - moderate
-     - Code 11 is +10% of the reference: 19.56 mW at tt, and M4 keeps 18 mV
-       at that crossing (design notes, section 10.21).
+     - Code 11 is +10% of the reference: 19.56 mW at tt, and M4 keeps 58 mV
+       at that crossing with M4 at 203 um (design notes, sections 5.3 and
+       10.21).
      - power_trim row; op at the crossings at codes 00 and 11 (design notes,
        section 5.3)
 

@@ -164,7 +164,8 @@ this machine, which also runs Magic and netgen for extraction and LVS.
 | `make crossings` | runs sp and startup on the extracted core and op on the schematic at the 16 crossings of the ranges |
 | `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 1.7 to 3.0 nH, each in a copy under build/ |
 | `make touchstone` | runs the sp bench at the four corners and writes one S2P file a corner into build/touchstone/ |
-| `make plots` | runs sp and noise at the four corners and p1db and startup at tt into build/datasheet/, then draws the datasheet's curves into doc/ |
+| `make plots` | runs sp and noise at the four corners and p1db and startup at tt into build/datasheet/, then draws the datasheet's curves and the layout plot into doc/ |
+| `make datasheet` | writes the datasheet's tables (doc/datasheet_*.rst) from the last `make signoff` |
 | `bash .ci/run` | what CI runs: installs what it uses into a venv under build/, then `make test` |
 
 ## 5. Sign-off
@@ -187,8 +188,10 @@ The repository holds the following.
 | spice/ | the blocks, one subcircuit a file |
 | layout/ | the layout script of the core, its plot, the finger merge script and the rule script |
 | benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, rsil_noise |
+| model/ | the model of NF and S21 (lna_model.py) and its command bench (bench.py), which measures the blocks and the whole LNA |
 | post/ | measurement scripts for the S-parameters, noise, the noise figure sweep, P1dB, tone gain and settling, the Touchstone writer and the results table |
 | tests/ | tests of the project's scripts, their inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the specification's limits and the pending list |
 | sweeps/ | the crossings configurations and their generator |
-| doc/ | design notes, the review table, the layout plot, and the datasheet's curves with their plotting script |
+| doc/ | the datasheet with its curves, tables and their generators, the design notes, the review table and the layout plot |
+| runs/attempts/ | records of the attempts on figures that are still unmet |
