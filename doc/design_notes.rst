@@ -73,41 +73,42 @@ cells.spice names as "lna_core, extracted by the project".
 ================================
 
 The table gives each figure at the four corners from ``signoff run
-signoff/lna.toml``. The mismatch rows hold the worst of 10 fixed-seed
-samples, from ``signoff sim signoff/lna.toml sp noise startup p1db
---samples 10`` on the revision with the trim pins, whose new devices take
-mismatch draws of their own (section 7).
+signoff/lna.toml`` (``make signoff``) on the design with M4 at 203 um, M6 at
+340 um and the trim pins at code 01. The mismatch rows hold the worst of 10
+fixed-seed samples of the same run.
 
 =======================  =======  =======  =======  =======
 Figure                   tt       ss_hot   ss_cold  ff_cold
 =======================  =======  =======  =======  =======
-S21 at 1 GHz (dB)        13.80    13.73    12.83    12.82
-S21, mismatch (dB)       13.46    13.31    12.41
-S21 0.3 to 2.2 GHz (dB)  12.50    11.37    11.80    12.19
-S11 worst (dB)           -14.16   -10.79   -14.89   -9.59
-S11, mismatch (dB)       -13.96   -10.25            -9.26
-S22 worst (dB)           -3.82    -5.50    -4.43    -2.54
-K least                  27.4     30.7     26.5     24.2
-delta greatest           0.980    0.967    0.974    0.989
--3 dB bandwidth (GHz)    3.06     2.45     3.20     3.86
-NF (dB)                  2.42     2.85     2.12     2.12
-NF, mismatch (dB)        2.50
-M1 share (%)             0.35     0.75     0.38     0.43
-cancel_db (dB)           6.6      4.3      7.1      4.5
-P1dB (dBm)               -14.67   -17.79   -16.21   -10.84
-P1dB, mismatch (dBm)     -14.97   -18.25   -16.81
-settle, 1 us ramp (us)   0.18     0.55     0.65     0.03
+S21 at 1 GHz (dB)        13.68    13.59    12.64    12.70
+S21, mismatch (dB)       13.33    13.16    12.21
+S21 0.3 to 2.2 GHz (dB)  12.52    11.42    11.72    12.14
+S11 worst (dB)           -14.60   -11.17   -15.44   -9.67
+S11, mismatch (dB)       -14.36   -10.59            -9.33
+S22 worst (dB)           -4.02    -5.81    -4.68    -2.69
+K least                  29.9     33.6     29.4     26.6
+delta greatest           0.980    0.966    0.974    0.989
+-3 dB bandwidth (GHz)    3.13     2.53     3.26     3.91
+NF (dB)                  2.45     2.90     2.15     2.13
+NF, mismatch (dB)        2.54
+M1 share (%)             0.40     0.85     0.43     0.43
+cancel_db (dB)           6.6      4.3      7.0      5.0
+P1dB (dBm)               -14.79   -17.92   -16.43   -10.88
+P1dB, mismatch (dBm)     -15.11   -18.37   -16.99
+settle, 1 us ramp (us)   0.18     0.55     0.65     0.02
 settle, mismatch (us)    0.26     0.75     2.02     0.04
-function gain (dB)       13.77    13.67    12.79    12.81
-power (mW)               17.86
+function gain (dB)       13.65    13.54    12.60    12.69
+power (mW)               17.68
 =======================  =======  =======  =======  =======
 
-Every binding row holds at every corner, and every mismatch sample holds.
-The 100 us ramp settles before the ramp ends in every case, and the
-start-up device's current at the end is at most 0.0018% of the reference. The -3 dB bandwidth misses the
-stretch row at ss_hot, where the pole at Y is lowest, and is on the pending
-list. S22 is no row, and is -2.5 dB at worst because the follower's output
-resistance is below 50 ohm at ff_cold.
+Every row holds at every corner, and every mismatch sample holds. The
+100 us ramp settles before the ramp ends in every case, and the start-up
+device's current at the end is at most 0.0018% of the reference. The -3 dB
+bandwidth is least at ss_hot, where the poles at Z and at the follower's
+gate FG are lowest, and meets the stretch row there since M4 and M6 were
+narrowed (runs/attempts/bandwidth_stretch-1.md and -2.md). S22 is no row,
+and is -2.7 dB at worst because the follower's output resistance is below
+50 ohm at ff_cold.
 
 The cancellation depth cancel_db compares M1's noise at the output with the
 sensing drain open and AC-shorted. It is 4 to 7 dB because Rc was set for
@@ -158,6 +159,11 @@ Magic's per-finger netlist is 0.5 to 1.0 dB lower in S21 and its S11 is
 -7.45 dB there, which set the gate inductor (section 8.5). Only the sp bench
 was run on the per-finger netlist, through the core_s21 row of the analog
 configuration, which holds 12.25 dB at ss_cold.
+
+The table is from the design before M4 and M6 were narrowed. The narrowing
+moved S21 by -0.1 to -0.2 dB on the merged extraction (section 2) and on
+the per-finger one, where core_s21 now holds 12.13 dB at ss_cold and
+13.06 dB at tt.
 
 4. Operating point
 ==================
@@ -237,8 +243,10 @@ ff bcs 85 C 1.08 V    13.70  -15.49  12.20    0.03     13.95   0.079
 ff bcs 85 C 1.32 V    14.46  -14.46  13.05    0.05     13.46   0.126
 ====================  =====  ======  =======  =======  ======  =======
 
-S21 holds 11.72 dB or more and S11 -9.59 dB or less at every crossing, and
-the bias starts at every crossing with its start-up current at most 0.035%
+S21 holds 11.72 dB or more and S11 -9.59 dB or less at every crossing in
+this table, which is from before M4 and M6 were narrowed. After the change
+the sp bench gives S21 of 11.50 dB or more and S11 of -9.67 dB or less at
+every crossing at code 01 (section 5.3). The bias starts at every crossing with its start-up current at most 0.035%
 of the reference at the end. Two misses are listed, not mended: M3's gm/Id
 falls to 13.46 at fast and hot with the low passives, and M1C sits 31 mV
 below saturation at fast, hot and 1.32 V, because one VCAS serves both
@@ -367,7 +375,7 @@ OUT       102.7        92.7
 ``signoff run signoff/lna_core.toml`` passes DRC (the kit's deck, zero
 errors) and LVS (a match, 15 ports), and catches the planted layout fault
 layout_open (a missing via in M1's gate strap) by LVS. Its core_s21 row,
-on Magic's per-finger netlist, holds 12.25 dB at ss_cold and 13.11 dB at tt.
+on Magic's per-finger netlist, holds 12.13 dB at ss_cold and 13.06 dB at tt.
 
 ``make rules`` runs the project's own layout/rules.py on the drawn core and
 finds no LU.b violation and no wide-metal spacing violation. The script
@@ -421,36 +429,32 @@ Code  R at tt   Iref tt   Iref      Iref      Iref      Step at   Power
       (ohm)     (uA)      ss_hot    ss_cold   ff_cold   tt (%)    at tt
                           (uA)      (uA)      (uA)                (mW)
 ====  ========  ========  ========  ========  ========  ========  ========
-00    987.0     102.47    70.97     86.44     160.53    -7.50     16.59
-01    922.8     110.78    76.48     93.52     174.23    0         17.86
-10    867.5     119.09    82.08     100.80    187.78    +7.50     19.13
-11    850.7     121.86    83.90     103.18    192.43    +10.00    19.56
+00    987.0     102.47    70.97     86.44     160.53    -7.50     16.41
+01    922.8     110.78    76.48     93.52     174.23    0         17.68
+10    867.5     119.09    82.08     100.80    187.78    +7.50     18.94
+11    850.7     121.86    83.90     103.18    192.43    +10.00    19.36
 ====  ========  ========  ========  ========  ========  ========  ========
 
-The steps at the other corners lie within 0.5 points of those at tt. At
-code 01 the sp and noise benches give the figures of section 2 within
-0.01 dB (``signoff sim signoff/lna.toml sp noise``, where S11 is -10.80 dB
-at ss_hot and -9.60 dB at ff_cold), because the switches' on-resistance
-does not follow rsil over the corners. The mismatch figures
-move by up to 0.25 us and 0.13 dB, and section 2 holds the new ones.
+The steps at the other corners lie within 0.5 points of those at tt. The
+power column is from ``signoff run signoff/lna.toml`` (power_trim, with M4
+at 203 um and M6 at 340 um). At code 01 the reference resistance lies
+within 0.14% of the untrimmed design's at every corner.
 
-The table gives the trim rows at each corner, with the core extracted.
-They are from ``signoff run --only spec`` on a copy of lna.toml's corners,
-cells and benches that holds one trim row at a time, because ``--only``
-selects checks and not rows. Settling is for the 1 us ramp, and the 100 us
-ramp settles before its end at every corner and code.
+The table gives the trim rows at each corner from the same run, with the
+core extracted. Settling is for the 1 us ramp, and the 100 us ramp settles
+before its end at every corner and code.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21, code 00 (dB)          13.49    13.36    12.50    12.57
-S21, code 11 (dB)          14.16    14.17    13.21    13.10
-S11 worst, code 00 (dB)    -14.23   -10.34   -14.99   -10.00
-S11 worst, code 11 (dB)    -14.00   -11.38   -14.71   -9.17
-NF, code 00 (dB)           2.48     2.94     2.18     2.15
-NF, code 11 (dB)           2.36     2.75     2.05     2.09
-P1dB, code 00 (dBm)        -14.75   -17.90   -16.46   -10.75
-P1dB, code 11 (dBm)        -14.75   -17.73   -15.93   -11.07
+S21, code 00 (dB)          13.36    13.22    12.31    12.45
+S21, code 11 (dB)          14.04    14.04    13.04    13.00
+S11 worst, code 00 (dB)    -14.71   -10.69   -15.59   -10.08
+S11 worst, code 11 (dB)    -14.38   -11.78   -15.19   -9.24
+NF, code 00 (dB)           2.51     2.99     2.21     2.17
+NF, code 11 (dB)           2.39     2.79     2.08     2.10
+P1dB, code 00 (dBm)        -14.91   -18.04   -16.66   -10.86
+P1dB, code 11 (dBm)        -14.79   -17.83   -16.13   -11.03
 settle, code 00 (us)       0.22     0.62     0.71     0.04
 settle, code 11 (us)       0.14     0.46     0.57     0.01
 =========================  =======  =======  =======  =======
@@ -492,8 +496,9 @@ ngspice would make a new dangling node for it.
 The planted sense_finger_slip draws M3 with 28 of its 58 fingers in the
 schematic and in the layout script, and its build remakes the extraction.
 In a copy, the extracted netlist holds M3 as 28 fingers of 10 um, and S21
-falls to 9.69 dB at tt, 9.30 dB at ss_hot, 8.39 dB at ss_cold and 8.95 dB at
-ff_cold (sp bench, extracted core), so the s21 row fails at every corner.
+falls to between 8.03 dB (ss_cold) and 9.35 dB (faults check of ``signoff
+run signoff/lna.toml``, extracted core), so the s21 row fails at every
+corner.
 
 8.5 Gate inductor
 -----------------
@@ -554,7 +559,7 @@ the model as sources between their two nets. The same command then runs the
 whole LNA's .noise and AC at 0.3, 1 and 2.2 GHz.
 
 The cancellation condition gm3 Rc = 1 + Rf/Rs is printed as its ratio
-(model_cancel_ratio), 0.76 at tt, 0.57 at ss_hot, 0.75 at ss_cold and 1.07
+(model_cancel_ratio), 0.74 at tt, 0.55 at ss_hot, 0.73 at ss_cold and 1.04
 at ff_cold. M1's share of the output noise stays near 1% or less in every
 case, because at 1 GHz the source side of G also carries Lg and the gate
 capacitance and M1's noise is a small part of the total. The table compares
@@ -564,45 +569,39 @@ model bench, extracted core).
 =========  ========  ========  =======  =========  =========  =======
 Corner     NF model  NF tran.  gap      S21 model  S21 tran.  gap
 =========  ========  ========  =======  =========  =========  =======
-tt         2.431     2.425     0.006    13.85      13.80      0.05
-ss_hot     2.857     2.851     0.005    13.80      13.73      0.07
-ss_cold    2.124     2.117     0.007    12.86      12.83      0.03
-ff_cold    2.123     2.118     0.006    12.86      12.82      0.03
+tt         2.458     2.451     0.007    13.74      13.68      0.06
+ss_hot     2.902     2.895     0.007    13.67      13.59      0.08
+ss_cold    2.157     2.149     0.008    12.68      12.64      0.04
+ff_cold    2.140     2.134     0.006    12.74      12.70      0.04
 =========  ========  ========  =======  =========  =========  =======
 
 Across the band the model keeps the conductances of 1 GHz and scales every
 susceptance with frequency, and it takes the follower's phase lead at 1 GHz
 as the output coupling's high-pass. At 0.3 GHz it is within 0.04 dB of the
-transistors in S21 and 0.03 dB in NF. At 2.2 GHz it reads 0.2 to 0.6 dB
+transistors in S21 and 0.03 dB in NF. At 2.2 GHz it reads 0.2 to 0.7 dB
 more S21 and up to 0.13 dB less NF, because gm3 and gm1 lose about 4% of
 their conductance there and the gate's conductance doubles. The noise
 budget at tt is 57% source, 13% M3, 9% Rf, 8% M5, 3% Rc, 2% each for Lg's
-loss, the gate's rest, RL and the follower, and 0.5% M1.
+loss, the follower, the gate's rest and RL, and 0.5% M1.
 
 The planted sense_finger_slip_model is the patch of sense_finger_slip
 (M3 at 28 of 58 fingers, remade in the layout), held to the model's own
 S21 row (model_s21, at least 10 dB). Over the four corners the model's S21
-falls to 8.30 to 9.63 dB (worst at ss_cold), against 8.29 to 9.60 dB on the
+falls to 8.04 to 9.38 dB (worst at ss_cold), against 8.03 to 9.35 dB on the
 transistors, so the row fails at every corner (faults check of the same run).
 
 9. CPU time
 ===========
 
 One whole ``signoff run`` of the three configurations (``make signoff``)
-took 10.5 min of wall time and 73 min of CPU on 8 cores, with the three
-planted faults. The P1dB bench dominates, with 34 runs of 100 to 140 s
-each under that load. Magic's
+took 15.0 min of wall time and 111 min of CPU on 8 cores, with the trim
+rows, the model bench and the four planted faults. The P1dB bench
+dominates, with 42 runs of 100 to 140 s each under that load. Magic's
 per-finger netlist took the same bench from 70 s on the schematic to 195 s
-at tt, so the sweep now starts at -30 dBm and ends at -6 dBm with a 20 ps
-step, which gave the P1dB of the 10 ps sweep within 0.01 dB. The analog
-configuration takes 11 s and the schematic one 2 s. The whole of CI
-(``bash .ci/run`` in a clean clone with an empty HOME) took 11.2 min of
-wall time and 75 min of CPU on 8 cores.
-
-These times are from before the trim rows, which add 8 P1dB runs, 16
-startup runs and 20 short runs. The p1db_trim row alone took 5.6 min of
-wall time on 3 cores and startup_trim 46 s (section 7). A whole run with
-them has not been timed.
+at tt, so the sweep starts at -30 dBm and ends at -6 dBm with a 20 ps step,
+which gave the P1dB of the 10 ps sweep within 0.01 dB. The model bench
+takes about 5 s a corner, and the analog configuration 11 s and the
+schematic one 2 s.
 
 10. Design failures
 ===================

@@ -64,9 +64,9 @@ or fault of ``signoff/lna.toml`` or a record in the design notes.
      - The fault is caught by the s21 row, and the noise bench also prints
        cancel_db. The same patch is held to the model's own S21 row
        (model_s21) as sense_finger_slip_model, so the model moves with it.
-     - faults sense_finger_slip (S21 falls to 8.29 to 9.60 dB at the four
+     - faults sense_finger_slip (S21 falls to 8.03 to 9.35 dB at the four
        corners on the extracted core) and sense_finger_slip_model (the
-       model's S21 falls to 8.30 to 9.63 dB); nf_mismatch row
+       model's S21 falls to 8.04 to 9.38 dB); nf_mismatch row
    * - R6
      - With rsil's temperature coefficient the RL drop reaches 0.54 V at
        ss_hot, and Z's trough at the input P1dB falls below the cascode's
@@ -168,7 +168,7 @@ now in the design and its cover.
      - serious
      - The sensing replica is 1/19 of M3 and M4 in three core fingers, and
        the gain has 2.5 dB more margin. S21 sigma is 0.23 to 0.27 dB, and the worst
-       sample is 12.36 dB.
+       sample is 12.21 dB on the extracted core.
      - s21_mismatch row (10 samples at tt, ss_hot and ss_cold)
    * - F2
      - The constant-gm reference does not hold the gm R products, so S21
@@ -178,13 +178,14 @@ now in the design and its cover.
        the supply, and M1's cascode and M5's drive from G add gain. The op
        bench prints gm1 Rf, gm3 RL and the cancellation ratio, which stay
        within 8% of tt at ss_hot and ff_cold and 16% at ss_cold. S21 is
-       11.72 dB or more at every crossing on the extracted core.
+       11.50 dB or more at every crossing on the extracted core at code 01,
+       and 11.20 dB or more at code 00.
      - op bench; crossing record, design notes, section 5; s21 row
    * - F3
      - 0.33 dB of S21 margin at ss_cold leaves no room for extraction.
      - serious
      - 11.53 dB or more at every corner and crossing on the schematic with
-       wire loads before drawing. On the extracted core S21 is 12.82 dB at
+       wire loads before drawing. On the extracted core S21 is 12.64 dB at
        worst.
      - s21 and s21_mismatch rows on the extracted core; core_s21 row
    * - F4

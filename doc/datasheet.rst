@@ -1,0 +1,223 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst    datasheet of the wideband noise-canceling LNA
+   ----------------------------------------------------------------------------
+
+=====================================================
+koupled-cancel-lna: wideband noise-canceling LNA
+=====================================================
+
+1. Description
+==============
+
+koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
+SG13G2, for the front end of a multi-standard receiver. It gives about
+13.7 dB of power gain and a noise figure of 2.5 dB at 1 GHz from a 1.2 V
+supply at 17.7 mW, with a 50 ohm input and output. It is built from sg13_lv
+MOS devices, rsil resistors and cap_cmim capacitors, and needs a gate
+inductor of 2.6 nH (Q of 8) between its input coupling and the core.
+
+The matching stage is a common-source device M1 under its cascode M1C with
+the feedback resistor Rf from its drain Y to its gate G. It sets the 50 ohm
+input, and the gate inductor Lg tunes out the capacitance at G up to
+2.2 GHz. M1's channel noise appears in phase at G and Y, while the signal is
+in antiphase. A cascode stage (M3 under M4) and the bleed device M5 sense
+v(G), and the branch Cc and Rc carries v(Y) into the summing node Z, so M1's
+noise cancels at Z while the signal adds (Bruccoleri, Klumperink and Nauta,
+"Wide-band CMOS low-noise amplifier exploiting thermal noise canceling",
+Section II). A source follower M6 drives the 50 ohm load. A beta multiplier
+with its own start-up biases all three stages, and two static pins trim its
+reference current.
+
+The block diagram shows the signal path and the bias lines.
+
+::
+
+   RFIN -- Cin -- X -- Lg -- G --+-- Cs -- M3 under M4 ------------------+
+                                 +-- Cp -- M5 (from VDD) ----------------+
+                                 +-- Rf -- Y (M1C over M1, M2) -- Cc -- Rc --> Z -- RL to VDD
+                                                                              |
+                                                         Cf -- M6 follower, M7 sink
+                                                                              |
+                                                                   OUT -- Cout -- RFOUT
+
+   lna_bias (TRIM1, TRIM0): beta multiplier, start-up, replicas -> VBP, VBS, VCAS, VBN
+
+2. Pins
+=======
+
+The IP has six pins, listed in the table.
+
+=======  =========  ===================================================================
+Pin      Type       Function
+=======  =========  ===================================================================
+RFIN     RF input   50 ohm input, AC-coupled on chip (Cin, about 34 pF)
+RFOUT    RF output  50 ohm output, AC-coupled on chip (Cout, about 25 pF)
+VDD      supply     1.08 to 1.32 V
+VSS      ground     substrate and ground
+TRIM1    static     bias trim, high bit, tied to VDD (1) or VSS (0)
+TRIM0    static     bias trim, low bit, tied to VDD (1) or VSS (0)
+=======  =========  ===================================================================
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions in the table. Every figure of
+section 4 holds at the four corners named there.
+
+======================  ==================================================
+Condition               Range
+======================  ==================================================
+Supply VDD              1.08 to 1.32 V
+Temperature             -40 to 85 C
+Source and load         50 ohm
+Band                    0.3 to 2.2 GHz
+Trim code               00 to 11, static (default 01)
+======================  ==================================================
+
+The corners are tt (1.2 V, 27 C), ss_hot (slow MOS with the high passive
+corner, 1.08 V, 85 C), ss_cold (the same at -40 C) and ff_cold (fast MOS
+with the low passive corner, 1.32 V, -40 C).
+
+4. Electrical characteristics
+=============================
+
+The table gives the least, typical and greatest value of each figure over
+the four corners and, where a row runs them, ten fixed-seed mismatch
+samples. Typical is the tt corner without mismatch at code 01. The figures
+come from ``signoff run signoff/lna.toml``, which simulates the drawn core
+from its extraction with parallel fingers merged and every capacitance kept
+(the bias, Lg, Cin and Cout stay schematic), except core_s21 from
+``signoff run signoff/lna_core.toml`` on Magic's per-finger extraction and
+the operating-point figures from ``signoff run signoff/lna_schematic.toml``
+on the schematic. The last column says which netlist, or the model, made
+each figure.
+
+.. include:: datasheet_characteristics.rst
+
+Every limit of the specification is met at every corner: S21 at least
+10 dB, S11 at most -8 dB, noise figure at most 5 dB, input P1dB at least
+-22 dBm, Rollett K above 1 with abs(delta) below 1, start-up from a zero
+state, M1's share of the output noise at most 25% and supply power at most
+20 mW at tt.
+
+5. S-parameters
+===============
+
+S21, S11 and S22 from 10 MHz to 10 GHz at the four corners are drawn in the
+plots (sp bench, extracted core, ``make plots``).
+
+.. image:: lna_s21.png
+.. image:: lna_s11.png
+.. image:: lna_s22.png
+
+The output match is poor. The follower's output resistance lies well below
+50 ohm, so S22 in the band is only -2 to -6 dB (section 4). A following
+stage that needs a match must provide it. The band's least S21 is the least
+from 0.3 to 2.2 GHz and is set by the poles at Z and at the follower's gate
+FG at the top of the band.
+
+Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is
+unconditionally stable over that range.
+
+.. image:: lna_stability.png
+
+``make touchstone`` writes one S2P file per corner (build/touchstone/lna_tt.s2p
+and so on, 50 ohm reference, 10 MHz to 10 GHz) from the sp bench on the
+extracted core.
+
+6. Noise
+========
+
+The noise figure at the four corners is drawn from 0.1 to 4.5 GHz (noise
+bench, extracted core, source at 290 K).
+
+.. image:: lna_nf.png
+
+At 1 GHz and tt the output noise is shared as in the table, from the model
+(section 9). M1's own channel noise is mostly cancelled and is below 1% of
+the total at every corner.
+
+==========================  =========
+Source                      Share (%)
+==========================  =========
+source resistance           57
+M3                          13
+Rf                          9
+M5                          8
+Rc                          3
+Lg's loss                   2
+rest at G                   2
+RL                          2
+follower                    2
+M1                          0.5
+==========================  =========
+
+7. Large signal and start-up
+============================
+
+The P1dB sweep at tt is drawn for a 1 GHz tone from -30 to -6 dBm (p1db
+bench, extracted core).
+
+.. image:: lna_p1db.png
+
+The bias starts from a zero state on a 1 us supply ramp at tt as drawn
+(startup bench, extracted core). The start-up device turns off once the
+reference runs.
+
+.. image:: lna_startup.png
+
+8. Trim codes
+=============
+
+TRIM1 and TRIM0 switch segments of the reference resistor of the bias with
+sg13_lv switches. A pin tied to VDD is 1. The pins are static, and the start-up
+was run with them tied to VDD or VSS, so that they ramp with the supply. The reference current, and with it every stage's current,
+follows the code as in the table (tt, op bench on the schematic).
+
+====  ===============  ==================  =========
+Code  Reference (uA)   Step from 01 (%)    Use
+====  ===============  ==================  =========
+00    102.5            -7.5                less power
+01    110.8            0                   default
+10    119.1            +7.5
+11    121.9            +10.0               most gain
+====  ===============  ==================  =========
+
+The rows of the specification hold at every code. The table gives the
+figures at the end codes 00 and 11 over the four corners, and power at tt
+(``signoff run signoff/lna.toml``, extracted core).
+
+.. include:: datasheet_trim.rst
+
+9. Model
+========
+
+model/lna_model.py predicts the noise figure and S21 from the cancellation
+condition gm3 Rc = 1 + Rf/Rs. It writes Kirchhoff's current law at G, Y and
+Z with the source network at G and the follower's gain into 50 ohm, and
+takes each block's admittances, transconductances and noise from block
+simulations of the same corner on the extracted core (the model bench). Its
+noise figure at 1 GHz lies within 0.5 dB of the transistors' at every
+corner, which a row of the specification holds (model_agreement, section 4).
+Over the band it keeps the conductances of 1 GHz and scales each
+susceptance with frequency. The table compares it with the transistors at
+0.3, 1 and 2.2 GHz at each corner (model bench of ``signoff run
+signoff/lna.toml``, extracted core). This comparison is a record and no
+row.
+
+.. include:: datasheet_model.rst
+
+At 2.2 GHz the model reads up to 0.6 dB more S21 than the transistors,
+because the transconductances lose a few percent of their conductance there
+and the model keeps the values of 1 GHz.
+
+10. Layout
+==========
+
+The drawn core (matching stage, sensing cascode and combiner) measures
+231.6 um by 158.1 um (0.037 mm2). It passes the kit's DRC with no error and matches its
+schematic in LVS (``signoff run signoff/lna_core.toml``). The gate inductor,
+Cin, Cout and the bias are placed outside it.
+
+.. image:: lna_core_layout.png
