@@ -30,6 +30,11 @@ is 1, and the default code 01 gives the nominal reference (design notes,
 section 7). The core (matching stage, sensing cascode and combiner) is drawn
 from the kit's PCells and is signed off on its extracted netlist.
 
+A Python model (model/lna_model.py) predicts the noise figure and S21 from
+the cancellation condition gm3 Rc = 1 + Rf/Rs, with each block's
+admittances and noise measured at the same corner on the extracted core by
+its command bench. The datasheet is doc/datasheet.rst.
+
 The technique follows Bruccoleri, Klumperink and Nauta, "Wide-band CMOS
 low-noise amplifier exploiting thermal noise canceling" (Section II), and the
 gate peaking follows Bao Kuan et al., "A wideband LNA employing
@@ -78,50 +83,52 @@ The table gives the worst figure of each row over the four corners (tt;
 ss at 1.08 V and 85 C; ss at 1.08 V and -40 C; ff at 1.32 V and -40 C), made
 by `make signoff`. Every figure of lna.toml is from the extracted core (the
 bias, Lg, Cin and Cout stay schematic), with its parallel fingers merged;
-core_s21 is from Magic's per-finger extraction in lna_core.toml, and the
-operating-point rows are from the schematic in lna_schematic.toml. The rows
-that the trim pins moved or added (s11, the mismatch rows and the trim rows)
-are from `signoff sim` and `signoff run --only spec` on the revision with the
-pins (design notes, section 7).
+the model's rows are from the model bench on the same netlist; core_s21 is
+from Magic's per-finger extraction in lna_core.toml, and the
+operating-point rows are from the schematic in lna_schematic.toml. The
+datasheet (doc/datasheet.rst) gives the least, typical and greatest value
+of each figure.
 
 | Row | Figure | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
-| s21 | S21 at 1 GHz | at least 10 dB | 12.82 dB | ff_cold | met |
-| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.41 dB | ss_cold | met (own row) |
-| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -9.60 dB | ff_cold | met |
-| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.26 dB | ff_cold | met (own row) |
-| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 24.2 | ff_cold | met |
+| s21 | S21 at 1 GHz | at least 10 dB | 12.64 dB | ss_cold | met |
+| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.21 dB | ss_cold | met (own row) |
+| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -9.67 dB | ff_cold | met |
+| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.33 dB | ff_cold | met (own row) |
+| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.6 | ff_cold | met |
 | stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.989 | ff_cold | met |
-| nf | NF at 1 GHz | at most 5 dB | 2.85 dB | ss_hot | met |
-| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.50 dB | tt | met |
-| noise_share | M1's share of the output noise | at most 25% | 0.35% | tt | met |
-| p1db | input P1dB at 1 GHz | at least -22 dBm | -17.79 dBm | ss_hot | met |
-| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.25 dBm | ss_hot | met (own row) |
-| power | supply power | at most 20 mW | 17.86 mW | tt | met |
-| function_typ | tone gain from a cold start | at least 10 dB | 13.77 dB | tt | met |
-| function | tone gain from a cold start | at least 10 dB | 12.79 dB | ss_cold | met |
+| nf | NF at 1 GHz | at most 5 dB | 2.90 dB | ss_hot | met |
+| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.54 dB | tt | met |
+| noise_share | M1's share of the output noise | at most 25% | 0.40% | tt | met |
+| p1db | input P1dB at 1 GHz | at least -22 dBm | -17.92 dBm | ss_hot | met |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.37 dBm | ss_hot | met (own row) |
+| power | supply power | at most 20 mW | 17.68 mW | tt | met |
+| function_typ | tone gain from a cold start | at least 10 dB | 13.65 dB | tt | met |
+| function | tone gain from a cold start | at least 10 dB | 12.60 dB | ss_cold | met |
 | startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.65 us | ss_cold | met |
 | startup_mismatch | the same, 10 mismatch samples | at most 5 us | 2.02 us | ss_cold | met (own row) |
 | startup_leak | start-up current at the end | at most 1% | 0.0018% | ss_hot | met (own row) |
+| model_agreement | model NF against the transistors | at most 0.5 dB | 0.008 dB | ss_cold | met |
+| model_s21 | the model's S21 at 1 GHz | at least 10 dB | 12.68 dB | ss_cold | met (own row) |
 | rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
 | startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.71 us | ss_cold, 00 | met (own row) |
-| s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 12.50 dB | ss_cold, 00 | met (own row) |
-| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -9.17 dB | ff_cold, 11 | met (own row) |
-| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 2.94 dB | ss_hot, 00 | met (own row) |
-| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.90 dBm | ss_hot, 00 | met (own row) |
-| power_trim | supply power at every trim code | at most 20 mW | 19.56 mW | tt, 11 | met (own row) |
-| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.25 dB | ss_cold | met |
-| m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.77 1/V | ff_cold | met (own row) |
+| s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 12.31 dB | ss_cold, 00 | met (own row) |
+| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -9.24 dB | ff_cold, 11 | met (own row) |
+| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 2.99 dB | ss_hot, 00 | met (own row) |
+| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -18.04 dBm | ss_hot, 00 | met (own row) |
+| power_trim | supply power at every trim code | at most 20 mW | 19.36 mW | tt, 11 | met (own row) |
+| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.13 dB | ss_cold | met |
+| m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.90 1/V | ff_cold | met (own row) |
 | m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.037 V | ss_cold | met (own row) |
 | lu_b, wide_space | layout rule counts | 0 | 0 and 0 | drawn core | met by `make rules`; open in signoff as a tool item |
-| model_agreement | model NF against the transistors | at most 0.5 dB | none |  | model not built, pending |
-| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.42 dB | tt | met |
-| s21_band | least S21, 0.3 to 2.2 GHz (stretch) | at least 10 dB | 11.37 dB | ss_hot | met (own row) |
+| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.45 dB | tt | met |
+| s21_band | least S21, 0.3 to 2.2 GHz (stretch) | at least 10 dB | 11.42 dB | ss_hot | met (own row) |
 | bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.53 GHz | ss_hot | met |
 
-The other figures were made before M4 and M6 were narrowed for the
-bandwidth (design notes, section 1), and runs/attempts/bandwidth_stretch-2.md
-gives every row after that change.
+The planted faults are caught: startup_slip by the startup row,
+sense_finger_slip by the s21 row (8.03 dB at ss_cold) and
+sense_finger_slip_model by the model's S21 row (8.04 dB at ss_cold) in
+lna.toml, and layout_open by LVS in lna_core.toml.
 
 DRC of the drawn core finds no error and LVS matches it (lna_core.toml).
 The design notes give every figure at every corner and crossing, the
@@ -175,9 +182,11 @@ lna.toml judges every row of the specification on the LNA with the core
 extracted, lna_core.toml judges the drawn core (DRC, LVS, extraction and
 core_s21), and lna_schematic.toml judges the operating-point rows that read
 device probes on the schematic. The last line of each run is its verdict,
-and only SIGNOFF PASS is signed off. The design is at SIGNOFF OPEN: every
-item that fails is on the pending list, signoff/pending, which CI prints with
-each item's figure and reason. The list also holds the parts not built yet.
+and only SIGNOFF PASS is signed off. lna.toml and lna_schematic.toml end
+at SIGNOFF PASS. lna_core.toml ends at SIGNOFF OPEN, because its two layout
+rule rows are on the pending list, signoff/pending, with a 'tool:' reason.
+CI prints that list, which also holds the plan's figures still missed at
+some crossings, each with its figure, reason and records of attempts.
 
 ## 6. Files
 
