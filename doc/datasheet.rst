@@ -135,7 +135,7 @@ bench, extracted core, source at 290 K).
 .. image:: lna_nf.png
 
 At 1 GHz and tt the output noise is shared as in the table, from the model
-(section 9). M1's own channel noise is mostly cancelled and is below 1% of
+bench of ``signoff run signoff/lna.toml`` (section 9). M1's own channel noise is mostly cancelled and is below 1% of
 the total at every corner.
 
 ==========================  =========
@@ -150,7 +150,9 @@ Lg's loss                   2
 rest at G                   2
 RL                          2
 follower                    2
+rest at Y (M2, M1C)         1
 M1                          0.5
+rest at Z (M4, Rb, Rp)      0.4
 ==========================  =========
 
 7. Large signal and start-up
@@ -208,7 +210,7 @@ row.
 
 .. include:: datasheet_model.rst
 
-At 2.2 GHz the model reads up to 0.6 dB more S21 than the transistors,
+At 2.2 GHz the model reads up to 0.7 dB more S21 than the transistors,
 because the transconductances lose a few percent of their conductance there
 and the model keeps the values of 1 GHz.
 

@@ -246,12 +246,16 @@ ff bcs 85 C 1.32 V    14.46  -14.46  13.05    0.05     13.46   0.126
 S21 holds 11.72 dB or more and S11 -9.59 dB or less at every crossing in
 this table, which is from before M4 and M6 were narrowed. After the change
 the sp bench gives S21 of 11.50 dB or more and S11 of -9.67 dB or less at
-every crossing at code 01 (section 5.3). The bias starts at every crossing with its start-up current at most 0.035%
-of the reference at the end. Two misses are listed, not mended: M3's gm/Id
-falls to 13.46 at fast and hot with the low passives, and M1C sits 31 mV
-below saturation at fast, hot and 1.32 V, because one VCAS serves both
-cascodes. S21 is 14.4 dB or more at those crossings. ``make crossings``
-exits non-zero for the gm/Id miss.
+every crossing at code 01 (section 5.3). The bias starts at every crossing
+and at codes 00, 01 and 11, and settles 0.71 us after the 1 us ramp at
+worst (ss, wcs, -40 C, 1.08 V, code 00) with its start-up current at most
+0.038% of the reference at the end (``signoff sim sweeps/crossings.toml
+startup --at code=N``, extracted core). Two misses are listed, not mended.
+M3's gm/Id falls to 13.58 at fast and hot with the low passives, and M1C
+sits 31 mV below saturation at fast, hot and 1.32 V, because one VCAS
+serves both cascodes (section 5.3 gives both at the end codes). S21 is
+13.31 dB or more at those crossings. ``make crossings`` exits non-zero for
+the gm/Id miss.
 
 Before drawing, the same sp and startup runs on the schematic with its
 estimated wire loads (commit 8a46f8c) gave S21 of 11.53 dB or more, S11 of
