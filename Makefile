@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
-BENCHES := sp noise p1db startup function power rsil_noise
+BENCHES := sp noise p1db startup function power rsil_noise model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone plots datasheet clean

@@ -6,12 +6,12 @@ import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import lna_model
+from post.common import run
 from post.noise import KELVIN, T_REF, entry, read_mos, read_noise
 
 BAND       = [0.3e9, 1e9, 2.2e9]    # Hz
@@ -438,13 +438,7 @@ def measure():
 
 
 def main():
-    try:
-        results = measure()
-    except (OSError, ValueError) as error:
-        print(f"model.bench: {' '.join(str(error).split())}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    run("model.bench", lambda _argv: measure(), [])
 
 
 if __name__ == "__main__":

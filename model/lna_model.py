@@ -4,10 +4,11 @@
 import argparse
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
+
+from post.common import run
 
 BOLTZMANN = 1.380649e-23    # J/K
 T_REF     = 290.0           # K
@@ -201,17 +202,15 @@ def figures(params):
 
 # -- Command line -------------------------------------------------------------
 
-def main(argv=None):
+def predict(argv):
     parser = argparse.ArgumentParser(prog="model.lna_model")
     parser.add_argument("parameters", type=Path)
     args = parser.parse_args(argv)
-    try:
-        results = figures(load(args.parameters))
-    except (OSError, ValueError) as error:
-        print(f"model.lna_model: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    return figures(load(args.parameters))
+
+
+def main(argv=None):
+    run("model.lna_model", predict, argv)
 
 
 if __name__ == "__main__":
