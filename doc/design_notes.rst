@@ -276,9 +276,12 @@ with seeds 1, 4 and 5 gave S21 of 11.32 dB or more and settling within
 
 The op bench was run on the schematic at the 16 crossings at codes 00, 01
 and 11 (``signoff sim sweeps/crossings_schematic.toml op --at code=N``),
-with M4 at 203 um and M6 at 340 um. The first table gives the drop across
-RL and M4's saturation margin, and the second the margins of M3 and M5, all
-in volts.
+with M4 at 203 um and M6 at 340 um. The replicas of M4 in the bias (M4C for
+VCAS and M4R for VBS) keep their sizes for M4 at 273 um, so the narrower M4
+runs denser and M3's Vds is about 20 mV lower than before. Raising VCAS to
+restore it would take M1C further below saturation at the fast, hot
+crossings. The first table gives the drop across RL and M4's saturation
+margin, and the second the margins of M3 and M5, all in volts.
 
 ====================  ======  ======  ======  ======  ======  ======
 Crossing              RL      RL      RL      M4      M4      M4
@@ -731,7 +734,7 @@ Each failure met while building the design is listed with its cause and fix.
 10.23 Follower's phase scaled as a susceptance
   Scaling the imaginary part of Af with frequency, as for the admittances,
   left the model 0.36 dB high in S21 at 0.3 GHz (tt). Af's phase at 1 GHz
-  is the lead of the output coupling into 50 ohm, which shrinks with
+  is the phase advance of the output coupling into 50 ohm, which shrinks with
   frequency. The model now takes that lead as a first-order high-pass, and
   the gap at 0.3 GHz is 0.04 dB.
 

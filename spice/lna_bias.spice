@@ -50,14 +50,17 @@ XMS1 BP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cascode gate
 * M4 replica at its core density over about 6.6 kOhm, sets M3's Vds near 0.3 V
+* Sized for M4 at 273 um. M4 is now 203 um and runs denser, which leaves M3's
+* Vds about 20 mV lower. Raising VCAS back would push M1C further into triode
+* at the fast, hot crossings, so the replica stays.
 XMP3 BC BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
 XM4C BC BC NC VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
 XRCAS NC VSS VSS rsil w=1u l=950u
 
 * sensing-device gate, low-voltage cascode replica
-* M3 and M4 at 1/19 of the core widths in three core fingers each, so VBS
-* holds M3's density at its real Vds; 1/58 left S21 at 10.85 dB in one
-* mismatch sample of a slow crossing
+* M3 at 1/19 of its core width and M4 at 1/19 of its earlier 273 um, three
+* core fingers each, so VBS holds M3's density near its real Vds; 1/58 left
+* S21 at 10.85 dB in one mismatch sample of a slow crossing
 XMP4 BS BP VDD VDD sg13_lv_pmos w=16.5u l=0.20u ng=3
 XM4R BS BC NB VSS sg13_lv_nmos w=14.1u l=0.13u ng=3
 XM3R NB BS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=3
