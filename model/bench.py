@@ -12,7 +12,7 @@ import numpy as np
 
 from model import lna_model
 from post.common import run
-from post.noise import KELVIN, T_REF, entry, read_mos, read_noise
+from post.noise import entry, noise_factor, read_mos, read_noise
 
 BAND       = [0.3e9, 1e9, 2.2e9]    # Hz
 PROBE      = 1.0                    # ohm
@@ -366,8 +366,8 @@ def transistor_figures(rundir, temp_c):
         printed = read_printed(rundir / f"lna_ac_{index}.txt")
         path = rundir / f"lna_noise_{index}.txt"
         entries = read_noise(path, frequency)
-        total = entry(entries, "onoise_spectrum", path) ** 2
-        source = entry(entries, "onoise_rs", path) ** 2
+        total = entry(entries, "onoise_spectrum", path)
+        source = entry(entries, "onoise_rs", path)
         rows.append({
             "frequency": frequency,
             "s21_db": 20 * math.log10(abs(2 * printed["v(p2)"])),
@@ -377,11 +377,10 @@ def transistor_figures(rundir, temp_c):
 
 
 def noise_figure_db(total, source, temp_c):
-    """Noise figure from output densities, the source referred to 290 K."""
+    """Noise figure from the output densities (V/sqrt(Hz)) of all and of the source."""
     if not 0 < source <= total:
         raise ValueError(f"source noise {source:g} is not within the total {total:g}")
-    source_ref = source * T_REF / (temp_c + KELVIN)
-    return 10 * math.log10((total - source + source_ref) / source_ref)
+    return 10 * math.log10(noise_factor(total, source, temp_c))
 
 
 # -- Bench --------------------------------------------------------------------

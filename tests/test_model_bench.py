@@ -118,10 +118,11 @@ def test_probe_group_missing_device_fails(rundir):
 # -- Figures ------------------------------------------------------------------
 
 def test_noise_figure_db():
-    assert bench.noise_figure_db(2.0, 1.0, lna_model.T_REF - lna_model.KELVIN) == pytest.approx(
+    total = math.sqrt(2)
+    assert bench.noise_figure_db(total, 1.0, lna_model.T_REF - lna_model.KELVIN) == pytest.approx(
         10 * math.log10(2), abs=1e-9)
     # a hot source reads more noise than at 290 K, which is taken out
-    hot = bench.noise_figure_db(2.0, 1.0, 85.0)
+    hot = bench.noise_figure_db(total, 1.0, 85.0)
     assert hot == pytest.approx(10 * math.log10(1 + (358.15 / 290.0)), abs=1e-9)
 
 
