@@ -13,7 +13,8 @@ koupled-cancel-lna: wideband noise-canceling LNA
 koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
 SG13G2, for the front end of a multi-standard receiver. It gives about
 13.7 dB of power gain and a noise figure of 2.5 dB at 1 GHz from a 1.2 V
-supply at 17.7 mW, with a 50 ohm input and output. It is built from sg13_lv
+supply at 17.7 mW, with a 50 ohm input and output (typical figures of
+section 4, extracted core). It is built from sg13_lv
 MOS devices, rsil resistors and cap_cmim capacitors, and needs a gate
 inductor of 2.6 nH (Q of 8) between its input coupling and the core.
 
