@@ -171,40 +171,42 @@ the per-finger one, where core_s21 now holds 12.13 dB at ss_cold and
 The op bench runs on the schematic in signoff/lna_schematic.toml, because
 the extracted core has no device names. It prints the reference current
 (MN1's drain current), the saturation margins (Vds less the model's vdss)
-and the gm R products, with the rsil unit read at the same corner. The cancellation ratio is (gm3 + gm5) Rc over
-1 + Rf/Rs. The table is from ``signoff sim signoff/lna_schematic.toml op``.
+and the gm R products, with the rsil unit read at the same corner. The
+cancellation ratio is (gm3 + gm5) Rc over 1 + Rf/Rs. The table is from
+``signoff run signoff/lna_schematic.toml`` at code 01, with M4 at 203 um
+and M6 at 340 um.
 
 =====================  =======  =======  =======  =======
 Figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
 Iref (uA)              110.78   76.48    93.52    174.23
-I1 (mA)                4.97     3.42     4.15     7.83
-I3 (mA)                3.37     2.32     2.81     5.28
-I5 (mA)                1.54     1.08     1.30     2.40
-I6 (mA)                5.97     3.88     4.41     9.63
-gm3/Id (1/V)           15.66    16.43    18.55    14.77
+I1 (mA)                4.97     3.42     4.15     7.82
+I3 (mA)                3.27     2.24     2.73     5.14
+I5 (mA)                1.53     1.07     1.29     2.38
+I6 (mA)                5.92     3.84     4.37     9.55
+gm3/Id (1/V)           15.82    16.57    18.71    14.91
 rsil unit (ohm)        39.2     52.0     34.9     27.2
 gm1 Rf                 18.9     18.4     15.9     18.7
-gm3 RL                 12.4     11.9     10.9     12.7
-cancellation ratio     0.87     0.65     0.84     1.22
-A1 = v(Y)/v(G)         7.88     6.78     6.90     8.67
-v(Z)/v(G)              8.13     7.06     7.31     8.97
-follower gain          0.660    0.605    0.656    0.716
-Y (V)                  0.617    0.611    0.687    0.638
-Z (V)                  0.771    0.694    0.764    0.850
-RL drop (V)            0.429    0.386    0.316    0.470
-M1 margin (V)          0.084    0.065    0.037    0.094
-M1C margin (V)         0.150    0.178    0.324    0.133
-M2 margin (V)          0.357    0.245    0.206    0.451
-M3 margin (V)          0.159    0.123    0.105    0.192
-M4 margin (V)          0.299    0.257    0.401    0.341
-M5 margin (V)          0.204    0.162    0.130    0.241
-M7 margin (V)          0.425    0.333    0.288    0.500
+gm3 RL                 12.1     11.6     10.7     12.5
+cancellation ratio     0.85     0.63     0.83     1.20
+A1 = v(Y)/v(G)         7.95     6.89     6.92     8.68
+v(Z)/v(G)              8.17     7.15     7.30     8.94
+follower gain          0.650    0.594    0.645    0.707
+Y (V)                  0.617    0.611    0.686    0.638
+Z (V)                  0.792    0.715    0.778    0.869
+RL drop (V)            0.408    0.365    0.302    0.451
+M1 margin (V)          0.084    0.065    0.037    0.093
+M1C margin (V)         0.150    0.178    0.324    0.134
+M2 margin (V)          0.357    0.244    0.206    0.452
+M3 margin (V)          0.134    0.101    0.082    0.165
+M4 margin (V)          0.335    0.293    0.429    0.375
+M5 margin (V)          0.183    0.141    0.115    0.222
+M7 margin (V)          0.409    0.318    0.274    0.483
 =====================  =======  =======  =======  =======
 
 With the cascoded reference the gm R products stay within 8% of tt at
 ss_hot and ff_cold. At ss_cold they fall by 12 to 16%, which the bias does
-not hold, and the gain there is still 12.83 dB. The first cut's gm3 RL moved
+not hold, and the gain there is still 12.64 dB. The first cut's gm3 RL moved
 by 22% between tt and ss_cold.
 
 5. Crossings and mismatch
@@ -567,7 +569,9 @@ whole LNA's .noise and AC at 0.3, 1 and 2.2 GHz.
 
 The cancellation condition gm3 Rc = 1 + Rf/Rs is printed as its ratio
 (model_cancel_ratio), 0.74 at tt, 0.55 at ss_hot, 0.73 at ss_cold and 1.04
-at ff_cold. M1's share of the output noise stays near 1% or less in every
+at ff_cold. It reads lower than the op bench's ratio (0.85 at tt), because
+the model's gm3 is the transconductance from G into Z, after the Cs and Cp
+dividers and M4, where the op bench adds the devices' own gm3 and gm5. M1's share of the output noise stays near 1% or less in every
 case, because at 1 GHz the source side of G also carries Lg and the gate
 capacitance and M1's noise is a small part of the total. The table compares
 the model with the transistors at 1 GHz (``signoff run signoff/lna.toml``,
