@@ -14,9 +14,10 @@ koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
 SG13G2, for the front end of a multi-standard receiver. It gives about
 13.7 dB of power gain and a noise figure of 2.5 dB at 1 GHz from a 1.2 V
 supply at 17.7 mW, with a 50 ohm input and output (typical figures of
-section 4, extracted core). It is built from sg13_lv
-MOS devices, rsil resistors and cap_cmim capacitors, and needs a gate
-inductor of 2.6 nH (Q of 8) between its input coupling and the core.
+section 4, extracted core). It is built from sg13_lv MOS devices, rsil
+resistors and cap_cmim capacitors. The gate inductor Lg (2.6 nH, Q of 8 at
+1 GHz) is a lumped model outside the drawn core, so an inductor of that
+value and Q must be provided between the input coupling and the core.
 
 The matching stage is a common-source device M1 under its cascode M1C with
 the feedback resistor Rf from its drain Y to its gate G. It sets the 50 ohm
@@ -53,7 +54,7 @@ The IP has six pins, listed in the table.
 Pin      Type       Function
 =======  =========  ===================================================================
 RFIN     RF input   50 ohm input, AC-coupled on chip (Cin, about 34 pF)
-RFOUT    RF output  50 ohm output, AC-coupled on chip (Cout, about 25 pF)
+RFOUT    RF output  output into 50 ohm, AC-coupled on chip (Cout, about 25 pF)
 VDD      supply     1.08 to 1.32 V
 VSS      ground     substrate and ground
 TRIM1    static     bias trim, high bit, tied to VDD (1) or VSS (0)
@@ -63,8 +64,9 @@ TRIM0    static     bias trim, low bit, tied to VDD (1) or VSS (0)
 3. Operating conditions
 =======================
 
-The IP is specified over the conditions in the table. Every figure of
-section 4 holds at the four corners named there.
+The IP is specified over the conditions in the table. The figures of
+section 4 are taken at four corners that span them, named below, and the
+design notes give the crossings between them.
 
 ======================  ==================================================
 Condition               Range
@@ -113,7 +115,7 @@ plots (sp bench, extracted core, ``make plots``).
 .. image:: lna_s22.png
 
 The output match is poor. The follower's output resistance lies well below
-50 ohm, so S22 in the band is only -2 to -6 dB (section 4). A following
+50 ohm, so S22 in the band is only -2.5 to -6.3 dB (section 4). A following
 stage that needs a match must provide it. The band's least S21 is the least
 from 0.3 to 2.2 GHz and is set by the poles at Z and at the follower's gate
 FG at the top of the band.
@@ -136,8 +138,8 @@ bench, extracted core, source at 290 K).
 .. image:: lna_nf.png
 
 At 1 GHz and tt the output noise is shared as in the table, from the model
-bench of ``signoff run signoff/lna.toml`` (section 9). M1's own channel noise is mostly cancelled and is below 1% of
-the total at every corner.
+bench of ``signoff run signoff/lna.toml`` (section 9). M1's own channel
+noise is mostly cancelled and is below 1% of the total at every corner.
 
 ==========================  =========
 Source                      Share (%)
@@ -174,9 +176,10 @@ reference runs.
 =============
 
 TRIM1 and TRIM0 switch segments of the reference resistor of the bias with
-sg13_lv switches. A pin tied to VDD is 1. The pins are static, and the start-up
-was run with them tied to VDD or VSS, so that they ramp with the supply. The reference current, and with it every stage's current,
-follows the code as in the table (tt, op bench on the schematic).
+sg13_lv switches. A pin tied to VDD is 1. The pins are static, and the
+start-up was run with them tied to VDD or VSS, so that they ramp with the
+supply. The reference current, and with it every stage's current, follows
+the code as in the table (tt, op bench on the schematic).
 
 ====  ===============  ==================  =========
 Code  Reference (uA)   Step from 01 (%)    Use
@@ -187,8 +190,9 @@ Code  Reference (uA)   Step from 01 (%)    Use
 11    121.9            +10.0               most gain
 ====  ===============  ==================  =========
 
-The rows of the specification hold at every code. The table gives the
-figures at the end codes 00 and 11 over the four corners, and power at tt
+The rows of the specification hold at codes 00, 01 and 11 at every corner,
+and the power row at every code. The table gives the figures at the end
+codes 00 and 11 over the four corners, and power at tt at every code
 (``signoff run signoff/lna.toml``, extracted core).
 
 .. include:: datasheet_trim.rst
@@ -202,7 +206,9 @@ Z with the source network at G and the follower's gain into 50 ohm, and
 takes each block's admittances, transconductances and noise from block
 simulations of the same corner on the extracted core (the model bench). Its
 noise figure at 1 GHz lies within 0.5 dB of the transistors' at every
-corner, which a row of the specification holds (model_agreement, section 4).
+corner, which a row of the specification holds (model_agreement, section
+4). Its S21 is held to 10 dB in a row of the project's own (model_s21), and
+the planted fault that halves M3 takes it to 8.04 dB at ss_cold.
 Over the band it keeps the conductances of 1 GHz and scales each
 susceptance with frequency. The table compares it with the transistors at
 0.3, 1 and 2.2 GHz at each corner (model bench of ``signoff run
@@ -219,8 +225,9 @@ and the model keeps the values of 1 GHz.
 ==========
 
 The drawn core (matching stage, sensing cascode and combiner) measures
-231.6 um by 158.1 um (0.037 mm2). It passes the kit's DRC with no error and matches its
-schematic in LVS (``signoff run signoff/lna_core.toml``). The gate inductor,
-Cin, Cout and the bias are placed outside it.
+231.6 um by 158.1 um (0.037 mm2). It passes the kit's DRC with no error and
+matches its schematic in LVS (``signoff run signoff/lna_core.toml``). The
+gate inductor, Cin, Cout and the bias are placed outside it. The picture is
+drawn from the GDS by layout/plot_layout.py (``make plots``).
 
 .. image:: lna_core_layout.png
