@@ -209,35 +209,25 @@ def chain(resistors, start, end):
         for net in (first, second):
             degree[net] = degree.get(net, 0) + 1
 
-    names, net, used = [], start, set()
-    while net != end:
-        steps = [(name, second if first == net else first) for name, first, second in resistors
-                 if net in (first, second) and name not in used]
-        if net != start and (degree[net] != 2 or len(steps) != 1):
-            raise ValueError(f"the rsil chain from {start} to {end} branches at {net}")
-        if net == start:
-            steps = [step for step in steps if reaches(resistors, step, start, end, degree)]
-        if len(steps) != 1:
-            raise ValueError(f"no single rsil chain from {start} to {end}")
-        name, net = steps[0]
-        used.add(name)
-        names.append(name)
-    return names
+    def neighbours(net, used):
+        return [(name, second if first == net else first) for name, first, second in resistors
+                if net in (first, second) and name not in used]
 
+    def walk(name, net):
+        # through nets that join exactly two units, until the end net
+        names = [name]
+        while net != end:
+            steps = neighbours(net, names)
+            if degree[net] != 2 or len(steps) != 1:
+                return None
+            name, net = steps[0]
+            names.append(name)
+        return names
 
-def reaches(resistors, step, start, end, degree):
-    name, net = step
-    used = {name}
-    while net != end:
-        if degree.get(net) != 2:
-            return False
-        nexts = [(other, second if first == net else first) for other, first, second in resistors
-                 if net in (first, second) and other not in used]
-        if len(nexts) != 1:
-            return False
-        name, net = nexts[0]
-        used.add(name)
-    return True
+    found = [names for names in (walk(*step) for step in neighbours(start, [])) if names]
+    if len(found) != 1:
+        raise ValueError(f"no single rsil chain from {start} to {end}")
+    return found[0]
 
 
 # -- Block parameters ---------------------------------------------------------

@@ -48,7 +48,7 @@ def test_branching_chain_fails(rundir):
     listing = rundir / "listing.txt"
     listing.write_text(listing.read_text()
                        + "    18 : n.xcore.x70.nr1 xcore.net_a 0 vdd xcore.x70.dt xcore.x70:rmod_rsil l= 1e-05 w= 2e-06\n")
-    with pytest.raises(ValueError, match="branches|no single"):
+    with pytest.raises(ValueError, match="no single"):
         bench.device_groups(rundir)
 
 
