@@ -40,12 +40,12 @@ signoff:
 	done
 
 # sp at tt, ss_hot and ff_cold for each gate inductance, each in a copy under build/
-LG_VALUES := 1.7n 2.0n 2.3n 2.6n 3.0n
+LG_VALUES := 2.3n 2.6n 3.0n 3.4n
 lg_sweep:
 	@set -e; for lg in $(LG_VALUES); do \
 	    dir=build/lg_sweep/$$lg; rm -rf $$dir; mkdir -p $$dir; \
 	    git ls-files | tar cf - -T - | tar xf - -C $$dir; \
-	    sed -i "s/lna_lg lg=2.6n/lna_lg lg=$$lg/" $$dir/spice/lna.spice; \
+	    sed -i "s/lna_lg lg=3.0n/lna_lg lg=$$lg/" $$dir/spice/lna.spice; \
 	    grep -q "lna_lg lg=$$lg" $$dir/spice/lna.spice; \
 	    $(MAKE) --no-print-directory -C $$dir extracted >/dev/null; \
 	    for corner in tt ss_hot ff_cold; do \

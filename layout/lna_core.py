@@ -20,7 +20,7 @@ MOS = [
     ("M2",  "pmos", 506, 0.20, 46,  4.00, VDD_AT, True, "right", False),
     ("M3",  "nmos", 580, 0.13, 58, 40.00,  5.00, False, "right", True),
     ("M4",  "nmos", 203, 0.13, 58, 40.00, 18.50, False, "left",  False),
-    ("M5",  "pmos", 165, 0.20, 15, 79.00, VDD_AT, True, "right", False),
+    ("M5",  "pmos", 110, 0.13, 10, 82.60, VDD_AT, True, "right", False),
     ("M7",  "nmos", 270, 0.13, 54, 95.00,  5.00, False, "right", False),
     ("M6",  "nmos", 340, 0.13, 40, 98.00, 13.30, False, "right", False),
 ]

@@ -9,7 +9,7 @@ XCIN1 RFIN X cap_cmim w=75u l=75u
 XCIN2 RFIN X cap_cmim w=75u l=75u
 XCIN3 RFIN X cap_cmim w=75u l=75u
 XCIN4 RFIN X cap_cmim w=75u l=75u
-XLG X G lna_lg lg=2.6n
+XLG X G lna_lg lg=3.0n
 
 XCORE G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 lna_core
 XBIAS VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 lna_bias

@@ -22,7 +22,10 @@ XRL5 RL4 RL5 VSS rsil w=2u l=10u
 XRL6 RL5 Z VSS rsil w=2u l=10u
 * Bleed device, AC-coupled from G. It carries 1.5 mA so that RL can be
 * larger, and its gm adds to gm3 in phase, so its noise is no longer waste.
-XM5 Z GP VDD VDD sg13_lv_pmos w=165u l=0.20u ng=15
+* Its Cgd sits between GP and Z, which swing in antiphase, so it loads G
+* about eight times over. The shortest channel keeps the current with a
+* third less width, which lifts the band edge by 0.6 dB.
+XM5 Z GP VDD VDD sg13_lv_pmos w=110u l=0.13u ng=10
 XCP G GP cap_cmim w=60u l=60u
 * ten bias units, 3.7 kOhm from the filtered VBP
 XRP1 VBP RP1 VSS rsil w=0.5u l=25u

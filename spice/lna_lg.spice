@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * lna_lg.spice    gate peaking inductor, lumped, Q = 8 at 1 GHz
 * ----------------------------------------------------------------------------
-.subckt lna_lg A B lg=2.6n
+.subckt lna_lg A B lg=3.0n
 
 * series loss for Q = 8 at 1 GHz
 LG A M {lg}
