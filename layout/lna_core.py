@@ -464,6 +464,7 @@ PORTS = [
     ("YC",   "Metal4", (100.0, sum(YC_BUS) / 2)),
     ("FG",   "Metal3", (middle(m6["pad"])[0], 30.0)),
     ("Y1",   "Metal2", (middle(m1c["source"])[0], m1["drain"][3] + 0.45)),
+    ("GP",   "Metal3", (middle(m5["pad"])[0], 30.0)),
 ]
 for net, metal, (x, y) in PORTS:
     top.shapes(layout.layer(NUMBERS[metal], 25)).insert(pya.DText(net, x, y))

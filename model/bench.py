@@ -33,7 +33,7 @@ BLOCKS = """model block benches
 
 VDD vdd 0 {{vdd}}
 {trim}
-XCORE G OUT vdd 0 VBP VBN VCAS VBS Y Z SC GS YC FG Y1 lna_core
+XCORE G OUT vdd 0 VBP VBN VCAS VBS Y Z SC GS YC FG Y1 GP lna_core
 XBIAS vdd 0 VBP VBN VCAS VBS trim1 trim0 lna_bias
 
 * follower's own load, as in the LNA

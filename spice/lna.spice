@@ -11,7 +11,7 @@ XCIN3 RFIN X cap_cmim w=75u l=75u
 XCIN4 RFIN X cap_cmim w=75u l=75u
 XLG X G lna_lg lg=2.6n
 
-XCORE G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 lna_core
+XCORE G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 GP lna_core
 XBIAS VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 lna_bias
 
 * output coupling

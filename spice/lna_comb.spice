@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * lna_comb.spice    current combiner and output follower
 * ----------------------------------------------------------------------------
-.subckt lna_comb G Y Z YC FG OUT VDD VSS VBP VBN
+.subckt lna_comb G Y Z YC FG OUT VDD VSS VBP VBN GP
 
 * feed-forward branch from Y
 * two units, about 9.6 pF, so the branch is resistive down to 300 MHz

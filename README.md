@@ -70,10 +70,10 @@ layout.
 | Block | Ports | Contents |
 |---|---|---|
 | lna | RFIN RFOUT VDD VSS TRIM1 TRIM0 | Cin, lna_lg, lna_core, lna_bias, Cout |
-| lna_core | G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 | lna_match, lna_sense, lna_comb; the drawn cell |
+| lna_core | G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 GP | lna_match, lna_sense, lna_comb; the drawn cell |
 | lna_match | G Y Y1 VDD VSS VBP VCAS | M1, M1C, M2, Rf |
 | lna_sense | G Z SC GS VSS VBS VCAS | Cs, Rb, M3, M4 |
-| lna_comb | G Y Z YC FG OUT VDD VSS VBP VBN | Cc, Rc, RL, M5, Cp, Rp, Cf, Rg, M6, M7 |
+| lna_comb | G Y Z YC FG OUT VDD VSS VBP VBN GP | Cc, Rc, RL, M5, Cp, Rp, Cf, Rg, M6, M7 |
 | lna_bias | VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 | beta multiplier, trim switches, start-up, replicas, filters |
 | lna_lg | A B | Lg with its series resistance |
 
