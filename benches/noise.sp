@@ -18,20 +18,23 @@ RS e1 p1 50
 RLOAD p2 0 50 noisy=0
 XLNA p1 p2 vdd 0 trim1 trim0 lna
 
-* AC short at the sensing drain, open in the first run
-CCUT xlna.sc 0 {ccut}
+* AC shorts at both sensing gates, after Cs and Cp, open in the first run.
+* The gates are shorted rather than SC to keep M4 a cascode and every load
+* at Z in place, with M3 and M5 sensing nothing.
+CCUTS xlna.gs 0 {ccut}
+CCUTP xlna.gp 0 {ccut}
 .param ccut=1e-21
 
 .control
 listing expand > listing.txt
 noise v(p2) VS lin 1 1g 1g 1
 print all > noise.txt
-alterparam ccut=1e-9
+alterparam ccut=1e-6
 reset
 noise v(p2) VS lin 1 1g 1g 1
-print all > noise_open.txt
+print all > noise_cut.txt
 
-* NF against frequency, sensing drain open as in the first run. The last
+* NF against frequency, sensing gates open as in the first run. The last
 * argument keeps each source's density at every point, and noise leaves the
 * integrated plot current, so the density plot is selected before writing.
 alterparam ccut=1e-21

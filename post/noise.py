@@ -82,11 +82,28 @@ def matching_devices(devices, gate, drain, width):
     return [device["name"] for device in chosen]
 
 
-def check_cut(devices, net):
+def cut_nets(values):
+    """Nets of repeated --cut options, each a net or a comma list."""
+    nets = []
+    for value in values:
+        for net in value.split(","):
+            net = net.strip().lower()
+            if not net:
+                raise ValueError(f"--cut {value!r} holds an empty net name")
+            if net in nets:
+                raise ValueError(f"the cut net {net} is given twice")
+            nets.append(net)
+    return nets
+
+
+def check_cut(devices, nets, gate):
     # ngspice makes a new dangling node for an unknown net, so a cut that
     # misses the circuit would leave the cancellation figure at 0 dB.
-    if not any(net in (device["drain"], device["source"]) for device in devices):
-        raise ValueError(f"the cut net {net} is no MOS diffusion in the listing")
+    for net in nets:
+        if net == gate:
+            raise ValueError(f"the cut net {net} is the matching device's gate")
+        if not any(device["gate"] == net for device in devices):
+            raise ValueError(f"the cut net {net} is no MOS gate in the listing")
 
 
 def noise_factor(total, source, celsius):
@@ -100,12 +117,12 @@ def device_noise(entries, names, path):
     return math.sqrt(sum(entry(entries, "onoise_" + name, path) ** 2 for name in names))
 
 
-def figures(rundir, gate, drain, cut, resistor, width, celsius):
-    closed_path, open_path = rundir / "noise.txt", rundir / "noise_open.txt"
+def figures(rundir, gate, drain, cuts, resistor, width, celsius):
+    closed_path, cut_path = rundir / "noise.txt", rundir / "noise_cut.txt"
     devices = read_mos(rundir / "listing.txt")
     names = matching_devices(devices, gate.lower(), drain.lower(), width)
-    check_cut(devices, cut.lower())
-    closed, opened = read_noise(closed_path), read_noise(open_path)
+    check_cut(devices, cuts, gate.lower())
+    closed, cut = read_noise(closed_path), read_noise(cut_path)
 
     total = entry(closed, "onoise_spectrum", closed_path)
     source = entry(closed, "onoise_" + resistor.lower(), closed_path)
@@ -115,14 +132,14 @@ def figures(rundir, gate, drain, cut, resistor, width, celsius):
     factor = noise_factor(total, source, celsius)
 
     matching = device_noise(closed, names, closed_path)
-    matching_open = device_noise(opened, names, open_path)
-    if matching == 0 or matching_open == 0:
+    matching_cut = device_noise(cut, names, cut_path)
+    if matching == 0 or matching_cut == 0:
         raise ValueError("the matching device shows no noise")
 
     return {
         "nf_db":        10 * math.log10(factor),
         "m1_share_pct": 100 * matching ** 2 / total ** 2,
-        "cancel_db":    20 * math.log10(matching_open / matching),
+        "cancel_db":    20 * math.log10(matching_cut / matching),
     }
 
 
@@ -148,7 +165,7 @@ def measure(argv):
     parser.add_argument("rundir", type=Path)
     parser.add_argument("--gate", required=True)
     parser.add_argument("--drain", required=True)
-    parser.add_argument("--cut", required=True)
+    parser.add_argument("--cut", action="append", required=True)
     parser.add_argument("--source-resistor", required=True)
     parser.add_argument("--width", type=float, required=True)
     parser.add_argument("--temp", type=float)
@@ -158,7 +175,8 @@ def measure(argv):
     if not args.width > 0:
         raise ValueError("--width must be positive")
 
-    return figures(args.rundir, args.gate, args.drain, args.cut, args.source_resistor, args.width, celsius)
+    cuts = cut_nets(args.cut)
+    return figures(args.rundir, args.gate, args.drain, cuts, args.source_resistor, args.width, celsius)
 
 
 def main(argv=None):

@@ -78,7 +78,7 @@ def test_worst_at_the_low_edge(rundir, run_post):
 def test_same_arithmetic_as_the_spot_figure(run_post):
     # The stored 1 GHz case of post.noise: total 2e-10, source 1e-10, NF of 6.02 dB.
     status, figures, _ = run_post("noise", CASES / "noise", "--gate", "xlna.g",
-                                  "--drain", "xlna.xcore.y", "--cut", "xlna.xcore.a",
+                                  "--drain", "xlna.xcore.y", "--cut", "xlna.xcore.gs,xlna.xcore.gp",
                                   "--source-resistor", "rs", "--width", 20e-6, "--temp", 27)
     assert status == 0
     assert noise_figure_db(2e-10, 1e-10, 27.0) == pytest.approx(figures["nf_db"], abs=1e-5)

@@ -9,12 +9,13 @@ import pytest
 from conftest import CASES
 
 WIDTH = 20e-6
-ARGS  = ["--gate", "xlna.g", "--drain", "xlna.xcore.y", "--cut", "xlna.xcore.a", "--source-resistor", "rs"]
+ARGS  = ["--gate", "xlna.g", "--drain", "xlna.xcore.y", "--cut", "xlna.xcore.gs", "--cut", "xlna.xcore.gp",
+         "--source-resistor", "rs"]
 
-# Matching fingers in the stored case, closed and open: rss 5e-11 and 1e-10 V/sqrt(Hz).
-MATCHING      = math.sqrt(2e-11 ** 2 + 2e-11 ** 2 + 4e-11 ** 2 + 1e-11 ** 2)
-MATCHING_OPEN = math.sqrt(6e-11 ** 2 + 8e-11 ** 2)
-TOTAL         = 2e-10
+# Matching fingers in the stored case, whole and cut: rss 5e-11 and 1e-10 V/sqrt(Hz).
+MATCHING     = math.sqrt(2e-11 ** 2 + 2e-11 ** 2 + 4e-11 ** 2 + 1e-11 ** 2)
+MATCHING_CUT = math.sqrt(6e-11 ** 2 + 8e-11 ** 2)
+TOTAL        = 2e-10
 
 
 @pytest.fixture
@@ -27,6 +28,11 @@ def rundir(tmp_path):
 def run_noise(run_post, folder, temp=16.85, width=WIDTH):
     extra = [] if temp is None else ["--temp", temp]
     return run_post("noise", folder, *ARGS, "--width", width, *extra)
+
+
+def run_cuts(run_post, folder, *cuts):
+    options = [item for cut in cuts for item in ("--cut", cut)]
+    return run_post("noise", folder, *ARGS[:4], *options, *ARGS[-2:], "--width", WIDTH, "--temp", 27)
 
 
 def edit(path, old, new, count=1):
@@ -43,8 +49,32 @@ def test_reference_temperature(rundir, run_post):
     assert figures["nf_db"] == pytest.approx(10 * math.log10(4), abs=0.005)
     assert figures["m1_share_pct"] == pytest.approx(100 * MATCHING ** 2 / TOTAL ** 2, rel=1e-4)
     assert figures["m1_share_pct"] == pytest.approx(6.25, rel=1e-4)
-    assert figures["cancel_db"] == pytest.approx(20 * math.log10(MATCHING_OPEN / MATCHING), abs=0.005)
+    assert figures["cancel_db"] == pytest.approx(20 * math.log10(MATCHING_CUT / MATCHING), abs=0.005)
     assert figures["cancel_db"] == pytest.approx(20 * math.log10(2), abs=0.005)
+
+
+@pytest.mark.parametrize("scale, expected_db", [(1.5, 9.5424), (0.25, -6.0206), (5.0, 20.0)])
+def test_cancellation_depth(rundir, run_post, scale, expected_db):
+    # M1's fingers in the cut run scaled by one factor: the depth is 20 log10(2 scale).
+    path = rundir / "noise_cut.txt"
+    lines = []
+    for line in path.read_text().splitlines():
+        name, _, value = line.rpartition(" = ")
+        if name.startswith("onoise_n.xlna.xcore.xmatch."):
+            line = f"{name} = {float(value) * scale:.6e}"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    status, figures, _ = run_noise(run_post, rundir)
+    assert status == 0
+    assert figures["cancel_db"] == pytest.approx(expected_db, abs=0.001)
+    assert figures["m1_share_pct"] == pytest.approx(6.25, rel=1e-4)
+
+
+def test_cut_nets_as_a_list(rundir, run_post):
+    status, figures, _ = run_cuts(run_post, rundir, "xlna.xcore.gs,xlna.xcore.gp")
+    assert status == 0
+    assert figures["cancel_db"] == pytest.approx(20 * math.log10(2), abs=0.005)
+    assert run_cuts(run_post, rundir, "XLNA.XCORE.GP", "xlna.xcore.gs")[0] == 0
 
 
 @pytest.mark.parametrize("celsius", [-40.0, 27.0, 125.0])
@@ -76,10 +106,10 @@ def test_wrong_sums_miss_by_far():
 
 
 def test_cancellation_sign(rundir, run_post):
-    closed, opened = rundir / "noise.txt", rundir / "noise_open.txt"
-    text = closed.read_text()
-    closed.write_text(opened.read_text())
-    opened.write_text(text)
+    whole, cut = rundir / "noise.txt", rundir / "noise_cut.txt"
+    text = whole.read_text()
+    whole.write_text(cut.read_text())
+    cut.write_text(text)
     status, figures, _ = run_noise(run_post, rundir)
     assert status == 0
     assert figures["cancel_db"] == pytest.approx(-20 * math.log10(2), abs=0.005)
@@ -116,14 +146,14 @@ def test_wrong_gate_net(rundir, run_post):
 
 
 def test_duplicate_total(rundir, run_post):
-    path = rundir / "noise_open.txt"
+    path = rundir / "noise_cut.txt"
     path.write_text(path.read_text() + "onoise_n.xlna.xcore.xmatch.xm2.nsg13_lv_nmos = 1.000000e-11\n")
     status, _, reason = run_noise(run_post, rundir)
     assert status == 1 and "xm2" in reason
 
 
 def test_missing_device_entry(rundir, run_post):
-    edit(rundir / "noise_open.txt", "onoise_n.xlna.xcore.xmatch.xm4.nsg13_lv_nmos = 0.000000e+00\n", "")
+    edit(rundir / "noise_cut.txt", "onoise_n.xlna.xcore.xmatch.xm4.nsg13_lv_nmos = 0.000000e+00\n", "")
     status, _, reason = run_noise(run_post, rundir)
     assert status == 1 and "xm4" in reason
 
@@ -140,6 +170,16 @@ def test_garbled_noise_file(rundir, run_post, old, new):
     assert run_noise(run_post, rundir)[0] == 1
 
 
+def test_garbled_cut_file(rundir, run_post):
+    edit(rundir / "noise_cut.txt", "xm1.nsg13_lv_nmos = 6.000000e-11", "xm1.nsg13_lv_nmos = 6.000000e-11 V")
+    assert run_noise(run_post, rundir)[0] == 1
+
+
+def test_garbled_listing(rundir, run_post):
+    edit(rundir / "listing.txt", "w=    5.000000000000000e-06", "w=    5.0e-06u")
+    assert run_noise(run_post, rundir)[0] == 1
+
+
 def test_source_above_total(rundir, run_post):
     edit(rundir / "noise.txt", "onoise_rs = 1.000000e-10", "onoise_rs = 3.000000e-10")
     assert run_noise(run_post, rundir)[0] == 1
@@ -151,15 +191,38 @@ def test_missing_source_entry(rundir, run_post):
     assert status == 1 and "onoise_rsrc" in reason
 
 
-@pytest.mark.parametrize("cut", ["xlna.xcore.nowhere", "xlna.g"])
-def test_cut_net_not_on_a_diffusion(rundir, run_post, cut):
-    args = list(ARGS)
-    args[args.index("--cut") + 1] = cut
-    status, _, reason = run_post("noise", rundir, *args, "--width", WIDTH, "--temp", 27)
+@pytest.mark.parametrize("cut, words", [
+    ("xlna.xcore.nowhere", "no MOS gate"),
+    ("xlna.xcore.a", "no MOS gate"),
+    ("gin", "no MOS gate"),
+    ("xlna.g", "matching device's gate"),
+])
+def test_cut_net_not_a_sensing_gate(rundir, run_post, cut, words):
+    # a missing net, a drain, a resistor node and M1's own gate
+    status, _, reason = run_cuts(run_post, rundir, "xlna.xcore.gs", cut)
+    assert status == 1 and cut in reason and words in reason
+
+    status, _, reason = run_cuts(run_post, rundir, f"{cut},xlna.xcore.gp")
     assert status == 1 and cut in reason
 
 
-@pytest.mark.parametrize("name", ["listing.txt", "noise.txt", "noise_open.txt"])
+@pytest.mark.parametrize("cuts", [
+    ["xlna.xcore.gs,"],
+    ["xlna.xcore.gs,,xlna.xcore.gp"],
+    [" "],
+    ["xlna.xcore.gs", "xlna.xcore.gs"],
+    ["xlna.xcore.gs,xlna.xcore.gp", "xlna.xcore.gp"],
+])
+def test_garbled_cut_list(rundir, run_post, cuts):
+    assert run_cuts(run_post, rundir, *cuts)[0] == 1
+
+
+def test_cut_required(rundir, run_cli):
+    args = ARGS[:4] + ARGS[-2:]
+    assert run_cli("noise", rundir, *args, "--width", WIDTH, "--temp", 27)[0] != 0
+
+
+@pytest.mark.parametrize("name", ["listing.txt", "noise.txt", "noise_cut.txt"])
 def test_missing_file(rundir, run_post, name):
     (rundir / name).unlink()
     status, _, reason = run_noise(run_post, rundir)
