@@ -4,6 +4,7 @@ lna noise bench
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_bias.spice
 
 VDD vdd 0 {vdd}
 
