@@ -61,12 +61,20 @@ build/gds/lna_core.gds: layout/lna_core.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py -rd out=$@
 
-# Magic's netlist with parallel fingers merged, which the benches simulate
-extracted: build/extracted/lna_core.merged.spice
+# Magic's netlist with parallel fingers merged, which the benches simulate,
+# and the merged copy of M1 that device_cap compares with its fingers
+extracted: build/extracted/lna_core.merged.spice build/device_cap/m1_merged.spice
 
 build/extracted/lna_core.merged.spice: build/gds/lna_core.gds layout/merge_fingers.py $(wildcard spice/lna_*.spice)
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+
+# The merged copy is renamed so that the bench can hold it beside the fingers.
+build/device_cap/m1_merged.spice: benches/device_cap_fingers.spice layout/merge_fingers.py
+	@mkdir -p build/device_cap
+	$(PYTHON) layout/merge_fingers.py $< build/device_cap/m1_fingers.merged.spice
+	sed -e 's/^\.subckt m1_fingers /.subckt m1_merged /' -e 's/^\.ends m1_fingers$$/.ends m1_merged/' \
+	    build/device_cap/m1_fingers.merged.spice > $@
 
 # The project's own LU.b and wide-metal counts on the drawn core. signoff
 # takes no figure from a command that reads no netlist, so this stands in
