@@ -59,7 +59,7 @@ TIE_AT    = [35.0, 74.0, 91.5, 126.5]   # ptap columns for LU.b beside M4 and M6
 TIE_SPAN  = (2.0, 28.0)
 
 # Horizontal channels above the VDD rail and below the MIMs (Metal4)
-Z_BUS     = (VDD_AT + 4.2, VDD_AT + 5.4)
+Z_BUS     = (VDD_AT + 4.2, VDD_AT + 5.0)     # Metal5
 VBP_BUS   = (VDD_AT + 6.0, VDD_AT + 7.0)
 JOG       = (VDD_AT + 7.8, VDD_AT + 9.2)     # Metal3, to the resistor ends
 YC_BUS    = (CAP_AT - 10.0, CAP_AT - 8.6)
@@ -201,7 +201,9 @@ def mos_row(name, kind, w, l, ng, pad, dummies):
         for column in group:
             rect("Metal1", column - 0.025, y0 - 0.05, column + 0.185, y1 + 0.05, row)
             cuts("Via1", 0.19, 0.29, column - 0.015, y0, column + 0.175, y1, row)
-    drain = (left, half + 0.30, right, height + 1.20)
+    # The drain strap stops below the gate strap, which it would otherwise
+    # cover along the whole row and load with drain capacitance.
+    drain = (left, half + 0.30, right, height - 0.05)
     source = (left, -1.20, right, half - 0.30)
     rect("Metal2", *drain, row)
     rect("Metal2", *source, row)
@@ -308,7 +310,8 @@ for name, (count, w, l, (x, y)) in CAPS.items():
 
 
 # -- Routing ------------------------------------------------------------------
-# Metal3 runs vertical and Metal4 horizontal, but for a few short jogs.
+# Metal3 runs vertical and Metal4 horizontal, but for a few short jogs and
+# the Z bus.
 
 m1, m1c, m2, m3 = rows["M1"], rows["M1C"], rows["M2"], rows["M3"]
 m4, m5, m6, m7 = rows["M4"], rows["M5"], rows["M6"], rows["M7"]
@@ -396,15 +399,17 @@ rect("Metal5", cc[0] + 6.0, YC_BUS[0], cc[0] + 12.0, CAP_AT - 0.6)
 stack(cc[0] + 6.0, YC_BUS[0], cc[0] + 12.0, YC_BUS[1], 3, 4)
 
 # Z: M4 and M5 drains, Rc, RL, and the top plate of Cf
+# The bus is narrow and on Metal5, away from the rails and the VBP bus,
+# because the capacitance of Z sets the gain at the band edge.
 rect("Metal1", rc_z[0], rc_z[1], rl_z[2], rl_z[3])
-drop((rc_z[2] - 0.54, rc_z[1], rc_z[2] + 0.54, rc_z[3]), Z_BUS, 3)
+drop((rc_z[2] - 0.54, rc_z[1], rc_z[2] + 0.54, rc_z[3]), Z_BUS, 4)
 for drain in (m4["drain"], m5["drain"]):
-    x = middle(drain)[0] - 0.8
-    stack(x, drain[1] + 0.3, x + 1.6, drain[3] - 0.3, 1, 2)
-    rect("Metal3", x, drain[1] + 0.3, x + 1.6, Z_BUS[1])
-    stack(x, Z_BUS[0], x + 1.6, Z_BUS[1], 2, 3)
-rect("Metal4", rc_z[2] - 0.54, Z_BUS[0], cf[0] - 2.4, Z_BUS[1])
-stack(cf[0] - 4.8, Z_BUS[0], cf[0] - 2.4, Z_BUS[1] + 1.4, 3, 5)
+    x = middle(drain)[0] - 0.4
+    stack(x, drain[1] + 0.3, x + 0.8, drain[3] - 0.3, 1, 2)
+    rect("Metal3", x, drain[1] + 0.3, x + 0.8, Z_BUS[1])
+    stack(x, Z_BUS[0], x + 0.8, Z_BUS[1], 2, 4)
+rect("Metal5", rc_z[2] - 0.54, Z_BUS[0], cf[0] - 2.4, Z_BUS[1])
+stack(cf[0] - 4.8, Z_BUS[0], cf[0] - 2.4, Z_BUS[1] + 1.4, 4, 5)
 rect("TopMetal1", cf[0] - 5.0, Z_BUS[0] - 0.2, cf[0] + 1.5, Z_BUS[1] + 1.6)
 
 # GP: M5 gates, Rp, and the bottom plate of Cp
@@ -458,7 +463,7 @@ PORTS = [
     ("VCAS", "Metal4", middle(m4["pad"])),
     ("VBS",  "Metal1", middle(rb_vbs)),
     ("Y",    "Metal3", (m1c["drain"][2] - 1.2, 30.0)),
-    ("Z",    "Metal4", (100.0, sum(Z_BUS) / 2)),
+    ("Z",    "Metal5", (100.0, sum(Z_BUS) / 2)),
     ("SC",   "Metal2", (middle(sc)[0], m3["drain"][3] + 0.45)),
     ("GS",   "Metal3", (middle(m3["pad"])[0], 30.0)),
     ("YC",   "Metal4", (100.0, sum(YC_BUS) / 2)),
