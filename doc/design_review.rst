@@ -243,8 +243,8 @@ trim code).
      - On the flat core the noise bench's probe lands on a new dangling node
        and prints cancel_db of 0 dB, and the op bench's probes stop the run.
      - serious
-     - The probed nets are ports of lna_core. The noise script fails when the
-       cut net is no MOS diffusion, and the op bench runs on the schematic.
+     - The probed nets are ports of lna_core. The noise script fails when a
+       cut net is no MOS gate (K2), and the op bench runs on the schematic.
      - noise bench on the extracted core; tests of the noise script
    * - G3
      - The model's block figures cannot come from sub-blocks or device names
@@ -310,8 +310,8 @@ mismatch seeds.
      - S11 reaches -8.69 dB in mismatch samples at ff_cold (nominal
        -9.37 dB), at the 0.3 GHz edge.
      - moderate
-     - Lg is 2.6 nH, which gives S11 margin at ss_hot and ff_cold on both
-       extractions.
+     - Lg was raised to 2.6 nH, which gave S11 margin at ss_hot and ff_cold
+       on both extractions, and is 3.0 nH since M5 was shortened (K1).
      - s11_mismatch row (10 samples at tt, ss_hot and ff_cold); Lg sweep,
        design notes, section 8.5
    * - H3
@@ -347,3 +347,72 @@ The reviewer also checked and found sound: S21, S11, NF, P1dB, start-up,
 stability and power at the nominal corners and crossings, the cancellation
 with M5 driven from G (Rp gives 0.8% and M5 7.7% of the output noise at tt),
 and a single equilibrium of the bias loop at every nominal case.
+
+6. Review of the extracted sign-off
+===================================
+
+The signed-off design was read and simulated again with the project's
+benches and with decks of the review's own: ngspice's own ``sp`` analysis on
+the signed netlist, on Magic's per-finger netlist and on a merged netlist
+with the kit's pre-layout overlap kept, at the four corners and five
+crossings, a single-device deck for gate capacitance, supply dips on the
+start-up bench and the noise bench's per-device listing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The signed netlist drops part of every device's gate capacitance.
+       Magic writes pre_layout=0, which shortens the kit's overlap by 9 nm a
+       side, and extracts almost none of what that leaves out (4.8 fF between
+       G and Y1). A 200 um, 40-finger device at a 0.55 V gate has Cgg of
+       162 fF as merged, 236 fF as the kit's device and 240 fF as 40
+       one-finger devices. S21 at 1 GHz reads 0.4 to 0.9 dB high, and the
+       least S21 in the band at ss_hot 2.4 dB high.
+     - serious
+     - The merge keeps pre_layout as extracted and adds the fringe of the
+       merged fingers as gate-drain and gate-source capacitors, so a merged
+       device carries the capacitance of its one-finger copies. Every figure,
+       table and plot was made again on that netlist. M5 was shortened and
+       Lg raised to 3.0 nH, which won back 0.7 dB of the band at ss_hot. The
+       band still misses 10 dB at ss_hot after four recorded attempts.
+     - merge_cgg and merge_cgd rows (device_cap bench) and the planted fault
+       lost_fringe; tests of the merge script; core_s21 against s21 at every
+       corner; design notes, sections 3 and 11; s21_band on the pending list
+   * - K2
+     - cancel_db AC-shorts the sensing drain SC. That removes M3's current
+       but not M5's, and turns M4 into a common-gate stage with its source
+       grounded, so the figure measures neither the cancellation nor the
+       circuit.
+     - moderate
+     - The uncancelled run AC-shorts both sensing gates, GS after Cs and GP
+       after Cp, so every load stays. GP is a port of lna_core, labelled in
+       the layout. The noise script fails unless every cut net is a MOS
+       gate.
+     - noise bench; tests of the noise script with known depths
+   * - K3
+     - Tables in the design notes predate the narrowing of M4 and M6 and say
+       so below them.
+     - minor
+     - Every table of the design notes was made again on the current design
+       and names its run.
+     - design notes
+   * - K4
+     - S22 is -2.75 dB at worst in the band (ff_cold), because the follower's
+       output resistance is well below 50 ohm.
+     - minor
+     - None now. A matched output costs about 4 dB of gain with this
+       follower.
+     - datasheet, section 5
+
+The review also found these sound: S21 and S11 by ngspice's ``sp`` analysis
+agree with the project's to 0.01 dB, M1 gives 0.4% of the output noise at
+tt, a pad and bond wire move S21 and S11 by less than 0.35 dB, supply dips
+to 0, 0.3 and 0.6 V recover at every corner, and the 1 GHz tone from a cold
+start is clean.
