@@ -1,6 +1,6 @@
 lna p1db bench
 * ----------------------------------------------------------------------------
-* p1db.sp    1 GHz tone stepped in 1 dB steps, -30 to -6 dBm available
+* p1db.sp    1 GHz tone stepped to 1 dB past compression
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
@@ -15,18 +15,21 @@ VTRIM0 trim0 0 {vdd*bit0}
 * Each step lasts 40 ns, so the Cs and Cf bias networks (about 50 ns) and the
 * bias filters mostly follow the rectified shift before the last 10 ns are
 * measured. Steps fall on zero crossings of the tone, so the EMF stays continuous.
-* The sweep ends 5 dB past compression at ff_cold, where it comes last, and a
-* 20 ps step gave the P1dB of a 10 ps step within 0.01 dB at tt.
-.param step=40n p0=-30
+* The first step at -30 dBm gives the small-signal gain, and the sweep then
+* jumps to -22 dBm, 3.6 dB below the lowest P1dB, and goes on in 1 dB steps
+* to -6 dBm, 5 dB past compression at ff_cold. The jump saves 7 steps of a
+* run that dominates the sign-off's time. A 20 ps step gave the P1dB of a
+* 10 ps step within 0.01 dB at tt.
+.param step=40n p0=-30 p1=-22
 .func emfpk(p) {sqrt(8*50*1e-3*pwr(10,p/10))}
-BEMF emf 0 v = {emfpk(p0)} * pwr(10, floor(time/step)/20) * sin(2*3.14159265*1e9*time)
+BEMF emf 0 v = {emfpk(0)} * pwr(10, (time < step ? p0 : p1 + floor(time/step) - 1)/20) * sin(2*3.14159265*1e9*time)
 RS emf p1 50
 RLOAD p2 0 50
 XLNA p1 p2 vdd 0 trim1 trim0 lna
 
 .control
 save v(emf) v(p2)
-tran 20p 1000n 0 20p
+tran 20p 720n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata p1db.txt v(emf) v(p2)

@@ -13,10 +13,11 @@ LNA design notes
 The LNA is built from sg13_lv MOS, rsil resistors and cap_cmim capacitors.
 The matching device M1 (200 um in 40 fingers, about 5 mA) is cascoded by M1C
 and carries the feedback resistor Rf from Y to G. The gate inductor Lg
-(2.6 nH, Q of 8 at 1 GHz) runs from the input X to G outside the drawn core.
+(3.0 nH, Q of 8 at 1 GHz) runs from the input X to G outside the drawn core.
 The sensing device M3 (580 um) senses v(G) through Cs under its cascode M4.
-The bleed device M5 at Z takes its gate from G through Cp, so its gm adds to
-gm3 in phase and its current lets RL be larger. The combiner node Z sums
+The bleed device M5 at Z (110 um at L = 0.13 um) takes its gate from G
+through Cp, so its gm adds to gm3 in phase and its current lets RL be
+larger. The combiner node Z sums
 v(Y)/Rc and the sensing current, and the follower M6 with its sink M7 drives
 the 50 ohm load. Rf, Rc and RL are 10, 3 and 6 units of one matched rsil
 unit (2 um by 10 um, about 39 ohm at tt).
@@ -48,17 +49,22 @@ Cin 34 pF                       S11 at 0.3 GHz
 Lg 2.6 nH, not 1.7 nH           S11 at ss_hot on both extractions
 M4 narrowed to 203 um           less capacitance at Z, which with FG sets the
                                 -3 dB point at ss_hot
-M6 narrowed to 340 um           less capacitance at FG, so the bandwidth at
-                                ss_hot reaches 2.53 GHz
+M6 narrowed to 340 um           less capacitance at FG, which with Z sets
+                                the top of the band
+M5 at L = 0.13 um and 110 um    a third less gate-drain capacitance between GP
+                                and Z, which loads G about nine times over
+Lg 3.0 nH                       S11 at both ends, and the input's resonance
+                                nearer the top of the band
+Z bus on Metal5, narrower       7 fF less at Z
 ==============================  ===============================================
 
-The figures in sections 2 to 8 were made before M4 and M6 were narrowed.
-runs/attempts/bandwidth_stretch-2.md gives the rows of lna.toml at the four
-corners after the change.
+The last three changes were made once the extraction kept every finger's
+capacitance (section 3). They lift the least S21 in the band at ss_hot from
+8.84 to 9.62 dB on that netlist.
 
 The change of topology was reviewed before the core was drawn, and the
 findings are in the review table (section 5 there). Inner nets that a bench
-reaches (Y, Y1, Z, SC, GS, YC, FG) are ports of lna_core and are labelled
+reaches (Y, Y1, Z, SC, GS, YC, FG, GP) are ports of lna_core and are labelled
 in the layout, so every bench runs on the extracted core unchanged.
 
 Unless a line says otherwise, the figures below were made by
@@ -495,9 +501,14 @@ same temperature. The ratio is 1.000 at every corner.
 
 The noise script reads the expanded netlist of the run and takes every MOS
 with its gate on G and either diffusion on M1's drain Y1. It fails unless
-their widths add up to M1's 200 um, and it fails when the net that the bench
-AC-shorts for cancel_db (the sensing drain SC) is no MOS diffusion, since
-ngspice would make a new dangling node for it.
+their widths add up to M1's 200 um. The cancellation depth cancel_db
+compares M1's noise at the output with the sensing path working and with
+both sensing gates, GS after Cs and GP after Cp, AC-shorted through 1 uF.
+Only the sensed signal is removed, so M3, M4 and M5 keep their bias, M4
+stays a cascode and the impedance at Z is unchanged. The script fails
+unless every shorted net is a MOS gate in the run's netlist, since ngspice
+would make a new dangling node for a missing one. Shorting GS alone gives
+14.3 dB at tt and GP alone 13.2 dB, so M5's own sensing counts.
 
 8.4 Sensing device with half its fingers
 ----------------------------------------
@@ -741,6 +752,31 @@ Each failure met while building the design is listed with its cause and fix.
   is the phase advance of the output coupling into 50 ohm, which shrinks with
   frequency. The model now takes that lead as a first-order high-pass, and
   the gap at 0.3 GHz is 0.04 dB.
+
+10.24 Merged netlist without the gate capacitance
+  The merge wrote each merged device with Magic's pre_layout=0, which
+  shortens the kit's overlap and leaves the gate-to-contact capacitance to
+  an extraction that has almost none of it. M1 as merged had 162 fF of Cgg
+  against 240 fF as 40 one-finger devices, and every figure was signed off
+  0.4 to 0.9 dB high in S21 at 1 GHz and 2.6 dB high in the least S21 of
+  the band at ss_hot. The merge now adds the merged fingers' fringe back,
+  and the device_cap bench holds the merged device to its fingers.
+
+10.25 pre_layout=1 left Cgd short
+  The first fix wrote merged devices with pre_layout=1, which restored Cgg
+  to 236 fF but left Cgd at 82 fF against the fingers' 96 fF, because the
+  kit divides the fringe by ng. The fringe capacitors replaced it.
+
+10.26 Cancellation depth with the sensing drain shorted
+  cancel_db AC-shorted M3's drain SC. That left M5 sensing and turned M4
+  into a common-gate stage with its source grounded, so the 4 to 7 dB it
+  gave measured neither the cancellation nor the circuit. The bench now
+  shorts both sensing gates, which gives 9.7 to 14.2 dB.
+
+10.27 M5's gate shorted to VBP after narrowing
+  With M5 at 10 fingers its gate pad moved 3.6 um left, under the stack
+  that takes VBP down to Rp, and LVS found GP and VBP joined. The row moved
+  right by the same 3.6 um, so the pad stays where Rp's jog reaches it.
 
 11. Open points
 ===============

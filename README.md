@@ -196,11 +196,11 @@ The repository holds the following.
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
 | layout/ | the layout script of the core, its plot, the finger merge script and the rule script |
-| benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, rsil_noise |
+| benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, rsil_noise, and device_cap with the generator of its one-finger netlist |
 | model/ | the model of NF and S21 (lna_model.py) and its command bench (bench.py), which measures the blocks and the whole LNA |
 | post/ | measurement scripts for the S-parameters, noise, the noise figure sweep, P1dB, tone gain and settling, the Touchstone writer and the results table |
 | tests/ | tests of the project's scripts, their inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
-| signoff/ | sign-off configurations, the specification's limits and the pending list |
-| sweeps/ | the crossings configurations and their generator |
+| signoff/ | sign-off configurations, the specification's limits (lna_bias.limits.toml for the bias once drawn) and the pending list |
+| sweeps/ | the crossings configurations and their generator, and per_finger.toml, which adds the noise bench to the analog configuration |
 | doc/ | the datasheet with its curves, tables and their generators, the design notes, the review table and the layout plot |
 | runs/attempts/ | records of the attempts on figures that are still unmet |
