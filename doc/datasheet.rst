@@ -12,10 +12,10 @@ koupled-cancel-lna: wideband noise-canceling LNA
 
 koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
 SG13G2, for the front end of a multi-standard receiver. It gives about
-13.7 dB of power gain and a noise figure of 2.5 dB at 1 GHz from a 1.2 V
+13.0 dB of power gain and a noise figure of 2.55 dB at 1 GHz from a 1.2 V
 supply at 17.7 mW, with a 50 ohm input and output (typical figures of
 section 4, extracted core). It is built from sg13_lv MOS devices, rsil
-resistors and cap_cmim capacitors. The gate inductor Lg (2.6 nH, Q of 8 at
+resistors and cap_cmim capacitors. The gate inductor Lg (3.0 nH, Q of 8 at
 1 GHz) is a lumped model outside the drawn core, so an inductor of that
 value and Q must be provided between the input coupling and the core.
 
@@ -115,10 +115,26 @@ plots (sp bench, extracted core, ``make plots``).
 .. image:: lna_s22.png
 
 The output match is poor. The follower's output resistance lies well below
-50 ohm, so S22 in the band is only -2.5 to -6.3 dB (section 4). A following
-stage that needs a match must provide it. The band's least S21 is the least
-from 0.3 to 2.2 GHz and is set by the poles at Z and at the follower's gate
-FG at the top of the band.
+50 ohm, so S22 in the band is only -2.5 to -6.4 dB (section 4). A following
+stage that needs a match must provide it.
+
+The gain falls toward the top of the band, where the poles at Y and Z lie,
+so the least S21 from 0.3 to 2.2 GHz is taken at 2.2 GHz. It is given at
+each corner in the table (``make signoff``, extracted core with every
+finger's capacitance, code 01). At ss_hot the IP does not hold 10 dB up to
+2.2 GHz. S21 falls below 10 dB near 2.1 GHz there, and in mismatch samples
+the least S21 reaches 9.1 dB. At the other corners it holds 10 dB over the
+band, with 10.2 dB at worst in mismatch samples at ss_cold.
+
+=========  =========  ============  =============  ==========
+Corner     S21 1 GHz  Least S21 in  Least S21,     -3 dB
+           (dB)       band (dB)     mismatch (dB)  band (GHz)
+=========  =========  ============  =============  ==========
+tt         13.01      11.34         10.91          2.65
+ss_hot     12.78      9.62          9.09           2.16
+ss_cold    12.12      10.68         10.23          2.73
+ff_cold    12.09      11.38         11.08          3.33
+=========  =========  ============  =============  ==========
 
 Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is
 unconditionally stable over that range.
@@ -140,22 +156,25 @@ bench, extracted core, source at 290 K).
 At 1 GHz and tt the output noise is shared as in the table, from the model
 bench of ``signoff run signoff/lna.toml`` (section 9). M1's own channel
 noise is mostly cancelled and is below 1% of the total at every corner.
+With both sensing gates AC-shorted after their coupling capacitors, M1's
+noise at the output rises by 13.7 dB at tt and by 9.7 dB at ss_hot, which
+is the depth of the cancellation (noise bench, extracted core).
 
 ==========================  =========
 Source                      Share (%)
 ==========================  =========
-source resistance           57
+source resistance           55
 M3                          13
 Rf                          9
 M5                          8
+Lg's loss                   3
+follower                    3
 Rc                          3
-Lg's loss                   2
 rest at G                   2
 RL                          2
-follower                    2
 rest at Y (M2, M1C)         1
-M1                          0.5
-rest at Z (M4, Rb, Rp)      0.4
+M1                          0.7
+rest at Z (M4, Rb, Rp)      0.5
 ==========================  =========
 
 7. Large signal and start-up
@@ -208,7 +227,7 @@ simulations of the same corner on the extracted core (the model bench). Its
 noise figure at 1 GHz lies within 0.5 dB of the transistors' at every
 corner, which a row of the specification holds (model_agreement, section
 4). Its S21 is held to 10 dB in a row of the project's own (model_s21), and
-the planted fault that halves M3 takes it to 8.04 dB at ss_cold.
+the planted fault that halves M3 takes it to 8.68 dB at ff_cold.
 Over the band it keeps the conductances of 1 GHz and scales each
 susceptance with frequency. The table compares it with the transistors at
 0.3, 1 and 2.2 GHz at each corner (model bench of ``signoff run
@@ -217,9 +236,9 @@ row.
 
 .. include:: datasheet_model.rst
 
-At 2.2 GHz the model reads up to 0.7 dB more S21 than the transistors,
-because the transconductances lose a few percent of their conductance there
-and the model keeps the values of 1 GHz.
+At 2.2 GHz the model reads 0.5 to 1.2 dB more S21 than the transistors,
+most at ss_hot, because the transconductances lose part of their
+conductance and gain phase there and the model keeps the values of 1 GHz.
 
 10. Layout
 ==========

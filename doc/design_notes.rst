@@ -78,98 +78,136 @@ cells.spice names as "lna_core, extracted by the project".
 2. Results on the extracted core
 ================================
 
-The table gives each figure at the four corners from ``signoff run
-signoff/lna.toml`` (``make signoff``) on the design with M4 at 203 um, M6 at
-340 um and the trim pins at code 01. The mismatch rows hold the worst of 10
-fixed-seed samples of the same run.
+The table gives each figure at the four corners from ``make signoff``
+(``signoff run`` of the three configurations) on the current design at
+code 01, with the core simulated from the merged netlist that keeps every
+finger's capacitance (section 3). The mismatch rows hold the worst of 10
+fixed-seed samples of the same run. The least S21 in the band over the
+mismatch samples is read from the post.log of the same sp runs.
 
-=======================  =======  =======  =======  =======
-Figure                   tt       ss_hot   ss_cold  ff_cold
-=======================  =======  =======  =======  =======
-S21 at 1 GHz (dB)        13.68    13.59    12.64    12.70
-S21, mismatch (dB)       13.33    13.16    12.21
-S21 0.3 to 2.2 GHz (dB)  12.52    11.42    11.72    12.14
-S11 worst (dB)           -14.60   -11.17   -15.44   -9.67
-S11, mismatch (dB)       -14.36   -10.59            -9.33
-S22 worst (dB)           -4.02    -5.81    -4.68    -2.69
-K least                  29.9     33.6     29.4     26.6
-delta greatest           0.980    0.966    0.974    0.989
--3 dB bandwidth (GHz)    3.13     2.53     3.26     3.91
-NF (dB)                  2.45     2.90     2.15     2.13
-NF, mismatch (dB)        2.54
-M1 share (%)             0.40     0.85     0.43     0.43
-cancel_db (dB)           6.6      4.3      7.0      5.0
-P1dB (dBm)               -14.79   -17.92   -16.43   -10.88
-P1dB, mismatch (dBm)     -15.11   -18.37   -16.99
-settle, 1 us ramp (us)   0.18     0.55     0.65     0.02
-settle, mismatch (us)    0.26     0.75     2.02     0.04
-function gain (dB)       13.65    13.54    12.60    12.69
-power (mW)               17.68
-=======================  =======  =======  =======  =======
+=========================  =======  =======  =======  =======
+Figure                     tt       ss_hot   ss_cold  ff_cold
+=========================  =======  =======  =======  =======
+S21 at 1 GHz (dB)          13.01    12.78    12.12    12.09
+S21, mismatch (dB)         12.68    12.40    11.79
+S21 0.3 to 2.2 GHz (dB)    11.34    9.62     10.68    11.38
+S21 band, mismatch (dB)    10.91    9.09     10.23    11.08
+S11 worst (dB)             -15.81   -10.99   -16.27   -10.63
+S11, mismatch (dB)         -15.60   -10.38            -10.24
+S22 worst (dB)             -4.05    -5.85    -4.70    -2.70
+K least                    28.8     30.9     27.2     26.7
+delta greatest             0.980    0.966    0.974    0.989
+-3 dB bandwidth (GHz)      2.65     2.16     2.73     3.33
+NF (dB)                    2.55     3.02     2.23     2.22
+NF, mismatch (dB)          2.64
+M1 share (%)               0.43     0.91     0.53     0.46
+cancel_db (dB)             13.75    9.67     12.79    14.15
+P1dB (dBm)                 -14.19   -16.96   -15.46   -10.47
+P1dB, mismatch (dBm)       -14.55   -17.48   -16.05
+settle, 1 us ramp (us)     0.19     0.55     0.65     0.03
+settle, mismatch (us)      0.26     0.75     2.03     0.04
+function gain (dB)         12.98    12.74    12.09    12.08
+power (mW)                 17.67
+=========================  =======  =======  =======  =======
 
-Every row holds at every corner, and every mismatch sample holds. The
-100 us ramp settles before the ramp ends in every case, and the start-up
-device's current at the end is at most 0.0018% of the reference. The -3 dB
-bandwidth is least at ss_hot, where the poles at Z and at the follower's
-gate FG are lowest, and meets the stretch row there since M4 and M6 were
-narrowed (runs/attempts/bandwidth_stretch-1.md and -2.md). S22 is no row,
-and is -2.7 dB at worst because the follower's output resistance is below
-50 ohm at ff_cold.
+Every row of the specification holds at every corner and in every mismatch
+sample. The 100 us ramp settles before the ramp ends in every case, and the
+start-up device's current at the end is at most 0.0018% of the reference.
+M1's share and cancel_db at ss_hot, ss_cold and ff_cold are from the noise
+runs of the same sign-off, where only nf and the share at tt are rows. The
+P1dB figures are from the bench's sweep of 25 steps, which the shortened
+sweep of 18 steps reproduces within 0.01 dB at the four corners (section 9).
 
-The cancellation depth cancel_db compares M1's noise at the output with the
-sensing drain open and AC-shorted. It is 4 to 7 dB because Rc was set for
-gain and the input match as well as for cancellation, and the feedback
-already keeps M1's share below 1% of the output noise.
+Two stretch rows miss at ss_hot. The least S21 in the band is 9.62 dB
+against 10 dB, and the -3 dB bandwidth is 2.16 GHz against 2.5 GHz. Both
+were met on the netlist signed before, which dropped part of every device's
+gate capacitance (section 10.24). The band is set at ss_hot by the poles at
+Y and Z, where gm is least against a capacitance that the corner does not
+lower. Five attempts at it are recorded in runs/attempts/s21_band-1.md to
+-5.md, and two of them are kept (section 1). S22 is no row, and is -2.7 dB
+at worst because the follower's output resistance is below 50 ohm at
+ff_cold.
+
+cancel_db compares M1's noise at the output with the sensing path working
+and with both sensing gates AC-shorted (section 8.3). M1 is cancelled by
+10 to 14 dB, least at ss_hot, where gm3 and gm5 are lowest against the
+fixed Rc (cancellation ratio 0.63, section 4).
 
 3. Extraction
 =============
 
 The core is drawn by layout/lna_core.py (section 6). Magic writes one device
-a finger, 420 devices in all. ``make extracted`` merges the parallel fingers
-of equal nets into one device with summed w, ng and junction areas
-(layout/merge_fingers.py) and keeps all 669 wiring capacitors. signoff checks
-that this netlist matches the schematic and holds at least half of Magic's
-capacitance (it holds all 1062 fF).
+a finger, 354 MOS devices in all, each with pre_layout=0. In the kit's model
+that setting shortens the overlap length by 9 nm a side, because the
+gate-to-contact capacitance is then expected from the extraction, and Magic
+extracts almost none of it. The kit's fringe term cfrw is divided by ng, so
+a one-finger device carries a whole device's fringe and a merged device of
+ng fingers only one finger's.
 
-The two netlists do not simulate alike. The kit's MOS model sets the outer
-fringe capacitance as cfrw/ng, so a merged 40-finger device carries the
-fringe that the kit gives its own multi-finger device, while Magic's
-one-finger devices each carry a whole device's fringe. The merged netlist is
-the one the kit's model describes, and it is the one signed off. The table
-compares the schematic (no wire loads), the merged extraction and Magic's
-per-finger netlist, from ``signoff sim signoff/lna.toml sp noise
---schematic``, ``signoff run signoff/lna.toml`` and ``signoff run
-signoff/lna_core.toml``.
+``make extracted`` merges the parallel fingers of equal nets into one device
+with summed w, ng and junction areas (layout/merge_fingers.py). The merged
+device keeps pre_layout as Magic wrote it, and the fringe of the other
+fingers is added back as one gate-drain and one gate-source capacitor of
+cfrw times the finger width times the number of fingers merged less one.
+The merged netlist then carries the capacitance of Magic's one-finger
+devices, and it keeps all wiring capacitors (1027 fF). signoff checks that
+it matches the schematic and holds at least half of Magic's capacitance.
 
-===================  ===========  ===========  ===========  ===========
-Figure               tt           ss_hot       ss_cold      ff_cold
-===================  ===========  ===========  ===========  ===========
-S21, schematic       13.52        13.44        12.59        12.57
-S21, merged          13.80        13.73        12.83        12.82
-S21, per finger      13.11        12.72        12.25        12.34
-S11, schematic       -16.04       -13.94       -16.86       -9.81
-S11, merged          -14.16       -10.79       -14.89       -9.59
-S11, per finger      -16.45       -9.66        -16.25       -10.06
-NF, schematic        2.47         2.90         2.16         2.16
-NF, merged           2.42         2.85         2.12         2.12
-===================  ===========  ===========  ===========  ===========
+The device_cap bench checks the rule on M1's own fingers (200 um in 40
+fingers of 5 um, L = 0.13 um, gate at 0.55 V, drain at 0.6 V, 1 GHz). The
+one-finger netlist is typed out by benches/device_cap_fingers.py as Magic
+writes it, and ``make extracted`` merges it with the script that merges the
+core. The rows merge_cgg and merge_cgd hold the merged device within 3% of
+its fingers at tt, and the planted fault lost_fringe, a merge that leaves
+the fringe out, fails merge_cgd. The table gives the bench's figures
+(``signoff sim signoff/lna.toml device_cap --corner tt``).
 
-The merged extraction reads about 0.3 dB more S21 than the schematic. The
-kit lowers the overlap length by 9 nm on post-layout devices (pre_layout=0,
-which Magic writes), because the gate-to-contact capacitance then comes from
-the extraction, and the wiring adds less than that removes. Extraction costs
-most at ss_hot, 3.2 dB of S11, which stays at -10.8 dB.
+=====================================  ========  ========
+Netlist                                Cgg (fF)  Cgd (fF)
+=====================================  ========  ========
+40 one-finger devices (Magic)          239.5     96.0
+merged, fringe added (signed off)      239.7     96.0
+kit's 40-finger device, pre_layout=1   236.2     81.8
+merged, pre_layout=0 only (before)     161.7     57.0
+=====================================  ========  ========
 
-Magic's per-finger netlist is 0.5 to 1.0 dB lower in S21 and its S11 is
--9.66 dB at worst (ss_hot), with Lg at 2.6 nH. With Lg at 1.7 nH it reached
--7.45 dB there, which set the gate inductor (section 8.5). Only the sp bench
-was run on the per-finger netlist, through the core_s21 row of the analog
-configuration, which holds 12.25 dB at ss_cold.
+The merged netlist signed off before dropped a third of every device's gate
+capacitance and read S21 at 1 GHz 0.4 to 0.9 dB high (section 10.24).
+Writing the merged devices with pre_layout=1 would restore Cgg but leave
+Cgd 15% short of the fingers.
 
-The table is from the design before M4 and M6 were narrowed. The narrowing
-moved S21 by -0.1 to -0.2 dB on the merged extraction (section 2) and on
-the per-finger one, where core_s21 now holds 12.13 dB at ss_cold and
-13.06 dB at tt.
+The table compares the schematic (kit devices, no wiring), the signed
+netlist (merged, every finger's capacitance) and Magic's per-finger netlist
+at code 01. The schematic figures are from ``signoff sim signoff/lna.toml
+sp noise --schematic``, the signed ones from ``make signoff`` and the
+per-finger ones from the same run of signoff/lna_core.toml (sp) and from
+``signoff sim sweeps/per_finger.toml noise``, which adds the noise bench to
+the analog configuration.
+
+==========================  =======  =======  =======  =======
+Figure                      tt       ss_hot   ss_cold  ff_cold
+==========================  =======  =======  =======  =======
+S21 at 1 GHz, schematic     13.34    13.38    12.40    12.29  
+S21 at 1 GHz, signed        13.01    12.79    12.12    12.09  
+S21 at 1 GHz, per finger    13.01    12.78    12.12    12.09  
+S21 band, schematic         12.24    11.42    11.50    11.60  
+S21 band, signed            11.34    9.62     10.68    11.38  
+S21 band, per finger        11.33    9.62     10.68    11.38  
+S11 worst, schematic        -14.82   -12.44   -15.17   -8.92  
+S11 worst, signed           -15.81   -10.99   -16.27   -10.63 
+S11 worst, per finger       -15.80   -10.99   -16.25   -10.63 
+NF, schematic               2.51     2.94     2.19     2.20   
+NF, signed                  2.55     3.02     2.23     2.22   
+NF, per finger              2.55     3.02     2.23     2.22   
+==========================  =======  =======  =======  =======
+
+The signed netlist and Magic's per-finger netlist agree within 0.01 dB in
+S21 at 1 GHz and in the least S21 in the band, and within 0.01 dB in NF.
+The wiring and the coupling inside the finger rows cost 0.3 to 0.6 dB of
+S21 at 1 GHz and 0.5 to 1.8 dB of the least S21 in the band, most at
+ss_hot. The largest parts are in the devices themselves: inside M4's finger
+row Z couples 34 fF to SC, M5's row 17 fF to VDD, and Cf's bottom plate
+puts 45 fF on FG (section 6).
 
 4. Operating point
 ==================
@@ -179,41 +217,43 @@ the extracted core has no device names. It prints the reference current
 (MN1's drain current), the saturation margins (Vds less the model's vdss)
 and the gm R products, with the rsil unit read at the same corner. The
 cancellation ratio is (gm3 + gm5) Rc over 1 + Rf/Rs. The table is from
-``signoff run signoff/lna_schematic.toml`` at code 01, with M4 at 203 um
-and M6 at 340 um.
+``signoff sim signoff/lna_schematic.toml op --corner tt,ss_hot,ss_cold,ff_cold``
+at code 01 on the current design, whose op figures are those of the
+lna_schematic.toml run of ``make signoff``.
 
 =====================  =======  =======  =======  =======
 Figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
 Iref (uA)              110.78   76.48    93.52    174.23
 I1 (mA)                4.97     3.42     4.15     7.82
-I3 (mA)                3.27     2.24     2.73     5.14
-I5 (mA)                1.53     1.07     1.29     2.38
+I3 (mA)                3.26     2.23     2.72     5.14
+I5 (mA)                1.48     0.89     0.93     2.44
 I6 (mA)                5.92     3.84     4.37     9.55
-gm3/Id (1/V)           15.82    16.57    18.71    14.91
+gm3/Id (1/V)           15.82    16.60    18.73    14.90
 rsil unit (ohm)        39.2     52.0     34.9     27.2
 gm1 Rf                 18.9     18.4     15.9     18.7
 gm3 RL                 12.1     11.6     10.7     12.5
-cancellation ratio     0.85     0.63     0.83     1.20
-A1 = v(Y)/v(G)         7.95     6.89     6.92     8.68
-v(Z)/v(G)              8.17     7.15     7.30     8.94
+cancellation ratio     0.86     0.63     0.81     1.22
+A1 = v(Y)/v(G)         7.91     6.90     6.91     8.55
+v(Z)/v(G)              8.06     7.11     7.26     8.72
 follower gain          0.650    0.594    0.645    0.707
 Y (V)                  0.617    0.611    0.686    0.638
-Z (V)                  0.792    0.715    0.778    0.869
-RL drop (V)            0.408    0.365    0.302    0.451
+Z (V)                  0.781    0.663    0.706    0.879
+RL drop (V)            0.419    0.417    0.374    0.441
 M1 margin (V)          0.084    0.065    0.037    0.093
 M1C margin (V)         0.150    0.178    0.324    0.134
 M2 margin (V)          0.357    0.244    0.206    0.452
-M3 margin (V)          0.134    0.101    0.082    0.165
-M4 margin (V)          0.335    0.293    0.429    0.375
-M5 margin (V)          0.183    0.141    0.115    0.222
+M3 margin (V)          0.134    0.097    0.079    0.165
+M4 margin (V)          0.324    0.243    0.358    0.384
+M5 margin (V)          0.201    0.210    0.210    0.213
 M7 margin (V)          0.409    0.318    0.274    0.483
 =====================  =======  =======  =======  =======
 
 With the cascoded reference the gm R products stay within 8% of tt at
 ss_hot and ff_cold. At ss_cold they fall by 12 to 16%, which the bias does
-not hold, and the gain there is still 12.64 dB. The first cut's gm3 RL moved
-by 22% between tt and ss_cold.
+not hold, and S21 there is 12.12 dB. M5 at L = 0.13 um carries about the
+same current as before at tt and 28% less at ss_cold, so the drop across RL
+rises by 0.07 V there and stays within the plan's 0.45 V at every corner.
 
 5. Crossings and mismatch
 =========================
@@ -225,134 +265,151 @@ by 22% between tt and ss_cold.
 schematic at every combination of MOS ss and ff, passives wcs and bcs,
 -40 and 85 C, and 1.08 and 1.32 V. The configurations are
 sweeps/crossings.toml and sweeps/crossings_schematic.toml, written by
-sweeps/crossings.py. The table gives the run's figures (names read as
-process, passives, temperature, supply; the worst ramp for settling).
+sweeps/crossings.py. The table gives the figures of that run on the current
+design at code 01 (names read as process, passives, temperature, supply;
+the worse ramp for settling).
 
-====================  =====  ======  =======  =======  ======  =======
-Crossing              S21    S11     S21      settle   gm3/Id  M1
-                      (dB)   (dB)    band     (us)     (1/V)   margin
-                                     (dB)                      (V)
-====================  =====  ======  =======  =======  ======  =======
-ss wcs -40 C 1.08 V   12.83  -14.89  11.80    0.65     18.55   0.037
-ss wcs -40 C 1.32 V   13.71  -12.90  12.80    0.41     17.76   0.077
-ss wcs 85 C 1.08 V    13.73  -10.79  11.37    0.55     16.43   0.065
-ss wcs 85 C 1.32 V    14.70  -11.22  12.50    0.46     15.87   0.108
-ss bcs -40 C 1.08 V   11.72  -12.60  11.08    0.29     16.67   0.019
-ss bcs -40 C 1.32 V   12.51  -10.40  11.94    0.14     15.95   0.070
-ss bcs 85 C 1.08 V    13.11  -14.44  11.66    0.19     15.11   0.049
-ss bcs 85 C 1.32 V    13.99  -13.55  12.66    0.14     14.55   0.101
-ff wcs -40 C 1.08 V   13.40  -14.37  12.35    0.22     16.90   0.063
-ff wcs -40 C 1.32 V   14.10  -12.58  13.15    0.16     16.27   0.102
-ff wcs 85 C 1.08 V    14.47  -12.49  12.10    0.19     15.07   0.094
-ff wcs 85 C 1.32 V    15.29  -12.97  13.05    0.20     14.58   0.134
-ff bcs -40 C 1.08 V   12.20  -11.06  11.52    0.04     15.35   0.046
-ff bcs -40 C 1.32 V   12.82  -9.59   12.19    0.02     14.77   0.094
-ff bcs 85 C 1.08 V    13.70  -15.49  12.20    0.03     13.95   0.079
-ff bcs 85 C 1.32 V    14.46  -14.46  13.05    0.05     13.46   0.126
-====================  =====  ======  =======  =======  ======  =======
+====================  =======  =======  =======  =======  =======  =======
+Crossing              S21      S11      S21      settle   gm3/Id   M1     
+                      (dB)     (dB)     band     (us)     (1/V)    margin 
+                                        (dB)                       (V)    
+====================  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   12.12    -16.27   10.68    0.65     18.73    0.037  
+ss wcs -40 C 1.32 V   13.03    -14.32   11.82    0.41     17.93    0.077  
+ss wcs 85 C 1.08 V    12.79    -10.99   9.62     0.55     16.60    0.065  
+ss wcs 85 C 1.32 V    13.81    -11.66   10.86    0.46     16.03    0.108  
+ss bcs -40 C 1.08 V   11.01    -13.78   10.19    0.29     16.82    0.019  
+ss bcs -40 C 1.32 V   11.83    -11.44   11.17    0.15     16.11    0.070  
+ss bcs 85 C 1.08 V    12.23    -15.52   10.29    0.20     15.28    0.048  
+ss bcs 85 C 1.32 V    13.16    -15.10   11.42    0.14     14.71    0.101  
+ff wcs -40 C 1.08 V   12.67    -16.09   11.31    0.23     17.05    0.063  
+ff wcs -40 C 1.32 V   13.40    -14.07   12.22    0.16     16.41    0.103  
+ff wcs 85 C 1.08 V    13.58    -13.07   10.60    0.20     15.17    0.094  
+ff wcs 85 C 1.32 V    14.43    -13.91   11.59    0.20     14.68    0.134  
+ff bcs -40 C 1.08 V   11.44    -12.22   10.62    0.04     15.49    0.046  
+ff bcs -40 C 1.32 V   12.09    -10.63   11.38    0.03     14.90    0.093  
+ff bcs 85 C 1.08 V    12.83    -17.51   10.98    0.03     14.06    0.079  
+ff bcs 85 C 1.32 V    13.62    -16.67   11.87    0.05     13.56    0.126  
+====================  =======  =======  =======  =======  =======  =======
 
-S21 holds 11.72 dB or more and S11 -9.59 dB or less at every crossing in
-this table, which is from before M4 and M6 were narrowed. After the change
-the sp bench gives S21 of 11.50 dB or more and S11 of -9.67 dB or less at
-every crossing at code 01 (section 5.3). The bias starts at every crossing
-and at codes 00, 01 and 11, and settles 0.71 us after the 1 us ramp at
-worst (ss, wcs, -40 C, 1.08 V, code 00) with its start-up current at most
-0.038% of the reference at the end (``signoff sim sweeps/crossings.toml
-startup --at code=N``, extracted core). Two misses are listed, not mended.
-M3's gm/Id falls to 13.58 at fast and hot with the low passives, and M1C
-sits 31 mV below saturation at fast, hot and 1.32 V, because one VCAS
-serves both cascodes (section 5.3 gives both at the end codes). S21 is
-13.31 dB or more at those crossings. ``make crossings`` exits non-zero for
-the gm/Id miss.
-
-Before drawing, the same sp and startup runs on the schematic with its
-estimated wire loads (commit 8a46f8c) gave S21 of 11.53 dB or more, S11 of
--9.24 dB or less and settling within 1.55 us at every crossing.
+S21 at 1 GHz holds 11.01 dB or more and S11 -10.63 dB or less at every
+crossing. The least S21 in the band is 9.62 dB at ss_hot itself and
+10.19 dB or more at every other crossing. The bias starts at every crossing
+and at codes 00, 01 and 11, and settles 0.72 us after the 1 us ramp at worst
+(ss, wcs, -40 C, 1.08 V, code 00) with its start-up current at most 0.038%
+of the reference at the end. At the end codes the same run gives S21 of
+10.72 dB or more (code 00) and S11 of -10.16 dB or less. Two operating-point
+misses are listed, not mended. M3's gm/Id falls to 13.56 at fast and hot
+with the low passives, and M1C sits 31 mV below saturation at fast, hot and
+1.32 V, because one VCAS serves both cascodes (section 5.3 gives both at
+the end codes). S21 is 13.62 dB or more at the two fast, hot crossings at
+1.32 V. ``make crossings`` exits non-zero for the gm/Id miss.
 
 5.2 Mismatch
 ------------
 
 The rows s21_mismatch, s11_mismatch, p1db_mismatch, startup_mismatch and
 nf_mismatch run 10 fixed-seed samples (section 2). At the slowest crossing
-(ss, bcs, -40 C, 1.08 V) ``signoff sim sweeps/crossings.toml sp startup``
-with seeds 1, 4 and 5 gave S21 of 11.32 dB or more and settling within
-2.04 us in every sample (Lg at 1.7 nH, which moves S21 there by about
-0.1 dB).
+for S21 (ss, bcs, -40 C, 1.08 V) and at ss_hot, ``signoff sim
+sweeps/crossings.toml sp --corner x_ss_bcs_cold_108,x_ss_wcs_hot_108`` ran
+10 samples each. At the crossing S21 at 1 GHz spans 10.72 to 11.34 dB
+(sigma 0.24 dB) and the least S21 in the band 9.85 to 10.54 dB. At ss_hot
+the band spans 9.09 to 10.17 dB (sigma 0.40 dB). S21 at 1 GHz thus misses
+the 11 dB target in some samples at that crossing, while it keeps 0.7 dB
+above the s21 row's 10 dB.
 
 5.3 Headroom over the trim codes
 --------------------------------
 
 The op bench was run on the schematic at the 16 crossings at codes 00, 01
-and 11 (``signoff sim sweeps/crossings_schematic.toml op --at code=N``),
-with M4 at 203 um and M6 at 340 um. The replicas of M4 in the bias (M4C for
-VCAS and M4R for VBS) keep their sizes for M4 at 273 um, so the narrower M4
-runs denser and M3's Vds is about 20 mV lower than before. Raising VCAS to
-restore it would take M1C further below saturation at the fast, hot
-crossings. The first table gives the drop across RL and M4's saturation
-margin, and the second the margins of M3 and M5, all in volts.
+and 11 (``signoff sim sweeps/crossings_schematic.toml op --corner <all 16>
+--at code=0,1,3``) on the current design. The replicas of M4 in the bias
+(M4C for VCAS and M4R for VBS) keep their sizes for M4 at 273 um, so the
+narrower M4 runs denser and M3's Vds is about 20 mV lower than it would be
+with matched replicas. Raising VCAS to restore it would take M1C further
+below saturation at the fast, hot crossings. The first table gives the drop
+across RL and M4's saturation margin, the second the margins of M3 and M5,
+and the third those of M1 and M1C, all in volts.
 
-====================  ======  ======  ======  ======  ======  ======
-Crossing              RL      RL      RL      M4      M4      M4
-                      drop    drop    drop    margin  margin  margin
-                      00      01      11      00      01      11
-====================  ======  ======  ======  ======  ======  ======
-ss wcs -40 C 1.08 V   0.283   0.302   0.327   0.463   0.429   0.386
-ss wcs -40 C 1.32 V   0.339   0.362   0.392   0.597   0.552   0.494
-ss wcs 85 C 1.08 V    0.344   0.365   0.394   0.330   0.293   0.247
-ss wcs 85 C 1.32 V    0.404   0.431   0.465   0.458   0.410   0.348
-ss bcs -40 C 1.08 V   0.302   0.323   0.351   0.429   0.394   0.351
-ss bcs -40 C 1.32 V   0.361   0.387   0.422   0.550   0.500   0.436
-ss bcs 85 C 1.08 V    0.359   0.383   0.414   0.306   0.268   0.222
-ss bcs 85 C 1.32 V    0.423   0.452   0.491   0.423   0.370   0.303
-ff wcs -40 C 1.08 V   0.342   0.364   0.393   0.343   0.303   0.252
-ff wcs -40 C 1.32 V   0.400   0.426   0.462   0.475   0.425   0.360
-ff wcs 85 C 1.08 V    0.422   0.451   0.489   0.186   0.139   0.081
-ff wcs 85 C 1.32 V    0.497   0.535   0.587   0.301   0.240   0.159
-ff bcs -40 C 1.08 V   0.360   0.384   0.417   0.308   0.266   0.215
-ff bcs -40 C 1.32 V   0.421   0.451   0.490   0.430   0.375   0.303
-ff bcs 85 C 1.08 V    0.436   0.466   0.504   0.163   0.115   0.058
-ff bcs 85 C 1.32 V    0.512   0.552   0.606   0.270   0.204   0.119
-====================  ======  ======  ======  ======  ======  ======
+====================  =======  =======  =======  =======  =======  =======
+Crossing              RL drop  RL drop  RL drop  M4       M4       M4     
+                      00       01       11       00       01       11     
+====================  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   0.353    0.374    0.402    0.393    0.358    0.313  
+ss wcs -40 C 1.32 V   0.410    0.435    0.467    0.526    0.480    0.421  
+ss wcs 85 C 1.08 V    0.396    0.417    0.445    0.279    0.243    0.197  
+ss wcs 85 C 1.32 V    0.455    0.480    0.513    0.409    0.362    0.301  
+ss bcs -40 C 1.08 V   0.365    0.388    0.417    0.366    0.330    0.286  
+ss bcs -40 C 1.32 V   0.425    0.452    0.488    0.486    0.436    0.372  
+ss bcs 85 C 1.08 V    0.403    0.426    0.456    0.263    0.226    0.182  
+ss bcs 85 C 1.32 V    0.464    0.492    0.528    0.382    0.331    0.267  
+ff wcs -40 C 1.08 V   0.348    0.367    0.393    0.337    0.300    0.252  
+ff wcs -40 C 1.32 V   0.401    0.424    0.455    0.474    0.427    0.367  
+ff wcs 85 C 1.08 V    0.385    0.407    0.437    0.222    0.181    0.130  
+ff wcs 85 C 1.32 V    0.449    0.479    0.520    0.347    0.294    0.223  
+ff bcs -40 C 1.08 V   0.360    0.382    0.409    0.308    0.269    0.222  
+ff bcs -40 C 1.32 V   0.415    0.441    0.474    0.436    0.384    0.319  
+ff bcs 85 C 1.08 V    0.392    0.416    0.445    0.204    0.164    0.115  
+ff bcs 85 C 1.32 V    0.457    0.489    0.531    0.323    0.266    0.192  
+====================  =======  =======  =======  =======  =======  =======
 
-====================  ======  ======  ======  ======  ======  ======
-Crossing              M3      M3      M3      M5      M5      M5
-                      margin  margin  margin  margin  margin  margin
-                      00      01      11      00      01      11
-====================  ======  ======  ======  ======  ======  ======
-ss wcs -40 C 1.08 V   0.072   0.082   0.092   0.101   0.115   0.133
-ss wcs -40 C 1.32 V   0.118   0.133   0.153   0.153   0.170   0.193
-ss wcs 85 C 1.08 V    0.089   0.101   0.113   0.125   0.141   0.163
-ss wcs 85 C 1.32 V    0.139   0.156   0.178   0.181   0.202   0.230
-ss bcs -40 C 1.08 V   0.064   0.071   0.077   0.096   0.110   0.130
-ss bcs -40 C 1.32 V   0.117   0.133   0.152   0.149   0.168   0.194
-ss bcs 85 C 1.08 V    0.081   0.090   0.098   0.118   0.135   0.158
-ss bcs 85 C 1.32 V    0.138   0.156   0.177   0.176   0.199   0.229
-ff wcs -40 C 1.08 V   0.102   0.114   0.128   0.149   0.166   0.188
-ff wcs -40 C 1.32 V   0.148   0.165   0.187   0.204   0.224   0.252
-ff wcs 85 C 1.08 V    0.122   0.135   0.149   0.195   0.218   0.250
-ff wcs 85 C 1.32 V    0.170   0.188   0.209   0.266   0.299   0.344
-ff bcs -40 C 1.08 V   0.095   0.105   0.114   0.143   0.161   0.184
-ff bcs -40 C 1.32 V   0.147   0.165   0.186   0.199   0.222   0.252
-ff bcs 85 C 1.08 V    0.114   0.125   0.136   0.186   0.210   0.240
-ff bcs 85 C 1.32 V    0.168   0.186   0.207   0.258   0.292   0.338
-====================  ======  ======  ======  ======  ======  ======
+====================  =======  =======  =======  =======  =======  =======
+Crossing              M3       M3       M3       M5       M5       M5     
+                      00       01       11       00       01       11     
+====================  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   0.070    0.079    0.089    0.194    0.210    0.230  
+ss wcs -40 C 1.32 V   0.115    0.130    0.150    0.246    0.265    0.290  
+ss wcs 85 C 1.08 V    0.086    0.097    0.110    0.193    0.210    0.232  
+ss wcs 85 C 1.32 V    0.136    0.153    0.175    0.248    0.268    0.295  
+ss bcs -40 C 1.08 V   0.062    0.068    0.074    0.184    0.199    0.220  
+ss bcs -40 C 1.32 V   0.115    0.131    0.150    0.237    0.257    0.282  
+ss bcs 85 C 1.08 V    0.079    0.087    0.095    0.180    0.197    0.218  
+ss bcs 85 C 1.32 V    0.136    0.153    0.175    0.236    0.257    0.284  
+ff wcs -40 C 1.08 V   0.102    0.114    0.128    0.156    0.170    0.189  
+ff wcs -40 C 1.32 V   0.148    0.166    0.188    0.205    0.222    0.245  
+ff wcs 85 C 1.08 V    0.124    0.138    0.153    0.152    0.169    0.192  
+ff wcs 85 C 1.32 V    0.173    0.191    0.214    0.212    0.236    0.270  
+ff bcs -40 C 1.08 V   0.095    0.105    0.114    0.145    0.160    0.179  
+ff bcs -40 C 1.32 V   0.147    0.165    0.187    0.195    0.213    0.237  
+ff bcs 85 C 1.08 V    0.117    0.129    0.140    0.138    0.155    0.176  
+ff bcs 85 C 1.32 V    0.171    0.190    0.213    0.198    0.223    0.256  
+====================  =======  =======  =======  =======  =======  =======
+
+====================  =======  =======  =======  =======  =======  =======
+Crossing              M1       M1       M1       M1C      M1C      M1C    
+                      00       01       11       00       01       11     
+====================  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   0.029    0.037    0.047    0.333    0.324    0.313  
+ss wcs -40 C 1.32 V   0.063    0.077    0.096    0.296    0.280    0.260  
+ss wcs 85 C 1.08 V    0.054    0.065    0.078    0.189    0.178    0.166  
+ss wcs 85 C 1.32 V    0.091    0.108    0.130    0.151    0.134    0.112  
+ss bcs -40 C 1.08 V   0.013    0.019    0.024    0.348    0.341    0.335  
+ss bcs -40 C 1.32 V   0.055    0.070    0.088    0.302    0.286    0.265  
+ss bcs 85 C 1.08 V    0.040    0.048    0.056    0.209    0.201    0.194  
+ss bcs 85 C 1.32 V    0.084    0.101    0.122    0.163    0.146    0.124  
+ff wcs -40 C 1.08 V   0.052    0.063    0.076    0.183    0.171    0.156  
+ff wcs -40 C 1.32 V   0.087    0.103    0.124    0.146    0.128    0.104  
+ff wcs 85 C 1.08 V    0.081    0.094    0.110    0.025    0.012    -0.004 
+ff wcs 85 C 1.32 V    0.116    0.134    0.156    -0.012   -0.031   -0.055 
+ff bcs -40 C 1.08 V   0.037    0.046    0.054    0.197    0.187    0.177  
+ff bcs -40 C 1.32 V   0.077    0.093    0.114    0.153    0.134    0.110  
+ff bcs 85 C 1.08 V    0.068    0.079    0.090    0.045    0.033    0.021  
+ff bcs 85 C 1.32 V    0.107    0.126    0.148    0.002    -0.019   -0.043 
+====================  =======  =======  =======  =======  =======  =======
 
 M3, M4 and M5 stay in saturation at every crossing and code. The RL drop at
-ss_hot (ss, wcs, 85 C, 1.08 V) is 0.394 V at code 11, and M4's margin is
-least at ff, bcs, 85 C, 1.08 V, 58 mV at code 11. M3's margin is least at
-ss, bcs, -40 C, 1.08 V, 64 mV at code 00. M1 keeps 13 mV or more (ss, bcs,
--40 C, 1.08 V at code 00).
+ss_hot (ss, wcs, 85 C, 1.08 V) is 0.445 V at code 11, and at the fast, hot
+crossings at 1.08 V it is 0.437 and 0.445 V there, within the plan's
+0.45 V. M4's margin is least at ff, bcs, 85 C, 1.08 V, 115 mV at code 11,
+and M3's at ss, bcs, -40 C, 1.08 V, 62 mV at code 00. M1 keeps 13 mV or
+more (ss, bcs, -40 C, 1.08 V at code 00).
 
 Two listed misses grow with the reference. M1C is below saturation at ff,
 wcs, 85 C, 1.32 V at every code (-12, -31 and -55 mV at codes 00, 01 and
 11), at ff, bcs, 85 C, 1.32 V at codes 01 and 11 (-19 and -43 mV), and at
 ff, wcs, 85 C, 1.08 V at code 11 (-4 mV). M3's gm/Id is below 14 at ff,
-bcs, 85 C, 1.32 V at every code (13.89, 13.58 and 13.20) and at ff, bcs,
-85 C, 1.08 V at code 11 (13.73). The sp bench on the extracted core at the
-crossings (``signoff sim sweeps/crossings.toml sp --at code=N``) gives S21
-of 11.20, 11.50 and 11.86 dB or more at codes 00, 01 and 11, S11 of
--9.23 dB or less at every code, and S21 of 13.31 dB or more at the four
-fast and hot crossings.
+bcs, 85 C, 1.32 V at every code (13.88, 13.56 and 13.17) and at ff, bcs,
+85 C, 1.08 V at code 11 (13.71).
 
 6. Layout
 =========
@@ -370,27 +427,36 @@ stand beside it, and the MIMs (Cs and Cc as two 40 um by 80 um units each,
 within the kit's largest MIM) fill the top. A ptap strip runs under the VSS
 rail with ptap columns between the stacks.
 
-The table gives the extracted wiring capacitance of each RF net, including
-its coupling to other nets.
+The table gives the capacitance that Magic extracts on each RF net, summed
+over its capacitors to every other net, from build/extracted/lna_core.spice
+of ``make extracted`` on the current layout. It contains the coupling inside
+the PCells' finger rows, which the schematic does not have (Z couples 34 fF
+to SC inside M4's row and 17 fF to VDD inside M5's).
 
 ========  ===========  ===================
 Net       Total (fF)   To VSS or VDD (fF)
 ========  ===========  ===================
-G         63.6         36.0
-Y         159.2        81.7
-Y1        79.0         31.0
-Z         97.6         42.1
+G         63.4         36.0
+Y         158.5        81.6
+Y1        78.9         31.0
+Z         74.8         35.5
 YC        82.0         62.9
-FG        62.4         53.4
-GS        106.6        81.2
-SC        130.9        80.9
-OUT       102.7        92.7
+FG        60.7         52.4
+GS        106.4        81.2
+GP        53.6         41.4
+SC        121.2        80.7
+OUT       94.1         84.8
 ========  ===========  ===================
 
-``signoff run signoff/lna_core.toml`` passes DRC (the kit's deck, zero
-errors) and LVS (a match, 15 ports), and catches the planted layout fault
-layout_open (a missing via in M1's gate strap) by LVS. Its core_s21 row,
-on Magic's per-finger netlist, holds 12.13 dB at ss_cold and 13.06 dB at tt.
+The Z bus runs on Metal5, 0.8 um wide, off the VBP bus's layer and away
+from the VDD rail, and the Metal2 drain straps stop below the gate straps,
+which took Z from 82.1 to 74.8 fF (runs/attempts/s21_band-4.md).
+
+``signoff run signoff/lna_core.toml`` of ``make signoff`` passes DRC (the
+kit's deck, zero errors) and LVS (a match, 16 ports), and catches the
+planted layout fault layout_open (a missing via in M1's gate strap) by LVS.
+Its core_s21 row, on Magic's per-finger netlist, holds 12.09 dB at ff_cold
+and 13.01 dB at tt.
 
 ``make rules`` runs the project's own layout/rules.py on the drawn core and
 finds no LU.b violation and no wide-metal spacing violation. The script
@@ -445,33 +511,36 @@ Code  R at tt   Iref tt   Iref      Iref      Iref      Step at   Power
                           (uA)      (uA)      (uA)                (mW)
 ====  ========  ========  ========  ========  ========  ========  ========
 00    987.0     102.47    70.97     86.44     160.53    -7.50     16.41
-01    922.8     110.78    76.48     93.52     174.23    0         17.68
+01    922.8     110.78    76.48     93.52     174.23    0         17.67
 10    867.5     119.09    82.08     100.80    187.78    +7.50     18.94
 11    850.7     121.86    83.90     103.18    192.43    +10.00    19.36
 ====  ========  ========  ========  ========  ========  ========  ========
 
 The steps at the other corners lie within 0.5 points of those at tt. The
-power column is from ``signoff run signoff/lna.toml`` (power_trim, with M4
-at 203 um and M6 at 340 um). At code 01 the reference resistance lies
-within 0.14% of the untrimmed design's at every corner.
+reference currents were made again on the current design (``signoff sim
+signoff/lna_schematic.toml op --corner tt,ss_hot,ss_cold,ff_cold --at
+code=0,1,2,3``) and equal the earlier ones, because the bias has not
+changed. The power column is from the power_trim row of ``make signoff``.
+At code 01 the reference resistance lies within 0.14% of the untrimmed
+design's at every corner.
 
-The table gives the trim rows at each corner from the same run, with the
-core extracted. Settling is for the 1 us ramp, and the 100 us ramp settles
-before its end at every corner and code.
+The table gives the trim rows at each corner from ``make signoff``, with
+the core extracted. Settling is for the 1 us ramp, and the 100 us ramp
+settles before its end at every corner and code.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21, code 00 (dB)          13.36    13.22    12.31    12.45
-S21, code 11 (dB)          14.04    14.04    13.04    13.00
-S11 worst, code 00 (dB)    -14.71   -10.69   -15.59   -10.08
-S11 worst, code 11 (dB)    -14.38   -11.78   -15.19   -9.24
-NF, code 00 (dB)           2.51     2.99     2.21     2.17
-NF, code 11 (dB)           2.39     2.79     2.08     2.10
-P1dB, code 00 (dBm)        -14.91   -18.04   -16.66   -10.86
-P1dB, code 11 (dBm)        -14.79   -17.83   -16.13   -11.03
-settle, code 00 (us)       0.22     0.62     0.71     0.04
-settle, code 11 (us)       0.14     0.46     0.57     0.01
+S21, code 00 (dB)          12.70    12.40    11.79    11.85
+S21, code 11 (dB)          13.37    13.23    12.51    12.37
+S11 worst, code 00 (dB)    -15.71   -10.47   -16.18   -11.07
+S11 worst, code 11 (dB)    -15.80   -11.68   -16.26   -10.16
+NF, code 00 (dB)           2.62     3.12     2.30     2.26
+NF, code 11 (dB)           2.48     2.91     2.16     2.19
+P1dB, code 00 (dBm)        -14.28   -17.01   -15.67   -10.46
+P1dB, code 11 (dBm)        -14.25   -16.98   -15.22   -10.63
+settle, code 00 (us)       0.22     0.62     0.72     0.04
+settle, code 11 (us)       0.14     0.47     0.57     0.01
 =========================  =======  =======  =======  =======
 
 Every trim row holds at every corner and code. The headroom at the end codes
@@ -516,31 +585,31 @@ would make a new dangling node for a missing one. Shorting GS alone gives
 The planted sense_finger_slip draws M3 with 28 of its 58 fingers in the
 schematic and in the layout script, and its build remakes the extraction.
 In a copy, the extracted netlist holds M3 as 28 fingers of 10 um, and S21
-falls to between 8.03 dB (ss_cold) and 9.35 dB (faults check of ``signoff
-run signoff/lna.toml``, extracted core), so the s21 row fails at every
-corner.
+falls to between 8.65 dB (ff_cold) and 9.85 dB (faults check of ``make
+signoff``, extracted core), so the s21 row fails at every corner.
 
 8.5 Gate inductor
 -----------------
 
-``make lg_sweep`` runs the sp bench at tt, ss_hot and ff_cold in a copy of the design
-for each Lg, each with its own extraction. The table gives S21 and the worst
-S11 from 0.3 to 2.2 GHz (dB, extracted core).
+``make lg_sweep`` runs the sp bench at tt, ss_hot and ff_cold in a copy of
+the design for each Lg, each with its own extraction. The table gives S21
+at 1 GHz, the worst S11 and the least S21 from 0.3 to 2.2 GHz (dB,
+extracted core, current design).
 
-=======  =========  =========  ==========  ==========  ==========  ==========
-Lg (nH)  S21 tt     S11 tt     S21 ss_hot  S11 ss_hot  S21 ff_cld  S11 ff_cld
-=======  =========  =========  ==========  ==========  ==========  ==========
-1.7      13.93      -15.11     13.81       -9.25       12.99       -9.08
-2.0      13.89      -15.43     13.79       -10.18      12.94       -9.25
-2.3      13.85      -15.17     13.76       -10.64      12.88       -9.42
-2.6      13.80      -14.16     13.73       -10.79      12.82       -9.59
-3.0      13.73      -12.99     13.69       -10.79      12.74       -8.79
-=======  =========  =========  ==========  ==========  ==========  ==========
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Lg (nH)  S21     S11     band    S21     S11     band    S21     S11     band
+         tt      tt      tt      ss_hot  ss_hot  ss_hot  ff_cld  ff_cld  ff_cld
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+2.3      13.10   -17.28  11.33   12.82   -9.32   9.47    12.22   -10.19  11.62
+2.6      13.06   -17.10  11.35   12.81   -10.26  9.55    12.17   -10.38  11.53
+3.0      13.01   -15.81  11.34   12.79   -10.99  9.62    12.09   -10.63  11.38
+3.4      12.95   -14.65  11.30   12.76   -11.12  9.66    12.01   -9.83   11.22
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 A larger Lg lowers S11 at ss_hot, where the input resistance is highest,
-and raises it at ff_cold beyond 2.6 nH. The design keeps 2.6 nH, which also
-brings Magic's per-finger extraction to -9.66 dB at ss_hot. Lg costs 0.13 dB
-of S21 at tt against 1.7 nH and adds 0.04 dB of NF through its loss.
+and at ff_cold up to 3.0 nH, and raises the band at ss_hot a little. The
+design takes 3.0 nH, where S11 is best at ff_cold. Beyond it S11 rises at
+ff_cold and S21 falls there.
 
 8.6 Model
 ---------
@@ -579,51 +648,55 @@ the model as sources between their two nets. The same command then runs the
 whole LNA's .noise and AC at 0.3, 1 and 2.2 GHz.
 
 The cancellation condition gm3 Rc = 1 + Rf/Rs is printed as its ratio
-(model_cancel_ratio), 0.74 at tt, 0.55 at ss_hot, 0.73 at ss_cold and 1.04
-at ff_cold. It reads lower than the op bench's ratio (0.85 at tt), because
+(model_cancel_ratio), 0.73 at tt, 0.53 at ss_hot, 0.69 at ss_cold and 1.03
+at ff_cold. It reads lower than the op bench's ratio (0.86 at tt), because
 the model's gm3 is the transconductance from G into Z, after the Cs and Cp
-dividers and M4, where the op bench adds the devices' own gm3 and gm5. M1's share of the output noise stays near 1% or less in every
-case, because at 1 GHz the source side of G also carries Lg and the gate
-capacitance and M1's noise is a small part of the total. The table compares
-the model with the transistors at 1 GHz (``signoff run signoff/lna.toml``,
-model bench, extracted core).
+dividers and M4, where the op bench adds the devices' own gm3 and gm5. The
+table compares the model with the transistors at 1 GHz (model bench of
+``make signoff``, extracted core).
 
 =========  ========  ========  =======  =========  =========  =======
 Corner     NF model  NF tran.  gap      S21 model  S21 tran.  gap
 =========  ========  ========  =======  =========  =========  =======
-tt         2.458     2.451     0.007    13.74      13.68      0.06
-ss_hot     2.902     2.895     0.007    13.67      13.59      0.08
-ss_cold    2.157     2.149     0.008    12.68      12.64      0.04
-ff_cold    2.140     2.134     0.006    12.74      12.70      0.04
+tt         2.561     2.551     0.009    13.12      13.01      0.11
+ss_hot     3.027     3.018     0.009    12.93      12.78      0.14
+ss_cold    2.247     2.234     0.014    12.20      12.12      0.08
+ff_cold    2.229     2.222     0.007    12.17      12.09      0.08
 =========  ========  ========  =======  =========  =========  =======
 
 Across the band the model keeps the conductances of 1 GHz and scales every
 susceptance with frequency, and it takes the follower's phase lead at 1 GHz
-as the output coupling's high-pass. At 0.3 GHz it is within 0.04 dB of the
-transistors in S21 and 0.03 dB in NF. At 2.2 GHz it reads 0.2 to 0.7 dB
-more S21 and up to 0.13 dB less NF, because gm3 and gm1 lose about 4% of
-their conductance there and the gate's conductance doubles. The noise
-budget at tt is 57% source, 13% M3, 9% Rf, 8% M5, 3% Rc, 2% each for Lg's
-loss, the follower, the gate's rest and RL, and 0.5% M1.
+as the output coupling's high-pass. At 2.2 GHz it reads 0.5 to 1.2 dB more
+S21 than the transistors (most at ss_hot) and up to 0.27 dB less NF. The
+gap grew from 0.2 to 0.7 dB when the merged netlist got its fringe back,
+because the fringe capacitors join each gate to its drain, and the model,
+whose parameters are those of 1 GHz, does not follow the extra phase of
+gm1 and gm3 at the top of the band. The model is held at 1 GHz, where the
+gap is 0.14 dB at most. The noise budget at tt is 55% source, 13% M3, 9%
+Rf, 8% M5, 3% each for Lg's loss, the follower and Rc, 2% each for the
+gate's rest and RL, 1% for the rest at Y and 0.7% M1.
 
 The planted sense_finger_slip_model is the patch of sense_finger_slip
 (M3 at 28 of 58 fingers, remade in the layout), held to the model's own
 S21 row (model_s21, at least 10 dB). Over the four corners the model's S21
-falls to 8.04 to 9.38 dB (worst at ss_cold), against 8.03 to 9.35 dB on the
-transistors, so the row fails at every corner (faults check of the same run).
+falls to 8.68 to 9.94 dB (worst at ff_cold), against 8.65 to 9.85 dB on the
+transistors, so the row fails at every corner (faults check of ``make
+signoff``).
 
 9. CPU time
 ===========
 
-One whole ``signoff run`` of the three configurations (``make signoff``)
-took 15.0 min of wall time and 111 min of CPU on 8 cores, with the trim
-rows, the model bench and the four planted faults. The P1dB bench
-dominates, with 42 runs of 100 to 140 s each under that load. Magic's
-per-finger netlist took the same bench from 70 s on the schematic to 195 s
-at tt, so the sweep starts at -30 dBm and ends at -6 dBm with a 20 ps step,
-which gave the P1dB of the 10 ps sweep within 0.01 dB. The model bench
-takes about 5 s a corner, and the analog configuration 11 s and the
-schematic one 2 s.
+One whole ``make signoff`` (``signoff run`` of the three configurations)
+took 20.7 min of wall time and 146 min of CPU on 8 cores, with the trim
+rows, the model bench and the four planted faults of lna.toml. The P1dB
+bench dominated, with 42 runs of 100 to 270 s each under that load (118 min
+of the CPU). Its sweep then went from -30 to -6 dBm in 25 steps of 40 ns.
+It now takes the small-signal gain in the first step at -30 dBm, jumps to
+-22 dBm, 3.6 dB below the lowest P1dB, and goes on in 1 dB steps to -6 dBm,
+18 steps in all. At the four corners the P1dB of the shorter sweep lies
+within 0.006 dB of the longer one's (``signoff sim signoff/lna.toml p1db``),
+and a run takes about 28% less time. A 25 ps time step in place of 20 ps
+saved only 10% and moved P1dB by 0.02 dB, so the step stays.
 
 10. Design failures
 ===================
@@ -781,7 +854,15 @@ Each failure met while building the design is listed with its cause and fix.
 11. Open points
 ===============
 
-Every open point is on the pending list, which CI prints: M3's gm/Id and
-M1C's margin at fast and hot crossings (worse at trim code 11), the rule
-rows that signoff cannot take, and the difference between the merged and
-the per-finger extraction.
+Every open point is on the pending list, which CI prints. The least S21
+from 0.3 to 2.2 GHz is 9.62 dB at ss_hot, below the stretch row's 10 dB and
+the 10.5 dB target at every corner, crossing and mismatch sample, and the
+-3 dB bandwidth at ss_hot is 2.16 GHz against the stretch row's 2.5 GHz.
+Five attempts are recorded (runs/attempts/s21_band-1.md to -5.md). The
+band at ss_hot is set by gm over the capacitance of the devices, their
+finger rows and the wiring, which costs 1.8 dB there against the
+schematic. S21 at 1 GHz is 11.01 dB at ss, bcs, -40 C, 1.08 V and 10.72 dB
+in the worst of 10 samples there, against the 11 dB target. M3's gm/Id and
+M1C's margin miss at fast and hot crossings (worse at trim code 11). The
+rule rows lu_b and wide_space stand open because signoff cannot take their
+figures. The bias generator is not drawn yet.

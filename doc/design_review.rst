@@ -381,7 +381,7 @@ start-up bench and the noise bench's per-device listing.
        device carries the capacitance of its one-finger copies. Every figure,
        table and plot was made again on that netlist. M5 was shortened and
        Lg raised to 3.0 nH, which won back 0.7 dB of the band at ss_hot. The
-       band still misses 10 dB at ss_hot after four recorded attempts.
+       band still misses 10 dB at ss_hot (9.62 dB) after five recorded attempts.
      - merge_cgg and merge_cgd rows (device_cap bench) and the planted fault
        lost_fringe; tests of the merge script; core_s21 against s21 at every
        corner; design notes, sections 3 and 11; s21_band on the pending list

@@ -23,8 +23,8 @@ XRL6 RL5 Z VSS rsil w=2u l=10u
 * Bleed device, AC-coupled from G. It carries 1.5 mA so that RL can be
 * larger, and its gm adds to gm3 in phase, so its noise is no longer waste.
 * Its Cgd sits between GP and Z, which swing in antiphase, so it loads G
-* about eight times over. The shortest channel keeps the current with a
-* third less width, which lifts the band edge by 0.6 dB.
+* about nine times over. The shortest channel keeps its current at tt with
+* a third less width, which lifts the top of the band by about 0.7 dB.
 XM5 Z GP VDD VDD sg13_lv_pmos w=110u l=0.13u ng=10
 XCP G GP cap_cmim w=60u l=60u
 * ten bias units, 3.7 kOhm from the filtered VBP

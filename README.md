@@ -91,44 +91,53 @@ of each figure.
 
 | Row | Figure | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
-| s21 | S21 at 1 GHz | at least 10 dB | 12.64 dB | ss_cold | met |
-| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.21 dB | ss_cold | met (own row) |
-| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -9.67 dB | ff_cold | met |
-| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.33 dB | ff_cold | met (own row) |
-| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.6 | ff_cold | met |
+| s21 | S21 at 1 GHz | at least 10 dB | 12.09 dB | ff_cold | met |
+| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 11.79 dB | ss_cold | met (own row) |
+| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -10.63 dB | ff_cold | met |
+| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -10.24 dB | ff_cold | met (own row) |
+| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.7 | ff_cold | met |
 | stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.989 | ff_cold | met |
-| nf | NF at 1 GHz | at most 5 dB | 2.90 dB | ss_hot | met |
-| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.54 dB | tt | met |
-| noise_share | M1's share of the output noise | at most 25% | 0.40% | tt | met |
-| p1db | input P1dB at 1 GHz | at least -22 dBm | -17.92 dBm | ss_hot | met |
-| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.37 dBm | ss_hot | met (own row) |
-| power | supply power | at most 20 mW | 17.68 mW | tt | met |
-| function_typ | tone gain from a cold start | at least 10 dB | 13.65 dB | tt | met |
-| function | tone gain from a cold start | at least 10 dB | 12.60 dB | ss_cold | met |
+| nf | NF at 1 GHz | at most 5 dB | 3.02 dB | ss_hot | met |
+| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.64 dB | tt | met |
+| noise_share | M1's share of the output noise | at most 25% | 0.43% | tt | met |
+| p1db | input P1dB at 1 GHz | at least -22 dBm | -16.96 dBm | ss_hot | met |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -17.48 dBm | ss_hot | met (own row) |
+| power | supply power | at most 20 mW | 17.67 mW | tt | met |
+| function_typ | tone gain from a cold start | at least 10 dB | 12.98 dB | tt | met |
+| function | tone gain from a cold start | at least 10 dB | 12.08 dB | ff_cold | met |
 | startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.65 us | ss_cold | met |
-| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 2.02 us | ss_cold | met (own row) |
+| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 2.03 us | ss_cold | met (own row) |
 | startup_leak | start-up current at the end | at most 1% | 0.0018% | ss_hot | met (own row) |
-| model_agreement | model NF against the transistors | at most 0.5 dB | 0.008 dB | ss_cold | met |
-| model_s21 | the model's S21 at 1 GHz | at least 10 dB | 12.68 dB | ss_cold | met (own row) |
+| model_agreement | model NF against the transistors | at most 0.5 dB | 0.014 dB | ss_cold | met |
+| model_s21 | the model's S21 at 1 GHz | at least 10 dB | 12.17 dB | ff_cold | met (own row) |
 | rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
-| startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.71 us | ss_cold, 00 | met (own row) |
-| s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 12.31 dB | ss_cold, 00 | met (own row) |
-| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -9.24 dB | ff_cold, 11 | met (own row) |
-| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 2.99 dB | ss_hot, 00 | met (own row) |
-| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -18.04 dBm | ss_hot, 00 | met (own row) |
+| merge_cgg | merged M1's Cgg against its 40 fingers | at most 3% | 0.07% | tt | met (own row) |
+| merge_cgd | merged M1's Cgd against its 40 fingers | at most 3% | 0.08% | tt | met (own row) |
+| startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.72 us | ss_cold, 00 | met (own row) |
+| s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 11.79 dB | ss_cold, 00 | met (own row) |
+| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -10.16 dB | ff_cold, 11 | met (own row) |
+| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 3.12 dB | ss_hot, 00 | met (own row) |
+| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.01 dBm | ss_hot, 00 | met (own row) |
 | power_trim | supply power at every trim code | at most 20 mW | 19.36 mW | tt, 11 | met (own row) |
-| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.13 dB | ss_cold | met |
+| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.09 dB | ff_cold | met |
 | m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.90 1/V | ff_cold | met (own row) |
 | m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.037 V | ss_cold | met (own row) |
 | lu_b, wide_space | layout rule counts | 0 | 0 and 0 | drawn core | met by `make rules`; open in signoff as a tool item |
-| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.45 dB | tt | met |
-| s21_band | least S21, 0.3 to 2.2 GHz (stretch) | at least 10 dB | 11.42 dB | ss_hot | met (own row) |
-| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.53 GHz | ss_hot | met |
+| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.55 dB | tt | met |
+| s21_band | least S21, 0.3 to 2.2 GHz (stretch) | at least 10 dB | 9.62 dB | ss_hot | missed (own row, pending) |
+| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.16 GHz | ss_hot | missed (pending) |
+
+The two stretch rows that miss were met on the netlist signed before, which
+left out part of every device's gate capacitance. The merged netlist now
+keeps every finger's capacitance and reads within 0.01 dB of Magic's
+per-finger netlist at every corner (design notes, section 3). The least
+S21 in the band is 11.34, 10.68 and 11.38 dB at tt, ss_cold and ff_cold.
 
 The planted faults are caught: startup_slip by the startup row,
-sense_finger_slip by the s21 row (8.03 dB at ss_cold) and
-sense_finger_slip_model by the model's S21 row (8.04 dB at ss_cold) in
-lna.toml, and layout_open by LVS in lna_core.toml.
+sense_finger_slip by the s21 row (8.65 dB at ff_cold) and
+sense_finger_slip_model by the model's S21 row (8.68 dB at ff_cold),
+lost_fringe by merge_cgd (40.6%) in lna.toml, and layout_open by LVS in
+lna_core.toml.
 
 DRC of the drawn core finds no error and LVS matches it (lna_core.toml).
 The design notes give every figure at every corner and crossing, the
@@ -166,10 +175,10 @@ this machine, which also runs Magic and netgen for extraction and LVS.
 | `make` | installs the Python packages, draws and extracts the core, runs every bench at tt and prints the table of results |
 | `make test` | draws and extracts the core, runs the rule script on it, the tests of the project's scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make gds` | draws the core into build/gds/lna_core.gds |
-| `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into build/extracted/lna_core.merged.spice |
+| `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into build/extracted/lna_core.merged.spice, and merges M1's one-finger netlist for the device_cap bench |
 | `make rules` | counts LU.b and wide-metal spacing violations on the drawn core |
 | `make crossings` | runs sp and startup on the extracted core and op on the schematic at the 16 crossings of the ranges |
-| `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 1.7 to 3.0 nH, each in a copy under build/ |
+| `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 2.3 to 3.4 nH, each in a copy under build/ |
 | `make touchstone` | runs the sp bench at the four corners and writes one S2P file a corner into build/touchstone/ |
 | `make plots` | runs sp and noise at the four corners and p1db and startup at tt into build/datasheet/, then draws the datasheet's curves and the layout plot into doc/ |
 | `make datasheet` | writes the datasheet's tables (doc/datasheet_*.rst) from the last `make signoff` |
@@ -185,7 +194,8 @@ device probes on the schematic. The last line of each run is its verdict,
 and only SIGNOFF PASS is signed off. lna.toml and lna_schematic.toml end
 at SIGNOFF PASS. lna_core.toml ends at SIGNOFF OPEN, because its two layout
 rule rows are on the pending list, signoff/pending, with a 'tool:' reason.
-CI prints that list, which also holds the plan's figures still missed at
+CI prints that list, which also holds the bias generator not drawn yet, the
+two stretch rows missed at ss_hot and the plan's figures still missed at
 some crossings, each with its figure, reason and records of attempts.
 
 ## 6. Files
