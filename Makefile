@@ -59,7 +59,9 @@ gds: build/gds/lna_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py -rd out=$@
+	# The kit's PCell library writes a fixed file under /tmp, so copies that
+	# draw at once (the fault builds) take turns.
+	KLAYOUT_PATH=$(KLAYOUT_PATH) flock /tmp/sg13g2_pcell.lock klayout -zz -r layout/lna_core.py -rd out=$@
 
 # Magic's netlist with parallel fingers merged, which the benches simulate,
 # and the merged copy of M1 that device_cap compares with its fingers
