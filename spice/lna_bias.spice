@@ -28,10 +28,13 @@ XMP8 VC VSS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
 * TRIM1 shorts XRT1 and XRT2, so each code has a length of its own. The
 * reference goes about as R^-1.2 here, not R^-2, so the lengths were fitted
 * in simulation at tt with the switches' on-resistance included.
-XRB  NS T1 VSS rsil w=2u l=239.33u
-XRT1 T1 T2 VSS rsil w=2u l=23.55u
-XRT2 T2 T3 VSS rsil w=2u l=9.17u
-XRT3 T3 VSS VSS rsil w=2u l=7.57u
+* Code 00 sits 7% below the default and codes 10 and 11 only 1% and 2.3%
+* above it, because the top code is held by the supply power at tt and by
+* the drop across RL at the hot, low-supply crossings.
+XRB  NS T1 VSS rsil w=2u l=241.2u
+XRT1 T1 T2 VSS rsil w=2u l=5.7u
+XRT2 T2 T3 VSS rsil w=2u l=10.9u
+XRT3 T3 VSS VSS rsil w=2u l=3.57u
 
 * trim switches
 * 200 um each, about 2.9 ohm on at tt and 3.9 ohm at ss_hot against the
