@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := sp noise p1db startup function power rsil_noise model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone plots datasheet clean
+.PHONY: all setup results table test pytest signoff lg_sweep sensitivity gds extracted rules crossings touchstone plots datasheet clean
 
 all: results
 
@@ -51,6 +51,24 @@ lg_sweep:
 	    for corner in tt ss_hot ff_cold; do \
 	        (cd $$dir && signoff sim signoff/lna.toml sp --corner $$corner --samples 0 | head -n 1 | sed "s/^/Lg $$lg: /"); \
 	    done; \
+	done
+
+# least S21 in the band at ss_hot with 30 fF taken off one net of the core
+# at a time, each in a copy under build/; 'none' is the design as it stands
+SENSE_NETS := none G GS GP Y Y1 YC SC Z FG OUT
+sensitivity: setup extracted
+	@set -e; for net in $(SENSE_NETS); do \
+	    dir=build/sensitivity/$$net; rm -rf $$dir; mkdir -p $$dir/build; \
+	    git ls-files | tar cf - -T - | tar xf - -C $$dir; \
+	    cp -r build/gds build/extracted $$dir/build/; \
+	    if [ $$net != none ]; then \
+	        sed -i "/^XCORE /a CSENS $$net VSS -30f" $$dir/spice/lna.spice; \
+	        grep -q "^CSENS $$net VSS" $$dir/spice/lna.spice; \
+	    fi; \
+	    band=$$(cd $$dir && signoff sim signoff/lna.toml sp --corner ss_hot --samples 0 --out build/run \
+	        | grep -o '^sp ss_hot:.*s21_band_db=[-0-9.]*' | grep -o '[-0-9.]*$$'); \
+	    [ -n "$$band" ] || { echo "sensitivity: no band figure with $$net" >&2; exit 1; }; \
+	    echo "$$net: least S21 in the band $$band dB"; \
 	done
 
 # drawn core from the kit's PCells

@@ -176,7 +176,15 @@ def measure(argv):
         raise ValueError("--width must be positive")
 
     cuts = cut_nets(args.cut)
-    return figures(args.rundir, args.gate, args.drain, cuts, args.source_resistor, args.width, celsius)
+    result = figures(args.rundir, args.gate, args.drain, cuts, args.source_resistor, args.width, celsius)
+
+    # post.nf_sweep imports this module, so its reader is taken here.
+    from post.nf_sweep import curve
+    from post.sparams import worst_in_band
+
+    freq, nf_db = curve(args.rundir, args.source_resistor, celsius)
+    result["nf_band_db"] = worst_in_band(freq, nf_db, max)
+    return result
 
 
 def main(argv=None):

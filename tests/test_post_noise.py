@@ -53,6 +53,23 @@ def test_reference_temperature(rundir, run_post):
     assert figures["cancel_db"] == pytest.approx(20 * math.log10(2), abs=0.005)
 
 
+def test_worst_in_band_from_the_sweep(rundir, run_post):
+    # The stored sweep has F = 1 + f / 1 GHz at 290 K, so the band's worst is
+    # at its top, 2.2 GHz.
+    status, figures, _ = run_noise(run_post, rundir)
+    assert status == 0
+    assert figures["nf_band_db"] == pytest.approx(10 * math.log10(3.2), abs=0.005)
+
+
+def test_sweep_short_of_the_band(rundir, run_post):
+    sweep = rundir / "noise_sweep.txt"
+    lines = sweep.read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 2e9]
+    sweep.write_text("\n".join(kept) + "\n")
+    status, _, reason = run_noise(run_post, rundir)
+    assert status == 1 and "span" in reason
+
+
 @pytest.mark.parametrize("scale, expected_db", [(1.5, 9.5424), (0.25, -6.0206), (5.0, 20.0)])
 def test_cancellation_depth(rundir, run_post, scale, expected_db):
     # M1's fingers in the cut run scaled by one factor: the depth is 20 log10(2 scale).
@@ -222,7 +239,7 @@ def test_cut_required(rundir, run_cli):
     assert run_cli("noise", rundir, *args, "--width", WIDTH, "--temp", 27)[0] != 0
 
 
-@pytest.mark.parametrize("name", ["listing.txt", "noise.txt", "noise_cut.txt"])
+@pytest.mark.parametrize("name", ["listing.txt", "noise.txt", "noise_cut.txt", "noise_sweep.txt"])
 def test_missing_file(rundir, run_post, name):
     (rundir / name).unlink()
     status, _, reason = run_noise(run_post, rundir)
@@ -231,4 +248,4 @@ def test_missing_file(rundir, run_post, name):
 
 def test_command_line(rundir, run_cli):
     status, figures, _ = run_cli("noise", rundir, *ARGS, "--width", WIDTH, "--temp", 16.85)
-    assert status == 0 and list(figures) == ["nf_db", "m1_share_pct", "cancel_db"]
+    assert status == 0 and list(figures) == ["nf_db", "m1_share_pct", "cancel_db", "nf_band_db"]
