@@ -105,13 +105,13 @@ rules: build/gds/lna_core.gds
 	@grep -qx 'lu_b_violations = 0' build/rules.txt && grep -qx 'wide_space_violations = 0' build/rules.txt \
 	    || { echo "rules: the drawn core breaks LU.b or the wide-metal spacing" >&2; exit 1; }
 
-# sp and startup on the extracted core, and op on the schematic, at every
-# crossing of the ranges, outside CI
+# sp and startup on the extracted core, and op on the schematic at the
+# default and end trim codes, at every crossing of the ranges, outside CI
 CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)
 crossings: extracted
 	@status=0; \
 	signoff sim sweeps/crossings.toml sp startup --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna || status=1; \
-	signoff sim sweeps/crossings_schematic.toml op --corner $(CROSSINGS) -j 4 --out build/crossings/op || status=1; \
+	signoff sim sweeps/crossings_schematic.toml op --corner $(CROSSINGS) --at code=0,1,3 -j 4 --out build/crossings/op || status=1; \
 	$(PYTHON) -m post.results sweeps/crossings.toml=build/crossings/lna/spec/table.md \
 	    sweeps/crossings_schematic.toml=build/crossings/op/spec/table.md; \
 	exit $$status
