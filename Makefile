@@ -78,14 +78,19 @@ build/device_cap/m1_merged.spice: benches/device_cap_fingers.spice layout/merge_
 	sed -e 's/^\.subckt m1_fingers /.subckt m1_merged /' -e 's/^\.ends m1_fingers$$/.ends m1_merged/' \
 	    build/device_cap/m1_fingers.merged.spice > $@
 
-# The project's own LU.b and wide-metal counts on the drawn core. signoff
-# takes no figure from a command that reads no netlist, so this stands in
-# for the rows lu_b and wide_space of lna_core.toml.
+# The project's own LU.b, wide-metal and isolated-well counts on the drawn
+# core. signoff takes no figure from a command that reads no netlist, so
+# this stands in for the rows lu_b and wide_space of lna_core.toml. LVS
+# passes with M6's n-well ring floating or on OUT, so only this count
+# catches either.
+RULES := lu_b wide_space isolation_ring isolation_well
 rules: build/gds/lna_core.gds
 	$(PYTHON) layout/rules.py $< --top lna_core > build/rules.txt
 	@cat build/rules.txt
-	@grep -qx 'lu_b_violations = 0' build/rules.txt && grep -qx 'wide_space_violations = 0' build/rules.txt \
-	    || { echo "rules: the drawn core breaks LU.b or the wide-metal spacing" >&2; exit 1; }
+	@for rule in $(RULES); do \
+	    grep -qx "$${rule}_violations = 0" build/rules.txt \
+	        || { echo "rules: $${rule}_violations is not 0 on the drawn core" >&2; exit 1; }; \
+	done
 
 # sp and startup on the extracted core, and op on the schematic, at every
 # crossing of the ranges, outside CI

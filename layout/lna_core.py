@@ -22,8 +22,15 @@ MOS = [
     ("M4",  "nmos", 203, 0.13, 58, 40.00, 18.50, False, "left",  False),
     ("M5",  "pmos", 110, 0.13, 10, 82.60, VDD_AT, True, "right", False),
     ("M7",  "nmos", 270, 0.13, 54, 95.00,  5.00, False, "right", False),
-    ("M6",  "nmos", 340, 0.13, 40, 98.00, 13.30, False, "right", False),
+    ("M6",  "nmos", 272, 0.13, 32, 98.00, 15.60, False, "right", False),
 ]
+
+# M6 in the kit's isolbox: l along x and w along y (outer size, um, as in
+# lna.spice), and the p-well's lower left corner from the row's origin
+ISOLATED = "M6"
+ISOLBOX  = (22.7, 16.0)
+BOX_AT   = (-1.2, -3.25)
+RING     = 1.05                         # the PCell's n-well ring width
 
 # Matched rsil array: segments left to right with their unit count and the
 # end (bottom or top) of their first terminal.
@@ -226,6 +233,24 @@ for name, kind, w, l, ng, x, y, mirror, pad, dummies in MOS:
     trans = place(row, x, y, mirror)
     rows[name] = {key: boxed(trans * pya.DBox(*box)) for key, box in boxes.items()}
     name_tag(name, *middle(rows[name]["source"]))
+
+
+# -- Isolated p-well ----------------------------------------------------------
+# The p-well is tapped under the source strap, so the body follows OUT. The
+# ring is tapped under the drain strap, which carries VDD to the rail.
+
+origin = {entry[0]: entry[5:7] for entry in MOS}
+well_x = origin[ISOLATED][0] + BOX_AT[0]
+well_y = origin[ISOLATED][1] + BOX_AT[1]
+well_top = well_y + ISOLBOX[1] - 2 * RING
+place(pcell("isolbox", l=um(ISOLBOX[0]), w=um(ISOLBOX[1]), cont_ring="O"), well_x, well_y)
+
+source, drain = rows[ISOLATED]["source"], rows[ISOLATED]["drain"]
+place(pcell("ptap1", w=um(source[2] - source[0]), l="0.78u"), source[0], source[1] - 1.2)
+rect("Metal1", source[0] - 0.3, source[1] - 1.2, source[2] + 0.3, source[1] + 0.1)
+
+stack(drain[0], well_top + 0.3, drain[2], well_top + 0.75, 0, 1)
+ring_label = (well_x - 0.54, (well_y + well_top) / 2)
 
 
 # -- Rails and ties -----------------------------------------------------------
@@ -457,6 +482,7 @@ PORTS = [
     ("G",    "Metal3", (middle(m1["pad"])[0], 30.0)),
     ("OUT",  "Metal2", (middle(m6["source"])[0], m7["drain"][3] + 0.45)),
     ("VDD",  "Metal1", (50.0, sum(VDD_RAIL) / 2)),
+    ("VDD",  "Metal1", ring_label),
     ("VSS",  "Metal1", (50.0, 2.0)),
     ("VBP",  "Metal4", (60.0, sum(VBP_BUS) / 2)),
     ("VBN",  "Metal1", middle(m7["pad"])),

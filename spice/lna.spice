@@ -14,6 +14,11 @@ XLG X G lna_lg lg=3.0n
 XCORE G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 GP lna_core
 XBIAS VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 lna_bias
 
+* isolated p-well of M6, with the drawn box's size
+* Magic writes almost no well junction, so it is simulated here from the
+* kit's model: the p-well on OUT, the n-well ring on VDD, the substrate VSS.
+XISO OUT VDD VSS isolbox l=22.7u w=16u
+
 * output coupling
 * three 75 um units, about 25 pF
 XCOUT1 OUT RFOUT cap_cmim w=75u l=75u

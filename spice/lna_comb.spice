@@ -56,9 +56,12 @@ XRG11 RG10 RG11 VSS rsil w=0.5u l=25u
 XRG12 RG11 RG12 VSS rsil w=0.5u l=25u
 XRG13 RG12 RG13 VSS rsil w=0.5u l=25u
 XRG14 RG13 FG VSS rsil w=0.5u l=25u
-* 340 um, follower gain near 0.65 into 50 ohm at tt. Its gate capacitance
-* loads FG, which with Z sets the -3 dB point, so M6 is no wider.
-XM6 VDD FG OUT VSS sg13_lv_nmos w=340u l=0.13u ng=40
+* Body on OUT, drawn in an isolated p-well (the kit's isolbox), so that no
+* body effect takes gain. Without gmb it needs less width for the same gain,
+* and its gate capacitance loads FG, which with Z sets the band edge, so it
+* is 272 um. The box's junction is simulated in lna.spice, since the
+* extraction and LVS take no isolbox device.
+XM6 VDD FG OUT OUT sg13_lv_nmos w=272u l=0.13u ng=32
 * sinks about 6 mA, keeps 0.1 V above its Vdsat at OUT
 XM7 OUT VBN VSS VSS sg13_lv_nmos w=270u l=0.13u ng=54
 

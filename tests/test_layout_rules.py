@@ -4,6 +4,7 @@
 import json
 import random
 import re
+import struct
 import subprocess
 import sys
 
@@ -16,11 +17,13 @@ SCRIPT   = ROOT / "layout" / "rules.py"
 CASES    = json.loads((ROOT / "tests" / "cases" / "layout" / "cases.json").read_text())["cases"]
 FIGURE   = re.compile(r"([a-z0-9_]+) = (\d+)")
 REQUIRED = ["lu_b_violations", "wide_space_violations"]
+ISOLATION = ["isolation_boxes", "isolation_ring_violations", "isolation_well_violations"]
 DBU      = 0.001            # um
 
 # Kit layer numbers, kept apart from the script so that a wrong number fails.
 LAYERS = {
     "Activ":      (1, 0),
+    "Cont":       (6, 0),
     "nSDBlock":   (7, 21),
     "Metal1":     (8, 0),
     "Metal2":     (10, 0),
@@ -28,12 +31,14 @@ LAYERS = {
     "IND":        (27, 0),
     "Metal3":     (30, 0),
     "NWell":      (31, 0),
+    "nBuLay":     (32, 0),
     "PWellBlock": (46, 21),
     "Metal4":     (50, 0),
     "Metal5":     (67, 0),
     "TopMetal2":  (134, 0),
     "prBoundary": (189, 4),
 }
+TEXTS = {"Metal1": (8, 25)}
 
 
 # -- Layout writer ------------------------------------------------------------
@@ -50,6 +55,10 @@ def write_case(path, case):
     layout.dbu = DBU
     top = layout.create_cell("top")
     add_boxes(layout, top, case["shapes"])
+    for name, labels in case.get("labels", {}).items():
+        index = layout.layer(*TEXTS[name])
+        for text, x, y in labels:
+            top.shapes(index).insert(kdb.DText(text, x, y))
 
     for name, shapes in case.get("cells", {}).items():
         add_boxes(layout, layout.create_cell(name), shapes)
@@ -93,6 +102,7 @@ def test_counts(tmp_path, case):
 
     figures = figures_of(stdout)
     assert list(figures)[:2] == REQUIRED
+    assert set(ISOLATION) <= set(figures)
     for name, value in figures.items():
         assert value == case["expect"].get(name, 0), name
 
@@ -102,6 +112,61 @@ def test_per_metal_counts_add_up(tmp_path):
     figures = figures_of(run_rules(write_case(tmp_path / "two.gds", case))[1])
     per_metal = [value for name, value in figures.items() if name.startswith("wide_space_") and name != "wide_space_violations"]
     assert sum(per_metal) == figures["wide_space_violations"]
+
+
+# -- Isolated p-well ----------------------------------------------------------
+
+def isolation_case(name):
+    return next(case for case in CASES if case["name"] == name)
+
+
+@pytest.mark.parametrize("name, ring", [("iso_tied", 0), ("iso_ring_floating", 1), ("iso_ring_on_out", 1)])
+def test_ring_tie(tmp_path, name, ring):
+    status, stdout, stderr = run_rules(write_case(tmp_path / f"{name}.gds", isolation_case(name)))
+    assert status == 0, stderr
+    figures = figures_of(stdout)
+    assert figures["isolation_boxes"] == 1
+    assert figures["isolation_ring_violations"] == ring
+    assert figures["isolation_well_violations"] == 0
+
+
+def test_ring_moved_off_the_rail(tmp_path):
+    case = isolation_case("iso_tied")
+    shapes = dict(case["shapes"], Metal1=[box for box in case["shapes"]["Metal1"] if box != [5, -2, 6, 0.3]])
+    figures = figures_of(run_rules(write_case(tmp_path / "moved.gds", dict(case, shapes=shapes)))[1])
+    assert figures["isolation_ring_violations"] == 1
+
+
+def test_truncated_isolation_case(tmp_path):
+    data = write_case(tmp_path / "whole.gds", isolation_case("iso_tied")).read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(data[:len(data) * 2 // 3])
+    assert_fails(*run_rules(path), "cannot be read")
+
+
+def test_garbled_isolation_case(tmp_path):
+    data = bytearray(write_case(tmp_path / "whole.gds", isolation_case("iso_tied")).read_bytes())
+    data[4:] = random.Random(11).randbytes(len(data) - 4)
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(bytes(data))
+    assert_fails(*run_rules(path), "cannot be read")
+
+
+def test_reader_warning_fails(tmp_path):
+    # An odd-length LIBNAME record reads with a warning and no error.
+    data = write_case(tmp_path / "whole.gds", isolation_case("iso_tied")).read_bytes()
+    records, position = [], 0
+    while position < len(data):
+        length, kind = struct.unpack(">HH", data[position:position + 4])
+        record = data[position:position + length]
+        if kind == 0x0206:
+            name = record[4:].rstrip(b"\0")
+            record = struct.pack(">HH", 4 + len(name), kind) + name
+        records.append(record)
+        position += length
+    path = tmp_path / "odd_record.gds"
+    path.write_bytes(b"".join(records))
+    assert_fails(*run_rules(path), "Odd record length")
 
 
 # -- Cell selection -----------------------------------------------------------
