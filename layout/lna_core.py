@@ -21,7 +21,7 @@ MOS = [
     ("M3",  "nmos", 580, 0.13, 58, 40.00,  5.00, False, "right", True),
     ("M4",  "nmos", 203, 0.13, 58, 40.00, 18.50, False, "left",  False),
     ("M5",  "pmos", 110, 0.13, 10, 82.60, VDD_AT, True, "right", False),
-    ("M7",  "nmos", 270, 0.13, 54, 95.00,  5.00, False, "right", False),
+    ("M7",  "nmos", 260, 0.13, 52, 95.00,  5.00, False, "right", False),
     ("M6",  "nmos", 272, 0.13, 32, 98.00, 15.60, False, "right", False),
 ]
 

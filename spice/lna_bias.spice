@@ -69,7 +69,7 @@ XM4R BS BC NB VSS sg13_lv_nmos w=14.1u l=0.13u ng=3
 XM3R NB BS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=3
 
 * sink gate
-* M7 at 1/54 of its width
+* M7 at 1/52 of its width
 XMP5 BN BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XM7R BN BN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 

@@ -62,7 +62,9 @@ XRG14 RG13 FG VSS rsil w=0.5u l=25u
 * is 272 um. The box's junction is simulated in lna.spice, since the
 * extraction and LVS take no isolbox device.
 XM6 VDD FG OUT OUT sg13_lv_nmos w=272u l=0.13u ng=32
-* sinks about 6 mA, keeps 0.1 V above its Vdsat at OUT
-XM7 OUT VBN VSS VSS sg13_lv_nmos w=270u l=0.13u ng=54
+* Sinks about 5.8 mA. OUT sits 20 to 40 mV higher with M6's body on OUT,
+* so M7 keeps its margin at 260 um, and the 4% less current holds the
+* supply power under 19 mW at tt at the default code.
+XM7 OUT VBN VSS VSS sg13_lv_nmos w=260u l=0.13u ng=52
 
 .ends lna_comb
