@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := sp noise p1db startup function power rsil_noise model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep gds extracted rules crossings touchstone plots datasheet clean
+.PHONY: all setup results table test pytest signoff lg_sweep mismatch_split gds extracted rules crossings touchstone plots datasheet clean
 
 all: results
 
@@ -52,6 +52,12 @@ lg_sweep:
 	        (cd $$dir && signoff sim signoff/lna.toml sp --corner $$corner --samples 0 | head -n 1 | sed "s/^/Lg $$lg: /"); \
 	    done; \
 	done
+
+# S21 spread with each source of mismatch alone, and each device's share,
+# at the slow crossing and ss_hot, each run in a copy under build/
+MISMATCH_AT ?=
+mismatch_split: extracted
+	$(PYTHON) sweeps/mismatch_split.py -j 2 $(foreach entry,$(MISMATCH_AT),--at $(entry))
 
 # drawn core from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
