@@ -218,8 +218,8 @@ def probe_models(path, params_path):
         if not match:
             raise SplitError(f"{path} holds no subcircuit {model}")
         body = match.group(1)
-        body, delvto = re.subn(r"\bdelvto=0\b", "delvto=dvt", body)
-        body, factuo = re.subn(r"\bfactuo=1\b", "factuo=fuo", body)
+        body, delvto = re.subn(r"\bdelvto=0(?=\s|$)", "delvto=dvt", body, flags=re.MULTILINE)
+        body, factuo = re.subn(r"\bfactuo=1(?=\s|$)", "factuo=fuo", body, flags=re.MULTILINE)
         body, include = re.subn(rf"^\.include {KIT_PARAMS}$", f".include {params_path}", body, flags=re.MULTILINE)
         if not delvto or delvto != factuo or include != 1:
             raise SplitError(f"{model} in {path} no longer sets delvto=0, factuo=1 and includes {KIT_PARAMS} once")
