@@ -44,6 +44,8 @@ KIT_PARAMS   = "sg13g2_moslv_parm.lib"
 # Run name, what still draws, and the models set to mm_ok=0 in each netlist
 # group. The kit's rsil draws gauss(1, 1, ...) standard deviations, so an
 # rsil at mm_ok=0 still sits one sigma off its nominal value in every sample.
+# An instance at mm_ok=0 also moves the draws of those after it, so the runs
+# hold different samples and only their spreads compare.
 VARIANTS = {
     "all":     ("MOS, rsil and MIM, as signoff draws", {}),
     "bias":    ("bias MOS, rsil and MIM",              {"core": MOS}),
@@ -400,9 +402,10 @@ def run_split(root, out, groups, variants, at, jobs):
     return results
 
 
-def print_split(results, variants):
+def print_split(results, variants, at):
+    where = "".join(f", {entry}" for entry in at)
     for corner, samples in CORNERS.items():
-        print(f"\nS21 in {samples} mismatch samples at {corner} (dB)\n")
+        print(f"\nS21 in {samples} mismatch samples at {corner}{where} (dB)\n")
         print(f"{'Run':<9}{'Draws':<38}{'Figure':<13}{'Nominal':>9}{'Least':>9}{'Mean':>9}{'Sigma':>8}{'Spread':>8}")
         for variant in variants:
             if (variant, corner) not in results:
@@ -498,7 +501,7 @@ def run_sensitivity(root, out, groups, at, jobs):
     return corner, devices, plan, figures
 
 
-def print_sensitivity(corner, devices, plan, figures, split):
+def print_sensitivity(corner, devices, plan, figures, split, at):
     reference = figures[0]
     shifts = {}
     for (device, kind, _, sigma), result in zip(plan, figures):
@@ -509,7 +512,8 @@ def print_sensitivity(corner, devices, plan, figures, split):
         if kind == "same" and any(abs(value) > EQUAL_DB for value in shifts[(device["name"], kind)][0].values()):
             raise SplitError(f"the probe model on {device['label']} with no change does not reproduce the reference")
 
-    print(f"\nS21 at 1 GHz for one sigma of each draw, one instance at a time, at {corner}")
+    where = "".join(f", {entry}" for entry in at)
+    print(f"\nS21 at 1 GHz for one sigma of each draw, one instance at a time, at {corner}{where}")
     print(f"(reference {reference['s21_db']:.4f} dB, least in band {reference['s21_band_db']:.4f} dB)\n")
     print(f"{'Device':<8}{'Instance':<10}{'w (um)':>8}{'l (um)':>8}{'S21, l+2nm':>12}{'sVT (mV)':>10}"
           f"{'S21, +sVT':>11}{'suo (%)':>9}{'S21, +suo':>11}{'RSS':>8}{'RSS band':>10}")
@@ -568,10 +572,10 @@ def main(argv=None):
     try:
         groups = netlist_groups(root)
         split = run_split(root, out, groups, variants, args.at, args.jobs)
-        print_split(split, variants)
+        print_split(split, variants, args.at)
         failures += check_equal(split)
         if not args.no_sensitivity:
-            print_sensitivity(*run_sensitivity(root, out, groups, args.at, args.jobs), split)
+            print_sensitivity(*run_sensitivity(root, out, groups, args.at, args.jobs), split, args.at)
     except (OSError, SplitError, KeyError, ValueError, subprocess.SubprocessError, tomllib.TOMLDecodeError) as error:
         failures.append(" ".join(str(error).split()))
     for failure in failures:
