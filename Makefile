@@ -6,7 +6,7 @@ CORNER  ?= tt
 BENCHES := sp noise p1db startup function power rsil_noise model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup results table test pytest signoff lg_sweep sensitivity gds extracted rules crossings touchstone plots datasheet clean
+.PHONY: all setup results table test pytest signoff lg_sweep sensitivity mismatch_split gds extracted rules crossings touchstone plots datasheet clean
 
 all: results
 
@@ -70,6 +70,12 @@ sensitivity: setup extracted
 	    [ -n "$$band" ] || { echo "sensitivity: no band figure with $$net" >&2; exit 1; }; \
 	    echo "$$net: least S21 in the band $$band dB"; \
 	done
+
+# S21 spread with each source of mismatch alone, and each device's share,
+# at the slow crossing and ss_hot, each run in a copy under build/
+MISMATCH_AT ?=
+mismatch_split: extracted
+	$(PYTHON) sweeps/mismatch_split.py -j 2 $(foreach entry,$(MISMATCH_AT),--at $(entry))
 
 # drawn core from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
