@@ -12,6 +12,7 @@ OUT_PATH = globals().get("out", "build/gds/lna_core.gds")
 # The gate pad is the strap's end that the gate net reaches.
 
 VDD_AT = 35.5                           # source line of the PMOS rows
+SHORT_DRAIN = ("M4", "M5")              # rows with their drain on Z
 
 # name   pcell   w     l     ng   x      y       mirror  pad      dummies
 MOS = [
@@ -19,7 +20,7 @@ MOS = [
     ("M1C", "nmos", 300, 0.13, 40,  6.00, 13.50, False, "right", False),
     ("M2",  "pmos", 506, 0.20, 46,  4.00, VDD_AT, True, "right", False),
     ("M3",  "nmos", 580, 0.13, 58, 40.00,  5.00, False, "right", True),
-    ("M4",  "nmos", 203, 0.13, 58, 40.00, 18.50, False, "left",  False),
+    ("M4",  "nmos", 160, 0.13, 16, 40.00, 18.50, False, "left",  False),
     ("M5",  "pmos", 110, 0.13, 10, 82.60, VDD_AT, True, "right", False),
     ("M7",  "nmos", 270, 0.13, 54, 95.00,  5.00, False, "right", False),
     ("M6",  "nmos", 340, 0.13, 40, 98.00, 13.30, False, "right", False),
@@ -197,13 +198,18 @@ def mos_row(name, kind, w, l, ng, pad, dummies):
     # drain and source straps on Metal2, a column of vias on each finger
     # 0.6 um between the straps, which M2.f asks of wide lines
     half = snap(height / 2)
-    for group, y0, y1 in ((drains, half + 0.40, height - 0.15), (sources, 0.15, half - 0.40)):
+    drain_top = height - 0.15
+    if name in SHORT_DRAIN:
+        # Three vias a finger, in mid-row, because the capacitance of Z
+        # sets the gain at the band edge.
+        drain_top = half + 1.55
+    for group, y0, y1 in ((drains, half + 0.40, drain_top), (sources, 0.15, half - 0.40)):
         for column in group:
             rect("Metal1", column - 0.025, y0 - 0.05, column + 0.185, y1 + 0.05, row)
             cuts("Via1", 0.19, 0.29, column - 0.015, y0, column + 0.175, y1, row)
     # The drain strap stops below the gate strap, which it would otherwise
     # cover along the whole row and load with drain capacitance.
-    drain = (left, half + 0.30, right, height - 0.05)
+    drain = (left, half + 0.30, right, drain_top + 0.10)
     source = (left, -1.20, right, half - 0.30)
     rect("Metal2", *drain, row)
     rect("Metal2", *source, row)
@@ -405,8 +411,8 @@ rect("Metal1", rc_z[0], rc_z[1], rl_z[2], rl_z[3])
 drop((rc_z[2] - 0.54, rc_z[1], rc_z[2] + 0.54, rc_z[3]), Z_BUS, 4)
 for drain in (m4["drain"], m5["drain"]):
     x = middle(drain)[0] - 0.4
-    stack(x, drain[1] + 0.3, x + 0.8, drain[3] - 0.3, 1, 2)
-    rect("Metal3", x, drain[1] + 0.3, x + 0.8, Z_BUS[1])
+    stack(x, drain[1], x + 0.8, drain[3], 1, 2)
+    rect("Metal3", x, drain[1], x + 0.8, Z_BUS[1])
     stack(x, Z_BUS[0], x + 0.8, Z_BUS[1], 2, 4)
 rect("Metal5", rc_z[2] - 0.54, Z_BUS[0], cf[0] - 2.4, Z_BUS[1])
 stack(cf[0] - 4.8, Z_BUS[0], cf[0] - 2.4, Z_BUS[1] + 1.4, 4, 5)

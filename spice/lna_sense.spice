@@ -26,7 +26,9 @@ XRB10 RB9 VBS VSS rsil w=0.5u l=25u
 XM3 SC GS VSS VSS sg13_lv_nmos w=580u l=0.13u ng=58
 
 * cascode
-* narrow to keep the capacitance at Z low, same finger count as M3
-XM4 Z VCAS SC VSS sg13_lv_nmos w=203u l=0.13u ng=58
+* Fingers of 10 um, the widest the models cover, have a threshold about 25 mV
+* below that of 3.5 um fingers, so 160 um holds SC where 203 um in 3.5 um
+* fingers would, with about 30 fF less junction, overlap and fringe on Z.
+XM4 Z VCAS SC VSS sg13_lv_nmos w=160u l=0.13u ng=16
 
 .ends lna_sense
