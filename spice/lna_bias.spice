@@ -53,9 +53,10 @@ XMS1 BP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cascode gate
 * M4 replica at its core density over about 6.6 kOhm, sets M3's Vds near 0.3 V
-* Sized for M4 at 273 um. M4 is now 203 um and runs denser, which leaves M3's
-* Vds about 20 mV lower. Raising VCAS back would push M1C further into triode
-* at the fast, hot crossings, so the replica stays.
+* Sized for M4 at 273 um in 3.5 um fingers. M4 is now 160 um in 10 um
+* fingers, whose lower threshold leaves M3's Vds about 15 mV under the
+* replica's aim. Raising VCAS back would push M1C further into triode at the
+* fast, hot crossings, so the replica stays.
 XMP3 BC BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
 XM4C BC BC NC VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
 XRCAS NC VSS VSS rsil w=1u l=950u
