@@ -149,9 +149,14 @@ plots: setup extracted
 	$(PYTHON) doc/plot_datasheet.py build/datasheet
 	$(PYTHON) layout/plot_layout.py
 
-# the datasheet's tables, from the last `make signoff` (build/signoff)
-datasheet:
-	$(PYTHON) doc/datasheet_tables.py --runs build/signoff --out doc
+# the datasheet's tables, from the last `make signoff` (build/signoff) and a
+# run of the power bench at every corner and code
+# The power rows hold at tt alone, so signoff sim exits non-zero for the other
+# corners; the table script fails on any run that printed no power.
+datasheet: setup extracted
+	-signoff sim signoff/lna.toml power --corner $(CORNER_LIST) --at code=0,1,2,3 --samples 0 -j 4 \
+	    --out build/datasheet/power
+	$(PYTHON) doc/datasheet_tables.py --runs build/signoff --power build/datasheet/power/spec --out doc
 
 clean:
 	rm -rf build

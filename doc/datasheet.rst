@@ -12,12 +12,15 @@ koupled-cancel-lna: wideband noise-canceling LNA
 
 koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
 SG13G2, for the front end of a multi-standard receiver. It gives about
-13.0 dB of power gain and a noise figure of 2.55 dB at 1 GHz from a 1.2 V
-supply at 17.7 mW, with a 50 ohm input and output (typical figures of
-section 4, extracted core). It is built from sg13_lv MOS devices, rsil
-resistors and cap_cmim capacitors. The gate inductor Lg (3.0 nH, Q of 8 at
-1 GHz) is a lumped model outside the drawn core, so an inductor of that
-value and Q must be provided between the input coupling and the core.
+14.0 dB of power gain and a noise figure of 2.49 dB at 1 GHz from a 1.2 V
+supply at 18.8 mW, and at least 11.1 dB of gain over the band at every
+corner (typical figures of section 4, extracted core). The input is matched
+to 50 ohm. The output is a source follower that drives a 50 ohm load from
+about 15 ohm (10 to 22 ohm over the corners), so it is not matched to it
+(section 5). The IP is built from sg13_lv MOS devices, rsil resistors and
+cap_cmim capacitors. The gate inductor Lg (3.0 nH, Q of 8 at 1 GHz) is a
+lumped model outside the drawn core, so an inductor of that value and Q
+must be provided between the input coupling and the core.
 
 The matching stage is a common-source device M1 under its cascode M1C with
 the feedback resistor Rf from its drain Y to its gate G. It sets the 50 ohm
@@ -27,7 +30,9 @@ in antiphase. A cascode stage (M3 under M4) and the bleed device M5 sense
 v(G), and the branch Cc and Rc carries v(Y) into the summing node Z, so M1's
 noise cancels at Z while the signal adds (Bruccoleri, Klumperink and Nauta,
 "Wide-band CMOS low-noise amplifier exploiting thermal noise canceling",
-Section II). A source follower M6 drives the 50 ohm load. A beta multiplier
+Section II). A source follower M6 drives the 50 ohm load. It sits in an
+isolated p-well with its body on its source, so body effect takes none of
+its gain. A beta multiplier
 with its own start-up biases all three stages, and two static pins trim its
 reference current.
 
@@ -104,6 +109,14 @@ Every limit of the specification is met at every corner: S21 at least
 state, M1's share of the output noise at most 25% and supply power at most
 20 mW at tt.
 
+The supply power follows the reference current, which goes as about the
+-1.2th power of the rsil sheet resistance, so it spans a factor of three
+over the corners. The table gives it at every corner and trim code (power
+bench, extracted core, ``make datasheet``). A supply must be sized for the
+ff_cold column.
+
+.. include:: datasheet_power.rst
+
 5. S-parameters
 ===============
 
@@ -114,26 +127,29 @@ plots (sp bench, extracted core, ``make plots``).
 .. image:: lna_s11.png
 .. image:: lna_s22.png
 
-The output match is poor. The follower's output resistance lies well below
-50 ohm, so S22 in the band is only -2.5 to -6.4 dB (section 4). A following
-stage that needs a match must provide it.
+The output is the source of the follower M6, AC-coupled through Cout. Its
+resistance is about 15 ohm at tt (10 ohm at ff_cold, 22 ohm at ss_hot) with
+the reactance of Cout in series at the bottom of the band, so S22 in the
+band is only -2.9 to -6.4 dB (section 4). The follower drives a 50 ohm load
+and is not matched to it. A following stage that needs a match must
+provide it.
 
-The gain falls toward the top of the band, where the poles at Y and Z lie,
-so the least S21 from 0.3 to 2.2 GHz is taken at 2.2 GHz. It is given at
-each corner in the table (``make signoff``, extracted core with every
-finger's capacitance, code 01). At ss_hot the IP does not hold 10 dB up to
-2.2 GHz. S21 falls below 10 dB near 2.1 GHz there, and in mismatch samples
-the least S21 reaches 9.1 dB. At the other corners it holds 10 dB over the
-band, with 10.2 dB at worst in mismatch samples at ss_cold.
+The gain falls toward the top of the band, where the pole at the summing
+node Z and the follower's gate FG lies, so the least S21 from 0.3 to
+2.2 GHz is taken at 2.2 GHz. The IP holds 10 dB of gain over the band at
+every corner, at every crossing of the ranges and in every mismatch sample
+that was run. The table gives it at each corner (``make signoff``,
+extracted core with every finger's capacitance, code 01). The mismatch
+column is the worst of the ten fixed-seed samples of the same run.
 
 =========  =========  ============  =============  ==========
 Corner     S21 1 GHz  Least S21 in  Least S21,     -3 dB
            (dB)       band (dB)     mismatch (dB)  band (GHz)
 =========  =========  ============  =============  ==========
-tt         13.01      11.34         10.91          2.65
-ss_hot     12.78      9.62          9.09           2.16
-ss_cold    12.12      10.68         10.23          2.73
-ff_cold    12.09      11.38         11.08          3.33
+tt         13.99      12.65         12.22          2.79
+ss_hot     13.84      11.11         10.53          2.28
+ss_cold    13.01      11.87         11.41          2.86
+ff_cold    12.98      12.39         12.13          3.46
 =========  =========  ============  =============  ==========
 
 Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is
@@ -157,8 +173,9 @@ At 1 GHz and tt the output noise is shared as in the table, from the model
 bench of ``signoff run signoff/lna.toml`` (section 9). M1's own channel
 noise is mostly cancelled and is below 1% of the total at every corner.
 With both sensing gates AC-shorted after their coupling capacitors, M1's
-noise at the output rises by 13.7 dB at tt and by 9.7 dB at ss_hot, which
-is the depth of the cancellation (noise bench, extracted core).
+noise at the output rises by 14.5 dB at tt and by 10.4 dB at ss_hot, which
+is the depth of the cancellation (noise bench, extracted core). The noise
+figure over the band is 3.43 dB at worst, at 2.2 GHz at ss_hot.
 
 ==========================  =========
 Source                      Share (%)
@@ -203,11 +220,15 @@ the code as in the table (tt, op bench on the schematic).
 ====  ===============  ==================  =========
 Code  Reference (uA)   Step from 01 (%)    Use
 ====  ===============  ==================  =========
-00    102.5            -7.5                less power
-01    110.8            0                   default
-10    119.1            +7.5
-11    121.9            +10.0               most gain
+00    110.7            -7.1                less power
+01    119.1            0                   default
+10    120.3            +1.0
+11    121.9            +2.4                most gain
 ====  ===============  ==================  =========
+
+The steps above the default are small because the top code is held by the
+supply power at tt (20 mW) and by the drop across the load RL at the hot,
+low-supply crossings. Code 00 gives the current of the earlier default.
 
 The rows of the specification hold at codes 00, 01 and 11 at every corner,
 and the power row at every code. The table gives the figures at the end

@@ -17,13 +17,14 @@ BANNER = """.. -----------------------------------------------------------------
 # figure, conditions, rows whose values it takes, unit, decimals, netlist
 CHARACTERISTICS = [
     ("Power gain S21",              "1 GHz",                      ["s21", "s21_mismatch"],         "dB",  2, "extracted core"),
-    ("Least S21 in the band",       "0.3 to 2.2 GHz",             ["s21_band"],                    "dB",  2, "extracted core"),
+    ("Least S21 in the band",       "0.3 to 2.2 GHz",             ["s21_band", "s21_band_mismatch"], "dB", 2, "extracted core"),
     ("-3 dB bandwidth",             "S21 within 3 dB of 1 GHz",   ["bandwidth_stretch"],           "GHz", 2, "extracted core"),
     ("Input reflection S11",        "worst, 0.3 to 2.2 GHz",      ["s11", "s11_mismatch"],         "dB",  2, "extracted core"),
     ("Output reflection S22",       "worst, 0.3 to 2.2 GHz",      ["@sp.s22_db"],                  "dB",  2, "extracted core"),
     ("Rollett K",                   "least, 10 MHz to 10 GHz",    ["stability"],                   "",    1, "extracted core"),
     ("abs(delta)",                  "greatest, 10 MHz to 10 GHz", ["stability_delta"],             "",    3, "extracted core"),
     ("Noise figure",                "1 GHz, source at 290 K",     ["nf", "nf_mismatch"],           "dB",  2, "extracted core"),
+    ("Noise figure over the band",  "worst, 0.3 to 2.2 GHz",      ["nf_band"],                     "dB",  2, "extracted core"),
     ("M1's share of output noise",  "1 GHz",                      ["noise_share"],                 "%",   2, "extracted core"),
     ("Input P1dB",                  "1 GHz",                      ["p1db", "p1db_mismatch"],       "dBm", 2, "extracted core"),
     ("Supply power",                "code 01",                    ["power"],                       "mW",  2, "extracted core"),
@@ -41,6 +42,7 @@ CORE = [
 SCHEMATIC = [
     ("M3 gm/Id",                    "operating point",            ["m3_gm_id"],                    "1/V", 2, "schematic"),
     ("M1 above saturation",         "operating point",            ["m1_margin"],                   "mV",  0, "schematic"),
+    ("Follower gain into 50 ohm",   "1 GHz",                      ["follower_gain"],               "",    3, "schematic"),
 ]
 
 TRIM = [
@@ -54,6 +56,7 @@ TRIM = [
 
 WHERE = re.compile(r"(?P<corner>[a-z0-9_]+?)(?: (?P<at>(?:[a-z0-9_]+=\S+ ?)+?))?(?: sample (?P<sample>\d+))?")
 CODES = {0: "00", 1: "01", 2: "10", 3: "11"}
+POWER_RUN = re.compile(r"(?P<corner>[a-z0-9_]+?)_code_(?P<code>[0-3])(?:\.0)?")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
@@ -127,6 +130,33 @@ def read_band(rundir, corners):
     return lines
 
 
+def read_power(rundir, corners):
+    """Supply power of the power bench's runs, one line per trim code."""
+    runs = {}
+    for folder in (Path(rundir) / "power").glob("*"):
+        match = POWER_RUN.fullmatch(folder.name)
+        if folder.is_dir() and match:
+            runs[(match["corner"], int(match["code"]))] = folder
+    lines = []
+    for code in sorted(CODES):
+        line = [CODES[code]]
+        for corner in corners:
+            folder = runs.get((corner, code))
+            if folder is None:
+                raise ValueError(f"{Path(rundir) / 'power'} holds no run at {corner}, code {CODES[code]}")
+            log = folder / "run.log"
+            found = re.findall(r"^pdc_mw = (\S+)$", log.read_text() if log.is_file() else "", re.MULTILINE)
+            try:
+                value = float(found[0]) if len(found) == 1 else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ValueError(f"{log} does not print pdc_mw once as a number")
+            line.append(f"{value:.2f}")
+        lines.append(line)
+    return lines
+
+
 # -- Tables -------------------------------------------------------------------
 
 def spread(values, rows, typical_corner="tt"):
@@ -188,6 +218,7 @@ def write(path, body, sources):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_tables")
     parser.add_argument("--runs", type=Path, default=Path("build/signoff"))
+    parser.add_argument("--power", type=Path, default=Path("build/datasheet/power/spec"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
 
@@ -202,6 +233,7 @@ def main(argv=None):
                  + characteristics(schematic, SCHEMATIC))
         trims = trim_table(lna)
         band = read_band(args.runs / "lna" / "spec", CORNERS)
+        power = read_power(args.power, CORNERS)
     except (OSError, ValueError, KeyError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         sys.exit(1)
@@ -214,6 +246,8 @@ def main(argv=None):
     write(args.out / "datasheet_model.rst",
           rst_table(["Corner", "GHz", "S21 (dB)", "S21 model", "NF (dB)", "NF model"], band),
           "the model bench of the signoff run of signoff/lna.toml (model_band.csv of each corner)")
+    write(args.out / "datasheet_power.rst", rst_table(["Code"] + CORNERS, power),
+          "the power bench of signoff/lna.toml at every corner and code (make datasheet)")
 
 
 if __name__ == "__main__":

@@ -14,17 +14,20 @@ The LNA is built from sg13_lv MOS, rsil resistors and cap_cmim capacitors.
 The matching device M1 (200 um in 40 fingers, about 5 mA) is cascoded by M1C
 and carries the feedback resistor Rf from Y to G. The gate inductor Lg
 (3.0 nH, Q of 8 at 1 GHz) runs from the input X to G outside the drawn core.
-The sensing device M3 (580 um) senses v(G) through Cs under its cascode M4.
-The bleed device M5 at Z (110 um at L = 0.13 um) takes its gate from G
-through Cp, so its gm adds to gm3 in phase and its current lets RL be
-larger. The combiner node Z sums
-v(Y)/Rc and the sensing current, and the follower M6 with its sink M7 drives
-the 50 ohm load. Rf, Rc and RL are 10, 3 and 6 units of one matched rsil
-unit (2 um by 10 um, about 39 ohm at tt).
+The sensing device M3 (580 um) senses v(G) through Cs under its cascode M4
+(160 um in 10 um fingers). The bleed device M5 at Z (110 um at
+L = 0.13 um) takes its gate from G through Cp, so its gm adds to gm3 in
+phase and its current lets RL be larger. The combiner node Z sums v(Y)/Rc
+and the sensing current, and the follower M6 (272 um) with its sink M7
+(260 um) drives the 50 ohm load. M6 is drawn in an isolated p-well (the
+kit's isolbox) with its body on OUT, so body effect takes none of its gain.
+Rf, Rc and RL are 10, 3 and 6 units of one matched rsil unit (2 um by
+10 um, about 39 ohm at tt).
 
 The bias is a beta multiplier (K = 8) whose NMOS pair is cascoded, with a
 start-up that lets go only when both the reference's gate NR and the
-cascode gate VC are up. Replicas set VBS at M3's density (1/19 of M3 and M4)
+cascode gate VC are up. Replicas set VBS at M3's density (1/19 of M3 and of
+M4 as first sized)
 and VCAS at M3's real Vds. VCAS also biases M1C. Two static pins, TRIM1
 and TRIM0, short pieces of the reference resistor and set the reference
 current in four steps (section 7).
@@ -56,11 +59,21 @@ M5 at L = 0.13 um and 110 um    a third less gate-drain capacitance between GP
 Lg 3.0 nH                       S11 at both ends, and the input's resonance
                                 nearer the top of the band
 Z bus on Metal5, narrower       7 fF less at Z
+default code 7.5% higher        gm over the fixed capacitance at ss_hot,
+                                within 19 mW at tt
+M6 body on OUT, 272 um          no body effect in the follower, and less
+                                capacitance at FG
+M7 at 260 um                    4% less follower current, for 19 mW at tt
+M4 at 160 um in 10 um fingers   42 fF less at Z, with M3's Vds held by the
+                                wider fingers' lower threshold
 ==============================  ===============================================
 
-The last three changes were made once the extraction kept every finger's
+The last seven changes were made once the extraction kept every finger's
 capacitance (section 3). They lift the least S21 in the band at ss_hot from
-8.84 to 9.62 dB on that netlist.
+8.84 to 11.11 dB on that netlist (runs/attempts/s21_band-6.md gives each
+step). The last four follow the review of the honest extraction, which
+found the band edge at Z and FG and the follower's body effect (section
+2.2).
 
 The change of topology was reviewed before the core was drawn, and the
 findings are in the review table (section 5 there). Inner nets that a bench

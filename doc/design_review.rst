@@ -416,3 +416,130 @@ agree with the project's to 0.01 dB, M1 gives 0.4% of the output noise at
 tt, a pad and bond wire move S21 and S11 by less than 0.35 dB, supply dips
 to 0, 0.3 and 0.6 V recover at every corner, and the 1 GHz tone from a cold
 start is clean.
+
+7. Review of the honest extraction
+==================================
+
+The design signed on the netlist that keeps every finger's capacitance was
+read and simulated again: ngspice's own ``sp`` analysis on the signed and on
+Magic's per-finger netlist at the four corners and five crossings, 20
+mismatch samples at two crossings, ``.noise`` across the band, capacitance
+taken off one core net at a time, the follower's bulk moved to its source,
+and the power bench at every corner and code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The band edge at ss_hot is the pole at Z and FG, joined by Cf, not
+       the pole at Y. 30 fF off FG raises the least S21 in the band by
+       0.20 dB and off Z by 0.17 dB, against 0.04 to 0.05 dB off Y, G, GP
+       or GS. Body effect takes about an eighth of the follower's gain.
+     - serious
+     - M6 in an isolated p-well with its body on OUT and narrowed to
+       272 um, M7 at 260 um, M4 at 160 um in 10 um fingers with short drain
+       straps (42 fF off Z), and every current 7.5% higher at the default
+       code. The least S21 in the band at ss_hot went from 9.62 to
+       11.11 dB.
+     - s21_band row, binding; follower_gain row with the planted fault
+       follower_body_slip; ``make sensitivity`` in the design notes,
+       section 2.2
+   * - N2
+     - The reference goes as about R^-1.2 of rsil, so supply power at code
+       01 spans 10.7 mW (ss_hot) to 30.9 mW (ff_cold), 34.0 mW at code 11,
+       while the datasheet gives tt alone.
+     - serious
+     - The reference keeps its slope (P1). The datasheet gives the supply
+       power at every corner and code from the power bench.
+     - power and power_trim rows; datasheet, section 4
+   * - N3
+     - At ss, bcs, -40 C, 1.08 V, 20 samples gave S21 at 1 GHz down to
+       10.28 dB, and the band at ss_hot spans 8.39 to 10.17 dB.
+     - serious
+     - The spread was split by source with ``make mismatch_split``. It
+       comes from the small bias devices (the reference pair and the
+       replicas of M3 and M7), not from the core. The two trials that cut
+       it moved the reference toward PTAT and gave nothing at the slow,
+       cold crossing, so they were not taken. The higher gain puts the
+       least of 20 samples above 11 dB.
+     - s21_mismatch and s21_band_mismatch rows; the 20-sample run in the
+       design notes, section 5.2
+   * - N4
+     - The datasheet calls the output 50 ohm while S22 is -2.5 dB at worst.
+     - moderate
+     - The datasheet gives the output as a follower that drives a 50 ohm
+       load, with its resistance and S22, and claims no output match.
+     - datasheet, sections 1 and 5
+   * - N5
+     - Only NF at 1 GHz is a row, although the IP is described with its
+       noise figure over the band (3.58 dB at 2.2 GHz at ss_hot).
+     - moderate
+     - A row of the project's own, nf_band.
+     - nf_band row (noise bench)
+
+The review also found that the remark of K1 on the fringe term was wrong:
+the device_cap bench shows that restoring the merged fingers' fringe gives
+239.7 fF against 239.5 fF for the 40 one-finger devices.
+
+8. Review of revision 5
+=======================
+
+The plan for the band (revision 5) was reviewed before any change, by one
+reviewer given only the requirements, the plan and the circuit as built,
+with trial runs on copies of the signed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A reference that tracks rsil less steeply moves current away from
+       the case that binds S21 at 1 GHz: at the same typical current, S21
+       at ss, bcs, -40 C, 1.08 V falls from 11.01 to 10.64 dB.
+     - serious
+     - The reference keeps its slope. The mismatch split's two trials on
+       the reference were judged at that crossing first and not taken.
+     - s21 rows; ``make crossings``; design notes, section 5
+   * - P2
+     - signoff's LVS and extraction refuse the kit's isolbox device in a
+       schematic, and LVS passes with the ring floating.
+     - serious
+     - lna_core's schematic gives M6 body OUT with no isolbox, lna.spice
+       carries the kit's isolbox model with the drawn size, a 'tool:' row
+       on the pending list quotes the refusal, and the rule script counts
+       a ring that is not on VDD and a p-well that is not on OUT.
+     - LVS of lna_core; ``make rules`` with its tests (tied, floating and
+       mis-tied ring)
+   * - P3
+     - A flatter reference raises the drop across RL at code 11 past
+       0.45 V at the hot 1.08 V crossings.
+     - moderate
+     - The reference keeps its slope, and code 11 keeps the earlier top
+       current.
+     - op bench at the crossings at code 11 (design notes, section 5.3)
+   * - P4
+     - Cf's bottom plate on Z instead of FG is worth only 0.05 dB.
+     - moderate
+     - Not moved. Only the narrower M6 and the finger rows at Z are
+       credited, each measured.
+     - runs/attempts/s21_band-6.md
+   * - P5
+     - The 20-sample target at the slow crossing depends on how the
+       samples are drawn (10.84 dB with MOS mismatch alone, 10.28 dB with
+       MOS, rsil and MIM).
+     - moderate
+     - Judged as ``signoff sim --samples`` draws. The split shows rsil
+       and MIM adding 0.005 dB of sigma, so the difference was another
+       random stream.
+     - the 20-sample run in the design notes, section 5.2

@@ -94,3 +94,41 @@ def test_band_record_garbled_fails(spec):
     path.write_text(path.read_text().replace("13.8533", "n/a"))
     with pytest.raises(ValueError, match="no number"):
         datasheet_tables.read_band(spec, ["tt"])
+
+
+# -- Supply power at every corner and code ---------------------------------------
+# The stored runs print 10 times the corner's place (tt 1, ss_hot 2, ss_cold 3,
+# ff_cold 4) plus the code plus 0.25 mW.
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+@pytest.fixture
+def power(tmp_path):
+    folder = tmp_path / "power_runs"
+    shutil.copytree(CASES / "power", folder)
+    return folder
+
+
+def test_power_by_code_and_corner(power):
+    lines = datasheet_tables.read_power(power, CORNERS)
+    assert lines[0] == ["00", "10.25", "20.25", "30.25", "40.25"]
+    assert lines[2] == ["10", "12.25", "22.25", "32.25", "42.25"]
+
+
+def test_power_corners_in_either_order(power):
+    lines = datasheet_tables.read_power(power, CORNERS[::-1])
+    assert lines[3] == ["11", "43.25", "33.25", "23.25", "13.25"]
+
+
+def test_power_missing_run_fails(power):
+    shutil.rmtree(power / "power" / "ss_cold_code_3.0")
+    with pytest.raises(ValueError, match="ss_cold, code 11"):
+        datasheet_tables.read_power(power, CORNERS)
+
+
+@pytest.mark.parametrize("text", ["pavg = 0.01\n", "pdc_mw = abc\n", "pdc_mw = 1\npdc_mw = 2\n"])
+def test_power_garbled_log_fails(power, text):
+    (power / "power" / "tt_code_1.0" / "run.log").write_text(text)
+    with pytest.raises(ValueError, match="pdc_mw"):
+        datasheet_tables.read_power(power, CORNERS)
