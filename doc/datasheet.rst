@@ -180,17 +180,17 @@ figure over the band is 3.43 dB at worst, at 2.2 GHz at ss_hot.
 ==========================  =========
 Source                      Share (%)
 ==========================  =========
-source resistance           55
+source resistance           56
 M3                          13
 Rf                          9
 M5                          8
 Lg's loss                   3
-follower                    3
 Rc                          3
+follower                    2
 rest at G                   2
 RL                          2
 rest at Y (M2, M1C)         1
-M1                          0.7
+M1                          0.6
 rest at Z (M4, Rb, Rp)      0.5
 ==========================  =========
 
@@ -248,7 +248,7 @@ simulations of the same corner on the extracted core (the model bench). Its
 noise figure at 1 GHz lies within 0.5 dB of the transistors' at every
 corner, which a row of the specification holds (model_agreement, section
 4). Its S21 is held to 10 dB in a row of the project's own (model_s21), and
-the planted fault that halves M3 takes it to 8.68 dB at ff_cold.
+the planted fault that halves M3 takes it to 9.55 dB at ff_cold.
 Over the band it keeps the conductances of 1 GHz and scales each
 susceptance with frequency. The table compares it with the transistors at
 0.3, 1 and 2.2 GHz at each corner (model bench of ``signoff run
@@ -267,7 +267,9 @@ conductance and gain phase there and the model keeps the values of 1 GHz.
 The drawn core (matching stage, sensing cascode and combiner) measures
 231.6 um by 158.1 um (0.037 mm2). It passes the kit's DRC with no error and
 matches its schematic in LVS (``signoff run signoff/lna_core.toml``). The
-gate inductor, Cin, Cout and the bias are placed outside it. The picture is
+gate inductor, Cin, Cout and the bias are placed outside it. The follower M6
+is drawn in the kit's isolated p-well (22.7 um by 16 um), whose ring must
+stay on VDD. The picture is
 drawn from the GDS by layout/plot_layout.py (``make plots``).
 
 .. image:: lna_core_layout.png

@@ -91,6 +91,9 @@ cells.spice names as "lna_core, extracted by the project".
 2. Results on the extracted core
 ================================
 
+2.1 Figures at the corners
+--------------------------
+
 The table gives each figure at the four corners from ``make signoff``
 (``signoff run`` of the three configurations) on the current design at
 code 01, with the core simulated from the merged netlist that keeps every
@@ -101,50 +104,83 @@ mismatch samples is read from the post.log of the same sp runs.
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21 at 1 GHz (dB)          13.01    12.78    12.12    12.09
-S21, mismatch (dB)         12.68    12.40    11.79
-S21 0.3 to 2.2 GHz (dB)    11.34    9.62     10.68    11.38
-S21 band, mismatch (dB)    10.91    9.09     10.23    11.08
-S11 worst (dB)             -15.81   -10.99   -16.27   -10.63
-S11, mismatch (dB)         -15.60   -10.38            -10.24
-S22 worst (dB)             -4.05    -5.85    -4.70    -2.70
-K least                    28.8     30.9     27.2     26.7
+S21 at 1 GHz (dB)          13.99    13.84    13.01    12.98
+S21, mismatch (dB)         13.63    13.38    12.62
+S21 0.3 to 2.2 GHz (dB)    12.65    11.11    11.87    12.39
+S21 band, mismatch (dB)    12.22    10.53    11.41    12.13
+S11 worst (dB)             -16.12   -12.03   -16.61   -10.20
+S11, mismatch (dB)         -15.95   -11.23            -9.69
+S22 worst (dB)             -4.38    -6.38    -5.14    -2.93
+K least                    27.7     29.3     26.6     26.2
 delta greatest             0.980    0.966    0.974    0.989
--3 dB bandwidth (GHz)      2.65     2.16     2.73     3.33
-NF (dB)                    2.55     3.02     2.23     2.22
-NF, mismatch (dB)          2.64
-M1 share (%)               0.43     0.91     0.53     0.46
-cancel_db (dB)             13.75    9.67     12.79    14.15
-P1dB (dBm)                 -14.19   -16.96   -15.46   -10.47
-P1dB, mismatch (dBm)       -14.55   -17.48   -16.05
-settle, 1 us ramp (us)     0.19     0.55     0.65     0.03
-settle, mismatch (us)      0.26     0.75     2.03     0.04
-function gain (dB)         12.98    12.74    12.09    12.08
-power (mW)                 17.67
+-3 dB bandwidth (GHz)      2.79     2.28     2.86     3.46
+NF (dB)                    2.49     2.92     2.18     2.20
+NF, mismatch (dB)          2.56
+NF 0.3 to 2.2 GHz (dB)     2.88     3.43     2.56     2.63
+M1 share (%)               0.37     0.78     0.45     0.49
+cancel_db (dB)             14.51    10.45    13.55    13.93
+P1dB (dBm)                 -14.97   -17.90   -15.95   -11.05
+P1dB, mismatch (dBm)       -15.33   -18.40   -16.54
+settle, 1 us ramp (us)     0.15     0.49     0.59     0.02
+settle, mismatch (us)      0.23     0.69     1.95     0.03
+function gain (dB)         13.96    13.78    12.97    12.97
+power (mW)                 18.81
 =========================  =======  =======  =======  =======
 
 Every row of the specification holds at every corner and in every mismatch
-sample. The 100 us ramp settles before the ramp ends in every case, and the
-start-up device's current at the end is at most 0.0018% of the reference.
+sample, and so do the project's own rows s21_band, s21_band_mismatch and
+nf_band. The 100 us ramp settles before the ramp ends in every case, and the
+start-up device's current at the end is at most 0.0016% of the reference.
 M1's share and cancel_db at ss_hot, ss_cold and ff_cold are from the noise
 runs of the same sign-off, where only nf and the share at tt are rows. The
-P1dB figures are from the bench's sweep of 25 steps, which the shortened
-sweep of 18 steps reproduces within 0.01 dB at the four corners (section 9).
+mismatch row of the band runs at tt, ss_hot and ss_cold, and the band's
+worst sample at ff_cold comes from the s11_mismatch runs there.
 
-Two stretch rows miss at ss_hot. The least S21 in the band is 9.62 dB
-against 10 dB, and the -3 dB bandwidth is 2.16 GHz against 2.5 GHz. Both
-were met on the netlist signed before, which dropped part of every device's
-gate capacitance (section 10.24). The band is set at ss_hot by the poles at
-Y and Z, where gm is least against a capacitance that the corner does not
-lower. Five attempts at it are recorded in runs/attempts/s21_band-1.md to
--5.md, and two of them are kept (section 1). S22 is no row, and is -2.7 dB
-at worst because the follower's output resistance is below 50 ohm at
-ff_cold.
+The least S21 in the band is 11.11 dB at ss_hot and 10.53 dB in its worst
+mismatch sample, so the IP covers 0.3 to 2.2 GHz with 10 dB of gain at
+every corner. The -3 dB bandwidth stretch row still misses at ss_hot
+(2.28 GHz against 2.5 GHz) and is on the pending list. S22 is no row, and
+is -2.9 dB at worst because the follower's output resistance is about
+10 ohm at ff_cold. The supply power at code 01 is 18.81 mW at tt, within
+the 19 mW target, and 32.95 mW at ff_cold (the datasheet gives every corner
+and code).
 
 cancel_db compares M1's noise at the output with the sensing path working
 and with both sensing gates AC-shorted (section 8.3). M1 is cancelled by
-10 to 14 dB, least at ss_hot, where gm3 and gm5 are lowest against the
-fixed Rc (cancellation ratio 0.63, section 4).
+10 to 15 dB, least at ss_hot, where gm3 and gm5 are lowest against the
+fixed Rc (cancellation ratio 0.66, section 4).
+
+2.2 Where the band is lost
+--------------------------
+
+``make sensitivity`` takes 30 fF off one net of the core at a time, as a
+negative capacitor to VSS at the core's port in a copy of lna.spice, and
+runs the sp bench at ss_hot on the signed netlist. The table gives the
+least S21 from 0.3 to 2.2 GHz of that run on the current design.
+
+==========  ==============  ==========
+Net         Least S21 (dB)  Gain (dB)
+==========  ==============  ==========
+none        11.113          0
+FG          11.311          +0.198
+Z           11.282          +0.169
+YC          11.163          +0.050
+Y           11.158          +0.045
+GS          11.153          +0.040
+G           11.151          +0.038
+GP          11.150          +0.037
+SC          11.137          +0.024
+OUT         11.117          +0.004
+Y1          11.113          0
+==========  ==============  ==========
+
+The band edge at ss_hot is the pole at the follower's gate FG and the
+summing node Z, which Cf joins at RF. Capacitance at FG and Z is worth
+four to five times as much as at any other net, and Y, which the earlier
+notes named beside Z, is worth a quarter of it. The follower's gate
+capacitance and fringe, Cf's bottom plate and M4's and M5's finger rows
+load those two nets. That is why M6 was narrowed and M4 was redrawn in
+fewer, wider fingers (runs/attempts/s21_band-6.md).
 
 3. Extraction
 =============
@@ -163,7 +199,7 @@ device keeps pre_layout as Magic wrote it, and the fringe of the other
 fingers is added back as one gate-drain and one gate-source capacitor of
 cfrw times the finger width times the number of fingers merged less one.
 The merged netlist then carries the capacitance of Magic's one-finger
-devices, and it keeps all wiring capacitors (1027 fF). signoff checks that
+devices, and it keeps all wiring capacitors (991 fF). signoff checks that
 it matches the schematic and holds at least half of Magic's capacitance.
 
 The device_cap bench checks the rule on M1's own fingers (200 um in 40
@@ -200,27 +236,36 @@ the analog configuration.
 ==========================  =======  =======  =======  =======
 Figure                      tt       ss_hot   ss_cold  ff_cold
 ==========================  =======  =======  =======  =======
-S21 at 1 GHz, schematic     13.34    13.38    12.40    12.29  
-S21 at 1 GHz, signed        13.01    12.79    12.12    12.09  
-S21 at 1 GHz, per finger    13.01    12.78    12.12    12.09  
-S21 band, schematic         12.24    11.42    11.50    11.60  
-S21 band, signed            11.34    9.62     10.68    11.38  
-S21 band, per finger        11.33    9.62     10.68    11.38  
-S11 worst, schematic        -14.82   -12.44   -15.17   -8.92  
-S11 worst, signed           -15.81   -10.99   -16.27   -10.63 
-S11 worst, per finger       -15.80   -10.99   -16.25   -10.63 
-NF, schematic               2.51     2.94     2.19     2.20   
-NF, signed                  2.55     3.02     2.23     2.22   
-NF, per finger              2.55     3.02     2.23     2.22   
+S21 at 1 GHz, schematic     14.26    14.34    13.24    13.16
+S21 at 1 GHz, signed        13.99    13.84    13.01    12.98
+S21 at 1 GHz, per finger    13.99    13.84    13.01    12.98
+S21 band, schematic         13.36    12.70    12.50    12.52
+S21 band, signed            12.65    11.11    11.87    12.39
+S21 band, per finger        12.64    11.11    11.86    12.39
+S11 worst, schematic        -14.64   -13.58   -14.98   -8.31
+S11 worst, signed           -16.12   -12.03   -16.61   -10.20
+S11 worst, per finger       -16.11   -12.03   -16.59   -10.20
+NF, schematic               2.46     2.85     2.14     2.17
+NF, signed                  2.49     2.92     2.18     2.20
+NF, per finger              2.49     2.93     2.18     2.19
+NF band, schematic          2.74     3.10     2.43     2.61
+NF band, signed             2.88     3.43     2.56     2.63
+NF band, per finger         2.88     3.43     2.56     2.63
 ==========================  =======  =======  =======  =======
 
 The signed netlist and Magic's per-finger netlist agree within 0.01 dB in
-S21 at 1 GHz and in the least S21 in the band, and within 0.01 dB in NF.
-The wiring and the coupling inside the finger rows cost 0.3 to 0.6 dB of
-S21 at 1 GHz and 0.5 to 1.8 dB of the least S21 in the band, most at
+S21 at 1 GHz, in the least S21 in the band and in NF, at 1 GHz and over the
+band. The wiring and the coupling inside the finger rows cost 0.2 to 0.5 dB
+of S21 at 1 GHz and 0.1 to 1.6 dB of the least S21 in the band, most at
 ss_hot. The largest parts are in the devices themselves: inside M4's finger
-row Z couples 34 fF to SC, M5's row 17 fF to VDD, and Cf's bottom plate
-puts 45 fF on FG (section 6).
+row Z couples 20 fF to SC, M5's row 17 fF to VDD, and Cf's bottom plate
+puts 45 fF on FG (section 6). The schematic reads S11 of -8.31 dB at
+ff_cold, because it has no wiring capacitance at G, while both extracted
+netlists read -10.20 dB.
+
+Magic writes about 1 fF of the isolated p-well's junction under M6. The
+kit's isolbox model in lna.spice gives it about 250 fF at tt from OUT to
+VDD, and costs 0.03 dB of the least S21 in the band at ss_hot.
 
 4. Operating point
 ==================
@@ -230,43 +275,46 @@ the extracted core has no device names. It prints the reference current
 (MN1's drain current), the saturation margins (Vds less the model's vdss)
 and the gm R products, with the rsil unit read at the same corner. The
 cancellation ratio is (gm3 + gm5) Rc over 1 + Rf/Rs. The table is from
-``signoff sim signoff/lna_schematic.toml op --corner tt,ss_hot,ss_cold,ff_cold``
-at code 01 on the current design, whose op figures are those of the
-lna_schematic.toml run of ``make signoff``.
+``signoff sim signoff/lna_schematic.toml op --corner tt,ss_hot,ss_cold,ff_cold
+--at code=0,1,2,3`` at code 01 on the current design, whose op figures are
+those of the lna_schematic.toml run of ``make signoff``.
 
 =====================  =======  =======  =======  =======
 Figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
-Iref (uA)              110.78   76.48    93.52    174.23
-I1 (mA)                4.97     3.42     4.15     7.82
-I3 (mA)                3.26     2.23     2.72     5.14
-I5 (mA)                1.48     0.89     0.93     2.44
-I6 (mA)                5.92     3.84     4.37     9.55
-gm3/Id (1/V)           15.82    16.60    18.73    14.90
+Iref (uA)              119.10   82.09    100.82   187.81
+I1 (mA)                5.34     3.67     4.47     8.43
+I3 (mA)                3.52     2.41     2.95     5.55
+I5 (mA)                1.63     0.99     1.05     2.69
+I6 (mA)                6.20     4.02     4.59     10.00
+gm3/Id (1/V)           15.48    16.27    18.28    14.55
 rsil unit (ohm)        39.2     52.0     34.9     27.2
-gm1 Rf                 18.9     18.4     15.9     18.7
-gm3 RL                 12.1     11.6     10.7     12.5
-cancellation ratio     0.86     0.63     0.81     1.22
-A1 = v(Y)/v(G)         7.91     6.90     6.91     8.55
-v(Z)/v(G)              8.06     7.11     7.26     8.72
-follower gain          0.650    0.594    0.645    0.707
-Y (V)                  0.617    0.611    0.686    0.638
-Z (V)                  0.781    0.663    0.706    0.879
-RL drop (V)            0.419    0.417    0.374    0.441
-M1 margin (V)          0.084    0.065    0.037    0.093
-M1C margin (V)         0.150    0.178    0.324    0.134
-M2 margin (V)          0.357    0.244    0.206    0.452
-M3 margin (V)          0.134    0.097    0.079    0.165
-M4 margin (V)          0.324    0.243    0.358    0.384
-M5 margin (V)          0.201    0.210    0.210    0.213
-M7 margin (V)          0.409    0.318    0.274    0.483
+gm1 Rf                 19.8     19.3     16.7     19.6
+gm3 RL                 12.8     12.2     11.3     13.2
+cancellation ratio     0.91     0.66     0.86     1.28
+A1 = v(Y)/v(G)         8.36     7.36     7.28     8.95
+v(Z)/v(G)              8.59     7.67     7.72     9.18
+follower gain          0.693    0.628    0.681    0.754
+Y (V)                  0.623    0.617    0.692    0.645
+Z (V)                  0.756    0.637    0.681    0.853
+OUT (V)                0.624    0.518    0.448    0.719
+RL drop (V)            0.444    0.443    0.399    0.467
+M1 margin (V)          0.097    0.075    0.045    0.109
+M1C margin (V)         0.136    0.169    0.315    0.116
+M2 margin (V)          0.346    0.234    0.195    0.438
+M3 margin (V)          0.151    0.112    0.093    0.184
+M4 margin (V)          0.266    0.190    0.303    0.319
+M5 margin (V)          0.220    0.231    0.229    0.232
+M7 margin (V)          0.435    0.337    0.288    0.514
 =====================  =======  =======  =======  =======
 
 With the cascoded reference the gm R products stay within 8% of tt at
 ss_hot and ff_cold. At ss_cold they fall by 12 to 16%, which the bias does
-not hold, and S21 there is 12.12 dB. M5 at L = 0.13 um carries about the
-same current as before at tt and 28% less at ss_cold, so the drop across RL
-rises by 0.07 V there and stays within the plan's 0.45 V at every corner.
+not hold, and S21 there is 13.01 dB. The default code carries 7.5% more
+current than the earlier design's, so every current and gm R product above
+is that much higher, and the drop across RL is 0.444 V at tt and 0.443 V at
+ss_hot. With M6's body on OUT, OUT sits 20 to 40 mV higher than with the
+body on VSS, and M7, 4% narrower, keeps 0.29 V or more above saturation.
 
 5. Crossings and mismatch
 =========================
@@ -282,54 +330,100 @@ sweeps/crossings.py. The table gives the figures of that run on the current
 design at code 01 (names read as process, passives, temperature, supply;
 the worse ramp for settling).
 
-====================  =======  =======  =======  =======  =======  =======
-Crossing              S21      S11      S21      settle   gm3/Id   M1     
-                      (dB)     (dB)     band     (us)     (1/V)    margin 
-                                        (dB)                       (V)    
-====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   12.12    -16.27   10.68    0.65     18.73    0.037  
-ss wcs -40 C 1.32 V   13.03    -14.32   11.82    0.41     17.93    0.077  
-ss wcs 85 C 1.08 V    12.79    -10.99   9.62     0.55     16.60    0.065  
-ss wcs 85 C 1.32 V    13.81    -11.66   10.86    0.46     16.03    0.108  
-ss bcs -40 C 1.08 V   11.01    -13.78   10.19    0.29     16.82    0.019  
-ss bcs -40 C 1.32 V   11.83    -11.44   11.17    0.15     16.11    0.070  
-ss bcs 85 C 1.08 V    12.23    -15.52   10.29    0.20     15.28    0.048  
-ss bcs 85 C 1.32 V    13.16    -15.10   11.42    0.14     14.71    0.101  
-ff wcs -40 C 1.08 V   12.67    -16.09   11.31    0.23     17.05    0.063  
-ff wcs -40 C 1.32 V   13.40    -14.07   12.22    0.16     16.41    0.103  
-ff wcs 85 C 1.08 V    13.58    -13.07   10.60    0.20     15.17    0.094  
-ff wcs 85 C 1.32 V    14.43    -13.91   11.59    0.20     14.68    0.134  
-ff bcs -40 C 1.08 V   11.44    -12.22   10.62    0.04     15.49    0.046  
-ff bcs -40 C 1.32 V   12.09    -10.63   11.38    0.03     14.90    0.093  
-ff bcs 85 C 1.08 V    12.83    -17.51   10.98    0.03     14.06    0.079  
-ff bcs 85 C 1.32 V    13.62    -16.67   11.87    0.05     13.56    0.126  
-====================  =======  =======  =======  =======  =======  =======
+====================  =======  =======  =======  =======  =======  =======  =======
+Crossing              S21      S11      S21      settle   gm3/Id   M1       follower
+                      (dB)     (dB)     band     (us)     (1/V)    margin   gain
+                                        (dB)                       (V)
+====================  =======  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   13.01    -16.61   11.87    0.59     18.28    0.045    0.681
+ss wcs -40 C 1.32 V   13.91    -14.06   12.99    0.37     17.49    0.091    0.713
+ss wcs 85 C 1.08 V    13.84    -12.03   11.11    0.49     16.27    0.075    0.628
+ss wcs 85 C 1.32 V    14.88    -12.68   12.38    0.41     15.70    0.124    0.662
+ss bcs -40 C 1.08 V   11.86    -13.35   11.18    0.26     16.39    0.023    0.711
+ss bcs -40 C 1.32 V   12.68    -10.97   12.15    0.12     15.69    0.083    0.740
+ss bcs 85 C 1.08 V    13.18    -16.82   11.57    0.14     14.97    0.055    0.659
+ss bcs 85 C 1.32 V    14.12    -15.66   12.71    0.11     14.39    0.117    0.690
+ff wcs -40 C 1.08 V   13.59    -15.73   12.51    0.19     16.67    0.073    0.704
+ff wcs -40 C 1.32 V   14.32    -13.58   13.40    0.13     16.04    0.119    0.731
+ff wcs 85 C 1.08 V    14.64    -14.11   12.05    0.14     14.89    0.106    0.657
+ff wcs 85 C 1.32 V    15.50    -15.34   13.03    0.16     14.38    0.151    0.685
+ff bcs -40 C 1.08 V   12.33    -11.82   11.65    0.02     15.13    0.052    0.730
+ff bcs -40 C 1.32 V   12.98    -10.20   12.39    0.02     14.55    0.109    0.754
+ff bcs 85 C 1.08 V    13.80    -17.53   12.22    0.00     13.79    0.088    0.684
+ff bcs 85 C 1.32 V    14.59    -15.90   13.10    0.04     13.27    0.143    0.709
+====================  =======  =======  =======  =======  =======  =======  =======
 
-S21 at 1 GHz holds 11.01 dB or more and S11 -10.63 dB or less at every
-crossing. The least S21 in the band is 9.62 dB at ss_hot itself and
-10.19 dB or more at every other crossing. The bias starts at every crossing
-and at codes 00, 01 and 11, and settles 0.72 us after the 1 us ramp at worst
-(ss, wcs, -40 C, 1.08 V, code 00) with its start-up current at most 0.038%
-of the reference at the end. At the end codes the same run gives S21 of
-10.72 dB or more (code 00) and S11 of -10.16 dB or less. Two operating-point
-misses are listed, not mended. M3's gm/Id falls to 13.56 at fast and hot
-with the low passives, and M1C sits 31 mV below saturation at fast, hot and
-1.32 V, because one VCAS serves both cascodes (section 5.3 gives both at
-the end codes). S21 is 13.62 dB or more at the two fast, hot crossings at
-1.32 V. ``make crossings`` exits non-zero for the gm/Id miss.
+S21 at 1 GHz holds 11.86 dB or more and S11 -10.20 dB or less at every
+crossing, and the least S21 in the band 11.11 dB or more, at ss_hot itself,
+so the targets of 11 dB, -9 dB and 10.5 dB hold at every crossing. The bias
+starts at every crossing and at codes 00, 01 and 11, and settles 0.65 us
+after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V, code 00) with its
+start-up current at most 0.035% of the reference at the end. At the end
+codes the same run gives S21 of 11.60 dB or more (code 00) and S11 of
+-10.06 dB or less (code 11).
+
+Four operating-point misses are listed, not mended. M3's gm/Id falls to
+13.27 at ff, bcs, 85 C, 1.32 V, and M1C sits 49 mV below saturation at ff,
+wcs, 85 C, 1.32 V, because one VCAS serves both cascodes. Both grew with
+the default code's 7.5% more current. The drop across RL at code 11 is
+0.459 V at ss, bcs, 85 C, 1.08 V, against the plan's 0.45 V (section 5.3),
+and the follower's gain at code 00 at ss_hot is 0.6196, against the 0.62 of
+the follower_gain row, which runs at code 01. S21 is 13.80 dB or more at
+the fast, hot crossings. ``make crossings`` exits non-zero for these
+misses.
 
 5.2 Mismatch
 ------------
 
-The rows s21_mismatch, s11_mismatch, p1db_mismatch, startup_mismatch and
-nf_mismatch run 10 fixed-seed samples (section 2). At the slowest crossing
-for S21 (ss, bcs, -40 C, 1.08 V) and at ss_hot, ``signoff sim
-sweeps/crossings.toml sp --corner x_ss_bcs_cold_108,x_ss_wcs_hot_108`` ran
-10 samples each. At the crossing S21 at 1 GHz spans 10.72 to 11.34 dB
-(sigma 0.24 dB) and the least S21 in the band 9.85 to 10.54 dB. At ss_hot
-the band spans 9.09 to 10.17 dB (sigma 0.40 dB). S21 at 1 GHz thus misses
-the 11 dB target in some samples at that crossing, while it keeps 0.7 dB
-above the s21 row's 10 dB.
+The rows s21_mismatch, s11_mismatch, p1db_mismatch, startup_mismatch,
+nf_mismatch and s21_band_mismatch run 10 fixed-seed samples (section 2).
+``make mismatch_split`` (sweeps/mismatch_split.py) runs the sp bench with
+20 samples at the slowest crossing for S21 (ss, bcs, -40 C, 1.08 V) and 10
+at ss_hot, first as ``signoff sim --samples`` draws them (the kit's
+mismatch libraries for MOS, rsil and MIM) and then with each source alone,
+the others turned off by the kit's instance parameter mm_ok=0 in copies
+under build/. Turning one instance's draw off changes the draws of those
+after it, so the runs hold different samples and only their sigmas
+compare. The table gives the least value and the sigma in dB of that run on
+the current design at the crossing, where the nominal S21 at 1 GHz is
+11.86 dB and the least S21 in the band 11.18 dB.
+
+====================  =========  =========  ==========  ==========
+Draws                 S21 least  S21 sigma  band least  band sigma
+====================  =========  =========  ==========  ==========
+all                   11.40      0.232      10.69       0.244
+bias MOS and passive  11.46      0.226      10.76       0.233
+core MOS and passive  11.65      0.106      10.94       0.116
+MOS alone             11.69      0.159      11.01       0.168
+rsil and MIM alone    11.86      0.005      11.18       0.004
+====================  =========  =========  ==========  ==========
+
+The same run at ss_hot gives the least S21 in the band down to 10.53 dB
+(sigma 0.415 dB) as signoff draws, 10.33 dB (0.459) with the bias's MOS
+alone and 10.92 dB (0.117) with the core's alone, against 11.11 dB
+nominal. So the target of 11 dB at 1 GHz in each of 20 samples at the
+crossing holds, with 11.40 dB at worst, and so does 10 dB of band in each
+of 10 samples at ss_hot, with 10.53 dB.
+
+The spread comes from the bias, not from the core's large devices. The
+script also moves one device at a time by one sigma of each of the kit's
+draws (2 nm of l, delvto and factuo) at the crossing, with no mismatch.
+The largest shares of S21 at 1 GHz are MN1 of the reference (0.129 dB),
+M3's replica M3R (0.103), MN2 (0.084), M3 itself (0.076) and MP1 (0.071).
+The reference group gives 0.18 dB and M3's replica path 0.13 dB, and every
+core device but M3 and M7 (0.026) gives 0.007 dB or less. The delvto draw of the small
+bias devices counts as much as the l draw, which no area scales.
+
+Two changes that cut the spread were tried in copies of the bias, each
+refitted to the same power at tt. K of 32 in place of 8 cut the sigma from
+0.241 to 0.213 dB and raised the band at ss_hot by 0.18 dB, but it moved
+the reference toward PTAT and lowered the nominal S21 at the crossing by
+0.07 dB, so its least sample gained only 0.01 dB. MN1, MN2 and their
+cascodes at twice the width and length gave the same sigma and lowered the
+crossing by 0.23 dB, to 11.00 dB in its least sample. Neither was taken,
+because the reference keeps its slope (review of revision 5, P1), and the
+higher gain of the current design leaves 0.40 dB above the target at the
+crossing.
 
 5.3 Headroom over the trim codes
 --------------------------------
@@ -337,92 +431,97 @@ above the s21 row's 10 dB.
 The op bench was run on the schematic at the 16 crossings at codes 00, 01
 and 11 (``signoff sim sweeps/crossings_schematic.toml op --corner <all 16>
 --at code=0,1,3``) on the current design. The replicas of M4 in the bias
-(M4C for VCAS and M4R for VBS) keep their sizes for M4 at 273 um, so the
-narrower M4 runs denser and M3's Vds is about 20 mV lower than it would be
-with matched replicas. Raising VCAS to restore it would take M1C further
-below saturation at the fast, hot crossings. The first table gives the drop
+(M4C for VCAS and M4R for VBS) keep their sizes for M4 at 273 um in 3.5 um
+fingers. M4 is now 160 um in 10 um fingers, whose lower threshold leaves
+M3's Vds about 15 mV lower than matched replicas would. Raising VCAS to
+restore it would take M1C further below saturation at the fast, hot
+crossings. The first table gives the drop
 across RL and M4's saturation margin, the second the margins of M3 and M5,
 and the third those of M1 and M1C, all in volts.
 
 ====================  =======  =======  =======  =======  =======  =======
-Crossing              RL drop  RL drop  RL drop  M4       M4       M4     
-                      00       01       11       00       01       11     
+Crossing              RL drop  RL drop  RL drop  M4       M4       M4
+                      00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.353    0.374    0.402    0.393    0.358    0.313  
-ss wcs -40 C 1.32 V   0.410    0.435    0.467    0.526    0.480    0.421  
-ss wcs 85 C 1.08 V    0.396    0.417    0.445    0.279    0.243    0.197  
-ss wcs 85 C 1.32 V    0.455    0.480    0.513    0.409    0.362    0.301  
-ss bcs -40 C 1.08 V   0.365    0.388    0.417    0.366    0.330    0.286  
-ss bcs -40 C 1.32 V   0.425    0.452    0.488    0.486    0.436    0.372  
-ss bcs 85 C 1.08 V    0.403    0.426    0.456    0.263    0.226    0.182  
-ss bcs 85 C 1.32 V    0.464    0.492    0.528    0.382    0.331    0.267  
-ff wcs -40 C 1.08 V   0.348    0.367    0.393    0.337    0.300    0.252  
-ff wcs -40 C 1.32 V   0.401    0.424    0.455    0.474    0.427    0.367  
-ff wcs 85 C 1.08 V    0.385    0.407    0.437    0.222    0.181    0.130  
-ff wcs 85 C 1.32 V    0.449    0.479    0.520    0.347    0.294    0.223  
-ff bcs -40 C 1.08 V   0.360    0.382    0.409    0.308    0.269    0.222  
-ff bcs -40 C 1.32 V   0.415    0.441    0.474    0.436    0.384    0.319  
-ff bcs 85 C 1.08 V    0.392    0.416    0.445    0.204    0.164    0.115  
-ff bcs 85 C 1.32 V    0.457    0.489    0.531    0.323    0.266    0.192  
-====================  =======  =======  =======  =======  =======  =======
-
-====================  =======  =======  =======  =======  =======  =======
-Crossing              M3       M3       M3       M5       M5       M5     
-                      00       01       11       00       01       11     
-====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.070    0.079    0.089    0.194    0.210    0.230  
-ss wcs -40 C 1.32 V   0.115    0.130    0.150    0.246    0.265    0.290  
-ss wcs 85 C 1.08 V    0.086    0.097    0.110    0.193    0.210    0.232  
-ss wcs 85 C 1.32 V    0.136    0.153    0.175    0.248    0.268    0.295  
-ss bcs -40 C 1.08 V   0.062    0.068    0.074    0.184    0.199    0.220  
-ss bcs -40 C 1.32 V   0.115    0.131    0.150    0.237    0.257    0.282  
-ss bcs 85 C 1.08 V    0.079    0.087    0.095    0.180    0.197    0.218  
-ss bcs 85 C 1.32 V    0.136    0.153    0.175    0.236    0.257    0.284  
-ff wcs -40 C 1.08 V   0.102    0.114    0.128    0.156    0.170    0.189  
-ff wcs -40 C 1.32 V   0.148    0.166    0.188    0.205    0.222    0.245  
-ff wcs 85 C 1.08 V    0.124    0.138    0.153    0.152    0.169    0.192  
-ff wcs 85 C 1.32 V    0.173    0.191    0.214    0.212    0.236    0.270  
-ff bcs -40 C 1.08 V   0.095    0.105    0.114    0.145    0.160    0.179  
-ff bcs -40 C 1.32 V   0.147    0.165    0.187    0.195    0.213    0.237  
-ff bcs 85 C 1.08 V    0.117    0.129    0.140    0.138    0.155    0.176  
-ff bcs 85 C 1.32 V    0.171    0.190    0.213    0.198    0.223    0.256  
+ss wcs -40 C 1.08 V   0.379    0.399    0.406    0.337    0.303    0.292
+ss wcs -40 C 1.32 V   0.439    0.463    0.471    0.461    0.416    0.401
+ss wcs 85 C 1.08 V    0.422    0.443    0.450    0.225    0.190    0.179
+ss wcs 85 C 1.32 V    0.484    0.509    0.518    0.345    0.298    0.283
+ss bcs -40 C 1.08 V   0.391    0.413    0.421    0.311    0.277    0.266
+ss bcs -40 C 1.32 V   0.454    0.481    0.490    0.418    0.369    0.353
+ss bcs 85 C 1.08 V    0.429    0.452    0.459    0.210    0.175    0.164
+ss bcs 85 C 1.32 V    0.494    0.522    0.531    0.317    0.266    0.250
+ff wcs -40 C 1.08 V   0.370    0.389    0.396    0.283    0.247    0.236
+ff wcs -40 C 1.32 V   0.426    0.449    0.457    0.412    0.365    0.350
+ff wcs 85 C 1.08 V    0.410    0.432    0.439    0.168    0.129    0.116
+ff wcs 85 C 1.32 V    0.481    0.511    0.522    0.282    0.227    0.210
+ff bcs -40 C 1.08 V   0.383    0.404    0.411    0.254    0.218    0.206
+ff bcs -40 C 1.32 V   0.441    0.467    0.476    0.370    0.319    0.303
+ff bcs 85 C 1.08 V    0.416    0.439    0.446    0.152    0.114    0.101
+ff bcs 85 C 1.32 V    0.488    0.521    0.532    0.255    0.198    0.179
 ====================  =======  =======  =======  =======  =======  =======
 
 ====================  =======  =======  =======  =======  =======  =======
-Crossing              M1       M1       M1       M1C      M1C      M1C    
-                      00       01       11       00       01       11     
+Crossing              M3       M3       M3       M5       M5       M5
+                      00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.029    0.037    0.047    0.333    0.324    0.313  
-ss wcs -40 C 1.32 V   0.063    0.077    0.096    0.296    0.280    0.260  
-ss wcs 85 C 1.08 V    0.054    0.065    0.078    0.189    0.178    0.166  
-ss wcs 85 C 1.32 V    0.091    0.108    0.130    0.151    0.134    0.112  
-ss bcs -40 C 1.08 V   0.013    0.019    0.024    0.348    0.341    0.335  
-ss bcs -40 C 1.32 V   0.055    0.070    0.088    0.302    0.286    0.265  
-ss bcs 85 C 1.08 V    0.040    0.048    0.056    0.209    0.201    0.194  
-ss bcs 85 C 1.32 V    0.084    0.101    0.122    0.163    0.146    0.124  
-ff wcs -40 C 1.08 V   0.052    0.063    0.076    0.183    0.171    0.156  
-ff wcs -40 C 1.32 V   0.087    0.103    0.124    0.146    0.128    0.104  
-ff wcs 85 C 1.08 V    0.081    0.094    0.110    0.025    0.012    -0.004 
-ff wcs 85 C 1.32 V    0.116    0.134    0.156    -0.012   -0.031   -0.055 
-ff bcs -40 C 1.08 V   0.037    0.046    0.054    0.197    0.187    0.177  
-ff bcs -40 C 1.32 V   0.077    0.093    0.114    0.153    0.134    0.110  
-ff bcs 85 C 1.08 V    0.068    0.079    0.090    0.045    0.033    0.021  
-ff bcs 85 C 1.32 V    0.107    0.126    0.148    0.002    -0.019   -0.043 
+ss wcs -40 C 1.08 V   0.085    0.093    0.095    0.214    0.229    0.234
+ss wcs -40 C 1.32 V   0.136    0.151    0.155    0.269    0.287    0.294
+ss wcs 85 C 1.08 V    0.103    0.112    0.115    0.214    0.231    0.236
+ss wcs 85 C 1.32 V    0.158    0.175    0.180    0.272    0.292    0.299
+ss bcs -40 C 1.08 V   0.073    0.077    0.079    0.202    0.218    0.223
+ss bcs -40 C 1.32 V   0.135    0.150    0.154    0.259    0.279    0.285
+ss bcs 85 C 1.08 V    0.091    0.097    0.099    0.200    0.217    0.222
+ss bcs 85 C 1.32 V    0.156    0.173    0.178    0.259    0.280    0.287
+ff wcs -40 C 1.08 V   0.118    0.128    0.132    0.173    0.187    0.191
+ff wcs -40 C 1.32 V   0.169    0.185    0.191    0.224    0.242    0.247
+ff wcs 85 C 1.08 V    0.140    0.152    0.155    0.171    0.189    0.194
+ff wcs 85 C 1.32 V    0.193    0.210    0.216    0.238    0.263    0.272
+ff bcs -40 C 1.08 V   0.107    0.115    0.117    0.161    0.175    0.180
+ff bcs -40 C 1.32 V   0.167    0.184    0.189    0.214    0.232    0.238
+ff bcs 85 C 1.08 V    0.130    0.139    0.141    0.156    0.172    0.178
+ff bcs 85 C 1.32 V    0.190    0.208    0.213    0.223    0.248    0.257
 ====================  =======  =======  =======  =======  =======  =======
 
-M3, M4 and M5 stay in saturation at every crossing and code. The RL drop at
-ss_hot (ss, wcs, 85 C, 1.08 V) is 0.445 V at code 11, and at the fast, hot
-crossings at 1.08 V it is 0.437 and 0.445 V there, within the plan's
-0.45 V. M4's margin is least at ff, bcs, 85 C, 1.08 V, 115 mV at code 11,
-and M3's at ss, bcs, -40 C, 1.08 V, 62 mV at code 00. M1 keeps 13 mV or
-more (ss, bcs, -40 C, 1.08 V at code 00).
+====================  =======  =======  =======  =======  =======  =======
+Crossing              M1       M1       M1       M1C      M1C      M1C
+                      00       01       11       00       01       11
+====================  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   0.037    0.045    0.047    0.324    0.315    0.313
+ss wcs -40 C 1.32 V   0.077    0.091    0.096    0.280    0.265    0.260
+ss wcs 85 C 1.08 V    0.065    0.075    0.078    0.178    0.169    0.166
+ss wcs 85 C 1.32 V    0.108    0.124    0.130    0.134    0.117    0.112
+ss bcs -40 C 1.08 V   0.019    0.023    0.024    0.341    0.336    0.335
+ss bcs -40 C 1.32 V   0.069    0.083    0.088    0.286    0.270    0.265
+ss bcs 85 C 1.08 V    0.048    0.055    0.056    0.201    0.196    0.194
+ss bcs 85 C 1.32 V    0.100    0.117    0.122    0.146    0.129    0.124
+ff wcs -40 C 1.08 V   0.063    0.073    0.076    0.171    0.160    0.156
+ff wcs -40 C 1.32 V   0.103    0.119    0.124    0.128    0.110    0.104
+ff wcs 85 C 1.08 V    0.094    0.106    0.110    0.012    -0.000   -0.004
+ff wcs 85 C 1.32 V    0.134    0.151    0.156    -0.031   -0.049   -0.055
+ff bcs -40 C 1.08 V   0.046    0.052    0.054    0.187    0.179    0.177
+ff bcs -40 C 1.32 V   0.093    0.109    0.114    0.134    0.116    0.110
+ff bcs 85 C 1.08 V    0.079    0.088    0.090    0.033    0.024    0.021
+ff bcs 85 C 1.32 V    0.125    0.143    0.148    -0.018   -0.037   -0.043
+====================  =======  =======  =======  =======  =======  =======
+
+M3, M4 and M5 stay in saturation at every crossing and code. The RL drop
+at code 11 is 0.450 V at ss_hot (ss, wcs, 85 C, 1.08 V), 0.459 V at ss,
+bcs, 85 C, 1.08 V and 0.439 and 0.446 V at the fast, hot crossings at
+1.08 V. The second is over the plan's 0.45 V, as it was at 0.456 V before
+the default code was raised, because code 11 keeps the earlier top current.
+M4 keeps 164 mV there and P1dB at ss_hot is -17.9 dBm, so the headroom that
+the limit guards holds; the miss is listed. M4's margin is least at ff,
+bcs, 85 C, 1.08 V, 101 mV at code 11, and M3's at ss, bcs, -40 C, 1.08 V,
+73 mV at code 00. M1 keeps 19 mV or more (ss, bcs, -40 C, 1.08 V at code
+00).
 
 Two listed misses grow with the reference. M1C is below saturation at ff,
-wcs, 85 C, 1.32 V at every code (-12, -31 and -55 mV at codes 00, 01 and
-11), at ff, bcs, 85 C, 1.32 V at codes 01 and 11 (-19 and -43 mV), and at
-ff, wcs, 85 C, 1.08 V at code 11 (-4 mV). M3's gm/Id is below 14 at ff,
-bcs, 85 C, 1.32 V at every code (13.88, 13.56 and 13.17) and at ff, bcs,
-85 C, 1.08 V at code 11 (13.71).
+wcs, 85 C, 1.32 V at every code (-31, -49 and -55 mV at codes 00, 01 and
+11), at ff, bcs, 85 C, 1.32 V at every code (-18, -37 and -43 mV), and at
+ff, wcs, 85 C, 1.08 V at codes 01 and 11 (-0.5 and -4 mV). M3's gm/Id is
+below 14 at ff, bcs, 85 C, 1.32 V at every code (13.57, 13.27 and 13.17)
+and at ff, bcs, 85 C, 1.08 V at codes 01 and 11 (13.79 and 13.70).
 
 6. Layout
 =========
@@ -440,10 +539,34 @@ stand beside it, and the MIMs (Cs and Cc as two 40 um by 80 um units each,
 within the kit's largest MIM) fill the top. A ptap strip runs under the VSS
 rail with ptap columns between the stacks.
 
+M6 is drawn inside the kit's isolbox PCell (22.7 um by 16 um), an n-buried
+layer under a p-well ringed by n-well. A ptap inside the box under M6's
+source strap ties the p-well to OUT, and the ring is tied by Via1 to M6's
+drain strap, which carries VDD to the rail, and is labelled VDD. Magic takes
+the p-well inside the buried layer as a net of its own, so the extracted M6
+has its body on OUT, and it writes about 1 fF of the well's junction. The
+kit's isolbox subcircuit in lna.spice stands in for it (about 250 fF at tt
+from OUT to VDD). signoff's LVS and extraction refuse an isolbox device in
+the schematic, so lna_core's schematic gives M6 body OUT and no isolbox
+(a 'tool:' row of the pending list quotes the refusal). LVS passes with the
+ring floating or tied to OUT, so the rule script checks the ring and the
+p-well (below). A one-device trial with one sg13_lv_nmos in a 12 um by
+10 um isolbox, run through ``signoff extract`` and signoff's LVS before the
+core was drawn, gave the same result. OUT stays below VDD through the
+supply ramp at every corner and at codes 00, 01 and 11 (startup bench with
+V(OUT) and V(VDD) saved, 1 and 100 us ramps), so the p-well to n-well
+junction stays reverse-biased.
+
+M4 is 16 fingers of 10 um, the widest finger that the kit's model file
+states as valid, and its and M5's Metal2 drain straps run in mid-row,
+three vias high per finger, with the links to the Z bus starting there.
+That took Z's total from 270 to 228 fF at ss_hot (wiring 74.8 to 61.7 fF,
+M4's junction, overlap and fringe the rest).
+
 The table gives the capacitance that Magic extracts on each RF net, summed
 over its capacitors to every other net, from build/extracted/lna_core.spice
 of ``make extracted`` on the current layout. It contains the coupling inside
-the PCells' finger rows, which the schematic does not have (Z couples 34 fF
+the PCells' finger rows, which the schematic does not have (Z couples 20 fF
 to SC inside M4's row and 17 fF to VDD inside M5's).
 
 ========  ===========  ===================
@@ -452,38 +575,42 @@ Net       Total (fF)   To VSS or VDD (fF)
 G         63.4         36.0
 Y         158.5        81.6
 Y1        78.9         31.0
-Z         74.8         35.5
+Z         61.7         33.0
 YC        82.0         62.9
-FG        60.7         52.4
-GS        106.4        81.2
-GP        53.6         41.4
-SC        121.2        80.7
-OUT       94.1         84.8
+FG        57.8         43.8
+GS        105.1        81.8
+GP        53.3         41.5
+SC        108.9        80.0
+OUT       88.9         74.7
 ========  ===========  ===================
 
 The Z bus runs on Metal5, 0.8 um wide, off the VBP bus's layer and away
-from the VDD rail, and the Metal2 drain straps stop below the gate straps,
-which took Z from 82.1 to 74.8 fF (runs/attempts/s21_band-4.md).
+from the VDD rail (runs/attempts/s21_band-4.md).
 
 ``signoff run signoff/lna_core.toml`` of ``make signoff`` passes DRC (the
 kit's deck, zero errors) and LVS (a match, 16 ports), and catches the
 planted layout fault layout_open (a missing via in M1's gate strap) by LVS.
-Its core_s21 row, on Magic's per-finger netlist, holds 12.09 dB at ff_cold
-and 13.01 dB at tt.
+Its core_s21 row, on Magic's per-finger netlist, holds 12.98 dB at ff_cold
+and 13.99 dB at tt.
 
 ``make rules`` runs the project's own layout/rules.py on the drawn core and
-finds no LU.b violation and no wide-metal spacing violation. The script
-counts two facing wide lines too, which the kit's deck passes, and an N+
-area only partly beyond 20 um of a tie. signoff takes no figure from a
-command that reads no netlist, so its rows in lna_core.toml stand open with
-a 'tool:' reason and ``make rules``, run by ``make test``, stands in.
+finds no LU.b violation, no wide-metal spacing violation, one isolated
+p-well, and no isolation ring or p-well on the wrong net. The script counts
+two facing wide lines too, which the kit's deck passes, and an N+ area only
+partly beyond 20 um of a tie, and a tie inside an isolated p-well does not
+count as a substrate tie. A ring passes only when its net carries the VDD
+label and the p-well only when its net carries the OUT label, and its tests
+hold a tied, a floating and a mis-tied ring and a floating p-well. signoff
+takes no figure from a command that reads no netlist, so the rows lu_b and
+wide_space in lna_core.toml stand open with a 'tool:' reason and ``make
+rules``, run by ``make test``, stands in.
 
 7. Trim pins
 ============
 
 Two static pins, TRIM1 and TRIM0, trim the reference current of the bias.
-A pin tied to VDD is 1, and the default code 01 gives the reference of the
-untrimmed design. The reference resistor is XRB with three rsil pieces of
+A pin tied to VDD is 1, and the default code 01 gives a reference 7.5% above
+that of the untrimmed design, which code 00 now gives. The reference resistor is XRB with three rsil pieces of
 its width in series (XRT1, XRT2 and XRT3). The sg13_lv_nmos switch XMT0,
 driven by TRIM0, shorts XRT2 and XRT3, and XMT1, driven by TRIM1, shorts
 XRT1 and XRT2, so two switches give four independent resistances. Each
@@ -500,10 +627,11 @@ Item          Rule
 ============  =================================================================
 pins          TRIM1 and TRIM0, static, tied to VDD or VSS
 polarity      a pin tied to VDD is 1
-default       code 01, the reference of the untrimmed design
-range         code 00 is -7.5%, 10 is +7.5% and 11 is +10% of the reference at
+default       code 01
+range         code 00 is -7.1%, 10 is +1.0% and 11 is +2.4% of the reference at
               tt
-headroom      the RL drop at ss_hot at code 11 stays at 0.45 V or less
+headroom      the top code keeps the earlier top current, so the supply power
+              at tt stays within 20 mW and the RL drop where it was
 benches       every bench that holds the LNA takes the code as the parameter
               code (0 to 3, default 1) and ties each pin to {vdd} or 0
 rows          startup_trim, s21_trim, s11_trim, nf_trim and p1db_trim at codes
@@ -511,31 +639,29 @@ rows          startup_trim, s21_trim, s11_trim, nf_trim and p1db_trim at codes
 ============  =================================================================
 
 The top code was +15% at first, which missed the power row and M4's
-headroom (section 10.21). The table gives the reference current (MN1's
-drain current) of each code from ``signoff sim signoff/lna_schematic.toml op
---at code=0,1,2,3`` on the schematic, and the supply power at tt from
-``signoff sim signoff/lna.toml power`` with the core extracted. The
-resistance is from a one-off deck that drives the network alone with
-110 uA.
-
-====  ========  ========  ========  ========  ========  ========  ========
-Code  R at tt   Iref tt   Iref      Iref      Iref      Step at   Power
-      (ohm)     (uA)      ss_hot    ss_cold   ff_cold   tt (%)    at tt
-                          (uA)      (uA)      (uA)                (mW)
-====  ========  ========  ========  ========  ========  ========  ========
-00    987.0     102.47    70.97     86.44     160.53    -7.50     16.41
-01    922.8     110.78    76.48     93.52     174.23    0         17.67
-10    867.5     119.09    82.08     100.80    187.78    +7.50     18.94
-11    850.7     121.86    83.90     103.18    192.43    +10.00    19.36
-====  ========  ========  ========  ========  ========  ========  ========
-
-The steps at the other corners lie within 0.5 points of those at tt. The
-reference currents were made again on the current design (``signoff sim
+headroom (section 10.21). The default code was later raised by 7.5% for
+the band at ss_hot (section 1), and the codes were spaced again: code 00
+gives the earlier default, and codes 10 and 11 add what the supply power
+at tt and the drop across RL leave. The lengths of XRB, XRT1, XRT2 and XRT3
+(241.2, 5.7, 10.9 and 3.57 um) were fitted at tt. The table gives the
+reference current (MN1's drain current) of each code from ``signoff sim
 signoff/lna_schematic.toml op --corner tt,ss_hot,ss_cold,ff_cold --at
-code=0,1,2,3``) and equal the earlier ones, because the bias has not
-changed. The power column is from the power_trim row of ``make signoff``.
-At code 01 the reference resistance lies within 0.14% of the untrimmed
-design's at every corner.
+code=0,1,2,3`` on the schematic, and the supply power at tt from the
+power_trim row of ``make signoff`` with the core extracted.
+
+====  ========  ========  ========  ========  ========  ========
+Code  Iref tt   Iref      Iref      Iref      Step at   Power
+      (uA)      ss_hot    ss_cold   ff_cold   tt (%)    at tt
+                (uA)      (uA)      (uA)                (mW)
+====  ========  ========  ========  ========  ========  ========
+00    110.65    76.51     93.62     173.81    -7.09     17.54
+01    119.10    82.09     100.82    187.81    +0.00     18.81
+10    120.30    82.89     101.87    189.77    +1.01     18.99
+11    121.90    83.93     103.25    192.54    +2.35     19.23
+====  ========  ========  ========  ========  ========  ========
+
+The steps at the other corners lie within 0.5 points of those at tt
+(code 00 from -6.8 to -7.5%, code 11 from +2.3 to +2.5%).
 
 The table gives the trim rows at each corner from ``make signoff``, with
 the core extracted. Settling is for the 1 us ramp, and the 100 us ramp
@@ -544,16 +670,16 @@ settles before its end at every corner and code.
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21, code 00 (dB)          12.70    12.40    11.79    11.85
-S21, code 11 (dB)          13.37    13.23    12.51    12.37
-S11 worst, code 00 (dB)    -15.71   -10.47   -16.18   -11.07
-S11 worst, code 11 (dB)    -15.80   -11.68   -16.26   -10.16
-NF, code 00 (dB)           2.62     3.12     2.30     2.26
-NF, code 11 (dB)           2.48     2.91     2.16     2.19
-P1dB, code 00 (dBm)        -14.28   -17.01   -15.67   -10.46
-P1dB, code 11 (dBm)        -14.25   -16.98   -15.22   -10.63
-settle, code 00 (us)       0.22     0.62     0.72     0.04
-settle, code 11 (us)       0.14     0.47     0.57     0.01
+S21, code 00 (dB)          13.71    13.50    12.71    12.76
+S21, code 11 (dB)          14.07    13.95    13.10    13.05
+S11 worst, code 00 (dB)    -16.20   -11.48   -16.69   -10.60
+S11 worst, code 11 (dB)    -16.08   -12.21   -16.57   -10.06
+NF, code 00 (dB)           2.55     3.01     2.23     2.22
+NF, code 11 (dB)           2.48     2.90     2.16     2.19
+P1dB, code 00 (dBm)        -15.01   -17.91   -16.15   -11.00
+P1dB, code 11 (dBm)        -14.98   -17.90   -15.90   -11.09
+settle, code 00 (us)       0.18     0.55     0.65     0.03
+settle, code 11 (us)       0.14     0.46     0.57     0.01
 =========================  =======  =======  =======  =======
 
 Every trim row holds at every corner and code. The headroom at the end codes
@@ -589,8 +715,9 @@ both sensing gates, GS after Cs and GP after Cp, AC-shorted through 1 uF.
 Only the sensed signal is removed, so M3, M4 and M5 keep their bias, M4
 stays a cascode and the impedance at Z is unchanged. The script fails
 unless every shorted net is a MOS gate in the run's netlist, since ngspice
-would make a new dangling node for a missing one. Shorting GS alone gives
-14.3 dB at tt and GP alone 13.2 dB, so M5's own sensing counts.
+would make a new dangling node for a missing one. On the design before
+the band was won back, shorting GS alone gave 14.3 dB at tt and GP alone
+13.2 dB, so M5's own sensing counts (not run again on the current design).
 
 8.4 Sensing device with half its fingers
 ----------------------------------------
@@ -598,10 +725,25 @@ would make a new dangling node for a missing one. Shorting GS alone gives
 The planted sense_finger_slip draws M3 with 28 of its 58 fingers in the
 schematic and in the layout script, and its build remakes the extraction.
 In a copy, the extracted netlist holds M3 as 28 fingers of 10 um, and S21
-falls to between 8.65 dB (ff_cold) and 9.85 dB (faults check of ``make
-signoff``, extracted core), so the s21 row fails at every corner.
+falls to between 9.51 dB (ff_cold) and 10.91 dB (faults check of ``make
+signoff``, extracted core), so the s21 row fails at ff_cold. With the
+design's higher gain the fault now fails only there.
 
-8.5 Gate inductor
+8.5 Follower with its body on the substrate
+-------------------------------------------
+
+The planted follower_body_slip draws M6 on the plain substrate with its
+body on VSS, in the schematic and in the layout script, with no isolbox,
+p-well tap or ring. It is held to the follower_gain row of
+lna_schematic.toml (the op bench's gain from FG into the 50 ohm load at
+1 GHz, at least 0.62), which falls from 0.628 to 0.583 at ss_hot (faults
+check of ``make signoff``, schematic). In a copy built with ``make
+extracted``, every one of M6's 32 extracted fingers has its body on VSS,
+S21 at 1 GHz at ss_hot falls by 0.70 dB, and ``make rules`` finds no
+isolated p-well. LVS matches the patched layout to the patched schematic,
+so only a figure catches it.
+
+8.6 Gate inductor
 -----------------
 
 ``make lg_sweep`` runs the sp bench at tt, ss_hot and ff_cold in a copy of
@@ -613,18 +755,18 @@ extracted core, current design).
 Lg (nH)  S21     S11     band    S21     S11     band    S21     S11     band
          tt      tt      tt      ss_hot  ss_hot  ss_hot  ff_cld  ff_cld  ff_cld
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-2.3      13.10   -17.28  11.33   12.82   -9.32   9.47    12.22   -10.19  11.62
-2.6      13.06   -17.10  11.35   12.81   -10.26  9.55    12.17   -10.38  11.53
-3.0      13.01   -15.81  11.34   12.79   -10.99  9.62    12.09   -10.63  11.38
-3.4      12.95   -14.65  11.30   12.76   -11.12  9.66    12.01   -9.83   11.22
+2.3      14.08   -16.29  12.67   13.89   -10.04  10.98   13.11   -9.80   12.53
+2.6      14.04   -16.66  12.67   13.87   -11.07  11.05   13.06   -9.98   12.51
+3.0      13.99   -16.12  12.65   13.84   -12.03  11.11   12.98   -10.20  12.39
+3.4      13.93   -14.77  12.59   13.81   -12.09  11.14   12.90   -9.03   12.21
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 A larger Lg lowers S11 at ss_hot, where the input resistance is highest,
 and at ff_cold up to 3.0 nH, and raises the band at ss_hot a little. The
 design takes 3.0 nH, where S11 is best at ff_cold. Beyond it S11 rises at
-ff_cold and S21 falls there.
+ff_cold and S21 falls there (``make lg_sweep`` on the current design).
 
-8.6 Model
+8.7 Model
 ---------
 
 The model (model/lna_model.py) reduces the core to its three signal nets G,
@@ -661,8 +803,8 @@ the model as sources between their two nets. The same command then runs the
 whole LNA's .noise and AC at 0.3, 1 and 2.2 GHz.
 
 The cancellation condition gm3 Rc = 1 + Rf/Rs is printed as its ratio
-(model_cancel_ratio), 0.73 at tt, 0.53 at ss_hot, 0.69 at ss_cold and 1.03
-at ff_cold. It reads lower than the op bench's ratio (0.86 at tt), because
+(model_cancel_ratio), 0.77 at tt, 0.56 at ss_hot, 0.73 at ss_cold and 1.08
+at ff_cold. It reads lower than the op bench's ratio (0.91 at tt), because
 the model's gm3 is the transconductance from G into Z, after the Cs and Cp
 dividers and M4, where the op bench adds the devices' own gm3 and gm5. The
 table compares the model with the transistors at 1 GHz (model bench of
@@ -671,45 +813,47 @@ table compares the model with the transistors at 1 GHz (model bench of
 =========  ========  ========  =======  =========  =========  =======
 Corner     NF model  NF tran.  gap      S21 model  S21 tran.  gap
 =========  ========  ========  =======  =========  =========  =======
-tt         2.561     2.551     0.009    13.12      13.01      0.11
-ss_hot     3.027     3.018     0.009    12.93      12.78      0.14
-ss_cold    2.247     2.234     0.014    12.20      12.12      0.08
-ff_cold    2.229     2.222     0.007    12.17      12.09      0.08
+tt         2.505     2.494     0.010    14.11      13.99      0.12
+ss_hot     2.938     2.925     0.013    14.00      13.84      0.16
+ss_cold    2.191     2.176     0.015    13.09      13.01      0.08
+ff_cold    2.201     2.195     0.006    13.07      12.98      0.08
 =========  ========  ========  =======  =========  =========  =======
 
 Across the band the model keeps the conductances of 1 GHz and scales every
 susceptance with frequency, and it takes the follower's phase lead at 1 GHz
 as the output coupling's high-pass. At 2.2 GHz it reads 0.5 to 1.2 dB more
-S21 than the transistors (most at ss_hot) and up to 0.27 dB less NF. The
-gap grew from 0.2 to 0.7 dB when the merged netlist got its fringe back,
-because the fringe capacitors join each gate to its drain, and the model,
-whose parameters are those of 1 GHz, does not follow the extra phase of
-gm1 and gm3 at the top of the band. The model is held at 1 GHz, where the
-gap is 0.14 dB at most. The noise budget at tt is 55% source, 13% M3, 9%
-Rf, 8% M5, 3% each for Lg's loss, the follower and Rc, 2% each for the
-gate's rest and RL, 1% for the rest at Y and 0.7% M1.
+S21 than the transistors (most at ss_hot) and up to 0.21 dB more or less
+NF. The gap grew from 0.2 to 0.7 dB when the merged netlist got its fringe
+back, because the fringe capacitors join each gate to its drain, and the
+model, whose parameters are those of 1 GHz, does not follow the extra phase
+of gm1 and gm3 at the top of the band. The model is held at 1 GHz, where
+the gap is 0.16 dB at most. The noise budget at tt is 56% source, 13% M3,
+9% Rf, 8% M5, 3% each for Lg's loss, Rc and the follower, 2% each for the
+gate's rest and RL, 1% for the rest at Y and 0.6% M1.
 
 The planted sense_finger_slip_model is the patch of sense_finger_slip
 (M3 at 28 of 58 fingers, remade in the layout), held to the model's own
 S21 row (model_s21, at least 10 dB). Over the four corners the model's S21
-falls to 8.68 to 9.94 dB (worst at ff_cold), against 8.65 to 9.85 dB on the
-transistors, so the row fails at every corner (faults check of ``make
+falls to 9.55 to 11.00 dB (least at ff_cold), against 9.51 to 10.91 dB on
+the transistors, so the row fails at ff_cold (faults check of ``make
 signoff``).
 
 9. CPU time
 ===========
 
 One whole ``make signoff`` (``signoff run`` of the three configurations)
-took 20.7 min of wall time and 146 min of CPU on 8 cores, with the trim
-rows, the model bench and the four planted faults of lna.toml. The P1dB
-bench dominated, with 42 runs of 100 to 270 s each under that load (118 min
-of the CPU). Its sweep then went from -30 to -6 dBm in 25 steps of 40 ns.
-It now takes the small-signal gain in the first step at -30 dBm, jumps to
--22 dBm, 3.6 dB below the lowest P1dB, and goes on in 1 dB steps to -6 dBm,
-18 steps in all. At the four corners the P1dB of the shorter sweep lies
-within 0.006 dB of the longer one's (``signoff sim signoff/lna.toml p1db``),
-and a run takes about 28% less time. A 25 ps time step in place of 20 ps
-saved only 10% and moved P1dB by 0.02 dB, so the step stays.
+took 11.2 min of wall time and 82 min of CPU on 8 cores on the current
+design, with the trim rows, the model bench, the band's mismatch row and
+the five planted faults. Before the P1dB sweep was shortened it took
+20.7 min and 146 min of CPU, and the P1dB bench dominated, with 42 runs of
+100 to 270 s each under that load. Its sweep then went from -30 to -6 dBm
+in 25 steps of 40 ns. It now takes the small-signal gain in the first step
+at -30 dBm, jumps to -22 dBm, 3.6 dB below the lowest P1dB, and goes on in
+1 dB steps to -6 dBm, 18 steps in all, and one run takes about 90 s on an
+idle core. At the four corners the P1dB of the shorter sweep lies within
+0.006 dB of the longer one's (``signoff sim signoff/lna.toml p1db``). A
+25 ps time step in place of 20 ps saved only 10% and moved P1dB by
+0.02 dB, so the step stays.
 
 10. Design failures
 ===================
@@ -864,18 +1008,38 @@ Each failure met while building the design is listed with its cause and fix.
   that takes VBP down to Rp, and LVS found GP and VBP joined. The row moved
   right by the same 3.6 um, so the pad stays where Rp's jog reaches it.
 
+10.28 Supply power over the target after the body tie
+  With M6's body on OUT and the default code raised by 7.5%, the supply
+  power at tt was 19.07 mW, over the 19 mW target, because the follower
+  drew about 1% more. M7 went from 270 to 260 um, which takes 4% off the
+  follower's current through its replica ratio, and the power fell to
+  18.81 mW for 0.06 dB of the band at ss_hot.
+
+10.29 M4 at ten fingers and M5 at fourteen
+  M4 at 203 um in 10 fingers ran into the VDD rail, and Magic ran for
+  11 min on it before it was stopped. M5 in 14 fingers shorted GP to VSS in
+  the drawing and was not extracted. M4 went to 16 fingers of 10 um, and M5
+  kept its 10 fingers with its drain strap in mid-row.
+
+10.30 Ring left floating passed LVS
+  In the one-device trial and in the core, LVS matched with the isolbox's
+  n-well ring floating and with it tied to OUT, since neither the ring nor
+  the well junction is a device that LVS compares. The rule script now
+  counts a ring that is not on VDD and a p-well that is not on OUT, with
+  planted cases in its tests.
+
 11. Open points
 ===============
 
 Every open point is on the pending list, which CI prints. The least S21
-from 0.3 to 2.2 GHz is 9.62 dB at ss_hot, below the stretch row's 10 dB and
-the 10.5 dB target at every corner, crossing and mismatch sample, and the
--3 dB bandwidth at ss_hot is 2.16 GHz against the stretch row's 2.5 GHz.
-Five attempts are recorded (runs/attempts/s21_band-1.md to -5.md). The
-band at ss_hot is set by gm over the capacitance of the devices, their
-finger rows and the wiring, which costs 1.8 dB there against the
-schematic. S21 at 1 GHz is 11.01 dB at ss, bcs, -40 C, 1.08 V and 10.72 dB
-in the worst of 10 samples there, against the 11 dB target. M3's gm/Id and
-M1C's margin miss at fast and hot crossings (worse at trim code 11). The
-rule rows lu_b and wide_space stand open because signoff cannot take their
-figures. The bias generator is not drawn yet.
+from 0.3 to 2.2 GHz now holds 10 dB at every corner and in every mismatch
+sample, and 10.5 dB at every corner and crossing, but the -3 dB bandwidth
+at ss_hot is 2.28 GHz against the stretch row's 2.5 GHz. M3's gm/Id and
+M1C's margin miss at fast and hot crossings, and both grew with the
+default code's higher current. The drop across RL at code 11 is 0.459 V at
+ss, bcs, 85 C, 1.08 V against the plan's 0.45 V, and the follower's gain at
+code 00 at ss_hot is 0.6196 against the follower_gain row's 0.62, which
+runs at code 01. The rule rows lu_b and wide_space stand open because
+signoff cannot take their figures, and signoff refuses the isolbox device,
+for which lna.spice carries the kit's model. The power-down mode and the
+drawn bias generator are not built yet.

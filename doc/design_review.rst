@@ -40,7 +40,7 @@ or fault of ``signoff/lna.toml`` or a record in the design notes.
        S11 there reaches -7.6 dB.
      - serious
      - Rf runs from Y to G and Lg sits between X and G.
-     - s11 and s11_mismatch rows; Lg sweep in the design notes, section 8.5
+     - s11 and s11_mismatch rows; Lg sweep in the design notes, section 8.6
    * - R3
      - The startup bench passed with no start-up, because ngspice escapes the
        zero state by itself and settling was judged against the run's end.
@@ -257,7 +257,7 @@ trim code).
        following their rsil units). The model's NF is within 0.007 dB of
        the transistors' at every corner on the extracted core.
      - model_agreement row at every corner; tests of the model and its
-       bench; design notes, section 8.6
+       bench; design notes, section 8.7
    * - G4
      - A per-finger netlist took the P1dB bench from 40 s to 560 s and would
        put CI near 50 minutes.
@@ -313,7 +313,7 @@ mismatch seeds.
      - Lg was raised to 2.6 nH, which gave S11 margin at ss_hot and ff_cold
        on both extractions, and is 3.0 nH since M5 was shortened (K1).
      - s11_mismatch row (10 samples at tt, ss_hot and ff_cold); Lg sweep,
-       design notes, section 8.5
+       design notes, section 8.6
    * - H3
      - S21 is 10.85 dB in one sample at ss, bcs, -40 C, 1.08 V, from M3's
        1/58 replica.

@@ -23,7 +23,8 @@ capacitor, and the bleed device M5 at Z takes its gate from G as well, so
 its gm adds to M3's. M1's channel noise appears in phase at G and Y, while
 the signal is in antiphase, so the current v(Y)/Rc and the sensing current
 cancel the noise at the summing node Z and add the signal. A source follower
-M6 drives the 50 ohm load. A constant-gm beta multiplier with cascoded NMOS,
+M6 drives the 50 ohm load. It sits in an isolated p-well (the kit's isolbox)
+with its body on its source OUT, so body effect takes none of its gain. A constant-gm beta multiplier with cascoded NMOS,
 its own start-up and replicas biases all three stages. Two static pins,
 TRIM1 and TRIM0, trim its reference current in four steps. A pin tied to VDD
 is 1, and the default code 01 gives the nominal reference (design notes,
@@ -54,7 +55,7 @@ RFIN -- Cin -- X -- Lg (Q = 8) -- G --+---- Cs --+-- M3 -- M4 (cascode) --------
                                                 |                                 v
                                                 +-- Cc -- Rc -------------------> Z <-- RL, M5 from VDD
                                                                                   |
-                                                          Cf, Rg to VDD -- M6 follower, M7 sink
+                                             Cf, Rg to VDD -- M6 follower (body on OUT), M7 sink
                                                                                   |
                                                                          OUT -- Cout -- RFOUT
 
@@ -69,7 +70,7 @@ layout.
 
 | Block | Ports | Contents |
 |---|---|---|
-| lna | RFIN RFOUT VDD VSS TRIM1 TRIM0 | Cin, lna_lg, lna_core, lna_bias, Cout |
+| lna | RFIN RFOUT VDD VSS TRIM1 TRIM0 | Cin, lna_lg, lna_core, lna_bias, the kit's isolbox model of M6's well, Cout |
 | lna_core | G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 GP | lna_match, lna_sense, lna_comb; the drawn cell |
 | lna_match | G Y Y1 VDD VSS VBP VCAS | M1, M1C, M2, Rf |
 | lna_sense | G Z SC GS VSS VBS VCAS | Cs, Rb, M3, M4 |
@@ -82,7 +83,8 @@ layout.
 The table gives the worst figure of each row over the four corners (tt;
 ss at 1.08 V and 85 C; ss at 1.08 V and -40 C; ff at 1.32 V and -40 C), made
 by `make signoff`. Every figure of lna.toml is from the extracted core (the
-bias, Lg, Cin and Cout stay schematic), with its parallel fingers merged;
+bias, Lg, Cin, Cout and the model of M6's well junction stay schematic),
+with its parallel fingers merged;
 the model's rows are from the model bench on the same netlist; core_s21 is
 from Magic's per-finger extraction in lna_core.toml, and the
 operating-point rows are from the schematic in lna_schematic.toml. The
@@ -91,53 +93,61 @@ of each figure.
 
 | Row | Figure | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
-| s21 | S21 at 1 GHz | at least 10 dB | 12.09 dB | ff_cold | met |
-| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 11.79 dB | ss_cold | met (own row) |
-| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -10.63 dB | ff_cold | met |
-| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -10.24 dB | ff_cold | met (own row) |
-| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.7 | ff_cold | met |
+| s21 | S21 at 1 GHz | at least 10 dB | 12.98 dB | ff_cold | met |
+| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.62 dB | ss_cold | met (own row) |
+| s21_band | least S21, 0.3 to 2.2 GHz | at least 10 dB | 11.11 dB | ss_hot | met (own row) |
+| s21_band_mismatch | the same, 10 mismatch samples | at least 10 dB | 10.53 dB | ss_hot | met (own row) |
+| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -10.20 dB | ff_cold | met |
+| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.69 dB | ff_cold | met (own row) |
+| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.2 | ff_cold | met |
 | stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.989 | ff_cold | met |
-| nf | NF at 1 GHz | at most 5 dB | 3.02 dB | ss_hot | met |
-| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.64 dB | tt | met |
-| noise_share | M1's share of the output noise | at most 25% | 0.43% | tt | met |
-| p1db | input P1dB at 1 GHz | at least -22 dBm | -16.96 dBm | ss_hot | met |
-| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -17.48 dBm | ss_hot | met (own row) |
-| power | supply power | at most 20 mW | 17.67 mW | tt | met |
-| function_typ | tone gain from a cold start | at least 10 dB | 12.98 dB | tt | met |
-| function | tone gain from a cold start | at least 10 dB | 12.08 dB | ff_cold | met |
-| startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.65 us | ss_cold | met |
-| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 2.03 us | ss_cold | met (own row) |
-| startup_leak | start-up current at the end | at most 1% | 0.0018% | ss_hot | met (own row) |
-| model_agreement | model NF against the transistors | at most 0.5 dB | 0.014 dB | ss_cold | met |
-| model_s21 | the model's S21 at 1 GHz | at least 10 dB | 12.17 dB | ff_cold | met (own row) |
+| nf | NF at 1 GHz | at most 5 dB | 2.92 dB | ss_hot | met |
+| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.56 dB | tt | met |
+| nf_band | NF, 0.3 to 2.2 GHz | at most 5 dB | 3.43 dB | ss_hot | met (own row) |
+| noise_share | M1's share of the output noise | at most 25% | 0.37% | tt | met |
+| p1db | input P1dB at 1 GHz | at least -22 dBm | -17.90 dBm | ss_hot | met |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.40 dBm | ss_hot | met (own row) |
+| power | supply power | at most 20 mW | 18.81 mW | tt | met |
+| function_typ | tone gain from a cold start | at least 10 dB | 13.96 dB | tt | met |
+| function | tone gain from a cold start | at least 10 dB | 12.97 dB | ff_cold | met |
+| startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.59 us | ss_cold | met |
+| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 1.95 us | ss_cold | met (own row) |
+| startup_leak | start-up current at the end | at most 1% | 0.0016% | ss_hot | met (own row) |
+| model_agreement | model NF against the transistors | at most 0.5 dB | 0.015 dB | ss_cold | met |
+| model_s21 | the model's S21 at 1 GHz | at least 10 dB | 13.07 dB | ff_cold | met (own row) |
 | rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
 | merge_cgg | merged M1's Cgg against its 40 fingers | at most 3% | 0.07% | tt | met (own row) |
 | merge_cgd | merged M1's Cgd against its 40 fingers | at most 3% | 0.08% | tt | met (own row) |
-| startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.72 us | ss_cold, 00 | met (own row) |
-| s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 11.79 dB | ss_cold, 00 | met (own row) |
-| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -10.16 dB | ff_cold, 11 | met (own row) |
-| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 3.12 dB | ss_hot, 00 | met (own row) |
-| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.01 dBm | ss_hot, 00 | met (own row) |
-| power_trim | supply power at every trim code | at most 20 mW | 19.36 mW | tt, 11 | met (own row) |
-| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.09 dB | ff_cold | met |
-| m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.90 1/V | ff_cold | met (own row) |
-| m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.037 V | ss_cold | met (own row) |
+| startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.65 us | ss_cold, 00 | met (own row) |
+| s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 12.71 dB | ss_cold, 00 | met (own row) |
+| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -10.06 dB | ff_cold, 11 | met (own row) |
+| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 3.01 dB | ss_hot, 00 | met (own row) |
+| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.91 dBm | ss_hot, 00 | met (own row) |
+| power_trim | supply power at every trim code | at most 20 mW | 19.23 mW | tt, 11 | met (own row) |
+| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.98 dB | ff_cold | met |
+| m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.55 1/V | ff_cold | met (own row) |
+| m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.045 V | ss_cold | met (own row) |
+| follower_gain | follower's gain into 50 ohm at 1 GHz, schematic | at least 0.62 | 0.628 | ss_hot | met (own row) |
 | lu_b, wide_space | layout rule counts | 0 | 0 and 0 | drawn core | met by `make rules`; open in signoff as a tool item |
-| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.55 dB | tt | met |
-| s21_band | least S21, 0.3 to 2.2 GHz (stretch) | at least 10 dB | 9.62 dB | ss_hot | missed (own row, pending) |
-| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.16 GHz | ss_hot | missed (pending) |
+| nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.49 dB | tt | met |
+| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.28 GHz | ss_hot | missed (pending) |
 
-The two stretch rows that miss were met on the netlist signed before, which
-left out part of every device's gate capacitance. The merged netlist now
-keeps every finger's capacitance and reads within 0.01 dB of Magic's
-per-finger netlist at every corner (design notes, section 3). The least
-S21 in the band is 11.34, 10.68 and 11.38 dB at tt, ss_cold and ff_cold.
+The band was won back at ss_hot by the follower without body effect, 7.5%
+more current at the default code, a narrower follower and less capacitance
+at Z (runs/attempts/s21_band-6.md). The least S21 from 0.3 to 2.2 GHz is
+12.65, 11.11, 11.87 and 12.39 dB at tt, ss_hot, ss_cold and ff_cold, 11.11 dB
+or more at every crossing, and 10.53 dB in the worst mismatch sample. The
+signed netlist reads within 0.01 dB of Magic's per-finger netlist at every
+corner (design notes, section 3). Supply power at code 01 spans 11.37 mW
+(ss_hot) to 32.95 mW (ff_cold), and the datasheet gives it at every corner
+and code.
 
 The planted faults are caught: startup_slip by the startup row,
-sense_finger_slip by the s21 row (8.65 dB at ff_cold) and
-sense_finger_slip_model by the model's S21 row (8.68 dB at ff_cold),
-lost_fringe by merge_cgd (40.6%) in lna.toml, and layout_open by LVS in
-lna_core.toml.
+sense_finger_slip by the s21 row (9.51 dB at ff_cold) and
+sense_finger_slip_model by the model's S21 row (9.55 dB at ff_cold),
+lost_fringe by merge_cgd (40.6%) in lna.toml, follower_body_slip by
+follower_gain (0.583 at ss_hot) in lna_schematic.toml, and layout_open by
+LVS in lna_core.toml.
 
 DRC of the drawn core finds no error and LVS matches it (lna_core.toml).
 The design notes give every figure at every corner and crossing, the
@@ -176,12 +186,14 @@ this machine, which also runs Magic and netgen for extraction and LVS.
 | `make test` | draws and extracts the core, runs the rule script on it, the tests of the project's scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make gds` | draws the core into build/gds/lna_core.gds |
 | `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into build/extracted/lna_core.merged.spice, and merges M1's one-finger netlist for the device_cap bench |
-| `make rules` | counts LU.b and wide-metal spacing violations on the drawn core |
-| `make crossings` | runs sp and startup on the extracted core and op on the schematic at the 16 crossings of the ranges |
+| `make rules` | counts LU.b and wide-metal spacing violations on the drawn core, and checks that M6's isolated p-well is on OUT and its ring on VDD |
+| `make crossings` | runs sp and startup on the extracted core, and op on the schematic at codes 00, 01 and 11, at the 16 crossings of the ranges |
 | `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 2.3 to 3.4 nH, each in a copy under build/ |
+| `make sensitivity` | runs the sp bench at ss_hot with 30 fF taken off one net of the core at a time, each in a copy under build/, and prints the least S21 in the band |
+| `make mismatch_split` | runs the sp bench with 20 mismatch samples at ss, bcs, -40 C, 1.08 V and 10 at ss_hot with each source of mismatch alone, and one device at a time, each in a copy under build/ |
 | `make touchstone` | runs the sp bench at the four corners and writes one S2P file a corner into build/touchstone/ |
 | `make plots` | runs sp and noise at the four corners and p1db and startup at tt into build/datasheet/, then draws the datasheet's curves and the layout plot into doc/ |
-| `make datasheet` | writes the datasheet's tables (doc/datasheet_*.rst) from the last `make signoff` |
+| `make datasheet` | runs the power bench at every corner and code, and writes the datasheet's tables (doc/datasheet_*.rst) from it and the last `make signoff` |
 | `bash .ci/run` | what CI runs: installs what it uses into a venv under build/, then `make test` |
 
 ## 5. Sign-off
@@ -194,9 +206,11 @@ device probes on the schematic. The last line of each run is its verdict,
 and only SIGNOFF PASS is signed off. lna.toml and lna_schematic.toml end
 at SIGNOFF PASS. lna_core.toml ends at SIGNOFF OPEN, because its two layout
 rule rows are on the pending list, signoff/pending, with a 'tool:' reason.
-CI prints that list, which also holds the bias generator not drawn yet, the
-two stretch rows missed at ss_hot and the plan's figures still missed at
-some crossings, each with its figure, reason and records of attempts.
+CI prints that list, which also holds the refusal of the kit's isolbox
+device as a 'tool:' row, the power-down mode and the bias generator not
+built yet, the bandwidth stretch row missed at ss_hot and the plan's
+figures still missed at some crossings, each with its figure, reason and
+records of attempts.
 
 ## 6. Files
 
@@ -211,6 +225,6 @@ The repository holds the following.
 | post/ | measurement scripts for the S-parameters, noise, the noise figure sweep, P1dB, tone gain and settling, the Touchstone writer and the results table |
 | tests/ | tests of the project's scripts, their inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the specification's limits (lna_bias.limits.toml for the bias once drawn) and the pending list |
-| sweeps/ | the crossings configurations and their generator, and per_finger.toml, which adds the noise bench to the analog configuration |
+| sweeps/ | the crossings configurations and their generator, per_finger.toml, which adds the noise bench to the analog configuration, and the mismatch split (mismatch_split.py) |
 | doc/ | the datasheet with its curves, tables and their generators, the design notes, the review table and the layout plot |
-| runs/attempts/ | records of the attempts on figures that are still unmet |
+| runs/attempts/ | records of the attempts on figures that were or are still unmet |
