@@ -29,9 +29,9 @@ and SC, and 10.08 off Y1 or OUT.
 ```
 signoff sim signoff/lna.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4
 make sensitivity
-signoff sim sweeps/crossings.toml sp --corner <the 16 crossings> --samples 0 -j 4
-signoff sim signoff/lna.toml sp --samples 10 -j 4
-signoff sim sweeps/crossings.toml sp --corner x_ss_bcs_cold_108 --samples 20 -j 4
+make crossings
+make mismatch_split
+make signoff
 ```
 
 ## Figures
@@ -48,9 +48,10 @@ after each step.
 | 4, M4 at 160 um, short drain straps | 11.11 | 18.81 |
 
 After step 4 the least S21 in the band is 12.65, 11.11, 11.87 and
-12.39 dB at tt, ss_hot, ss_cold and ff_cold. After step 3 it was 10.86 dB
-or more at every crossing (least at ss, wcs, 85 C, 1.08 V, which is
-ss_hot), 10.22 dB in the worst of 10 mismatch samples at ss_hot, and S21 at
-1 GHz was 11.13 dB in the worst of 20 samples at ss, bcs, -40 C, 1.08 V.
-The target of 10.5 dB at every corner and crossing is met, and s21_band is
-now a binding row.
+12.39 dB at tt, ss_hot, ss_cold and ff_cold (`make signoff`), 11.11 dB or
+more at every crossing (least at ss, wcs, 85 C, 1.08 V, which is ss_hot,
+`make crossings`), and 10.53 dB in the worst of 10 mismatch samples at
+ss_hot. S21 at 1 GHz is 11.86 dB at ss, bcs, -40 C, 1.08 V and 11.40 dB in
+the worst of 20 samples there (`make mismatch_split`). The target of
+10.5 dB at every corner and crossing is met, and s21_band is now a binding
+row with s21_band_mismatch beside it.
