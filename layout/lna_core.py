@@ -21,7 +21,7 @@ MOS = [
     ("M2",  "pmos", 506, 0.20, 46,  4.00, VDD_AT, True, "right", False),
     ("M3",  "nmos", 580, 0.13, 58, 40.00,  5.00, False, "right", True),
     ("M4",  "nmos", 160, 0.13, 16, 40.00, 18.50, False, "left",  False),
-    ("M5",  "pmos", 110, 0.13, 10, 82.60, VDD_AT, True, "right", False),
+    ("M5",  "pmos", 116, 0.13, 10, 82.60, VDD_AT, True, "right", False),
     ("M7",  "nmos", 260, 0.13, 52, 95.00,  5.00, False, "right", False),
     ("M6",  "nmos", 272, 0.13, 32, 98.00, 15.60, False, "right", False),
 ]

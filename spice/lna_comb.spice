@@ -25,7 +25,9 @@ XRL6 RL5 Z VSS rsil w=2u l=10u
 * Its Cgd sits between GP and Z, which swing in antiphase, so it loads G
 * about nine times over. The shortest channel keeps its current at tt with
 * a third less width, which lifts the top of the band by about 0.7 dB.
-XM5 Z GP VDD VDD sg13_lv_pmos w=110u l=0.13u ng=10
+* At 116 um its current takes enough of M4's off RL to hold the RL drop at
+* the top trim code within 0.45 V at the hot, low-supply crossings.
+XM5 Z GP VDD VDD sg13_lv_pmos w=116u l=0.13u ng=10
 XCP G GP cap_cmim w=60u l=60u
 * ten bias units, 3.7 kOhm from the filtered VBP
 XRP1 VBP RP1 VSS rsil w=0.5u l=25u
