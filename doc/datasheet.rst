@@ -13,7 +13,7 @@ koupled-cancel-lna: wideband noise-canceling LNA
 koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
 SG13G2, for the front end of a multi-standard receiver. It gives about
 14.0 dB of power gain and a noise figure of 2.49 dB at 1 GHz from a 1.2 V
-supply at 18.8 mW, and at least 11.1 dB of gain over the band at every
+supply at 18.8 mW, and at least 11.0 dB of gain over the band at every
 corner (typical figures of section 4, extracted core). The input is matched
 to 50 ohm. The output is a source follower that drives a 50 ohm load from
 about 15 ohm (10 to 22 ohm over the corners), so it is not matched to it
@@ -146,10 +146,10 @@ column is the worst of the ten fixed-seed samples of the same run.
 Corner     S21 1 GHz  Least S21 in  Least S21,     -3 dB
            (dB)       band (dB)     mismatch (dB)  band (GHz)
 =========  =========  ============  =============  ==========
-tt         13.99      12.65         12.22          2.79
-ss_hot     13.84      11.11         10.53          2.28
-ss_cold    13.01      11.87         11.41          2.86
-ff_cold    12.98      12.39         12.13          3.46
+tt         13.97      12.60         12.18          2.77
+ss_hot     13.84      11.08         10.49          2.27
+ss_cold    13.00      11.83         11.37          2.84
+ff_cold    12.96      12.35         12.08          3.44
 =========  =========  ============  =============  ==========
 
 Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is
@@ -173,9 +173,9 @@ At 1 GHz and tt the output noise is shared as in the table, from the model
 bench of ``signoff run signoff/lna.toml`` (section 9). M1's own channel
 noise is mostly cancelled and is below 1% of the total at every corner.
 With both sensing gates AC-shorted after their coupling capacitors, M1's
-noise at the output rises by 14.5 dB at tt and by 10.4 dB at ss_hot, which
+noise at the output rises by 14.6 dB at tt and by 10.6 dB at ss_hot, which
 is the depth of the cancellation (noise bench, extracted core). The noise
-figure over the band is 3.43 dB at worst, at 2.2 GHz at ss_hot.
+figure over the band is 3.44 dB at worst, at 2.2 GHz at ss_hot.
 
 ==========================  =========
 Source                      Share (%)
@@ -248,7 +248,7 @@ simulations of the same corner on the extracted core (the model bench). Its
 noise figure at 1 GHz lies within 0.5 dB of the transistors' at every
 corner, which a row of the specification holds (model_agreement, section
 4). Its S21 is held to 10 dB in a row of the project's own (model_s21), and
-the planted fault that halves M3 takes it to 9.55 dB at ff_cold.
+the planted fault that halves M3 takes it to 9.29 dB at ff_cold.
 Over the band it keeps the conductances of 1 GHz and scales each
 susceptance with frequency. The table compares it with the transistors at
 0.3, 1 and 2.2 GHz at each corner (model bench of ``signoff run

@@ -15,7 +15,7 @@ The matching device M1 (200 um in 40 fingers, about 5 mA) is cascoded by M1C
 and carries the feedback resistor Rf from Y to G. The gate inductor Lg
 (3.0 nH, Q of 8 at 1 GHz) runs from the input X to G outside the drawn core.
 The sensing device M3 (580 um) senses v(G) through Cs under its cascode M4
-(160 um in 10 um fingers). The bleed device M5 at Z (110 um at
+(160 um in 10 um fingers). The bleed device M5 at Z (116 um at
 L = 0.13 um) takes its gate from G through Cp, so its gm adds to gm3 in
 phase and its current lets RL be larger. The combiner node Z sums v(Y)/Rc
 and the sensing current, and the follower M6 (272 um) with its sink M7
@@ -66,12 +66,14 @@ M6 body on OUT, 272 um          no body effect in the follower, and less
 M7 at 260 um                    4% less follower current, for 19 mW at tt
 M4 at 160 um in 10 um fingers   42 fF less at Z, with M3's Vds held by the
                                 wider fingers' lower threshold
+M5 at 116 um                    RL drop at the top code within 0.45 V at the
+                                hot 1.08 V crossings
 ==============================  ===============================================
 
-The last seven changes were made once the extraction kept every finger's
+The last eight changes were made once the extraction kept every finger's
 capacitance (section 3). They lift the least S21 in the band at ss_hot from
-8.84 to 11.11 dB on that netlist (runs/attempts/s21_band-6.md gives each
-step). The last four follow the review of the honest extraction, which
+8.84 to 11.08 dB on that netlist (runs/attempts/s21_band-6.md gives each
+step). The last five follow the review of the honest extraction, which
 found the band edge at Z and FG and the follower's body effect (section
 2.2).
 
@@ -104,27 +106,27 @@ mismatch samples is read from the post.log of the same sp runs.
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21 at 1 GHz (dB)          13.99    13.84    13.01    12.98
-S21, mismatch (dB)         13.63    13.38    12.62
-S21 0.3 to 2.2 GHz (dB)    12.65    11.11    11.87    12.39
-S21 band, mismatch (dB)    12.22    10.53    11.41    12.13
-S11 worst (dB)             -16.12   -12.03   -16.61   -10.20
-S11, mismatch (dB)         -15.95   -11.23            -9.69
+S21 at 1 GHz (dB)          13.97    13.84    13.00    12.96
+S21, mismatch (dB)         13.62    13.38    12.62
+S21 0.3 to 2.2 GHz (dB)    12.60    11.08    11.83    12.35
+S21 band, mismatch (dB)    12.18    10.49    11.37    12.08
+S11 worst (dB)             -16.35   -12.20   -16.80   -10.23
+S11, mismatch (dB)         -16.05   -11.38            -9.66
 S22 worst (dB)             -4.38    -6.38    -5.14    -2.93
-K least                    27.7     29.3     26.6     26.2
+K least                    28.1     29.7     26.9     26.7
 delta greatest             0.980    0.966    0.974    0.989
--3 dB bandwidth (GHz)      2.79     2.28     2.86     3.46
-NF (dB)                    2.49     2.92     2.18     2.20
+-3 dB bandwidth (GHz)      2.77     2.27     2.84     3.44
+NF (dB)                    2.49     2.92     2.17     2.20
 NF, mismatch (dB)          2.56
-NF 0.3 to 2.2 GHz (dB)     2.88     3.43     2.56     2.63
-M1 share (%)               0.37     0.78     0.45     0.49
-cancel_db (dB)             14.51    10.45    13.55    13.93
-P1dB (dBm)                 -14.97   -17.90   -15.95   -11.05
-P1dB, mismatch (dBm)       -15.33   -18.40   -16.54
+NF 0.3 to 2.2 GHz (dB)     2.88     3.44     2.57     2.63
+M1 share (%)               0.36     0.75     0.44     0.50
+cancel_db (dB)             14.58    10.55    13.62    13.81
+P1dB (dBm)                 -15.00   -17.90   -15.98   -11.06
+P1dB, mismatch (dBm)       -15.31   -18.31   -16.56
 settle, 1 us ramp (us)     0.15     0.49     0.59     0.02
 settle, mismatch (us)      0.23     0.69     1.95     0.03
-function gain (dB)         13.96    13.78    12.97    12.97
-power (mW)                 18.81
+function gain (dB)         13.94    13.78    12.97    12.95
+power (mW)                 18.82
 =========================  =======  =======  =======  =======
 
 Every row of the specification holds at every corner and in every mismatch
@@ -136,19 +138,19 @@ runs of the same sign-off, where only nf and the share at tt are rows. The
 mismatch row of the band runs at tt, ss_hot and ss_cold, and the band's
 worst sample at ff_cold comes from the s11_mismatch runs there.
 
-The least S21 in the band is 11.11 dB at ss_hot and 10.53 dB in its worst
+The least S21 in the band is 11.08 dB at ss_hot and 10.49 dB in its worst
 mismatch sample, so the IP covers 0.3 to 2.2 GHz with 10 dB of gain at
 every corner. The -3 dB bandwidth stretch row still misses at ss_hot
-(2.28 GHz against 2.5 GHz) and is on the pending list. S22 is no row, and
+(2.27 GHz against 2.5 GHz) and is on the pending list. S22 is no row, and
 is -2.9 dB at worst because the follower's output resistance is about
-10 ohm at ff_cold. The supply power at code 01 is 18.81 mW at tt, within
-the 19 mW target, and 32.95 mW at ff_cold (the datasheet gives every corner
+10 ohm at ff_cold. The supply power at code 01 is 18.82 mW at tt, within
+the 19 mW target, and 32.96 mW at ff_cold (the datasheet gives every corner
 and code).
 
 cancel_db compares M1's noise at the output with the sensing path working
 and with both sensing gates AC-shorted (section 8.3). M1 is cancelled by
 10 to 15 dB, least at ss_hot, where gm3 and gm5 are lowest against the
-fixed Rc (cancellation ratio 0.66, section 4).
+fixed Rc (cancellation ratio 0.67, section 4).
 
 2.2 Where the band is lost
 --------------------------
@@ -161,17 +163,17 @@ least S21 from 0.3 to 2.2 GHz of that run on the current design.
 ==========  ==============  ==========
 Net         Least S21 (dB)  Gain (dB)
 ==========  ==============  ==========
-none        11.113          0
-FG          11.311          +0.198
-Z           11.282          +0.169
-YC          11.163          +0.050
-Y           11.158          +0.045
-GS          11.153          +0.040
-G           11.151          +0.038
-GP          11.150          +0.037
-SC          11.137          +0.024
-OUT         11.117          +0.004
-Y1          11.113          0
+none        11.077          0
+FG          11.274          +0.197
+Z           11.245          +0.168
+YC          11.127          +0.050
+Y           11.122          +0.045
+GS          11.117          +0.040
+G           11.116          +0.039
+GP          11.114          +0.037
+SC          11.101          +0.024
+OUT         11.082          +0.005
+Y1          11.078          +0.001
 ==========  ==============  ==========
 
 The band edge at ss_hot is the pole at the follower's gate FG and the
@@ -236,21 +238,21 @@ the analog configuration.
 ==========================  =======  =======  =======  =======
 Figure                      tt       ss_hot   ss_cold  ff_cold
 ==========================  =======  =======  =======  =======
-S21 at 1 GHz, schematic     14.26    14.34    13.24    13.16
-S21 at 1 GHz, signed        13.99    13.84    13.01    12.98
-S21 at 1 GHz, per finger    13.99    13.84    13.01    12.98
-S21 band, schematic         13.36    12.70    12.50    12.52
-S21 band, signed            12.65    11.11    11.87    12.39
-S21 band, per finger        12.64    11.11    11.86    12.39
-S11 worst, schematic        -14.64   -13.58   -14.98   -8.31
-S11 worst, signed           -16.12   -12.03   -16.61   -10.20
-S11 worst, per finger       -16.11   -12.03   -16.59   -10.20
-NF, schematic               2.46     2.85     2.14     2.17
-NF, signed                  2.49     2.92     2.18     2.20
-NF, per finger              2.49     2.93     2.18     2.19
-NF band, schematic          2.74     3.10     2.43     2.61
-NF band, signed             2.88     3.43     2.56     2.63
-NF band, per finger         2.88     3.43     2.56     2.63
+S21 at 1 GHz, schematic     14.24    14.33    13.23    13.13
+S21 at 1 GHz, signed        13.97    13.84    13.00    12.96
+S21 at 1 GHz, per finger    13.97    13.84    13.00    12.96
+S21 band, schematic         13.31    12.65    12.46    12.47
+S21 band, signed            12.60    11.08    11.83    12.35
+S21 band, per finger        12.59    11.07    11.82    12.34
+S11 worst, schematic        -14.84   -13.84   -15.13   -8.31
+S11 worst, signed           -16.35   -12.20   -16.80   -10.23
+S11 worst, per finger       -16.34   -12.20   -16.78   -10.22
+NF, schematic               2.46     2.85     2.14     2.18
+NF, signed                  2.49     2.92     2.17     2.20
+NF, per finger              2.49     2.92     2.17     2.20
+NF band, schematic          2.75     3.11     2.44     2.61
+NF band, signed             2.88     3.44     2.57     2.63
+NF band, per finger         2.88     3.44     2.57     2.63
 ==========================  =======  =======  =======  =======
 
 The signed netlist and Magic's per-finger netlist agree within 0.01 dB in
@@ -258,10 +260,10 @@ S21 at 1 GHz, in the least S21 in the band and in NF, at 1 GHz and over the
 band. The wiring and the coupling inside the finger rows cost 0.2 to 0.5 dB
 of S21 at 1 GHz and 0.1 to 1.6 dB of the least S21 in the band, most at
 ss_hot. The largest parts are in the devices themselves: inside M4's finger
-row Z couples 20 fF to SC, M5's row 17 fF to VDD, and Cf's bottom plate
+row Z couples 20 fF to SC, M5's row 18 fF to VDD, and Cf's bottom plate
 puts 45 fF on FG (section 6). The schematic reads S11 of -8.31 dB at
 ff_cold, because it has no wiring capacitance at G, while both extracted
-netlists read -10.20 dB.
+netlists read -10.2 dB.
 
 Magic writes about 1 fF of the isolated p-well's junction under M6. The
 kit's isolbox model in lna.spice gives it about 250 fF at tt from OUT to
@@ -284,36 +286,36 @@ Figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
 Iref (uA)              119.10   82.09    100.82   187.81
 I1 (mA)                5.34     3.67     4.47     8.43
-I3 (mA)                3.52     2.41     2.95     5.55
-I5 (mA)                1.63     0.99     1.05     2.69
+I3 (mA)                3.52     2.41     2.95     5.56
+I5 (mA)                1.70     1.03     1.10     2.81
 I6 (mA)                6.20     4.02     4.59     10.00
-gm3/Id (1/V)           15.48    16.27    18.28    14.55
+gm3/Id (1/V)           15.48    16.27    18.27    14.55
 rsil unit (ohm)        39.2     52.0     34.9     27.2
 gm1 Rf                 19.8     19.3     16.7     19.6
 gm3 RL                 12.8     12.2     11.3     13.2
-cancellation ratio     0.91     0.66     0.86     1.28
-A1 = v(Y)/v(G)         8.36     7.36     7.28     8.95
-v(Z)/v(G)              8.59     7.67     7.72     9.18
+cancellation ratio     0.91     0.67     0.87     1.29
+A1 = v(Y)/v(G)         8.36     7.37     7.28     8.93
+v(Z)/v(G)              8.57     7.68     7.72     9.15
 follower gain          0.693    0.628    0.681    0.754
 Y (V)                  0.623    0.617    0.692    0.645
-Z (V)                  0.756    0.637    0.681    0.853
+Z (V)                  0.772    0.650    0.691    0.871
 OUT (V)                0.624    0.518    0.448    0.719
-RL drop (V)            0.444    0.443    0.399    0.467
+RL drop (V)            0.428    0.430    0.389    0.449
 M1 margin (V)          0.097    0.075    0.045    0.109
 M1C margin (V)         0.136    0.169    0.315    0.116
 M2 margin (V)          0.346    0.234    0.195    0.438
-M3 margin (V)          0.151    0.112    0.093    0.184
-M4 margin (V)          0.266    0.190    0.303    0.319
-M5 margin (V)          0.220    0.231    0.229    0.232
+M3 margin (V)          0.152    0.113    0.094    0.184
+M4 margin (V)          0.281    0.202    0.313    0.337
+M5 margin (V)          0.205    0.218    0.220    0.214
 M7 margin (V)          0.435    0.337    0.288    0.514
 =====================  =======  =======  =======  =======
 
 With the cascoded reference the gm R products stay within 8% of tt at
 ss_hot and ff_cold. At ss_cold they fall by 12 to 16%, which the bias does
-not hold, and S21 there is 13.01 dB. The default code carries 7.5% more
+not hold, and S21 there is 13.00 dB. The default code carries 7.5% more
 current than the earlier design's, so every current and gm R product above
-is that much higher, and the drop across RL is 0.444 V at tt and 0.443 V at
-ss_hot. With M6's body on OUT, OUT sits 20 to 40 mV higher than with the
+is that much higher. M5 at 116 um takes part of M4's current off RL, whose
+drop is 0.428 V at tt and 0.430 V at ss_hot. With M6's body on OUT, OUT sits 20 to 40 mV higher than with the
 body on VSS, and M7, 4% narrower, keeps 0.29 V or more above saturation.
 
 5. Crossings and mismatch
@@ -335,42 +337,40 @@ Crossing              S21      S11      S21      settle   gm3/Id   M1       foll
                       (dB)     (dB)     band     (us)     (1/V)    margin   gain
                                         (dB)                       (V)
 ====================  =======  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   13.01    -16.61   11.87    0.59     18.28    0.045    0.681
-ss wcs -40 C 1.32 V   13.91    -14.06   12.99    0.37     17.49    0.091    0.713
-ss wcs 85 C 1.08 V    13.84    -12.03   11.11    0.49     16.27    0.075    0.628
-ss wcs 85 C 1.32 V    14.88    -12.68   12.38    0.41     15.70    0.124    0.662
-ss bcs -40 C 1.08 V   11.86    -13.35   11.18    0.26     16.39    0.023    0.711
-ss bcs -40 C 1.32 V   12.68    -10.97   12.15    0.12     15.69    0.083    0.740
-ss bcs 85 C 1.08 V    13.18    -16.82   11.57    0.14     14.97    0.055    0.659
-ss bcs 85 C 1.32 V    14.12    -15.66   12.71    0.11     14.39    0.117    0.690
-ff wcs -40 C 1.08 V   13.59    -15.73   12.51    0.19     16.67    0.073    0.704
-ff wcs -40 C 1.32 V   14.32    -13.58   13.40    0.13     16.04    0.119    0.731
-ff wcs 85 C 1.08 V    14.64    -14.11   12.05    0.14     14.89    0.106    0.657
-ff wcs 85 C 1.32 V    15.50    -15.34   13.03    0.16     14.38    0.151    0.685
-ff bcs -40 C 1.08 V   12.33    -11.82   11.65    0.02     15.13    0.052    0.730
-ff bcs -40 C 1.32 V   12.98    -10.20   12.39    0.02     14.55    0.109    0.754
-ff bcs 85 C 1.08 V    13.80    -17.53   12.22    0.00     13.79    0.088    0.684
-ff bcs 85 C 1.32 V    14.59    -15.90   13.10    0.04     13.27    0.143    0.709
+ss wcs -40 C 1.08 V   13.00    -16.80   11.83    0.59     18.27    0.045    0.681
+ss wcs -40 C 1.32 V   13.90    -14.18   12.95    0.37     17.48    0.091    0.713
+ss wcs 85 C 1.08 V    13.84    -12.20   11.08    0.49     16.27    0.075    0.628
+ss wcs 85 C 1.32 V    14.87    -12.88   12.34    0.41     15.69    0.124    0.662
+ss bcs -40 C 1.08 V   11.86    -13.33   11.15    0.26     16.39    0.023    0.711
+ss bcs -40 C 1.32 V   12.67    -10.97   12.11    0.12     15.68    0.083    0.740
+ss bcs 85 C 1.08 V    13.17    -17.09   11.54    0.14     14.96    0.055    0.659
+ss bcs 85 C 1.32 V    14.11    -15.88   12.67    0.11     14.38    0.117    0.690
+ff wcs -40 C 1.08 V   13.57    -15.74   12.46    0.19     16.67    0.073    0.704
+ff wcs -40 C 1.32 V   14.30    -13.59   13.35    0.13     16.03    0.119    0.731
+ff wcs 85 C 1.08 V    14.63    -14.06   12.01    0.14     14.89    0.106    0.657
+ff wcs 85 C 1.32 V    15.48    -15.32   12.98    0.16     14.37    0.151    0.685
+ff bcs -40 C 1.08 V   12.31    -11.77   11.60    0.02     15.13    0.052    0.730
+ff bcs -40 C 1.32 V   12.96    -10.23   12.35    0.02     14.55    0.109    0.754
+ff bcs 85 C 1.08 V    13.78    -17.50   12.18    0.00     13.78    0.088    0.684
+ff bcs 85 C 1.32 V    14.57    -15.89   13.06    0.04     13.26    0.143    0.709
 ====================  =======  =======  =======  =======  =======  =======  =======
 
-S21 at 1 GHz holds 11.86 dB or more and S11 -10.20 dB or less at every
-crossing, and the least S21 in the band 11.11 dB or more, at ss_hot itself,
+S21 at 1 GHz holds 11.86 dB or more and S11 -10.23 dB or less at every
+crossing, and the least S21 in the band 11.08 dB or more, at ss_hot itself,
 so the targets of 11 dB, -9 dB and 10.5 dB hold at every crossing. The bias
 starts at every crossing and at codes 00, 01 and 11, and settles 0.65 us
 after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V, code 00) with its
 start-up current at most 0.035% of the reference at the end. At the end
-codes the same run gives S21 of 11.60 dB or more (code 00) and S11 of
--10.06 dB or less (code 11).
+codes the same run gives S21 of 11.59 dB or more (code 00) and S11 of
+-10.07 dB or less (code 11).
 
-Four operating-point misses are listed, not mended. M3's gm/Id falls to
-13.27 at ff, bcs, 85 C, 1.32 V, and M1C sits 49 mV below saturation at ff,
+Three operating-point misses are listed, not mended. M3's gm/Id falls to
+13.26 at ff, bcs, 85 C, 1.32 V, and M1C sits 49 mV below saturation at ff,
 wcs, 85 C, 1.32 V, because one VCAS serves both cascodes. Both grew with
-the default code's 7.5% more current. The drop across RL at code 11 is
-0.459 V at ss, bcs, 85 C, 1.08 V, against the plan's 0.45 V (section 5.3),
-and the follower's gain at code 00 at ss_hot is 0.6196, against the 0.62 of
-the follower_gain row, which runs at code 01. S21 is 13.80 dB or more at
-the fast, hot crossings. ``make crossings`` exits non-zero for these
-misses.
+the default code's 7.5% more current. The follower's gain at code 00 at
+ss_hot is 0.6196, against the 0.62 of the follower_gain row, which runs at
+code 01. S21 is 13.78 dB or more at the fast, hot crossings. ``make
+crossings`` exits non-zero for these misses.
 
 5.2 Mismatch
 ------------
@@ -386,33 +386,34 @@ under build/. Turning one instance's draw off changes the draws of those
 after it, so the runs hold different samples and only their sigmas
 compare. The table gives the least value and the sigma in dB of that run on
 the current design at the crossing, where the nominal S21 at 1 GHz is
-11.86 dB and the least S21 in the band 11.18 dB.
+11.86 dB and the least S21 in the band 11.15 dB.
 
 ====================  =========  =========  ==========  ==========
 Draws                 S21 least  S21 sigma  band least  band sigma
 ====================  =========  =========  ==========  ==========
-all                   11.40      0.232      10.69       0.244
-bias MOS and passive  11.46      0.226      10.76       0.233
-core MOS and passive  11.65      0.106      10.94       0.116
-MOS alone             11.69      0.159      11.01       0.168
-rsil and MIM alone    11.86      0.005      11.18       0.004
+all                   11.39      0.234      10.66       0.247
+bias MOS and passive  11.46      0.227      10.73       0.235
+core MOS and passive  11.64      0.108      10.90       0.118
+MOS alone             11.68      0.161      10.97       0.170
+rsil and MIM alone    11.86      0.005      11.15       0.004
 ====================  =========  =========  ==========  ==========
 
-The same run at ss_hot gives the least S21 in the band down to 10.53 dB
-(sigma 0.415 dB) as signoff draws, 10.33 dB (0.459) with the bias's MOS
-alone and 10.92 dB (0.117) with the core's alone, against 11.11 dB
+The same run at ss_hot gives the least S21 in the band down to 10.49 dB
+(sigma 0.423 dB) as signoff draws, 10.29 dB (0.463) with the bias's MOS
+alone and 10.88 dB (0.119) with the core's alone, against 11.08 dB
 nominal. So the target of 11 dB at 1 GHz in each of 20 samples at the
-crossing holds, with 11.40 dB at worst, and so does 10 dB of band in each
-of 10 samples at ss_hot, with 10.53 dB.
+crossing holds, with 11.39 dB at worst, and so does 10 dB of band in each
+of 10 samples at ss_hot, with 10.49 dB.
 
 The spread comes from the bias, not from the core's large devices. The
 script also moves one device at a time by one sigma of each of the kit's
 draws (2 nm of l, delvto and factuo) at the crossing, with no mismatch.
-The largest shares of S21 at 1 GHz are MN1 of the reference (0.129 dB),
-M3's replica M3R (0.103), MN2 (0.084), M3 itself (0.076) and MP1 (0.071).
+The largest shares of S21 at 1 GHz are MN1 of the reference (0.128 dB),
+M3's replica M3R (0.105), MN2 (0.084), M3 itself (0.078) and MP1 (0.070).
 The reference group gives 0.18 dB and M3's replica path 0.13 dB, and every
-core device but M3 and M7 (0.026) gives 0.007 dB or less. The delvto draw of the small
-bias devices counts as much as the l draw, which no area scales.
+core device but M3 and M7 (0.026) gives 0.008 dB or less. The delvto draw
+of the small bias devices counts as much as the l draw, which no area
+scales.
 
 Two changes that cut the spread were tried in copies of the bias, each
 refitted to the same power at tt. K of 32 in place of 8 cut the sigma from
@@ -422,7 +423,7 @@ the reference toward PTAT and lowered the nominal S21 at the crossing by
 cascodes at twice the width and length gave the same sigma and lowered the
 crossing by 0.23 dB, to 11.00 dB in its least sample. Neither was taken,
 because the reference keeps its slope (review of revision 5, P1), and the
-higher gain of the current design leaves 0.40 dB above the target at the
+higher gain of the current design leaves 0.39 dB above the target at the
 crossing.
 
 5.3 Headroom over the trim codes
@@ -443,44 +444,44 @@ and the third those of M1 and M1C, all in volts.
 Crossing              RL drop  RL drop  RL drop  M4       M4       M4
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.379    0.399    0.406    0.337    0.303    0.292
-ss wcs -40 C 1.32 V   0.439    0.463    0.471    0.461    0.416    0.401
-ss wcs 85 C 1.08 V    0.422    0.443    0.450    0.225    0.190    0.179
-ss wcs 85 C 1.32 V    0.484    0.509    0.518    0.345    0.298    0.283
-ss bcs -40 C 1.08 V   0.391    0.413    0.421    0.311    0.277    0.266
-ss bcs -40 C 1.32 V   0.454    0.481    0.490    0.418    0.369    0.353
-ss bcs 85 C 1.08 V    0.429    0.452    0.459    0.210    0.175    0.164
-ss bcs 85 C 1.32 V    0.494    0.522    0.531    0.317    0.266    0.250
-ff wcs -40 C 1.08 V   0.370    0.389    0.396    0.283    0.247    0.236
-ff wcs -40 C 1.32 V   0.426    0.449    0.457    0.412    0.365    0.350
-ff wcs 85 C 1.08 V    0.410    0.432    0.439    0.168    0.129    0.116
-ff wcs 85 C 1.32 V    0.481    0.511    0.522    0.282    0.227    0.210
-ff bcs -40 C 1.08 V   0.383    0.404    0.411    0.254    0.218    0.206
-ff bcs -40 C 1.32 V   0.441    0.467    0.476    0.370    0.319    0.303
-ff bcs 85 C 1.08 V    0.416    0.439    0.446    0.152    0.114    0.101
-ff bcs 85 C 1.32 V    0.488    0.521    0.532    0.255    0.198    0.179
+ss wcs -40 C 1.08 V   0.370    0.389    0.396    0.346    0.313    0.302
+ss wcs -40 C 1.32 V   0.429    0.452    0.459    0.471    0.426    0.412
+ss wcs 85 C 1.08 V    0.410    0.430    0.437    0.236    0.202    0.192
+ss wcs 85 C 1.32 V    0.471    0.495    0.503    0.358    0.312    0.298
+ss bcs -40 C 1.08 V   0.381    0.402    0.409    0.321    0.289    0.278
+ss bcs -40 C 1.32 V   0.442    0.468    0.477    0.430    0.382    0.366
+ss bcs 85 C 1.08 V    0.416    0.437    0.444    0.223    0.189    0.179
+ss bcs 85 C 1.32 V    0.479    0.505    0.514    0.331    0.282    0.266
+ff wcs -40 C 1.08 V   0.357    0.375    0.381    0.296    0.261    0.250
+ff wcs -40 C 1.32 V   0.412    0.433    0.440    0.426    0.381    0.367
+ff wcs 85 C 1.08 V    0.392    0.413    0.420    0.185    0.147    0.135
+ff wcs 85 C 1.32 V    0.461    0.491    0.500    0.300    0.247    0.230
+ff bcs -40 C 1.08 V   0.368    0.388    0.395    0.269    0.234    0.223
+ff bcs -40 C 1.32 V   0.425    0.449    0.457    0.387    0.337    0.321
+ff bcs 85 C 1.08 V    0.398    0.419    0.426    0.170    0.133    0.121
+ff bcs 85 C 1.32 V    0.468    0.498    0.508    0.276    0.220    0.201
 ====================  =======  =======  =======  =======  =======  =======
 
 ====================  =======  =======  =======  =======  =======  =======
 Crossing              M3       M3       M3       M5       M5       M5
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.085    0.093    0.095    0.214    0.229    0.234
-ss wcs -40 C 1.32 V   0.136    0.151    0.155    0.269    0.287    0.294
-ss wcs 85 C 1.08 V    0.103    0.112    0.115    0.214    0.231    0.236
-ss wcs 85 C 1.32 V    0.158    0.175    0.180    0.272    0.292    0.299
-ss bcs -40 C 1.08 V   0.073    0.077    0.079    0.202    0.218    0.223
-ss bcs -40 C 1.32 V   0.135    0.150    0.154    0.259    0.279    0.285
-ss bcs 85 C 1.08 V    0.091    0.097    0.099    0.200    0.217    0.222
-ss bcs 85 C 1.32 V    0.156    0.173    0.178    0.259    0.280    0.287
-ff wcs -40 C 1.08 V   0.118    0.128    0.132    0.173    0.187    0.191
-ff wcs -40 C 1.32 V   0.169    0.185    0.191    0.224    0.242    0.247
-ff wcs 85 C 1.08 V    0.140    0.152    0.155    0.171    0.189    0.194
-ff wcs 85 C 1.32 V    0.193    0.210    0.216    0.238    0.263    0.272
-ff bcs -40 C 1.08 V   0.107    0.115    0.117    0.161    0.175    0.180
-ff bcs -40 C 1.32 V   0.167    0.184    0.189    0.214    0.232    0.238
-ff bcs 85 C 1.08 V    0.130    0.139    0.141    0.156    0.172    0.178
-ff bcs 85 C 1.32 V    0.190    0.208    0.213    0.223    0.248    0.257
+ss wcs -40 C 1.08 V   0.086    0.094    0.096    0.205    0.220    0.225
+ss wcs -40 C 1.32 V   0.136    0.151    0.156    0.259    0.277    0.282
+ss wcs 85 C 1.08 V    0.103    0.113    0.116    0.203    0.218    0.223
+ss wcs 85 C 1.32 V    0.159    0.175    0.181    0.259    0.278    0.284
+ss bcs -40 C 1.08 V   0.073    0.078    0.079    0.192    0.207    0.211
+ss bcs -40 C 1.32 V   0.135    0.150    0.155    0.247    0.266    0.272
+ss bcs 85 C 1.08 V    0.092    0.098    0.100    0.187    0.202    0.207
+ss bcs 85 C 1.32 V    0.157    0.174    0.179    0.244    0.264    0.270
+ff wcs -40 C 1.08 V   0.118    0.129    0.132    0.160    0.173    0.177
+ff wcs -40 C 1.32 V   0.169    0.186    0.191    0.210    0.226    0.231
+ff wcs 85 C 1.08 V    0.141    0.153    0.157    0.154    0.170    0.176
+ff wcs 85 C 1.32 V    0.194    0.212    0.217    0.219    0.243    0.251
+ff bcs -40 C 1.08 V   0.108    0.115    0.118    0.147    0.160    0.164
+ff bcs -40 C 1.32 V   0.167    0.184    0.190    0.198    0.214    0.220
+ff bcs 85 C 1.08 V    0.131    0.140    0.143    0.137    0.152    0.157
+ff bcs 85 C 1.32 V    0.191    0.209    0.215    0.202    0.226    0.234
 ====================  =======  =======  =======  =======  =======  =======
 
 ====================  =======  =======  =======  =======  =======  =======
@@ -506,15 +507,12 @@ ff bcs 85 C 1.32 V    0.125    0.143    0.148    -0.018   -0.037   -0.043
 ====================  =======  =======  =======  =======  =======  =======
 
 M3, M4 and M5 stay in saturation at every crossing and code. The RL drop
-at code 11 is 0.450 V at ss_hot (ss, wcs, 85 C, 1.08 V), 0.459 V at ss,
-bcs, 85 C, 1.08 V and 0.439 and 0.446 V at the fast, hot crossings at
-1.08 V. The second is over the plan's 0.45 V, as it was at 0.456 V before
-the default code was raised, because code 11 keeps the earlier top current.
-M4 keeps 164 mV there and P1dB at ss_hot is -17.9 dBm, so the headroom that
-the limit guards holds; the miss is listed. M4's margin is least at ff,
-bcs, 85 C, 1.08 V, 101 mV at code 11, and M3's at ss, bcs, -40 C, 1.08 V,
-73 mV at code 00. M1 keeps 19 mV or more (ss, bcs, -40 C, 1.08 V at code
-00).
+at code 11 is 0.444 V at ss, bcs, 85 C, 1.08 V, 0.437 V at ss_hot (ss, wcs,
+85 C, 1.08 V) and 0.420 and 0.426 V at the fast, hot crossings at 1.08 V,
+within the plan's 0.45 V since M5 was widened (section 10.31). M4's margin
+is least at ff, bcs, 85 C, 1.08 V, 121 mV at code 11, and M3's at ss, bcs,
+-40 C, 1.08 V, 73 mV at code 00. M1 keeps 19 mV or more (ss, bcs, -40 C,
+1.08 V at code 00).
 
 Two listed misses grow with the reference. M1C is below saturation at ff,
 wcs, 85 C, 1.32 V at every code (-31, -49 and -55 mV at codes 00, 01 and
@@ -567,7 +565,7 @@ The table gives the capacitance that Magic extracts on each RF net, summed
 over its capacitors to every other net, from build/extracted/lna_core.spice
 of ``make extracted`` on the current layout. It contains the coupling inside
 the PCells' finger rows, which the schematic does not have (Z couples 20 fF
-to SC inside M4's row and 17 fF to VDD inside M5's).
+to SC inside M4's row and 18 fF to VDD inside M5's).
 
 ========  ===========  ===================
 Net       Total (fF)   To VSS or VDD (fF)
@@ -575,11 +573,11 @@ Net       Total (fF)   To VSS or VDD (fF)
 G         63.4         36.0
 Y         158.5        81.6
 Y1        78.9         31.0
-Z         61.7         33.0
+Z         62.4         33.7
 YC        82.0         62.9
 FG        57.8         43.8
 GS        105.1        81.8
-GP        53.3         41.5
+GP        53.5         41.6
 SC        108.9        80.0
 OUT       88.9         74.7
 ========  ===========  ===================
@@ -590,8 +588,8 @@ from the VDD rail (runs/attempts/s21_band-4.md).
 ``signoff run signoff/lna_core.toml`` of ``make signoff`` passes DRC (the
 kit's deck, zero errors) and LVS (a match, 16 ports), and catches the
 planted layout fault layout_open (a missing via in M1's gate strap) by LVS.
-Its core_s21 row, on Magic's per-finger netlist, holds 12.98 dB at ff_cold
-and 13.99 dB at tt.
+Its core_s21 row, on Magic's per-finger netlist, holds 12.96 dB at ff_cold
+and 13.97 dB at tt.
 
 ``make rules`` runs the project's own layout/rules.py on the drawn core and
 finds no LU.b violation, no wide-metal spacing violation, one isolated
@@ -654,10 +652,10 @@ Code  Iref tt   Iref      Iref      Iref      Step at   Power
       (uA)      ss_hot    ss_cold   ff_cold   tt (%)    at tt
                 (uA)      (uA)      (uA)                (mW)
 ====  ========  ========  ========  ========  ========  ========
-00    110.65    76.51     93.62     173.81    -7.09     17.54
-01    119.10    82.09     100.82    187.81    +0.00     18.81
-10    120.30    82.89     101.87    189.77    +1.01     18.99
-11    121.90    83.93     103.25    192.54    +2.35     19.23
+00    110.65    76.51     93.62     173.81    -7.09     17.55
+01    119.10    82.09     100.82    187.81    +0.00     18.82
+10    120.30    82.89     101.87    189.77    +1.01     19.00
+11    121.90    83.93     103.25    192.54    +2.35     19.24
 ====  ========  ========  ========  ========  ========  ========
 
 The steps at the other corners lie within 0.5 points of those at tt
@@ -670,14 +668,14 @@ settles before its end at every corner and code.
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21, code 00 (dB)          13.71    13.50    12.71    12.76
-S21, code 11 (dB)          14.07    13.95    13.10    13.05
-S11 worst, code 00 (dB)    -16.20   -11.48   -16.69   -10.60
-S11 worst, code 11 (dB)    -16.08   -12.21   -16.57   -10.06
-NF, code 00 (dB)           2.55     3.01     2.23     2.22
+S21, code 00 (dB)          13.70    13.50    12.71    12.74
+S21, code 11 (dB)          14.06    13.94    13.09    13.03
+S11 worst, code 00 (dB)    -16.44   -11.64   -16.89   -10.61
+S11 worst, code 11 (dB)    -16.30   -12.39   -16.75   -10.07
+NF, code 00 (dB)           2.55     3.00     2.23     2.23
 NF, code 11 (dB)           2.48     2.90     2.16     2.19
-P1dB, code 00 (dBm)        -15.01   -17.91   -16.15   -11.00
-P1dB, code 11 (dBm)        -14.98   -17.90   -15.90   -11.09
+P1dB, code 00 (dBm)        -15.07   -17.92   -16.18   -11.03
+P1dB, code 11 (dBm)        -15.00   -17.90   -15.93   -11.09
 settle, code 00 (us)       0.18     0.55     0.65     0.03
 settle, code 11 (us)       0.14     0.46     0.57     0.01
 =========================  =======  =======  =======  =======
@@ -725,7 +723,7 @@ the band was won back, shorting GS alone gave 14.3 dB at tt and GP alone
 The planted sense_finger_slip draws M3 with 28 of its 58 fingers in the
 schematic and in the layout script, and its build remakes the extraction.
 In a copy, the extracted netlist holds M3 as 28 fingers of 10 um, and S21
-falls to between 9.51 dB (ff_cold) and 10.91 dB (faults check of ``make
+falls to between 9.25 dB (ff_cold) and 10.76 dB (faults check of ``make
 signoff``, extracted core), so the s21 row fails at ff_cold. With the
 design's higher gain the fault now fails only there.
 
@@ -755,10 +753,10 @@ extracted core, current design).
 Lg (nH)  S21     S11     band    S21     S11     band    S21     S11     band
          tt      tt      tt      ss_hot  ss_hot  ss_hot  ff_cld  ff_cld  ff_cld
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-2.3      14.08   -16.29  12.67   13.89   -10.04  10.98   13.11   -9.80   12.53
-2.6      14.04   -16.66  12.67   13.87   -11.07  11.05   13.06   -9.98   12.51
-3.0      13.99   -16.12  12.65   13.84   -12.03  11.11   12.98   -10.20  12.39
-3.4      13.93   -14.77  12.59   13.81   -12.09  11.14   12.90   -9.03   12.21
+2.3      14.07   -16.27  12.63   13.88   -10.11  10.95   13.09   -9.82   12.51
+2.6      14.03   -16.65  12.63   13.86   -11.15  11.02   13.04   -10.00  12.49
+3.0      13.97   -16.35  12.60   13.84   -12.20  11.08   12.96   -10.23  12.35
+3.4      13.91   -14.96  12.54   13.81   -12.26  11.10   12.88   -9.00   12.16
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 A larger Lg lowers S11 at ss_hot, where the input resistance is highest,
@@ -803,7 +801,7 @@ the model as sources between their two nets. The same command then runs the
 whole LNA's .noise and AC at 0.3, 1 and 2.2 GHz.
 
 The cancellation condition gm3 Rc = 1 + Rf/Rs is printed as its ratio
-(model_cancel_ratio), 0.77 at tt, 0.56 at ss_hot, 0.73 at ss_cold and 1.08
+(model_cancel_ratio), 0.78 at tt, 0.57 at ss_hot, 0.74 at ss_cold and 1.10
 at ff_cold. It reads lower than the op bench's ratio (0.91 at tt), because
 the model's gm3 is the transconductance from G into Z, after the Cs and Cp
 dividers and M4, where the op bench adds the devices' own gm3 and gm5. The
@@ -813,10 +811,10 @@ table compares the model with the transistors at 1 GHz (model bench of
 =========  ========  ========  =======  =========  =========  =======
 Corner     NF model  NF tran.  gap      S21 model  S21 tran.  gap
 =========  ========  ========  =======  =========  =========  =======
-tt         2.505     2.494     0.010    14.11      13.99      0.12
-ss_hot     2.938     2.925     0.013    14.00      13.84      0.16
-ss_cold    2.191     2.176     0.015    13.09      13.01      0.08
-ff_cold    2.201     2.195     0.006    13.07      12.98      0.08
+tt         2.505     2.495     0.010    14.09      13.97      0.12
+ss_hot     2.935     2.923     0.012    13.99      13.84      0.16
+ss_cold    2.190     2.175     0.015    13.09      13.00      0.08
+ff_cold    2.204     2.197     0.006    13.04      12.96      0.08
 =========  ========  ========  =======  =========  =========  =======
 
 Across the band the model keeps the conductances of 1 GHz and scales every
@@ -834,7 +832,7 @@ gate's rest and RL, 1% for the rest at Y and 0.6% M1.
 The planted sense_finger_slip_model is the patch of sense_finger_slip
 (M3 at 28 of 58 fingers, remade in the layout), held to the model's own
 S21 row (model_s21, at least 10 dB). Over the four corners the model's S21
-falls to 9.55 to 11.00 dB (least at ff_cold), against 9.51 to 10.91 dB on
+falls to 9.29 to 10.85 dB (least at ff_cold), against 9.25 to 10.76 dB on
 the transistors, so the row fails at ff_cold (faults check of ``make
 signoff``).
 
@@ -842,7 +840,7 @@ signoff``).
 ===========
 
 One whole ``make signoff`` (``signoff run`` of the three configurations)
-took 11.2 min of wall time and 82 min of CPU on 8 cores on the current
+took 12.4 min of wall time and 87 min of CPU on 8 cores on the current
 design, with the trim rows, the model bench, the band's mismatch row and
 the five planted faults. Before the P1dB sweep was shortened it took
 20.7 min and 146 min of CPU, and the P1dB bench dominated, with 42 runs of
@@ -1028,18 +1026,26 @@ Each failure met while building the design is listed with its cause and fix.
   counts a ring that is not on VDD and a p-well that is not on OUT, with
   planted cases in its tests.
 
+10.31 RL drop over 0.45 V at the top code
+  After the default code was raised, the drop across RL at code 11 was
+  0.459 V at ss, bcs, 85 C, 1.08 V, over the plan's 0.45 V at the hot
+  1.08 V crossings, and 0.452 V there at code 01. Code 11 keeps the
+  earlier top current, so the drop had been 0.456 V before. M5 went from
+  110 to 116 um, whose 4% more current into Z takes that much off RL's
+  share of M4's, and the drop at code 11 fell to 0.444 V for 0.04 dB of the
+  band at ss_hot.
+
 11. Open points
 ===============
 
 Every open point is on the pending list, which CI prints. The least S21
 from 0.3 to 2.2 GHz now holds 10 dB at every corner and in every mismatch
 sample, and 10.5 dB at every corner and crossing, but the -3 dB bandwidth
-at ss_hot is 2.28 GHz against the stretch row's 2.5 GHz. M3's gm/Id and
+at ss_hot is 2.27 GHz against the stretch row's 2.5 GHz. M3's gm/Id and
 M1C's margin miss at fast and hot crossings, and both grew with the
-default code's higher current. The drop across RL at code 11 is 0.459 V at
-ss, bcs, 85 C, 1.08 V against the plan's 0.45 V, and the follower's gain at
-code 00 at ss_hot is 0.6196 against the follower_gain row's 0.62, which
-runs at code 01. The rule rows lu_b and wide_space stand open because
-signoff cannot take their figures, and signoff refuses the isolbox device,
-for which lna.spice carries the kit's model. The power-down mode and the
-drawn bias generator are not built yet.
+default code's higher current. The follower's gain at code 00 at ss_hot is
+0.6196 against the follower_gain row's 0.62, which runs at code 01. The
+rule rows lu_b and wide_space stand open because signoff cannot take their
+figures, and signoff refuses the isolbox device, for which lna.spice
+carries the kit's model. The power-down mode and the drawn bias generator
+are not built yet.

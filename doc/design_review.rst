@@ -446,7 +446,7 @@ and the power bench at every corner and code.
        272 um, M7 at 260 um, M4 at 160 um in 10 um fingers with short drain
        straps (42 fF off Z), and every current 7.5% higher at the default
        code. The least S21 in the band at ss_hot went from 9.62 to
-       11.11 dB.
+       11.08 dB.
      - s21_band row, binding; follower_gain row with the planted fault
        follower_body_slip; ``make sensitivity`` in the design notes,
        section 2.2
@@ -526,8 +526,11 @@ with trial runs on copies of the signed netlist.
        0.45 V at the hot 1.08 V crossings.
      - moderate
      - The reference keeps its slope, and code 11 keeps the earlier top
-       current.
-     - op bench at the crossings at code 11 (design notes, section 5.3)
+       current. With the default code raised, the drop at code 11 reached
+       0.459 V at ss, bcs, 85 C, 1.08 V, and M5 was widened to 116 um, which
+       takes part of M4's current off RL (0.444 V).
+     - op bench at the crossings at code 11 (design notes, sections 5.3
+       and 10.31)
    * - P4
      - Cf's bottom plate on Z instead of FG is worth only 0.05 dB.
      - moderate

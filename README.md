@@ -93,58 +93,58 @@ of each figure.
 
 | Row | Figure | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
-| s21 | S21 at 1 GHz | at least 10 dB | 12.98 dB | ff_cold | met |
+| s21 | S21 at 1 GHz | at least 10 dB | 12.96 dB | ff_cold | met |
 | s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.62 dB | ss_cold | met (own row) |
-| s21_band | least S21, 0.3 to 2.2 GHz | at least 10 dB | 11.11 dB | ss_hot | met (own row) |
-| s21_band_mismatch | the same, 10 mismatch samples | at least 10 dB | 10.53 dB | ss_hot | met (own row) |
-| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -10.20 dB | ff_cold | met |
-| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.69 dB | ff_cold | met (own row) |
-| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.2 | ff_cold | met |
+| s21_band | least S21, 0.3 to 2.2 GHz | at least 10 dB | 11.08 dB | ss_hot | met (own row) |
+| s21_band_mismatch | the same, 10 mismatch samples | at least 10 dB | 10.49 dB | ss_hot | met (own row) |
+| s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -10.23 dB | ff_cold | met |
+| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.66 dB | ff_cold | met (own row) |
+| stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.7 | ff_cold | met |
 | stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.989 | ff_cold | met |
 | nf | NF at 1 GHz | at most 5 dB | 2.92 dB | ss_hot | met |
 | nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.56 dB | tt | met |
-| nf_band | NF, 0.3 to 2.2 GHz | at most 5 dB | 3.43 dB | ss_hot | met (own row) |
-| noise_share | M1's share of the output noise | at most 25% | 0.37% | tt | met |
+| nf_band | NF, 0.3 to 2.2 GHz | at most 5 dB | 3.44 dB | ss_hot | met (own row) |
+| noise_share | M1's share of the output noise | at most 25% | 0.36% | tt | met |
 | p1db | input P1dB at 1 GHz | at least -22 dBm | -17.90 dBm | ss_hot | met |
-| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.40 dBm | ss_hot | met (own row) |
-| power | supply power | at most 20 mW | 18.81 mW | tt | met |
-| function_typ | tone gain from a cold start | at least 10 dB | 13.96 dB | tt | met |
-| function | tone gain from a cold start | at least 10 dB | 12.97 dB | ff_cold | met |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.31 dBm | ss_hot | met (own row) |
+| power | supply power | at most 20 mW | 18.82 mW | tt | met |
+| function_typ | tone gain from a cold start | at least 10 dB | 13.94 dB | tt | met |
+| function | tone gain from a cold start | at least 10 dB | 12.95 dB | ff_cold | met |
 | startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.59 us | ss_cold | met |
 | startup_mismatch | the same, 10 mismatch samples | at most 5 us | 1.95 us | ss_cold | met (own row) |
 | startup_leak | start-up current at the end | at most 1% | 0.0016% | ss_hot | met (own row) |
 | model_agreement | model NF against the transistors | at most 0.5 dB | 0.015 dB | ss_cold | met |
-| model_s21 | the model's S21 at 1 GHz | at least 10 dB | 13.07 dB | ff_cold | met (own row) |
+| model_s21 | the model's S21 at 1 GHz | at least 10 dB | 13.04 dB | ff_cold | met (own row) |
 | rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
 | merge_cgg | merged M1's Cgg against its 40 fingers | at most 3% | 0.07% | tt | met (own row) |
 | merge_cgd | merged M1's Cgd against its 40 fingers | at most 3% | 0.08% | tt | met (own row) |
 | startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.65 us | ss_cold, 00 | met (own row) |
 | s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 12.71 dB | ss_cold, 00 | met (own row) |
-| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -10.06 dB | ff_cold, 11 | met (own row) |
-| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 3.01 dB | ss_hot, 00 | met (own row) |
-| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.91 dBm | ss_hot, 00 | met (own row) |
-| power_trim | supply power at every trim code | at most 20 mW | 19.23 mW | tt, 11 | met (own row) |
-| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.98 dB | ff_cold | met |
+| s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -10.07 dB | ff_cold, 11 | met (own row) |
+| nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 3.00 dB | ss_hot, 00 | met (own row) |
+| p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.92 dBm | ss_hot, 00 | met (own row) |
+| power_trim | supply power at every trim code | at most 20 mW | 19.24 mW | tt, 11 | met (own row) |
+| core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.96 dB | ff_cold | met |
 | m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.55 1/V | ff_cold | met (own row) |
 | m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.045 V | ss_cold | met (own row) |
 | follower_gain | follower's gain into 50 ohm at 1 GHz, schematic | at least 0.62 | 0.628 | ss_hot | met (own row) |
 | lu_b, wide_space | layout rule counts | 0 | 0 and 0 | drawn core | met by `make rules`; open in signoff as a tool item |
 | nf_stretch | NF at 1 GHz (stretch) | at most 3.5 dB | 2.49 dB | tt | met |
-| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.28 GHz | ss_hot | missed (pending) |
+| bandwidth_stretch | -3 dB bandwidth (stretch) | at least 2.5 GHz | 2.27 GHz | ss_hot | missed (pending) |
 
 The band was won back at ss_hot by the follower without body effect, 7.5%
 more current at the default code, a narrower follower and less capacitance
 at Z (runs/attempts/s21_band-6.md). The least S21 from 0.3 to 2.2 GHz is
-12.65, 11.11, 11.87 and 12.39 dB at tt, ss_hot, ss_cold and ff_cold, 11.11 dB
-or more at every crossing, and 10.53 dB in the worst mismatch sample. The
+12.60, 11.08, 11.83 and 12.35 dB at tt, ss_hot, ss_cold and ff_cold, 11.08 dB
+or more at every crossing, and 10.49 dB in the worst mismatch sample. The
 signed netlist reads within 0.01 dB of Magic's per-finger netlist at every
 corner (design notes, section 3). Supply power at code 01 spans 11.37 mW
-(ss_hot) to 32.95 mW (ff_cold), and the datasheet gives it at every corner
+(ss_hot) to 32.96 mW (ff_cold), and the datasheet gives it at every corner
 and code.
 
 The planted faults are caught: startup_slip by the startup row,
-sense_finger_slip by the s21 row (9.51 dB at ff_cold) and
-sense_finger_slip_model by the model's S21 row (9.55 dB at ff_cold),
+sense_finger_slip by the s21 row (9.25 dB at ff_cold) and
+sense_finger_slip_model by the model's S21 row (9.29 dB at ff_cold),
 lost_fringe by merge_cgd (40.6%) in lna.toml, follower_body_slip by
 follower_gain (0.583 at ss_hot) in lna_schematic.toml, and layout_open by
 LVS in lna_core.toml.

@@ -2,7 +2,7 @@
 
 ## Change
 
-Four steps on the signed netlist, each kept:
+Five steps on the signed netlist, each kept:
 
 1. The default trim code raised to the reference of the earlier code 10
    (+7.5% in every current). The codes were re-spaced in lna_bias: 00 is
@@ -14,6 +14,9 @@ Four steps on the signed netlist, each kept:
    that the supply power at tt stays under 19 mW.
 4. M4 from 203 um in 58 fingers to 160 um in 16 fingers of 10 um, with the
    drain straps of M4 and M5 in mid-row, which takes 42 fF off Z.
+5. M5 from 110 um to 116 um, which takes part of M4's current off RL, so
+   that the drop across RL at code 11 stays within 0.45 V at the hot
+   1.08 V crossings (0.459 V before, 0.444 V after).
 
 ## Reason
 
@@ -46,12 +49,13 @@ after each step.
 | 2, M6 body on OUT at 272 um | 10.92 | 19.07 |
 | 3, M7 at 260 um | 10.86 | 18.80 |
 | 4, M4 at 160 um, short drain straps | 11.11 | 18.81 |
+| 5, M5 at 116 um (RL drop at code 11) | 11.08 | 18.82 |
 
-After step 4 the least S21 in the band is 12.65, 11.11, 11.87 and
-12.39 dB at tt, ss_hot, ss_cold and ff_cold (`make signoff`), 11.11 dB or
+After step 5 the least S21 in the band is 12.60, 11.08, 11.83 and
+12.35 dB at tt, ss_hot, ss_cold and ff_cold (`make signoff`), 11.08 dB or
 more at every crossing (least at ss, wcs, 85 C, 1.08 V, which is ss_hot,
-`make crossings`), and 10.53 dB in the worst of 10 mismatch samples at
-ss_hot. S21 at 1 GHz is 11.86 dB at ss, bcs, -40 C, 1.08 V and 11.40 dB in
+`make crossings`), and 10.49 dB in the worst of 10 mismatch samples at
+ss_hot. S21 at 1 GHz is 11.86 dB at ss, bcs, -40 C, 1.08 V and 11.39 dB in
 the worst of 20 samples there (`make mismatch_split`). The target of
 10.5 dB at every corner and crossing is met, and s21_band is now a binding
 row with s21_band_mismatch beside it.
