@@ -553,7 +553,9 @@ p-well (below). A one-device trial with one sg13_lv_nmos in a 12 um by
 core was drawn, gave the same result. OUT stays below VDD through the
 supply ramp at every corner and at codes 00, 01 and 11 (startup bench with
 V(OUT) and V(VDD) saved, 1 and 100 us ramps), so the p-well to n-well
-junction stays reverse-biased.
+junction stays reverse-biased. The largest V(OUT) - V(VDD) over those 24
+runs on the current design is +4 uV, at the first time step while both are
+near zero, from a copy of the startup bench that saves the two nets.
 
 M4 is 16 fingers of 10 um, the widest finger that the kit's model file
 states as valid, and its and M5's Metal2 drain straps run in mid-row,
