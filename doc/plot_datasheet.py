@@ -19,7 +19,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from post.common import check_extracted, check_increasing, read_columns, read_number, run_temperature, spice_number
-from post.nf_sweep import SWEEP_FILE, curve
+from post.noise import SWEEP_FILE, curve
 from post.p1db import compression_point, sweep
 from post.settle import BAND, settling_time
 from post.sparams import BAND_LOW, BAND_TOP, db, load_network, stability

@@ -7,7 +7,10 @@ import os
 import re
 from pathlib import Path
 
-from post.common import run
+import numpy as np
+
+from post.common import check_increasing, read_columns, run
+from post.sparams import worst_in_band
 
 F_NOISE   = 1e9             # Hz
 T_REF     = 290.0           # K
@@ -143,6 +146,35 @@ def figures(rundir, gate, drain, cuts, resistor, width, celsius):
     }
 
 
+# -- Noise figure sweep ------------------------------------------------------
+
+SWEEP_FILE = "noise_sweep.txt"
+
+
+def read_sweep(path, resistor):
+    """Frequency, total output noise and the source resistor's share (V/sqrt(Hz))."""
+    path = Path(path)
+    source_name = "onoise_" + resistor.lower()
+    vectors = read_columns(path, ["frequency", "onoise_spectrum", source_name])
+    freq, total, source = vectors["frequency"], vectors["onoise_spectrum"], vectors[source_name]
+    check_increasing(freq, "frequency")
+
+    outside = (source <= 0) | (source > total)
+    if outside.any():
+        raise ValueError(f"{path.name}: the source noise is not within the total "
+                         f"at {freq[outside][0]:g} Hz")
+    return freq, total, source
+
+
+def noise_figure_db(total, source, celsius):
+    return 10 * np.log10(noise_factor(total, source, celsius))
+
+
+def curve(rundir, resistor, celsius):
+    freq, total, source = read_sweep(Path(rundir) / SWEEP_FILE, resistor)
+    return freq, noise_figure_db(total, source, celsius)
+
+
 # -- Command line -------------------------------------------------------------
 
 def bench_temperature(celsius=None):
@@ -177,10 +209,6 @@ def measure(argv):
 
     cuts = cut_nets(args.cut)
     result = figures(args.rundir, args.gate, args.drain, cuts, args.source_resistor, args.width, celsius)
-
-    # post.nf_sweep imports this module, so its reader is taken here.
-    from post.nf_sweep import curve
-    from post.sparams import worst_in_band
 
     freq, nf_db = curve(args.rundir, args.source_resistor, celsius)
     result["nf_band_db"] = worst_in_band(freq, nf_db, max)

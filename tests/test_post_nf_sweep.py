@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from post.nf_sweep import curve, noise_figure_db
+from post.noise import curve, noise_figure_db
 
 # The stored sweep has F = 1 + f / 1 GHz at 290 K, with a source share that
 # rises by half per GHz, so only the ratio of the two columns counts.
