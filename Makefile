@@ -39,12 +39,15 @@ signoff:
 	    signoff run $$config; \
 	done
 
+# the tracked files, as they stand in the work tree, into a folder
+copy_tree = git ls-files | tar cf - -T - | tar xf - -C $(1)
+
 # sp at tt, ss_hot and ff_cold for each gate inductance, each in a copy under build/
 LG_VALUES := 2.3n 2.6n 3.0n 3.4n
 lg_sweep:
 	@set -e; for lg in $(LG_VALUES); do \
 	    dir=build/lg_sweep/$$lg; rm -rf $$dir; mkdir -p $$dir; \
-	    git ls-files | tar cf - -T - | tar xf - -C $$dir; \
+	    $(call copy_tree,$$dir); \
 	    sed -i "s/lna_lg lg=3.0n/lna_lg lg=$$lg/" $$dir/spice/lna.spice; \
 	    grep -q "lna_lg lg=$$lg" $$dir/spice/lna.spice; \
 	    $(MAKE) --no-print-directory -C $$dir extracted >/dev/null; \
@@ -59,7 +62,7 @@ SENSE_NETS := none G GS GP Y Y1 YC SC Z FG OUT
 sensitivity: setup extracted
 	@set -e; for net in $(SENSE_NETS); do \
 	    dir=build/sensitivity/$$net; rm -rf $$dir; mkdir -p $$dir/build; \
-	    git ls-files | tar cf - -T - | tar xf - -C $$dir; \
+	    $(call copy_tree,$$dir); \
 	    cp -r build/gds build/extracted $$dir/build/; \
 	    if [ $$net != none ]; then \
 	        sed -i "/^XCORE /a CSENS $$net VSS -30f" $$dir/spice/lna.spice; \
@@ -74,7 +77,7 @@ sensitivity: setup extracted
 # S21 spread with each source of mismatch alone, and each device's share,
 # at the slow crossing and ss_hot, each run in a copy under build/
 MISMATCH_AT ?=
-mismatch_split: extracted
+mismatch_split: setup extracted
 	$(PYTHON) sweeps/mismatch_split.py -j 2 $(foreach entry,$(MISMATCH_AT),--at $(entry))
 
 # drawn core from the kit's PCells
@@ -150,9 +153,9 @@ plots: setup extracted
 	$(PYTHON) layout/plot_layout.py
 
 # the datasheet's tables, from the last `make signoff` (build/signoff) and a
-# run of the power bench at every corner and code
-# The power rows hold at tt alone, so signoff sim exits non-zero for the other
-# corners; the table script fails on any run that printed no power.
+# run of the power bench at every corner and code. The power rows hold at tt
+# alone, so signoff sim exits non-zero for the other corners, and the table
+# script fails on any run that printed no power.
 datasheet: setup extracted
 	-signoff sim signoff/lna.toml power --corner $(CORNER_LIST) --at code=0,1,2,3 --samples 0 -j 4 \
 	    --out build/datasheet/power
