@@ -19,10 +19,16 @@ VDD vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 VTRIM1 trim1 0 dc {vdd*bit1} pwl(0 0 100n {vdd*bit1})
 VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 100n {vdd*bit0})
 
+* power-down pins from one code, 0 to 3, EN its high bit and ENB its low:
+* 2 runs the LNA, 1 turns it off, 0 and 3 tie both pins to one level
+.param pins=2 en={floor(pins/2)} enb={pins-2*floor(pins/2)}
+VEN en 0 dc {vdd*en} pwl(0 0 100n {vdd*en})
+VENB enb 0 dc {vdd*enb} pwl(0 0 100n {vdd*enb})
+
 VEMF emf 0 dc 0 sin(0 {emfpk} 1g 1.5u)
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
 .control
 save v(emf) v(p2)

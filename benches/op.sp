@@ -17,10 +17,16 @@ VDD vdd 0 {vdd}
 VTRIM1 trim1 0 {vdd*bit1}
 VTRIM0 trim0 0 {vdd*bit0}
 
+* power-down pins from one code, 0 to 3, EN its high bit and ENB its low:
+* 2 runs the LNA, 1 turns it off, 0 and 3 tie both pins to one level
+.param pins=2 en={floor(pins/2)} enb={pins-2*floor(pins/2)}
+VEN en 0 {vdd*en}
+VENB enb 0 {vdd*enb}
+
 VIN emf 0 dc 0 ac 1
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
 * unit resistor probe
 XRU ru 0 0 rsil w=2u l=10u

@@ -12,6 +12,12 @@ VDD vdd 0 {vdd}
 VTRIM1 trim1 0 {vdd*bit1}
 VTRIM0 trim0 0 {vdd*bit0}
 
+* power-down pins from one code, 0 to 3, EN its high bit and ENB its low:
+* 2 runs the LNA, 1 turns it off, 0 and 3 tie both pins to one level
+.param pins=2 en={floor(pins/2)} enb={pins-2*floor(pins/2)}
+VEN en 0 {vdd*en}
+VENB enb 0 {vdd*enb}
+
 * Each step lasts 40 ns, so the Cs and Cf bias networks (about 50 ns) and the
 * bias filters mostly follow the rectified shift before the last 10 ns are
 * measured. Steps fall on zero crossings of the tone, so the EMF stays continuous.
@@ -25,7 +31,7 @@ VTRIM0 trim0 0 {vdd*bit0}
 BEMF emf 0 v = {emfpk(0)} * pwr(10, (time < step ? p0 : p1 + floor(time/step) - 1)/20) * sin(2*3.14159265*1e9*time)
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
 .control
 save v(emf) v(p2)

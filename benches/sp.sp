@@ -14,12 +14,18 @@ VDD vdd 0 {vdd}
 VTRIM1 trim1 0 {vdd*bit1}
 VTRIM0 trim0 0 {vdd*bit0}
 
+* power-down pins from one code, 0 to 3, EN its high bit and ENB its low:
+* 2 runs the LNA, 1 turns it off, 0 and 3 tie both pins to one level
+.param pins=2 en={floor(pins/2)} enb={pins-2*floor(pins/2)}
+VEN en 0 {vdd*en}
+VENB enb 0 {vdd*enb}
+
 * ports: 2 V EMF behind 50 ohm, so the incident wave is 1 V
 V1 e1 0 dc 0 ac {drive1}
 R1 e1 p1 50
 V2 e2 0 dc 0 ac {drive2}
 R2 e2 p2 50
-XLNA p1 p2 vdd 0 trim1 trim0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
 .param drive1=2 drive2=0
 .control

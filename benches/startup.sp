@@ -16,10 +16,16 @@ VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 VTRIM1 trim1 0 dc {vdd*bit1} pwl(0 0 {ramp} {vdd*bit1})
 VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 {ramp} {vdd*bit0})
 
+* power-down pins from one code, 0 to 3, EN its high bit and ENB its low:
+* 2 runs the LNA, 1 turns it off, 0 and 3 tie both pins to one level
+.param pins=2 en={floor(pins/2)} enb={pins-2*floor(pins/2)}
+VEN en 0 dc {vdd*en} pwl(0 0 {ramp} {vdd*en})
+VENB enb 0 dc {vdd*enb} pwl(0 0 {ramp} {vdd*enb})
+
 * 50 ohm ports
 R1 p1 0 50
 R2 p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
 * Bench-only leakage. It holds the reference in its zero state, which ngspice
 * otherwise leaves on its own, so only a working start-up can turn it on.

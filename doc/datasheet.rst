@@ -34,7 +34,9 @@ Section II). A source follower M6 drives the 50 ohm load. It sits in an
 isolated p-well with its body on its source, so body effect takes none of
 its gain. A beta multiplier
 with its own start-up biases all three stages, and two static pins trim its
-reference current.
+reference current. Two more static pins, EN and its complement ENB, turn
+the LNA off to its leakage, 0.06 uA or less at the four corners, and back
+on within 1.4 us (section 11).
 
 The block diagram shows the signal path and the bias lines.
 
@@ -48,12 +50,13 @@ The block diagram shows the signal path and the bias lines.
                                                                               |
                                                                    OUT -- Cout -- RFOUT
 
-   lna_bias (TRIM1, TRIM0): beta multiplier, start-up, replicas -> VBP, VBS, VCAS, VBN
+   lna_bias (TRIM1, TRIM0, EN, ENB): beta multiplier, start-up, replicas -> VBP, VBS, VCAS, VBN;
+                                     EN = 0, ENB = 1 clamps every bias line to its off level
 
 2. Pins
 =======
 
-The IP has six pins, listed in the table.
+The IP has eight pins, listed in the table.
 
 =======  =========  ===================================================================
 Pin      Type       Function
@@ -64,6 +67,8 @@ VDD      supply     1.08 to 1.32 V
 VSS      ground     substrate and ground
 TRIM1    static     bias trim, high bit, tied to VDD (1) or VSS (0)
 TRIM0    static     bias trim, low bit, tied to VDD (1) or VSS (0)
+EN       static     enable, 1 (VDD) runs the LNA, 0 (VSS) turns it off; ENB must be its complement
+ENB      static     complement of EN, 0 (VSS) runs the LNA, 1 (VDD) turns it off
 =======  =========  ===================================================================
 
 3. Operating conditions
@@ -81,6 +86,7 @@ Temperature             -40 to 85 C
 Source and load         50 ohm
 Band                    0.3 to 2.2 GHz
 Trim code               00 to 11, static (default 01)
+Power-down pins         EN = 1 and ENB = 0 to run, EN = 0 and ENB = 1 off
 ======================  ==================================================
 
 The corners are tt (1.2 V, 27 C), ss_hot (slow MOS with the high passive
@@ -273,3 +279,42 @@ stay on VDD. The picture is
 drawn from the GDS by layout/plot_layout.py (``make plots``).
 
 .. image:: lna_core_layout.png
+
+11. Power-down mode
+===================
+
+EN and ENB are static pins, driven from outside as the trim pins are,
+since the IP holds no logic and so no inverter. EN = 1 with ENB = 0 runs
+the LNA, and every figure of sections 4 to 10 is taken so. EN = 0 with
+ENB = 1 turns it off: sg13_lv clamps in the bias drive BP and VBP to VDD
+and VBN, VBS, VCAS, the reference's gates and the start-up node to VSS,
+and the start-up's pull-up and the trickle into the cascode gate are cut.
+The core has no switch, so every core device is off with its gate at a
+rail, and the supply current is the core's own leakage.
+
+The table gives the mode's figures over the four corners (``signoff run
+signoff/lna.toml``, extracted core, bias schematic, code 01). The off
+current is read 15 us after EN falls on a running LNA (enable bench); from
+power-up with EN tied low it is read 14 to 15 us after the supply ramp
+(tied bench). The enable time is the time from EN's rising edge, with the
+supply up, until the reference current, read as the voltage across the
+reference resistor, stays within 5% of its working value, over the four
+corners and ten fixed-seed mismatch samples at each. The isolation is S21
+at 1 GHz with EN = 0.
+
+.. include:: datasheet_power_down.rst
+
+The off current is greatest at 85 C with fast MOS: 1.56 uA at ff, bcs,
+85 C, 1.32 V (off_current_hot, at most 5 uA), and 1.40 to 1.56 uA at the
+four fast crossings at 85 C, where the core's devices leak most with their
+gates at a rail. At every other corner and crossing it is
+0.07 uA or less. A supply must be sized for 1.6 uA in the off mode at
+85 C.
+
+EN = ENB is not a mode of the IP. With both pins low the PMOS clamp holds
+BP at VDD while the start-up device pulls it down, and the LNA draws
+0.11 to 0.50 mA at the four corners (0.63 mA at most at the crossings),
+with no gain. With both pins high every bias line but BP is clamped low,
+and it draws 0.5 uA or less at the four corners (2.9 uA at most at the
+crossings). Neither state is a specified mode; the pins_illegal row
+holds the supply current to 2 mA in both.

@@ -45,6 +45,15 @@ SCHEMATIC = [
     ("Follower gain into 50 ohm",   "1 GHz",                      ["follower_gain"],               "",    3, "schematic"),
 ]
 
+POWER_DOWN = [
+    ("Off current",                 "15 us after EN falls",       ["off_current"],                 "uA",  3, "extracted core"),
+    ("Off current, hot",            "ff, bcs, 85 C, 1.32 V",      ["off_current_hot"],             "uA",  3, "extracted core"),
+    ("Off current from power-up",   "EN tied low, 1 or 100 us ramp", ["off_ramp"],                 "uA",  3, "extracted core"),
+    ("Enable time",                 "reference within 5%",        ["enable_settle", "enable_settle_mismatch"], "us", 2, "extracted core"),
+    ("Off isolation S21",           "1 GHz, EN = 0",              ["off_isolation"],               "dB",  1, "extracted core"),
+    ("Supply current, EN = ENB",    "both low or both high",      ["pins_illegal"],                "mA",  4, "extracted core"),
+]
+
 TRIM = [
     ("Power gain S21",            ["s21_trim"],     "dB",  2),
     ("Input reflection S11",      ["s11_trim"],     "dB",  2),
@@ -88,9 +97,15 @@ def read_values(path):
     return values
 
 
+OFF_RUN = re.compile(r".*_pins_[0-9.]+(?:_.*)?")
+
+
 def read_post_figure(rundir, bench, figure):
-    """One printed figure of every run folder of a bench, by folder name."""
-    folders = sorted(path for path in (Path(rundir) / bench).glob("*") if path.is_dir())
+    """One printed figure of every run folder of a bench, by folder name.
+    Runs with the LNA off or its pins tied (pins = 0, 1 or 3) are left out,
+    since the characteristics are those of the running LNA."""
+    folders = sorted(path for path in (Path(rundir) / bench).glob("*")
+                     if path.is_dir() and not OFF_RUN.fullmatch(path.name))
     if not folders:
         raise ValueError(f"{Path(rundir) / bench} holds no runs")
     values = []
@@ -231,6 +246,7 @@ def main(argv=None):
         header = ["Figure", "Conditions", "Least", "Typical", "Greatest", "Unit", "Netlist"]
         lines = (characteristics(lna, CHARACTERISTICS) + characteristics(core, CORE)
                  + characteristics(schematic, SCHEMATIC))
+        power_down = characteristics(lna, POWER_DOWN)
         trims = trim_table(lna)
         band = read_band(args.runs / "lna" / "spec", CORNERS)
         power = read_power(args.power, CORNERS)
@@ -241,6 +257,7 @@ def main(argv=None):
     sources = ("signoff run of signoff/lna.toml, signoff/lna_core.toml and signoff/lna_schematic.toml "
                "(values.csv of each, S22 from the sp runs' post.log)")
     write(args.out / "datasheet_characteristics.rst", rst_table(header, lines), sources)
+    write(args.out / "datasheet_power_down.rst", rst_table(header, power_down), sources)
     write(args.out / "datasheet_trim.rst",
           rst_table(["Figure", "Code", "Least", "Typical", "Greatest", "Unit"], trims), sources)
     write(args.out / "datasheet_model.rst",

@@ -30,7 +30,8 @@ cascode gate VC are up. Replicas set VBS at M3's density (1/19 of M3 and of
 M4 as first sized)
 and VCAS at M3's real Vds. VCAS also biases M1C. Two static pins, TRIM1
 and TRIM0, short pieces of the reference resistor and set the reference
-current in four steps (section 7).
+current in four steps (section 7). Two more static pins, EN and ENB, turn
+the LNA off by clamping every bias line to its off level (section 11).
 
 The changes from the first cut, and the reason for each, are listed in the
 table.
@@ -68,12 +69,14 @@ M4 at 160 um in 10 um fingers   42 fF less at Z, with M3's Vds held by the
                                 wider fingers' lower threshold
 M5 at 116 um                    RL drop at the top code within 0.45 V at the
                                 hot 1.08 V crossings
+power-down clamps in lna_bias   an LNA that a receiver can turn off, with no
+                                switch in the core
 ==============================  ===============================================
 
-The last eight changes were made once the extraction kept every finger's
-capacitance (section 3). They lift the least S21 in the band at ss_hot from
+The eight changes from M5 at L = 0.13 um to M5 at 116 um were made once
+the extraction kept every finger's capacitance (section 3). They lift the least S21 in the band at ss_hot from
 8.84 to 11.08 dB on that netlist (runs/attempts/s21_band-6.md gives each
-step). The last five follow the review of the honest extraction, which
+step). The last five of them follow the review of the honest extraction, which
 found the band edge at Z and FG and the follower's body effect (section
 2.2).
 
@@ -123,8 +126,8 @@ M1 share (%)               0.36     0.75     0.44     0.50
 cancel_db (dB)             14.58    10.55    13.62    13.81
 P1dB (dBm)                 -15.00   -17.90   -15.98   -11.06
 P1dB, mismatch (dBm)       -15.31   -18.31   -16.56
-settle, 1 us ramp (us)     0.15     0.49     0.59     0.02
-settle, mismatch (us)      0.23     0.69     1.95     0.03
+settle, 1 us ramp (us)     0.15     0.50     0.60     0.02
+settle, mismatch (us)      0.23     0.70     1.95     0.03
 function gain (dB)         13.94    13.78    12.97    12.95
 power (mW)                 18.82
 =========================  =======  =======  =======  =======
@@ -324,8 +327,8 @@ body on VSS, and M7, 4% narrower, keeps 0.29 V or more above saturation.
 5.1 Crossings
 -------------
 
-``make crossings`` runs sp and startup on the extracted core and op on the
-schematic at every combination of MOS ss and ff, passives wcs and bcs,
+``make crossings`` runs sp, startup and the power-down benches (enable and
+tied, section 11.4) on the extracted core and op on the schematic at every combination of MOS ss and ff, passives wcs and bcs,
 -40 and 85 C, and 1.08 and 1.32 V. The configurations are
 sweeps/crossings.toml and sweeps/crossings_schematic.toml, written by
 sweeps/crossings.py. The table gives the figures of that run on the current
@@ -337,28 +340,28 @@ Crossing              S21      S11      S21      settle   gm3/Id   M1       foll
                       (dB)     (dB)     band     (us)     (1/V)    margin   gain
                                         (dB)                       (V)
 ====================  =======  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   13.00    -16.80   11.83    0.59     18.27    0.045    0.681
+ss wcs -40 C 1.08 V   13.00    -16.80   11.83    0.60     18.27    0.045    0.681
 ss wcs -40 C 1.32 V   13.90    -14.18   12.95    0.37     17.48    0.091    0.713
-ss wcs 85 C 1.08 V    13.84    -12.20   11.08    0.49     16.27    0.075    0.628
-ss wcs 85 C 1.32 V    14.87    -12.88   12.34    0.41     15.69    0.124    0.662
+ss wcs 85 C 1.08 V    13.84    -12.20   11.08    0.50     16.27    0.075    0.628
+ss wcs 85 C 1.32 V    14.87    -12.88   12.34    0.42     15.69    0.124    0.662
 ss bcs -40 C 1.08 V   11.86    -13.33   11.15    0.26     16.39    0.023    0.711
 ss bcs -40 C 1.32 V   12.67    -10.97   12.11    0.12     15.68    0.083    0.740
 ss bcs 85 C 1.08 V    13.17    -17.09   11.54    0.14     14.96    0.055    0.659
 ss bcs 85 C 1.32 V    14.11    -15.88   12.67    0.11     14.38    0.117    0.690
 ff wcs -40 C 1.08 V   13.57    -15.74   12.46    0.19     16.67    0.073    0.704
 ff wcs -40 C 1.32 V   14.30    -13.59   13.35    0.13     16.03    0.119    0.731
-ff wcs 85 C 1.08 V    14.63    -14.06   12.01    0.14     14.89    0.106    0.657
-ff wcs 85 C 1.32 V    15.48    -15.32   12.98    0.16     14.37    0.151    0.685
+ff wcs 85 C 1.08 V    14.62    -14.05   12.01    0.06     14.89    0.106    0.657
+ff wcs 85 C 1.32 V    15.48    -15.32   12.98    0.18     14.37    0.151    0.685
 ff bcs -40 C 1.08 V   12.31    -11.77   11.60    0.02     15.13    0.052    0.730
 ff bcs -40 C 1.32 V   12.96    -10.23   12.35    0.02     14.55    0.109    0.754
 ff bcs 85 C 1.08 V    13.78    -17.50   12.18    0.00     13.78    0.088    0.684
-ff bcs 85 C 1.32 V    14.57    -15.89   13.06    0.04     13.26    0.143    0.709
+ff bcs 85 C 1.32 V    14.57    -15.89   13.06    0.05     13.26    0.143    0.709
 ====================  =======  =======  =======  =======  =======  =======  =======
 
 S21 at 1 GHz holds 11.86 dB or more and S11 -10.23 dB or less at every
 crossing, and the least S21 in the band 11.08 dB or more, at ss_hot itself,
 so the targets of 11 dB, -9 dB and 10.5 dB hold at every crossing. The bias
-starts at every crossing and at codes 00, 01 and 11, and settles 0.65 us
+starts at every crossing and at codes 00, 01 and 11, and settles 0.66 us
 after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V, code 00) with its
 start-up current at most 0.035% of the reference at the end. At the end
 codes the same run gives S21 of 11.59 dB or more (code 00) and S11 of
@@ -370,7 +373,8 @@ wcs, 85 C, 1.32 V, because one VCAS serves both cascodes. Both grew with
 the default code's 7.5% more current. The follower's gain at code 00 at
 ss_hot is 0.6196, against the 0.62 of the follower_gain row, which runs at
 code 01. S21 is 13.78 dB or more at the fast, hot crossings. ``make
-crossings`` exits non-zero for these misses.
+crossings`` exits non-zero for these misses, and for the off current at the
+four fast crossings at 85 C (section 11.4).
 
 5.2 Mismatch
 ------------
@@ -678,8 +682,8 @@ NF, code 00 (dB)           2.55     3.00     2.23     2.23
 NF, code 11 (dB)           2.48     2.90     2.16     2.19
 P1dB, code 00 (dBm)        -15.07   -17.92   -16.18   -11.03
 P1dB, code 11 (dBm)        -15.00   -17.90   -15.93   -11.09
-settle, code 00 (us)       0.18     0.55     0.65     0.03
-settle, code 11 (us)       0.14     0.46     0.57     0.01
+settle, code 00 (us)       0.19     0.57     0.66     0.03
+settle, code 11 (us)       0.14     0.48     0.58     0.01
 =========================  =======  =======  =======  =======
 
 Every trim row holds at every corner and code. The headroom at the end codes
@@ -842,9 +846,11 @@ signoff``).
 ===========
 
 One whole ``make signoff`` (``signoff run`` of the three configurations)
-took 12.4 min of wall time and 87 min of CPU on 8 cores on the current
-design, with the trim rows, the model bench, the band's mismatch row and
-the five planted faults. Before the P1dB sweep was shortened it took
+took 15.3 min of wall time and 100 min of CPU on 8 cores on the current
+design, with the trim rows, the model bench, the band's mismatch row, the
+power-down rows and the six planted faults. Before the power-down mode it
+took 12.4 min and 87 min of CPU; the enable bench's 40 mismatch runs take
+about 12 s each on an idle core. Before the P1dB sweep was shortened it took
 20.7 min and 146 min of CPU, and the P1dB bench dominated, with 42 runs of
 100 to 270 s each under that load. Its sweep then went from -30 to -6 dBm
 in 25 steps of 40 ns. It now takes the small-signal gain in the first step
@@ -1037,7 +1043,182 @@ Each failure met while building the design is listed with its cause and fix.
   share of M4's, and the drop at code 11 fell to 0.444 V for 0.04 dB of the
   band at ss_hot.
 
-11. Open points
+10.32 startup_slip no longer applied
+  With MS2's gate moved from VSS to ENB, the planted startup_slip patch,
+  whose context held MS2's old line, no longer applied to lna_bias.spice.
+  It was written again against the bias with the mode, and ``patch
+  --dry-run`` applies both it and enable_slip.
+
+10.33 S22 of an LNA turned off in the datasheet
+  The off_isolation row runs the sp bench with EN = 0, and the datasheet's
+  table script took S22 from every sp run folder, so the greatest S22 read
+  -0.01 dB, the reflection of the LNA turned off. The script now leaves out
+  the runs with a pins code (folders *_pins_*), and its test case holds
+  such a folder.
+
+11. Power-down mode
+===================
+
+11.1 Circuit
+------------
+
+Two static pins, EN and ENB, come after TRIM1 and TRIM0 in the ports of
+lna and lna_bias. EN = 1 with ENB = 0 runs the LNA as before, and EN = 0
+with ENB = 1 turns it off. Both are driven from outside, since an inverter
+inside would be logic, which the specification excludes. The mode lives in
+lna_bias alone, and the core has no switch. The table gives each device of
+the mode (spice/lna_bias.spice).
+
+=======  ===========  =====  =========  ==============================================
+Device   Node         Gate   Off level  What it turns off
+=======  ===========  =====  =========  ==============================================
+MEP      BP           EN     VDD        MP1 to MP6; VBP follows through RFP: M2, M5
+MER      NR           ENB    VSS        MN1, MN2, and the start-up's sense MS3
+MEC      VC           ENB    VSS        MC1, MC2, MS4
+MES      SU           ENB    VSS        the start-up device MS1
+MEN      VBN          ENB    VSS        M7 (and its replica M7R through RFN)
+MEB      VBS          ENB    VSS        M3 (and the replica M3R through RFS)
+MEA      VCAS         ENB    VSS        M4 and M1C (and the replica M4C through RFC)
+MS2      SU pull-up   ENB    cut        the start-up's pull-up, so SU's clamp draws nothing
+MP8      VC trickle   ENB    cut        the 1 uA trickle into VC, so MEC draws nothing
+=======  ===========  =====  =========  ==============================================
+
+Each clamp is an sg13_lv device of 1 um at the core's length: 0.7 kOhm
+(NMOS) and 1.9 kOhm (PMOS) on at tt, and 30 to 50 pA off at tt, 2 to 4 nA
+at ff, 85 C, with 1.2 or 1.32 V across (a one-device deck of each on the
+kit's models). No node that a clamp holds has a current source left in the
+off mode, so no clamp fights a device, and each empties its filter (8 to
+17 pF behind 2 kOhm) in tens of ns. MS2 and MP8 had their gates on VSS;
+with the gates on ENB, which is at VSS while the LNA runs, they work as
+before.
+
+11.2 Benches and rows
+---------------------
+
+Every bench that holds the LNA drives EN and ENB from the parameter pins,
+a code from 0 to 3 with EN its high bit, as it drives the trim pins from
+code: 2 runs the LNA (the default), 1 turns it off, 0 and 3 tie both pins
+to one level. The model bench takes code 2 alone and fails on another,
+since its model is of the running LNA. Two benches are new.
+
+* benches/enable.sp starts from the working point with EN = 1, lets EN fall
+  and ENB rise at 1 us with 100 ps edges, and prints the supply current
+  15 us later (off_current_ua). Its second run starts from the operating
+  point with EN = 0 and the supply up, raises EN at 100 ns, and writes
+  V(NS), the top of the reference resistor, which post.settle judges
+  against its working value from an operating point with EN = 1
+  (settle_us, 5% band).
+* benches/tied.sp ramps the supply from zero with the pins tied to rails
+  (uic) and prints the supply current averaged over 14 to 15 us after the
+  ramp: with EN low (code 1) for off_ramp, with EN = ENB (codes 0 and 3)
+  for pins_illegal.
+
+The rows of lna.toml for the mode are off_current (at most 1 uA at the
+four corners), off_current_hot (at most 5 uA at ff_cold taken to 85 C,
+which is ff, bcs, 85 C, 1.32 V), enable_settle and enable_settle_mismatch
+(at most 5 us at the four corners and in 10 samples at each), off_isolation
+(sp bench at pins code 1, S21 at 1 GHz at most -20 dB), off_ramp (at most
+1 uA after a 1 and a 100 us ramp with EN tied low) and pins_illegal (at
+most 2 mA with both pins low and both high). Every other row runs with
+EN = 1 and ENB = 0, and the startup rows with both pins tied to rails
+through the ramp.
+
+11.3 Figures at the corners
+---------------------------
+
+The table gives the mode's figures from ``make signoff`` on the current
+design (extracted core, bias schematic, code 01). The mismatch line is the
+worst of 10 samples at each corner.
+
+==============================  =======  =======  =======  =======
+Figure                          tt       ss_hot   ss_cold  ff_cold
+==============================  =======  =======  =======  =======
+off current (uA)                0.037    0.056    0.007    0.013
+off current at 85 C (uA)                                   1.555
+enable time (us)                0.55     0.84     0.96     0.32
+enable time, mismatch (us)      0.65     1.14     1.37     0.38
+off isolation S21 (dB)          -36.3    -38.4    -36.1    -34.8
+off from a 1 us ramp (uA)       0.076    0.102    0.048    0.049
+off from a 100 us ramp (uA)     0.067    0.089    0.041    0.043
+EN = ENB = 0 (mA)               0.307    0.158    0.111    0.498
+EN = ENB = 1 (uA)               0.44     0.52     0.05     0.33
+==============================  =======  =======  =======  =======
+
+Every row of the mode holds. From a zero start the off current reads two
+to seven times what it reads after EN falls on a running LNA (0.10 uA at
+most, at ss_hot), which the plan's trial put on Cout still charging through
+M6. With both pins low the PMOS clamp holds BP at VDD while the ungated
+start-up pulls it down, and the LNA draws up to 0.50 mA with no gain; with
+both high every bias line but BP is clamped low, and the current is
+leakage.
+
+The planted fault enable_slip (tests/faults/enable_slip.patch) puts MS2's
+gate back on VSS and leaves SU unclamped, so with EN = 0 MS1 pulls BP
+against MEP. 15 us after EN falls the supply then carries 0.72 to 2.25 mA
+at the four corners, and off_current fails (faults check of ``make
+signoff``).
+
+11.4 Crossings
+--------------
+
+The table gives the mode's figures at the 16 crossings from ``make
+crossings`` on the current design (extracted core, code 01). The off
+current from power-up is the worse of the 1 and 100 us ramps.
+
+====================  =======  =======  =======  =======  =======  =======
+Crossing              off      enable   off from isolat.  EN=ENB   EN=ENB
+                      (uA)     (us)     ramp     (dB)     =0       =1
+                                        (uA)              (mA)     (uA)
+====================  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   0.007    0.96     0.048    -36.1    0.111    0.05
+ss wcs -40 C 1.32 V   0.001    0.75     0.048    -36.0    0.287    0.09
+ss wcs 85 C 1.08 V    0.056    0.84     0.102    -38.4    0.158    0.52
+ss wcs 85 C 1.32 V    0.037    0.80     0.105    -38.3    0.307    0.59
+ss bcs -40 C 1.08 V   0.014    0.71     0.039    -35.4    0.118    0.05
+ss bcs -40 C 1.32 V   0.002    0.50     0.039    -35.3    0.291    0.08
+ss bcs 85 C 1.08 V    0.065    0.61     0.089    -37.0    0.162    0.45
+ss bcs 85 C 1.32 V    0.045    0.52     0.093    -37.0    0.305    0.50
+ff wcs -40 C 1.08 V   0.021    0.58     0.058    -35.5    0.282    0.28
+ff wcs -40 C 1.32 V   0.009    0.46     0.059    -35.4    0.497    0.39
+ff wcs 85 C 1.08 V    1.403    0.57     1.355    -37.8    0.347    2.56
+ff wcs 85 C 1.32 V    1.552    0.48     1.502    -37.8    0.626    2.86
+ff bcs -40 C 1.08 V   0.028    0.41     0.048    -34.9    0.279    0.25
+ff bcs -40 C 1.32 V   0.013    0.32     0.049    -34.8    0.498    0.33
+ff bcs 85 C 1.08 V    1.405    0.41     1.355    -36.5    0.348    2.52
+ff bcs 85 C 1.32 V    1.555    0.34     1.501    -36.5    0.630    2.83
+====================  =======  =======  =======  =======  =======  =======
+
+The enable time, the isolation and the current with EN = ENB hold their
+rows at every crossing. The off current holds 1 uA at the 12 crossings
+that are cold or slow (0.065 uA at most), and reads 1.40 to 1.56 uA at the
+four fast crossings at 85 C, the same after EN falls and from power-up.
+There the plan holds it to 5 uA (off_current_hot, 1.56 uA at ff, bcs, 85 C,
+1.32 V), since the core's devices leak with their gates at a rail and the
+core has no switch; against the 1 uA of off_current those four are listed
+on the pending list with their figures. The crossings configuration also
+runs the enable bench at 85 C at every crossing, for off_current_hot,
+which repeats the hot crossings' figures.
+
+11.5 The running LNA
+--------------------
+
+The core has no switch, so no figure of the running LNA should move. sp
+and noise at the four corners (``signoff sim signoff/lna.toml sp noise
+--corner tt,ss_hot,ss_cold,ff_cold``, extracted core) give the figures of
+the design before the mode within 0.0001 dB (against the values of the last
+``make signoff`` before it): S21 at 1 GHz 13.973,
+13.838, 13.002 and 12.960 dB, least S21 in the band 12.598, 11.077, 11.826
+and 12.346 dB, worst S11 -16.349, -12.202, -16.795 and -10.227 dB, NF at
+1 GHz 2.495, 2.923, 2.175 and 2.197 dB, NF over the band 2.882, 3.437,
+2.566 and 2.631 dB, and the reference current on the schematic (op bench)
+119.10, 82.09, 100.82 and 187.81 uA. The start-up moves a little, since
+the clamps add their junctions to NR, VC, SU and BP: settling after the
+1 us ramp is 0.60 us at ss_cold (0.59 before) and 0.66 us at code 00 there
+(0.65), and at ff, wcs, 85 C, 1.08 V it went from 0.14 to 0.06 us (a copy
+of the design before the mode, run at three crossings). At ff, wcs, 85 C
+sp moved by 0.001 dB at most.
+
+12. Open points
 ===============
 
 Every open point is on the pending list, which CI prints. The least S21
@@ -1049,5 +1230,6 @@ default code's higher current. The follower's gain at code 00 at ss_hot is
 0.6196 against the follower_gain row's 0.62, which runs at code 01. The
 rule rows lu_b and wide_space stand open because signoff cannot take their
 figures, and signoff refuses the isolbox device, for which lna.spice
-carries the kit's model. The power-down mode and the drawn bias generator
-are not built yet.
+carries the kit's model. The off current reads 1.40 to 1.56 uA at the four
+fast crossings at 85 C against off_current's 1 uA (section 11.4). The
+drawn bias generator is not built yet.

@@ -546,3 +546,71 @@ with trial runs on copies of the signed netlist.
        and MIM adding 0.005 dB of sigma, so the difference was another
        random stream.
      - the 20-sample run in the design notes, section 5.2
+
+9. Review of the plan for the power-down mode and the drawn bias
+================================================================
+
+Section 12 of the plan (revision 4) was reviewed by one reviewer with the
+requirements, the plan and the circuit, with trial runs on copies: the
+merged extracted core with ideal off levels on the bias lines, a
+one-finger split of the bias and the start-up bench on a flat bias. L1,
+L4 and L5 belong to the power-down mode, which is built; L2 and L3 belong
+to the drawn bias, which is not built yet (pending row lna_bias_layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With every core gate at its off level, the core alone leaks 1.31 uA
+       at ff, bcs, 85 C, 1.32 V (M7, M1C and M4), so 1 uA cannot hold there
+       without a core change, and from a zero start Cout still charges
+       through M6.
+     - serious
+     - The off current is read 15 us after EN falls on a running LNA, held
+       to 1 uA at the four corners and to 5 uA at ff, bcs, 85 C, 1.32 V.
+       As built it is 0.007 to 0.056 uA at the four corners and 1.56 uA
+       hot (schematic bias, extracted core).
+     - off_current and off_current_hot rows (enable bench); off_ramp row
+       (tied bench); datasheet, section 11; the four ff, 85 C crossings
+       (1.40 to 1.56 uA) on the pending list
+   * - L2
+     - The start-up bench reads the reference and the start-up current
+       through device probes in lna_bias, which stop every run on a flat
+       extracted bias, and a bench-only leakage on a missing net silently
+       makes a new node.
+     - serious
+     - Not built yet for the start-up bench, which runs on the schematic
+       bias. The enable bench already reads the reference as V(NS), the
+       top of the reference resistor, against its working value.
+     - enable_settle rows; start-up rows on the drawn bias once it is
+       drawn (pending row lna_bias_layout)
+   * - L3
+     - Magic's per-finger bias makes a p1db run 63% longer, which would
+       put CI near 22 minutes.
+     - serious
+     - Not built yet: the bias is still simulated from its schematic.
+     - CI wall time in the closing record once the bias is drawn (pending
+       row lna_bias_layout)
+   * - L4
+     - An inverter inside lna_bias for ENB is logic, which the
+       specification excludes.
+     - serious
+     - EN and ENB are both static pins from outside, as TRIM1 and TRIM0
+       are, and the IP holds no gate. With EN = ENB the supply current is
+       0.04 uA to 0.63 mA over the four corners and 16 crossings.
+     - pins_illegal row (tied bench, both pins low and both high)
+   * - L5
+     - The first plan's enable_slip had no current path, so it would not
+       have been caught.
+     - serious
+     - The start-up is held off by clamping SU (MES) and cutting its
+       pull-up (MS2's gate on ENB). enable_slip leaves both ungated, so MS1
+       pulls BP against its PMOS clamp: 0.72 to 2.25 mA at the four
+       corners 15 us after EN falls.
+     - fault enable_slip, caught by the off_current row

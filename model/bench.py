@@ -34,7 +34,7 @@ BLOCKS = """model block benches
 VDD vdd 0 {{vdd}}
 {trim}
 XCORE G OUT vdd 0 VBP VBN VCAS VBS Y Z SC GS YC FG Y1 GP lna_core
-XBIAS vdd 0 VBP VBN VCAS VBS trim1 trim0 lna_bias
+XBIAS vdd 0 VBP VBN VCAS VBS trim1 trim0 en enb lna_bias
 
 * follower's own load, as in the LNA
 XCOUT1 OUT p2 cap_cmim w=75u l=75u
@@ -122,7 +122,7 @@ VDD vdd 0 {{vdd}}
 VS e1 0 dc 0 ac 1
 RS e1 p1 50
 RLOAD p2 0 50 noisy=0
-XLNA p1 p2 vdd 0 trim1 trim0 lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
 .control
 set numdgt=10
@@ -135,7 +135,13 @@ TRIM = """
 * trim pins from one code, 0 to 3, TRIM1 its high bit
 .param code={code} bit1={{floor(code/2)}} bit0={{code-2*floor(code/2)}}
 VTRIM1 trim1 0 {{vdd*bit1}}
-VTRIM0 trim0 0 {{vdd*bit0}}"""
+VTRIM0 trim0 0 {{vdd*bit0}}
+
+* power-down pins from one code, EN its high bit and ENB its low; the model
+* is of the running LNA, so only code 2 (EN = 1, ENB = 0) is taken
+.param pins=2 en={{floor(pins/2)}} enb={{pins-2*floor(pins/2)}}
+VEN en 0 {{vdd*en}}
+VENB enb 0 {{vdd*enb}}"""
 
 LNA_RUN = """ac lin 1 {f} {f}
 print v(p2) > lna_ac_{index}.txt
@@ -393,6 +399,9 @@ def measure():
     code = os.environ.get("SIGNOFF_CODE", "1")
     if code not in ("0", "1", "2", "3"):
         raise ValueError(f"SIGNOFF_CODE={code!r} is no trim code from 0 to 3")
+    pins = os.environ.get("SIGNOFF_PINS", "2")
+    if pins not in ("2", "2.0"):
+        raise ValueError(f"SIGNOFF_PINS={pins!r}: the model is of the running LNA, pins code 2")
 
     write_decks(rundir, root, header, netlist, int(code))
     simulate(rundir, "blocks.sp")

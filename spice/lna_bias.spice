@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
 * lna_bias.spice    constant-gm bias with start-up and replicas
 * ----------------------------------------------------------------------------
-.subckt lna_bias VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0
+.subckt lna_bias VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 EN ENB
+* EN = 1 with ENB = 0 runs the LNA; EN = 0 with ENB = 1 drives every bias
+* line to its off level. Both pins come from outside, as the trim pins do.
 
 * beta multiplier, K = 8
 * NMOS at the core's L so that gm R tracks in M1 and M3
@@ -21,7 +23,8 @@ XMVC VC VC VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 * A trickle of about 1 uA keeps VC near the cascodes' threshold while the
 * reference is off. Without it a state with NR high, VC near 0.39 V and the
 * start-up let go held the reference below 1 uA at ss_cold in some samples.
-XMP8 VC VSS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
+* Its gate is ENB, so the trickle stops in the off mode.
+XMP8 VC ENB VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
 
 * reference resistor and trim
 * XRB with three pieces of its width in series. TRIM0 shorts XRT2 and XRT3,
@@ -45,8 +48,9 @@ XMT0 T2 TRIM0 VSS VSS sg13_lv_nmos w=200u l=0.13u ng=20
 * start-up
 * MS2 is a weak pull-up that MS3 and MS4 override once both NR and VC are
 * up. NR alone can rise with the cascodes still off, which was a second
-* stable state with no current.
-XMS2 SU VSS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
+* stable state with no current. MS2's gate is ENB, so the off mode cuts the
+* pull-up, and MES clamps SU low, so that MS1 never pulls BP against MEP.
+XMS2 SU ENB VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
 XMS3 SU NR SM VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMS4 SM VC VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMS1 BP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -86,5 +90,24 @@ XRFC BC VCAS VSS rsil w=1u l=280u
 XCFC VCAS VSS cap_cmim w=75u l=75u
 XRFS BS VBS VSS rsil w=1u l=280u
 XCFS VBS VSS cap_cmim w=75u l=75u
+
+* power-down clamps
+* Each holds a node that has no current source left in the off mode, so
+* 1 um at the core's length will do: 0.7 kOhm (NMOS) and 1.9 kOhm (PMOS)
+* on at tt, which empty the 8 to 17 pF filters in tens of ns, and 30 to
+* 50 pA off at tt (2 to 4 nA at ff, 85 C) beside a reference of 119 uA.
+* MEP holds BP at VDD, so MP1 to MP6 are off and VBP follows BP through
+* RFP, which turns M2 and M5 off.
+XMEP BP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* MER and MEC hold the reference's gates low (MN1, MN2, MC1, MC2 off).
+XMER NR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMEC VC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* MES holds the start-up low (MS1 off).
+XMES SU ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* MEN, MEB and MEA hold the core's NMOS bias lines low, on the core's side
+* of the filters (M7, M3, M4 and M1C off).
+XMEN VBN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMEB VBS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMEA VCAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends lna_bias

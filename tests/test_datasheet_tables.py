@@ -43,6 +43,7 @@ def test_trim_codes(spec):
 
 
 def test_post_figure_per_folder(spec):
+    # sp/tt_pins_1 is a run with the LNA off (S22 -0.01 dB), which is left out.
     values = datasheet_tables.read_post_figure(spec, "sp", "s22_db")
     assert datasheet_tables.spread(values, ["@sp.s22_db"]) == (-4.5, -3.5, -2.5)
 
@@ -132,3 +133,15 @@ def test_power_garbled_log_fails(power, text):
     (power / "power" / "tt_code_1.0" / "run.log").write_text(text)
     with pytest.raises(ValueError, match="pdc_mw"):
         datasheet_tables.read_power(power, CORNERS)
+
+
+def test_power_down_rows(spec):
+    # The hot off current runs at ff_cold alone, so it has no typical value;
+    # EN = ENB runs at two pin codes, the greater at tt is typical.
+    values = datasheet_tables.read_values(spec / "values.csv")
+    assert datasheet_tables.spread(values, ["pins_illegal"]) == (0.0004, 0.3, 0.3)
+    assert datasheet_tables.spread(values[::-1], ["pins_illegal"]) == (0.0004, 0.3, 0.3)
+    lines = datasheet_tables.characteristics(values, [entry for entry in datasheet_tables.POWER_DOWN
+                                                      if entry[2][0] in ("off_current", "off_current_hot")])
+    assert lines[0][2:6] == ["0.040", "0.040", "0.060", "uA"]
+    assert lines[1][2:6] == ["1.600", "", "1.600", "uA"]

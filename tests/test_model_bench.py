@@ -154,13 +154,36 @@ def test_bench_without_environment_fails(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_bench_with_a_wrong_trim_code_fails(tmp_path, monkeypatch, capsys):
-    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
-                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_TEMP": "27",
-                        "SIGNOFF_CODE": "4"}.items():
+def set_environment(monkeypatch, folder, **extra):
+    """The variables that signoff sets for a command bench, and some more."""
+    variables = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": folder / "header.spice",
+                 "SIGNOFF_NETLIST": folder / "cells.spice", "SIGNOFF_TEMP": "27"}
+    for name, value in {**variables, **extra}.items():
         monkeypatch.setenv(name, str(value))
+
+
+def test_bench_with_a_wrong_trim_code_fails(tmp_path, monkeypatch, capsys):
+    set_environment(monkeypatch, tmp_path, SIGNOFF_CODE="4")
     with pytest.raises(SystemExit) as stop:
         bench.main()
     assert stop.value.code == 1
     assert "trim code" in capsys.readouterr().err
     assert not (tmp_path / "blocks.sp").exists()
+
+
+@pytest.mark.parametrize("pins", ["1", "0", "3"])
+def test_bench_with_the_lna_off_fails(tmp_path, monkeypatch, capsys, pins):
+    set_environment(monkeypatch, tmp_path, SIGNOFF_PINS=pins)
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    assert stop.value.code == 1
+    assert "pins code 2" in capsys.readouterr().err
+    assert not (tmp_path / "blocks.sp").exists()
+
+
+def test_decks_drive_the_lna_on(tmp_path):
+    bench.write_decks(tmp_path, tmp_path, "header.spice", "cells.spice", 1)
+    for deck in ("blocks.sp", "lna.sp"):
+        text = (tmp_path / deck).read_text()
+        assert ".param pins=2 en={floor(pins/2)} enb={pins-2*floor(pins/2)}" in text
+        assert "VEN en 0 {vdd*en}" in text and "VENB enb 0 {vdd*enb}" in text

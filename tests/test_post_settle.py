@@ -125,3 +125,49 @@ def test_ramp_with_suffix(tmp_path, run_post):
     status, figures, _ = run_settle(run_post, tmp_path, ramp="1u")
     assert status == 0
     assert figures["settle_us"] == pytest.approx((3e-6 + TAU * np.log(20) - RAMP) * 1e6, abs=0.02)
+
+
+# -- The enable bench: V(NS) after EN rises, no start-up column --------------
+
+def write_enable_run(folder, vns, working=0.1):
+    time = np.linspace(0, 10e-6, 1001)
+    table = np.column_stack([time, vns(time)])
+    np.savetxt(folder / "enable.txt", table, fmt="% .8e", header=" time            vns", comments="")
+    (folder / "enable_work.txt").write_text(f"{working:.8e}\n")
+
+
+def run_enable(run_post, folder, edge="100n"):
+    return run_post("settle", folder, "--file", "enable.txt", "--work", "enable_work.txt",
+                    "--iref", "vns", "--no-leak", "--ramp", edge)
+
+
+def test_enable_known_answer(tmp_path, run_post):
+    # 0.1 V reached with one time constant from the edge at 100 ns.
+    def vns(time):
+        late = np.clip(time - 100e-9, 0, None)
+        return 0.1 * (1 - np.exp(-late / TAU))
+    write_enable_run(tmp_path, vns)
+    status, figures, _ = run_enable(run_post, tmp_path)
+    assert status == 0 and list(figures) == ["settle_us"]
+    assert figures["settle_us"] == pytest.approx(TAU * np.log(20) * 1e6, abs=0.01)
+
+
+def test_enable_against_a_wrong_working_value(tmp_path, run_post):
+    # Settled at 0.1 V, judged against 0.2 V: it never settles.
+    write_enable_run(tmp_path, lambda time: 0.1 + 0 * time, working=0.2)
+    status, figures, _ = run_enable(run_post, tmp_path)
+    assert status == 0 and figures["settle_us"] == pytest.approx(10.0)
+
+
+def test_enable_missing_column_fails(tmp_path, run_post):
+    write_enable_run(tmp_path, lambda time: 0.1 + 0 * time)
+    status, _, reason = run_post("settle", tmp_path, "--file", "enable.txt", "--work", "enable_work.txt",
+                                 "--iref", "vns", "--ramp", "100n")
+    assert status == 1 and "istart" in reason
+
+
+def test_enable_missing_working_value_fails(tmp_path, run_post):
+    write_enable_run(tmp_path, lambda time: 0.1 + 0 * time)
+    (tmp_path / "enable_work.txt").unlink()
+    status, _, reason = run_enable(run_post, tmp_path)
+    assert status == 1 and "enable_work.txt" in reason

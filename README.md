@@ -28,7 +28,11 @@ with its body on its source OUT, so body effect takes none of its gain. A consta
 its own start-up and replicas biases all three stages. Two static pins,
 TRIM1 and TRIM0, trim its reference current in four steps. A pin tied to VDD
 is 1, and the default code 01 gives the nominal reference (design notes,
-section 7). The core (matching stage, sensing cascode and combiner) is drawn
+section 7). Two more static pins, EN and its complement ENB, turn the LNA
+off: with EN = 0 and ENB = 1 every bias line is clamped to its off level
+and the LNA draws only its leakage, and EN = 1 with ENB = 0 runs it
+(design notes, section 11). Both come from outside, since the IP holds no
+logic. The core (matching stage, sensing cascode and combiner) is drawn
 from the kit's PCells and is signed off on its extracted netlist.
 
 A Python model (model/lna_model.py) predicts the noise figure and S21 from
@@ -61,7 +65,8 @@ RFIN -- Cin -- X -- Lg (Q = 8) -- G --+---- Cs --+-- M3 -- M4 (cascode) --------
 
 lna_bias: beta multiplier (K = 8) with NMOS cascodes, start-up, replicas ->
           VBP (M2, M5), VBS (M3), VCAS (M4, M1C), VBN (M7), each through an RC filter;
-          TRIM1 and TRIM0 short pieces of its reference resistor
+          TRIM1 and TRIM0 short pieces of its reference resistor;
+          EN = 0 with ENB = 1 clamps BP and VBP to VDD, VBN, VBS, VCAS, NR, VC and SU to VSS
 ```
 
 The blocks are one subcircuit each under spice/, listed in the table below.
@@ -70,12 +75,12 @@ layout.
 
 | Block | Ports | Contents |
 |---|---|---|
-| lna | RFIN RFOUT VDD VSS TRIM1 TRIM0 | Cin, lna_lg, lna_core, lna_bias, the kit's isolbox model of M6's well, Cout |
+| lna | RFIN RFOUT VDD VSS TRIM1 TRIM0 EN ENB | Cin, lna_lg, lna_core, lna_bias, the kit's isolbox model of M6's well, Cout |
 | lna_core | G OUT VDD VSS VBP VBN VCAS VBS Y Z SC GS YC FG Y1 GP | lna_match, lna_sense, lna_comb; the drawn cell |
 | lna_match | G Y Y1 VDD VSS VBP VCAS | M1, M1C, M2, Rf |
 | lna_sense | G Z SC GS VSS VBS VCAS | Cs, Rb, M3, M4 |
 | lna_comb | G Y Z YC FG OUT VDD VSS VBP VBN GP | Cc, Rc, RL, M5, Cp, Rp, Cf, Rg, M6, M7 |
-| lna_bias | VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 | beta multiplier, trim switches, start-up, replicas, filters |
+| lna_bias | VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 EN ENB | beta multiplier, trim switches, start-up, replicas, filters, power-down clamps |
 | lna_lg | A B | Lg with its series resistance |
 
 ## 3. Results
@@ -110,7 +115,7 @@ of each figure.
 | power | supply power | at most 20 mW | 18.82 mW | tt | met |
 | function_typ | tone gain from a cold start | at least 10 dB | 13.94 dB | tt | met |
 | function | tone gain from a cold start | at least 10 dB | 12.95 dB | ff_cold | met |
-| startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.59 us | ss_cold | met |
+| startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.60 us | ss_cold | met |
 | startup_mismatch | the same, 10 mismatch samples | at most 5 us | 1.95 us | ss_cold | met (own row) |
 | startup_leak | start-up current at the end | at most 1% | 0.0016% | ss_hot | met (own row) |
 | model_agreement | model NF against the transistors | at most 0.5 dB | 0.015 dB | ss_cold | met |
@@ -118,12 +123,19 @@ of each figure.
 | rsil_noise | rsil noise over 4kTR | 0.95 to 1.05 | 1.000 | every corner | met (own row) |
 | merge_cgg | merged M1's Cgg against its 40 fingers | at most 3% | 0.07% | tt | met (own row) |
 | merge_cgd | merged M1's Cgd against its 40 fingers | at most 3% | 0.08% | tt | met (own row) |
-| startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.65 us | ss_cold, 00 | met (own row) |
+| startup_trim | bias settling at trim codes 00 and 11 | at most 5 us | 0.66 us | ss_cold, 00 | met (own row) |
 | s21_trim | S21 at trim codes 00 and 11 | at least 10 dB | 12.71 dB | ss_cold, 00 | met (own row) |
 | s11_trim | S11 at trim codes 00 and 11 | at most -8 dB | -10.07 dB | ff_cold, 11 | met (own row) |
 | nf_trim | NF at trim codes 00 and 11 | at most 5 dB | 3.00 dB | ss_hot, 00 | met (own row) |
 | p1db_trim | input P1dB at trim codes 00 and 11 | at least -22 dBm | -17.92 dBm | ss_hot, 00 | met (own row) |
 | power_trim | supply power at every trim code | at most 20 mW | 19.24 mW | tt, 11 | met (own row) |
+| off_current | supply current 15 us after EN falls | at most 1 uA | 0.056 uA | ss_hot | met (own row) |
+| off_current_hot | the same at ff, bcs, 85 C, 1.32 V | at most 5 uA | 1.56 uA | ff_cold at 85 C | met (own row) |
+| enable_settle | reference settling after EN rises | at most 5 us | 0.96 us | ss_cold | met (own row) |
+| enable_settle_mismatch | the same, 10 mismatch samples | at most 5 us | 1.37 us | ss_cold | met (own row) |
+| off_isolation | S21 at 1 GHz with EN = 0 | at most -20 dB | -34.8 dB | ff_cold | met (own row) |
+| off_ramp | supply current after a ramp with EN tied low, 1 and 100 us | at most 1 uA | 0.10 uA | ss_hot | met (own row) |
+| pins_illegal | supply current with EN = ENB, both levels | at most 2 mA | 0.50 mA | ff_cold, both low | met (own row) |
 | core_s21 | S21 at 1 GHz, per-finger extraction | at least 10 dB | 12.96 dB | ff_cold | met |
 | m3_gm_id | gm/Id of M3, schematic | at least 14 1/V | 14.55 1/V | ff_cold | met (own row) |
 | m1_margin | M1's Vds above saturation, schematic | at least 0 V | 0.045 V | ss_cold | met (own row) |
@@ -142,7 +154,17 @@ corner (design notes, section 3). Supply power at code 01 spans 11.37 mW
 (ss_hot) to 32.96 mW (ff_cold), and the datasheet gives it at every corner
 and code.
 
+With EN = 0 and ENB = 1 the LNA draws 0.007 to 0.056 uA at the four
+corners 15 us after EN falls, 1.56 uA at ff, bcs, 85 C, 1.32 V, and passes
+S21 of -34.8 dB or less; after EN rises the reference settles within
+1.37 us in every mismatch sample (make signoff, extracted core, bias
+schematic). sp and noise at the four corners give the figures of the
+design before the mode within 0.0001 dB, since the core has no switch
+(design notes, section 11).
+
 The planted faults are caught: startup_slip by the startup row,
+enable_slip (the start-up left ungated by the power-down pins) by
+off_current (0.72 to 2.25 mA),
 sense_finger_slip by the s21 row (9.25 dB at ff_cold) and
 sense_finger_slip_model by the model's S21 row (9.29 dB at ff_cold),
 lost_fringe by merge_cgd (40.6%) in lna.toml, follower_body_slip by
@@ -187,7 +209,7 @@ this machine, which also runs Magic and netgen for extraction and LVS.
 | `make gds` | draws the core into build/gds/lna_core.gds |
 | `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into build/extracted/lna_core.merged.spice, and merges M1's one-finger netlist for the device_cap bench |
 | `make rules` | counts LU.b and wide-metal spacing violations on the drawn core, and checks that M6's isolated p-well is on OUT and its ring on VDD |
-| `make crossings` | runs sp and startup on the extracted core, and op on the schematic at codes 00, 01 and 11, at the 16 crossings of the ranges |
+| `make crossings` | runs sp, startup, enable and tied on the extracted core, and op on the schematic at codes 00, 01 and 11, at the 16 crossings of the ranges |
 | `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 2.3 to 3.4 nH, each in a copy under build/ |
 | `make sensitivity` | runs the sp bench at ss_hot with 30 fF taken off one net of the core at a time, each in a copy under build/, and prints the least S21 in the band |
 | `make mismatch_split` | runs the sp bench with 20 mismatch samples at ss, bcs, -40 C, 1.08 V and 10 at ss_hot with each source of mismatch alone, and one device at a time, each in a copy under build/ |
@@ -207,8 +229,8 @@ and only SIGNOFF PASS is signed off. lna.toml and lna_schematic.toml end
 at SIGNOFF PASS. lna_core.toml ends at SIGNOFF OPEN, because its two layout
 rule rows are on the pending list, signoff/pending, with a 'tool:' reason.
 CI prints that list, which also holds the refusal of the kit's isolbox
-device as a 'tool:' row, the power-down mode and the bias generator not
-built yet, the bandwidth stretch row missed at ss_hot and the plan's
+device as a 'tool:' row, the bias generator not built yet, the off current
+at the four fast crossings at 85 C against the 1 uA row, the bandwidth stretch row missed at ss_hot and the plan's
 figures still missed at some crossings, each with its figure, reason and
 records of attempts.
 
@@ -220,7 +242,7 @@ The repository holds the following.
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
 | layout/ | the layout script of the core, its plot, the finger merge script and the rule script |
-| benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, rsil_noise, and device_cap with the generator of its one-finger netlist |
+| benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, enable, tied, rsil_noise, and device_cap with the generator of its one-finger netlist |
 | model/ | the model of NF and S21 (lna_model.py) and its command bench (bench.py), which measures the blocks and the whole LNA |
 | post/ | measurement scripts for the S-parameters, noise, the noise figure sweep, P1dB, tone gain and settling, the Touchstone writer and the results table |
 | tests/ | tests of the project's scripts, their inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
