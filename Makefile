@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
-BENCHES := sp noise p1db startup function power enable tied rsil_noise model
+BENCHES := sp noise p1db startup function power enable rsil_noise model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup results table test pytest signoff lg_sweep sensitivity mismatch_split gds extracted rules crossings touchstone plots datasheet clean
@@ -119,13 +119,13 @@ rules: build/gds/lna_core.gds
 	        || { echo "rules: $${rule}_violations is not 0 on the drawn core" >&2; exit 1; }; \
 	done
 
-# sp, startup and the power-down benches (enable, tied) on the extracted
+# sp, startup and the power-down benches (enable, power) on the extracted
 # core, and op on the schematic at the default and end trim codes, at every
 # crossing of the ranges, outside CI
 CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)
 crossings: extracted
 	@status=0; \
-	signoff sim sweeps/crossings.toml sp startup enable tied --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna || status=1; \
+	signoff sim sweeps/crossings.toml sp startup enable power --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna || status=1; \
 	signoff sim sweeps/crossings_schematic.toml op --corner $(CROSSINGS) --at code=0,1,3 -j 4 --out build/crossings/op || status=1; \
 	$(PYTHON) -m post.results sweeps/crossings.toml=build/crossings/lna/spec/table.md \
 	    sweeps/crossings_schematic.toml=build/crossings/op/spec/table.md; \
@@ -156,7 +156,8 @@ plots: setup extracted
 # the datasheet's tables, from the last `make signoff` (build/signoff) and a
 # run of the power bench at every corner and code. The power rows hold at tt
 # alone, so signoff sim exits non-zero for the other corners, and the table
-# script fails on any run that printed no power.
+# script fails on any run that printed no power. signoff sim also runs the
+# bench's power-down rows at each code; the table reads only the code runs.
 datasheet: setup extracted
 	-signoff sim signoff/lna.toml power --corner $(CORNER_LIST) --at code=0,1,2,3 --samples 0 -j 4 \
 	    --out build/datasheet/power

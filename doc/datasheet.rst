@@ -296,7 +296,7 @@ The table gives the mode's figures over the four corners (``signoff run
 signoff/lna.toml``, extracted core, bias schematic, code 01). The off
 current is read 15 us after EN falls on a running LNA (enable bench); from
 power-up with EN tied low it is read 14 to 15 us after the supply ramp
-(tied bench). The enable time is the time from EN's rising edge, with the
+(power bench). The enable time is the time from EN's rising edge, with the
 supply up, until the reference current, read as the voltage across the
 reference resistor, stays within 5% of its working value, over the four
 corners and ten fixed-seed mismatch samples at each. The isolation is S21

@@ -374,7 +374,11 @@ the default code's 7.5% more current. The follower's gain at code 00 at
 ss_hot is 0.6196, against the 0.62 of the follower_gain row, which runs at
 code 01. S21 is 13.78 dB or more at the fast, hot crossings. ``make
 crossings`` exits non-zero for these misses, and for the off current at the
-four fast crossings at 85 C (section 11.4).
+four fast crossings at 85 C (section 11.4). Since the power bench carries
+the power-down rows, the run also prints the power rows, which the
+specification states at tt alone: 10.6 to 33.8 mW over the crossings and
+codes, over 20 mW at the fast, low-resistance ones, as at ff_cold in the
+datasheet's power table.
 
 5.2 Mismatch
 ------------
@@ -1099,7 +1103,8 @@ Every bench that holds the LNA drives EN and ENB from the parameter pins,
 a code from 0 to 3 with EN its high bit, as it drives the trim pins from
 code: 2 runs the LNA (the default), 1 turns it off, 0 and 3 tie both pins
 to one level. The model bench takes code 2 alone and fails on another,
-since its model is of the running LNA. Two benches are new.
+since its model is of the running LNA. One bench is new, and the power
+bench reads the current of the LNA turned off too.
 
 * benches/enable.sp starts from the working point with EN = 1, lets EN fall
   and ENB rise at 1 us with 100 ps edges, and prints the supply current
@@ -1108,10 +1113,12 @@ since its model is of the running LNA. Two benches are new.
   V(NS), the top of the reference resistor, which post.settle judges
   against its working value from an operating point with EN = 1
   (settle_us, 5% band).
-* benches/tied.sp ramps the supply from zero with the pins tied to rails
-  (uic) and prints the supply current averaged over 14 to 15 us after the
-  ramp: with EN low (code 1) for off_ramp, with EN = ENB (codes 0 and 3)
-  for pins_illegal.
+* benches/power.sp ramps the supply from zero with the pins tied to rails
+  (uic) and prints the supply power and current averaged over the 1 us
+  that ends tread after the ramp (4.9 us by default, so 4 to 5 us for the
+  power rows as before). The power-down rows set tread to 15 us: with EN
+  low (pins code 1) after a 1 and a 100 us ramp for off_ramp, with
+  EN = ENB (codes 0 and 3) for pins_illegal.
 
 The rows of lna.toml for the mode are off_current (at most 1 uA at the
 four corners), off_current_hot (at most 5 uA at ff_cold taken to 85 C,

@@ -577,7 +577,7 @@ to the drawn bias, which is not built yet (pending row lna_bias_layout).
        As built it is 0.007 to 0.056 uA at the four corners and 1.56 uA
        hot (schematic bias, extracted core).
      - off_current and off_current_hot rows (enable bench); off_ramp row
-       (tied bench); datasheet, section 11; the four ff, 85 C crossings
+       (power bench); datasheet, section 11; the four ff, 85 C crossings
        (1.40 to 1.56 uA) on the pending list
    * - L2
      - The start-up bench reads the reference and the start-up current
@@ -604,7 +604,7 @@ to the drawn bias, which is not built yet (pending row lna_bias_layout).
      - EN and ENB are both static pins from outside, as TRIM1 and TRIM0
        are, and the IP holds no gate. With EN = ENB the supply current is
        0.04 uA to 0.63 mA over the four corners and 16 crossings.
-     - pins_illegal row (tied bench, both pins low and both high)
+     - pins_illegal row (power bench, both pins low and both high)
    * - L5
      - The first plan's enable_slip had no current path, so it would not
        have been caught.

@@ -209,7 +209,7 @@ this machine, which also runs Magic and netgen for extraction and LVS.
 | `make gds` | draws the core into build/gds/lna_core.gds |
 | `make extracted` | extracts the core with `signoff extract` and merges its parallel fingers into build/extracted/lna_core.merged.spice, and merges M1's one-finger netlist for the device_cap bench |
 | `make rules` | counts LU.b and wide-metal spacing violations on the drawn core, and checks that M6's isolated p-well is on OUT and its ring on VDD |
-| `make crossings` | runs sp, startup, enable and tied on the extracted core, and op on the schematic at codes 00, 01 and 11, at the 16 crossings of the ranges |
+| `make crossings` | runs sp, startup, enable and power on the extracted core, and op on the schematic at codes 00, 01 and 11, at the 16 crossings of the ranges |
 | `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 2.3 to 3.4 nH, each in a copy under build/ |
 | `make sensitivity` | runs the sp bench at ss_hot with 30 fF taken off one net of the core at a time, each in a copy under build/, and prints the least S21 in the band |
 | `make mismatch_split` | runs the sp bench with 20 mismatch samples at ss, bcs, -40 C, 1.08 V and 10 at ss_hot with each source of mismatch alone, and one device at a time, each in a copy under build/ |
@@ -242,7 +242,7 @@ The repository holds the following.
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
 | layout/ | the layout script of the core, its plot, the finger merge script and the rule script |
-| benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, enable, tied, rsil_noise, and device_cap with the generator of its one-finger netlist |
+| benches/ | ngspice decks: op, sp, noise, p1db, startup, function, power, enable, rsil_noise, and device_cap with the generator of its one-finger netlist |
 | model/ | the model of NF and S21 (lna_model.py) and its command bench (bench.py), which measures the blocks and the whole LNA |
 | post/ | measurement scripts for the S-parameters, noise, the noise figure sweep, P1dB, tone gain and settling, the Touchstone writer and the results table |
 | tests/ | tests of the project's scripts, their inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
