@@ -21,7 +21,7 @@ results: setup extracted
 
 # the last runs' tables, rows named; op is on the schematic
 table:
-	@printf '\nResults at $(CORNER), extracted core (op: schematic)\n\n'
+	@printf '\nResults at $(CORNER), extracted layout (op: schematic)\n\n'
 	@$(PYTHON) -m post.results signoff/lna.toml=build/results/lna/spec/table.md \
 	    signoff/lna_schematic.toml=build/results/op/spec/table.md
 
@@ -33,11 +33,17 @@ test: setup extracted rules pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
+# every configuration, whole, all at once: lna.toml's own runs leave cores
+# idle in its fault checks, where the three small configurations fit. Each
+# log is printed whole once all have ended.
 signoff:
-	@set -e; for config in $(CONFIGS); do \
-	    signoff run $$config; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # the tracked files, as they stand in the work tree, into a folder
 copy_tree = git ls-files | tar cf - -T - | tar xf - -C $(1)
@@ -80,23 +86,23 @@ MISMATCH_AT ?=
 mismatch_split: setup extracted
 	$(PYTHON) sweeps/mismatch_split.py -j 2 $(foreach entry,$(MISMATCH_AT),--at $(entry))
 
-# drawn core from the kit's PCells
+# drawn blocks from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-gds: build/gds/lna_core.gds
+gds: build/gds/lna_core.gds build/gds/lna_bias.gds
 
-build/gds/lna_core.gds: layout/lna_core.py
+# The kit's PCell library writes a fixed file under /tmp, so copies that
+# draw at once (the fault builds) take turns.
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	# The kit's PCell library writes a fixed file under /tmp, so copies that
-	# draw at once (the fault builds) take turns.
-	KLAYOUT_PATH=$(KLAYOUT_PATH) flock /tmp/sg13g2_pcell.lock klayout -zz -r layout/lna_core.py -rd out=$@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) flock /tmp/sg13g2_pcell.lock klayout -zz -r $< -rd out=$@
 
-# Magic's netlist with parallel fingers merged, which the benches simulate,
+# Magic's netlists with parallel fingers merged, which the benches simulate,
 # and the merged copy of M1 that device_cap compares with its fingers
-extracted: build/extracted/lna_core.merged.spice build/device_cap/m1_merged.spice
+extracted: build/extracted/lna_core.merged.spice build/extracted/lna_bias.merged.spice build/device_cap/m1_merged.spice
 
-build/extracted/lna_core.merged.spice: build/gds/lna_core.gds layout/merge_fingers.py $(wildcard spice/lna_*.spice)
-	signoff extract signoff/lna_core.toml lna_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice $@
+build/extracted/%.merged.spice: build/gds/%.gds layout/merge_fingers.py $(wildcard spice/lna_*.spice)
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # The merged copy is renamed so that the bench can hold it beside the fingers.
 build/device_cap/m1_merged.spice: benches/device_cap_fingers.spice layout/merge_fingers.py
@@ -105,30 +111,33 @@ build/device_cap/m1_merged.spice: benches/device_cap_fingers.spice layout/merge_
 	sed -e 's/^\.subckt m1_fingers /.subckt m1_merged /' -e 's/^\.ends m1_fingers$$/.ends m1_merged/' \
 	    build/device_cap/m1_fingers.merged.spice > $@
 
-# The project's own LU.b, wide-metal and isolated-well counts on the drawn
-# core. signoff takes no figure from a command that reads no netlist, so
-# this stands in for the rows lu_b and wide_space of lna_core.toml. LVS
-# passes with M6's n-well ring floating or on OUT, so only this count
-# catches either.
-RULES := lu_b wide_space isolation_ring isolation_well
-rules: build/gds/lna_core.gds
-	$(PYTHON) layout/rules.py $< --top lna_core > build/rules.txt
-	@cat build/rules.txt
-	@for rule in $(RULES); do \
-	    grep -qx "$${rule}_violations = 0" build/rules.txt \
-	        || { echo "rules: $${rule}_violations is not 0 on the drawn core" >&2; exit 1; }; \
+# The project's own LU.b, wide-metal and isolated-well counts on each drawn
+# block. signoff takes no figure from a command that reads no netlist, so
+# this stands in for the rows lu_b and wide_space of lna_core.toml and
+# lna_bias.toml. LVS passes with M6's n-well ring floating or on OUT, so
+# only this count catches either.
+RULES  := lu_b wide_space isolation_ring isolation_well
+DRAWN  := lna_core lna_bias
+rules: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+	@set -e; for cell in $(DRAWN); do \
+	    $(PYTHON) layout/rules.py build/gds/$$cell.gds --top $$cell > build/rules_$$cell.txt; \
+	    echo "$$cell:"; cat build/rules_$$cell.txt; \
+	    for rule in $(RULES); do \
+	        grep -qx "$${rule}_violations = 0" build/rules_$$cell.txt \
+	            || { echo "rules: $${rule}_violations is not 0 on $$cell" >&2; exit 1; }; \
+	    done; \
 	done
 
 # sp, startup and the power-down benches (enable, power) on the extracted
-# core, and op on the schematic at the default and end trim codes, at every
-# crossing of the ranges, outside CI
+# blocks, and op on the core's schematic with the drawn bias at the default
+# and end trim codes, at every crossing of the ranges, outside CI
 CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)
 crossings: extracted
 	@status=0; \
 	signoff sim sweeps/crossings.toml sp startup enable power --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna || status=1; \
-	signoff sim sweeps/crossings_schematic.toml op --corner $(CROSSINGS) --at code=0,1,3 -j 4 --out build/crossings/op || status=1; \
+	signoff sim sweeps/crossings_bias_drawn.toml op --corner $(CROSSINGS) --at code=0,1,3 -j 4 --out build/crossings/op || status=1; \
 	$(PYTHON) -m post.results sweeps/crossings.toml=build/crossings/lna/spec/table.md \
-	    sweeps/crossings_schematic.toml=build/crossings/op/spec/table.md; \
+	    sweeps/crossings_bias_drawn.toml=build/crossings/op/spec/table.md; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
@@ -137,7 +146,7 @@ crossings: extracted
 CORNERS     := tt ss_hot ss_cold ff_cold
 CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ,)
 
-# one S2P file a corner, from the sp bench on the extracted core
+# one S2P file a corner, from the sp bench on the extracted layout
 touchstone: setup extracted
 	signoff sim signoff/lna.toml sp --corner $(CORNER_LIST) --samples 0 -j 3 --out build/touchstone/runs
 	@set -e; for corner in $(CORNERS); do \
@@ -146,12 +155,14 @@ touchstone: setup extracted
 	        --out build/touchstone/lna_$$corner.s2p; \
 	done
 
-# the datasheet's curves under doc/, from runs on the extracted core
+# the datasheet's curves under doc/, from runs on the extracted layout, and
+# the pictures of both blocks
 plots: setup extracted
 	signoff sim signoff/lna.toml sp noise --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
 	signoff sim signoff/lna.toml p1db startup --corner tt --samples 0 -j 3 --out build/datasheet/typical
 	$(PYTHON) doc/plot_datasheet.py build/datasheet
 	$(PYTHON) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py lna_bias
 
 # the datasheet's tables, from the last `make signoff` (build/signoff) and a
 # run of the power bench at every corner and code. The power rows hold at tt

@@ -31,6 +31,11 @@ R1 p1 0 50
 R2 p2 0 50
 XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
+* KLU in place of the default solver, whose factorizations the drawn
+* bias's coupled resistor strings made about eight times dearer, and which
+* lost the EN edge at ff, 85 C (timestep too small at D2)
+.option klu
+
 .control
 save v(xlna.xbias.ns) i(vdd)
 set wr_singlescale

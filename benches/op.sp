@@ -4,7 +4,9 @@ lna operating point
 * ----------------------------------------------------------------------------
 * Margins are Vds less the model's saturation voltage (vdss), in volts, with
 * the signs of the PMOS devices taken off. Device names hold on the schematic
-* only, so this bench runs in the schematic configuration. A bench-only rsil
+* only, so this bench runs with the core's schematic. The reference is read
+* from the nets NS and T1 across RB, so the bias can be drawn or schematic.
+* A bench-only rsil
 * unit, equal to those of Rf, Rc and RL, reads the unit's resistance at the
 * corner for the gm R products.
 .include ../spice/lna.spice
@@ -31,6 +33,13 @@ XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 * unit resistor probe
 XRU ru 0 0 rsil w=2u l=10u
 IRU 0 ru dc 1m
+
+* reference unit probe
+* RB is 20 units of this size in series and carries the whole reference at
+* every code, so the drop from NS to T1 over 20 such units is the reference.
+* The probe carries about the reference, with its body on VSS as RB's is.
+XRR rr 0 0 rsil w=2u l=10.87u
+IRR 0 rr dc 100u
 
 .control
 op
@@ -61,7 +70,8 @@ let rl_drop_v  = v(vdd) - v(xlna.z)
 let out_v      = v(xlna.out)
 
 * bias reference
-let iref_ua      = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids] * 1e6
+let vns_mv       = v(xlna.xbias.ns) * 1e3
+let iref_ua      = (v(xlna.xbias.ns) - v(xlna.xbias.t1)) / (20 * v(rr) / 100u) * 1e6
 
 * gm R products, Rf 10 units, RL 6, Rc 3
 let unit_ohm     = v(ru) / 1m
@@ -72,7 +82,7 @@ let cancel_ratio = (gm3_ms + gm5_ms) * 1e-3 * 3 * unit_ohm / (1 + 10 * unit_ohm 
 print id1_ma gm1_ms m1_margin m1c_margin m2_margin y_v
 print id3_ma gm3_ms gm3_id m3_margin m4_margin id5_ma gm5_ms m5_margin
 print id6_ma m7_margin z_v rl_drop_v out_v
-print iref_ua unit_ohm gm1_rf gm3_rl cancel_ratio
+print vns_mv iref_ua unit_ohm gm1_rf gm3_rl cancel_ratio
 
 * stage gains at 1 GHz
 ac lin 1 1g 1g

@@ -33,6 +33,10 @@ RS emf p1 50
 RLOAD p2 0 50
 XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
+* KLU in place of the default solver, whose factorizations the drawn
+* bias's coupled resistor strings made about eight times dearer
+.option klu
+
 .control
 save v(emf) v(p2)
 tran 20p 720n 0 20p

@@ -34,6 +34,10 @@ RS p1 0 50
 RLOAD p2 0 50
 XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
+* KLU in place of the default solver, whose factorizations the drawn
+* bias's coupled resistor strings made about eight times dearer
+.option klu
+
 .control
 save v(vdd) i(vdd)
 tran 5n $&stop 0 5n uic

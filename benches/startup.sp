@@ -4,6 +4,8 @@ lna startup bench
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_core.spice
+.include ../spice/lna_bias.spice
 
 .param ramp=1u
 .csparam stop={ramp+15u}
@@ -29,26 +31,47 @@ XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
 
 * Bench-only leakage. It holds the reference in its zero state, which ngspice
 * otherwise leaves on its own, so only a working start-up can turn it on.
+* An element on a missing inner net makes a new node without an error, so
+* the post script fails the run unless lna_bias has BP, NR, SU and NS.
 RLKP vdd xlna.xbias.bp 1meg
 RLKN xlna.xbias.nr 0 1meg
 
 * working point for the judge
 .nodeset v(xlna.xbias.bp)=0.55 v(xlna.xbias.nr)=0.5
 
-.control
-save @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids] @n.xlna.xbias.xms1.nsg13_lv_nmos[ids]
+* KLU in place of the default solver, whose factorizations the drawn
+* bias's coupled resistor strings made about eight times dearer
+.option klu
 
-* working value with the supply at its end value
+.control
+save v(xlna.xbias.ns) v(xlna.xbias.su) v(xlna.vbp) v(xlna.vbn) v(xlna.vcas) v(xlna.vbs)
+
+* working values with the supply at its end value
+* V(NS) is the reference current times the reference resistor.
 op
-let iref_work = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids]
-echo $&iref_work > iref_work.txt
+let vns_work = v(xlna.xbias.ns)
+let vbp_work = v(xlna.vbp)
+let vbn_work = v(xlna.vbn)
+let vcas_work = v(xlna.vcas)
+let vbs_work = v(xlna.vbs)
+echo $&vns_work > vns_work.txt
+echo $&vbp_work > vbp_work.txt
+echo $&vbn_work > vbn_work.txt
+echo $&vcas_work > vcas_work.txt
+echo $&vbs_work > vbs_work.txt
 
 * ramp from zero
 tran 10n $&stop uic
-let iref = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids]
-let istart = @n.xlna.xbias.xms1.nsg13_lv_nmos[ids]
+let vns = v(xlna.xbias.ns)
+let vbp = v(xlna.vbp)
+let vbn = v(xlna.vbn)
+let vcas = v(xlna.vcas)
+let vbs = v(xlna.vbs)
+let su = v(xlna.xbias.su)
+let su_end_mv = su[length(su) - 1] * 1e3
+print su_end_mv
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt iref istart
+wrdata startup.txt vns vbp vbn vcas vbs su
 .endc
 .end

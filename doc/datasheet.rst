@@ -13,13 +13,13 @@ koupled-cancel-lna: wideband noise-canceling LNA
 koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
 SG13G2, for the front end of a multi-standard receiver. It gives about
 14.0 dB of power gain and a noise figure of 2.49 dB at 1 GHz from a 1.2 V
-supply at 18.8 mW, and at least 11.0 dB of gain over the band at every
-corner (typical figures of section 4, extracted core). The input is matched
+supply at 18.8 mW, and at least 11.1 dB of gain over the band at every
+corner (typical figures of section 4, extracted layout). The input is matched
 to 50 ohm. The output is a source follower that drives a 50 ohm load from
 about 15 ohm (10 to 22 ohm over the corners), so it is not matched to it
 (section 5). The IP is built from sg13_lv MOS devices, rsil resistors and
 cap_cmim capacitors. The gate inductor Lg (3.0 nH, Q of 8 at 1 GHz) is a
-lumped model outside the drawn core, so an inductor of that value and Q
+lumped model outside the drawn blocks, so an inductor of that value and Q
 must be provided between the input coupling and the core.
 
 The matching stage is a common-source device M1 under its cascode M1C with
@@ -36,7 +36,7 @@ its gain. A beta multiplier
 with its own start-up biases all three stages, and two static pins trim its
 reference current. Two more static pins, EN and its complement ENB, turn
 the LNA off to its leakage, 0.06 uA or less at the four corners, and back
-on within 1.4 us (section 11).
+on within 1.2 us (section 11).
 
 The block diagram shows the signal path and the bias lines.
 
@@ -99,12 +99,13 @@ with the low passive corner, 1.32 V, -40 C).
 The table gives the least, typical and greatest value of each figure over
 the four corners and, where a row runs them, ten fixed-seed mismatch
 samples. Typical is the tt corner without mismatch at code 01. The figures
-come from ``signoff run signoff/lna.toml``, which simulates the drawn core
-from its extraction with parallel fingers merged and every capacitance kept
-(the bias, Lg, Cin and Cout stay schematic), except core_s21 from
-``signoff run signoff/lna_core.toml`` on Magic's per-finger extraction and
-the operating-point figures from ``signoff run signoff/lna_schematic.toml``
-on the schematic. The last column says which netlist, or the model, made
+come from ``signoff run signoff/lna.toml``, which simulates both drawn
+blocks from their extractions with parallel fingers merged and every
+capacitance kept (Lg, Cin and Cout stay schematic), except core_s21 and
+the bias settling of every line from ``signoff run signoff/lna_core.toml``
+and ``signoff run signoff/lna_bias.toml`` on Magic's per-finger
+extractions, and the operating-point figures and the start-up current from
+``signoff run signoff/lna_schematic.toml`` on the schematic. The last column says which netlist, or the model, made
 each figure.
 
 .. include:: datasheet_characteristics.rst
@@ -118,7 +119,7 @@ state, M1's share of the output noise at most 25% and supply power at most
 The supply power follows the reference current, which goes as about the
 -1.2th power of the rsil sheet resistance, so it spans a factor of three
 over the corners. The table gives it at every corner and trim code (power
-bench, extracted core, ``make datasheet``). A supply must be sized for the
+bench, extracted layout, ``make datasheet``). A supply must be sized for the
 ff_cold column.
 
 .. include:: datasheet_power.rst
@@ -127,7 +128,7 @@ ff_cold column.
 ===============
 
 S21, S11 and S22 from 10 MHz to 10 GHz at the four corners are drawn in the
-plots (sp bench, extracted core, ``make plots``).
+plots (sp bench, extracted layout, ``make plots``).
 
 .. image:: lna_s21.png
 .. image:: lna_s11.png
@@ -136,7 +137,8 @@ plots (sp bench, extracted core, ``make plots``).
 The output is the source of the follower M6, AC-coupled through Cout. Its
 resistance is about 15 ohm at tt (10 ohm at ff_cold, 22 ohm at ss_hot) with
 the reactance of Cout in series at the bottom of the band, so S22 in the
-band is only -2.9 to -6.4 dB (section 4). The follower drives a 50 ohm load
+band is only -2.7 to -6.7 dB over the corners and mismatch samples
+(section 4). The follower drives a 50 ohm load
 and is not matched to it. A following stage that needs a match must
 provide it.
 
@@ -145,17 +147,17 @@ node Z and the follower's gate FG lies, so the least S21 from 0.3 to
 2.2 GHz is taken at 2.2 GHz. The IP holds 10 dB of gain over the band at
 every corner, at every crossing of the ranges and in every mismatch sample
 that was run. The table gives it at each corner (``make signoff``,
-extracted core with every finger's capacitance, code 01). The mismatch
+extracted layout with every finger's capacitance, code 01). The mismatch
 column is the worst of the ten fixed-seed samples of the same run.
 
 =========  =========  ============  =============  ==========
 Corner     S21 1 GHz  Least S21 in  Least S21,     -3 dB
            (dB)       band (dB)     mismatch (dB)  band (GHz)
 =========  =========  ============  =============  ==========
-tt         13.97      12.60         12.18          2.77
-ss_hot     13.84      11.08         10.49          2.27
-ss_cold    13.00      11.83         11.37          2.84
-ff_cold    12.96      12.35         12.08          3.44
+tt         13.97      12.60         11.93          2.77
+ss_hot     13.90      11.16         10.23          2.27
+ss_cold    13.06      11.89         11.17          2.85
+ff_cold    12.91      12.30         11.86          3.43
 =========  =========  ============  =============  ==========
 
 Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is
@@ -165,13 +167,13 @@ unconditionally stable over that range.
 
 ``make touchstone`` writes one S2P file per corner (build/touchstone/lna_tt.s2p
 and so on, 50 ohm reference, 10 MHz to 10 GHz) from the sp bench on the
-extracted core.
+extracted layout.
 
 6. Noise
 ========
 
 The noise figure at the four corners is drawn from 0.1 to 4.5 GHz (noise
-bench, extracted core, source at 290 K).
+bench, extracted layout, source at 290 K).
 
 .. image:: lna_nf.png
 
@@ -179,9 +181,9 @@ At 1 GHz and tt the output noise is shared as in the table, from the model
 bench of ``signoff run signoff/lna.toml`` (section 9). M1's own channel
 noise is mostly cancelled and is below 1% of the total at every corner.
 With both sensing gates AC-shorted after their coupling capacitors, M1's
-noise at the output rises by 14.6 dB at tt and by 10.6 dB at ss_hot, which
-is the depth of the cancellation (noise bench, extracted core). The noise
-figure over the band is 3.44 dB at worst, at 2.2 GHz at ss_hot.
+noise at the output rises by 14.6 dB at tt and by 10.7 dB at ss_hot, which
+is the depth of the cancellation (noise bench, extracted layout). The noise
+figure over the band is 3.42 dB at worst, at 2.2 GHz at ss_hot.
 
 ==========================  =========
 Source                      Share (%)
@@ -204,13 +206,16 @@ rest at Z (M4, Rb, Rp)      0.5
 ============================
 
 The P1dB sweep at tt is drawn for a 1 GHz tone from -30 to -6 dBm (p1db
-bench, extracted core).
+bench, extracted layout).
 
 .. image:: lna_p1db.png
 
 The bias starts from a zero state on a 1 us supply ramp at tt as drawn
-(startup bench, extracted core). The start-up device turns off once the
-reference runs.
+(startup bench, extracted layout). The plot gives the reference, read as
+V(NS) across the reference resistor, and the four bias lines as shares of
+their working values. The start-up device turns off once the reference
+runs: its current at the end is 0.0016% of the reference at most
+(startup_leak, on the schematic, since the drawn bias has no net for it).
 
 .. image:: lna_startup.png
 
@@ -221,15 +226,16 @@ TRIM1 and TRIM0 switch segments of the reference resistor of the bias with
 sg13_lv switches. A pin tied to VDD is 1. The pins are static, and the
 start-up was run with them tied to VDD or VSS, so that they ramp with the
 supply. The reference current, and with it every stage's current, follows
-the code as in the table (tt, op bench on the schematic).
+the code as in the table (tt, op bench on the core's schematic with the
+drawn bias; the reference is the current through the reference resistor).
 
 ====  ===============  ==================  =========
 Code  Reference (uA)   Step from 01 (%)    Use
 ====  ===============  ==================  =========
-00    110.7            -7.1                less power
-01    119.1            0                   default
-10    120.3            +1.0
-11    121.9            +2.4                most gain
+00    109.3            -7.1                less power
+01    117.6            0                   default
+10    118.8            +1.0
+11    120.1            +2.2                most gain
 ====  ===============  ==================  =========
 
 The steps above the default are small because the top code is held by the
@@ -239,7 +245,7 @@ low-supply crossings. Code 00 gives the current of the earlier default.
 The rows of the specification hold at codes 00, 01 and 11 at every corner,
 and the power row at every code. The table gives the figures at the end
 codes 00 and 11 over the four corners, and power at tt at every code
-(``signoff run signoff/lna.toml``, extracted core).
+(``signoff run signoff/lna.toml``, extracted layout).
 
 .. include:: datasheet_trim.rst
 
@@ -250,15 +256,15 @@ model/lna_model.py predicts the noise figure and S21 from the cancellation
 condition gm3 Rc = 1 + Rf/Rs. It writes Kirchhoff's current law at G, Y and
 Z with the source network at G and the follower's gain into 50 ohm, and
 takes each block's admittances, transconductances and noise from block
-simulations of the same corner on the extracted core (the model bench). Its
+simulations of the same corner on the extracted layout (the model bench). Its
 noise figure at 1 GHz lies within 0.5 dB of the transistors' at every
 corner, which a row of the specification holds (model_agreement, section
 4). Its S21 is held to 10 dB in a row of the project's own (model_s21), and
-the planted fault that halves M3 takes it to 9.29 dB at ff_cold.
+the planted fault that halves M3 takes it to 9.26 dB at ff_cold.
 Over the band it keeps the conductances of 1 GHz and scales each
 susceptance with frequency. The table compares it with the transistors at
 0.3, 1 and 2.2 GHz at each corner (model bench of ``signoff run
-signoff/lna.toml``, extracted core). This comparison is a record and no
+signoff/lna.toml``, extracted layout). This comparison is a record and no
 row.
 
 .. include:: datasheet_model.rst
@@ -270,15 +276,27 @@ conductance and gain phase there and the model keeps the values of 1 GHz.
 10. Layout
 ==========
 
-The drawn core (matching stage, sensing cascode and combiner) measures
-231.6 um by 158.1 um (0.037 mm2). It passes the kit's DRC with no error and
-matches its schematic in LVS (``signoff run signoff/lna_core.toml``). The
-gate inductor, Cin, Cout and the bias are placed outside it. The follower M6
-is drawn in the kit's isolated p-well (22.7 um by 16 um), whose ring must
-stay on VDD. The picture is
-drawn from the GDS by layout/plot_layout.py (``make plots``).
+Both analog blocks are drawn from the kit's PCells. The table gives their
+sizes. Each passes the kit's DRC with no error and matches its schematic in
+LVS (``signoff run signoff/lna_core.toml`` and ``signoff run
+signoff/lna_bias.toml``). The gate inductor, Cin and Cout are placed
+outside them.
+
+========  ==================================================  ============  ===========
+Block     Contents                                            Size (um)     Area (mm2)
+========  ==================================================  ============  ===========
+lna_core  matching stage, sensing cascode and combiner        231.6, 158.1  0.037
+lna_bias  beta multiplier, trim, start-up, replicas, filters  389.0, 115.0  0.045
+========  ==================================================  ============  ===========
+
+The follower M6 is drawn in the kit's isolated p-well (22.7 um by 16 um),
+whose ring must stay on VDD. The five 75 um filter capacitors take 63% of
+the bias block. The pictures are drawn from the GDS by
+layout/plot_layout.py (``make plots``).
 
 .. image:: lna_core_layout.png
+
+.. image:: lna_bias_layout.png
 
 11. Power-down mode
 ===================
@@ -293,7 +311,7 @@ The core has no switch, so every core device is off with its gate at a
 rail, and the supply current is the core's own leakage.
 
 The table gives the mode's figures over the four corners (``signoff run
-signoff/lna.toml``, extracted core, bias schematic, code 01). The off
+signoff/lna.toml``, extracted layout, code 01). The off
 current is read 15 us after EN falls on a running LNA (enable bench); from
 power-up with EN tied low it is read 14 to 15 us after the supply ramp
 (power bench). The enable time is the time from EN's rising edge, with the
@@ -304,8 +322,8 @@ at 1 GHz with EN = 0.
 
 .. include:: datasheet_power_down.rst
 
-The off current is greatest at 85 C with fast MOS: 1.56 uA at ff, bcs,
-85 C, 1.32 V (off_current_hot, at most 5 uA), and 1.40 to 1.56 uA at the
+The off current is greatest at 85 C with fast MOS: 1.55 uA at ff, bcs,
+85 C, 1.32 V (off_current_hot, at most 5 uA), and 1.40 to 1.55 uA at the
 four fast crossings at 85 C, where the core's devices leak most with their
 gates at a rail. At every other corner and crossing it is
 0.07 uA or less. A supply must be sized for 1.6 uA in the off mode at
@@ -315,6 +333,6 @@ EN = ENB is not a mode of the IP. With both pins low the PMOS clamp holds
 BP at VDD while the start-up device pulls it down, and the LNA draws
 0.11 to 0.50 mA at the four corners (0.63 mA at most at the crossings),
 with no gain. With both pins high every bias line but BP is clamped low,
-and it draws 0.5 uA or less at the four corners (2.9 uA at most at the
+and it draws 0.6 uA or less at the four corners (2.9 uA at most at the
 crossings). Neither state is a specified mode; the pins_illegal row
 holds the supply current to 2 mA in both.

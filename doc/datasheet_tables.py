@@ -16,21 +16,20 @@ BANNER = """.. -----------------------------------------------------------------
 
 # figure, conditions, rows whose values it takes, unit, decimals, netlist
 CHARACTERISTICS = [
-    ("Power gain S21",              "1 GHz",                      ["s21", "s21_mismatch"],         "dB",  2, "extracted core"),
-    ("Least S21 in the band",       "0.3 to 2.2 GHz",             ["s21_band", "s21_band_mismatch"], "dB", 2, "extracted core"),
-    ("-3 dB bandwidth",             "S21 within 3 dB of 1 GHz",   ["bandwidth_stretch"],           "GHz", 2, "extracted core"),
-    ("Input reflection S11",        "worst, 0.3 to 2.2 GHz",      ["s11", "s11_mismatch"],         "dB",  2, "extracted core"),
-    ("Output reflection S22",       "worst, 0.3 to 2.2 GHz",      ["@sp.s22_db"],                  "dB",  2, "extracted core"),
-    ("Rollett K",                   "least, 10 MHz to 10 GHz",    ["stability"],                   "",    1, "extracted core"),
-    ("abs(delta)",                  "greatest, 10 MHz to 10 GHz", ["stability_delta"],             "",    3, "extracted core"),
-    ("Noise figure",                "1 GHz, source at 290 K",     ["nf", "nf_mismatch"],           "dB",  2, "extracted core"),
-    ("Noise figure over the band",  "worst, 0.3 to 2.2 GHz",      ["nf_band"],                     "dB",  2, "extracted core"),
-    ("M1's share of output noise",  "1 GHz",                      ["noise_share"],                 "%",   2, "extracted core"),
-    ("Input P1dB",                  "1 GHz",                      ["p1db", "p1db_mismatch"],       "dBm", 2, "extracted core"),
-    ("Supply power",                "code 01",                    ["power"],                       "mW",  2, "extracted core"),
-    ("Tone gain from a cold start", "1 GHz tone",                 ["function_typ", "function"],    "dB",  2, "extracted core"),
-    ("Bias settling",               "after a 1 or 100 us ramp",   ["startup", "startup_mismatch"], "us",  2, "extracted core"),
-    ("Start-up current at the end", "share of the reference",     ["startup_leak"],                "%",   4, "extracted core"),
+    ("Power gain S21",              "1 GHz",                      ["s21", "s21_mismatch"],         "dB",  2, "extracted layout"),
+    ("Least S21 in the band",       "0.3 to 2.2 GHz",             ["s21_band", "s21_band_mismatch"], "dB", 2, "extracted layout"),
+    ("-3 dB bandwidth",             "S21 within 3 dB of 1 GHz",   ["bandwidth_stretch"],           "GHz", 2, "extracted layout"),
+    ("Input reflection S11",        "worst, 0.3 to 2.2 GHz",      ["s11", "s11_mismatch"],         "dB",  2, "extracted layout"),
+    ("Output reflection S22",       "worst, 0.3 to 2.2 GHz",      ["@sp.s22_db"],                  "dB",  2, "extracted layout"),
+    ("Rollett K",                   "least, 10 MHz to 10 GHz",    ["stability"],                   "",    1, "extracted layout"),
+    ("abs(delta)",                  "greatest, 10 MHz to 10 GHz", ["stability_delta"],             "",    3, "extracted layout"),
+    ("Noise figure",                "1 GHz, source at 290 K",     ["nf", "nf_mismatch"],           "dB",  2, "extracted layout"),
+    ("Noise figure over the band",  "worst, 0.3 to 2.2 GHz",      ["nf_band"],                     "dB",  2, "extracted layout"),
+    ("M1's share of output noise",  "1 GHz",                      ["noise_share"],                 "%",   2, "extracted layout"),
+    ("Input P1dB",                  "1 GHz",                      ["p1db", "p1db_mismatch"],       "dBm", 2, "extracted layout"),
+    ("Supply power",                "code 01",                    ["power"],                       "mW",  2, "extracted layout"),
+    ("Tone gain from a cold start", "1 GHz tone",                 ["function_typ", "function"],    "dB",  2, "extracted layout"),
+    ("Bias settling",               "after a 1 or 100 us ramp",   ["startup", "startup_mismatch"], "us",  2, "extracted layout"),
     ("Model NF gap",                "model against transistors",  ["model_agreement"],             "dB",  3, "model"),
     ("Model S21",                   "1 GHz",                      ["model_s21"],                   "dB",  2, "model"),
 ]
@@ -39,19 +38,24 @@ CORE = [
     ("Core S21",                    "1 GHz",                      ["core_s21"],                    "dB",  2, "per-finger core"),
 ]
 
+BIAS = [
+    ("Bias settling, every line",   "after a 1 or 100 us ramp",   ["bias_settle"],                 "us",  2, "per-finger bias"),
+]
+
 SCHEMATIC = [
     ("M3 gm/Id",                    "operating point",            ["m3_gm_id"],                    "1/V", 2, "schematic"),
     ("M1 above saturation",         "operating point",            ["m1_margin"],                   "mV",  0, "schematic"),
     ("Follower gain into 50 ohm",   "1 GHz",                      ["follower_gain"],               "",    3, "schematic"),
+    ("Start-up current at the end", "share of the reference",     ["startup_leak"],                "%",   4, "schematic"),
 ]
 
 POWER_DOWN = [
-    ("Off current",                 "15 us after EN falls",       ["off_current"],                 "uA",  3, "extracted core"),
-    ("Off current, hot",            "ff, bcs, 85 C, 1.32 V",      ["off_current_hot"],             "uA",  3, "extracted core"),
-    ("Off current from power-up",   "EN tied low, 1 or 100 us ramp", ["off_ramp"],                 "uA",  3, "extracted core"),
-    ("Enable time",                 "reference within 5%",        ["enable_settle", "enable_settle_mismatch"], "us", 2, "extracted core"),
-    ("Off isolation S21",           "1 GHz, EN = 0",              ["off_isolation"],               "dB",  1, "extracted core"),
-    ("Supply current, EN = ENB",    "both low or both high",      ["pins_illegal"],                "mA",  4, "extracted core"),
+    ("Off current",                 "15 us after EN falls",       ["off_current"],                 "uA",  3, "extracted layout"),
+    ("Off current, hot",            "ff, bcs, 85 C, 1.32 V",      ["off_current_hot"],             "uA",  3, "extracted layout"),
+    ("Off current from power-up",   "EN tied low, 1 or 100 us ramp", ["off_ramp"],                 "uA",  3, "extracted layout"),
+    ("Enable time",                 "reference within 5%",        ["enable_settle", "enable_settle_mismatch"], "us", 2, "extracted layout"),
+    ("Off isolation S21",           "1 GHz, EN = 0",              ["off_isolation"],               "dB",  1, "extracted layout"),
+    ("Supply current, EN = ENB",    "both low or both high",      ["pins_illegal"],                "mA",  4, "extracted layout"),
 ]
 
 TRIM = [
@@ -241,11 +245,12 @@ def main(argv=None):
         lna = read_values(args.runs / "lna" / "spec" / "values.csv")
         lna += read_post_figure(args.runs / "lna" / "spec", "sp", "s22_db")
         core = read_values(args.runs / "lna_core" / "spec" / "values.csv")
+        bias = read_values(args.runs / "lna_bias" / "spec" / "values.csv")
         schematic = read_values(args.runs / "lna_schematic" / "spec" / "values.csv")
 
         header = ["Figure", "Conditions", "Least", "Typical", "Greatest", "Unit", "Netlist"]
         lines = (characteristics(lna, CHARACTERISTICS) + characteristics(core, CORE)
-                 + characteristics(schematic, SCHEMATIC))
+                 + characteristics(bias, BIAS) + characteristics(schematic, SCHEMATIC))
         power_down = characteristics(lna, POWER_DOWN)
         trims = trim_table(lna)
         band = read_band(args.runs / "lna" / "spec", CORNERS)
@@ -254,7 +259,8 @@ def main(argv=None):
         print(f"datasheet_tables: {error}", file=sys.stderr)
         sys.exit(1)
 
-    sources = ("signoff run of signoff/lna.toml, signoff/lna_core.toml and signoff/lna_schematic.toml "
+    sources = ("signoff run of signoff/lna.toml, signoff/lna_core.toml, signoff/lna_bias.toml and "
+               "signoff/lna_schematic.toml "
                "(values.csv of each, S22 from the sp runs' post.log)")
     write(args.out / "datasheet_characteristics.rst", rst_table(header, lines), sources)
     write(args.out / "datasheet_power_down.rst", rst_table(header, power_down), sources)

@@ -87,68 +87,81 @@ in the layout, so every bench runs on the extracted core unchanged.
 
 Unless a line says otherwise, the figures below were made by
 ``signoff run signoff/lna.toml`` (or by ``signoff sim`` of the same
-configuration, named beside the table) on the extracted core with the bias,
-the gate inductor and the coupling capacitors on the schematic. signoff's
-table labels such rows "met on the schematic", because lna_bias has no
-layout. The simulated netlist is the extraction, which each run's
-cells.spice names as "lna_core, extracted by the project".
+configuration, named beside the table) with both drawn blocks extracted
+and the gate inductor and the coupling capacitors on the schematic. The
+simulated netlists are the project's merged extractions, which each run's
+cells.spice names as "lna_core, extracted by the project" and "lna_bias,
+extracted by the project". Sections 2.1, 4, 5.1, 5.3, 7, 8.7, 11.3, 11.4
+and 12 were made again with the bias drawn. The other records (the
+sensitivity of section 2.2, the extraction checks of section 3, the
+mismatch split of section 5.2, sections 8.1 to 8.6 and the earlier
+sections' comparisons) were made with the core extracted and the bias on
+its schematic before the bias was drawn, and say "extracted core"; drawing
+the bias moved S21 by 0.001 dB and NF by 0.0001 dB (section 12.3).
 
-2. Results on the extracted core
-================================
+2. Results on the extracted layout
+==================================
 
 2.1 Figures at the corners
 --------------------------
 
 The table gives each figure at the four corners from ``make signoff``
-(``signoff run`` of the three configurations) on the current design at
-code 01, with the core simulated from the merged netlist that keeps every
-finger's capacitance (section 3). The mismatch rows hold the worst of 10
-fixed-seed samples of the same run. The least S21 in the band over the
-mismatch samples is read from the post.log of the same sp runs.
+(``signoff run`` of the four configurations) on the current design at
+code 01, with both drawn blocks simulated from the merged netlists that
+keep every finger's capacitance (sections 3 and 12.3). The mismatch rows
+hold the worst of 10 fixed-seed samples of the same run. The least S21 in
+the band over the mismatch samples is read from the post.log of the same
+sp runs. bias_settle is from lna_bias.toml on Magic's per-finger bias.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21 at 1 GHz (dB)          13.97    13.84    13.00    12.96
-S21, mismatch (dB)         13.62    13.38    12.62
-S21 0.3 to 2.2 GHz (dB)    12.60    11.08    11.83    12.35
-S21 band, mismatch (dB)    12.18    10.49    11.37    12.08
-S11 worst (dB)             -16.35   -12.20   -16.80   -10.23
-S11, mismatch (dB)         -16.05   -11.38            -9.66
-S22 worst (dB)             -4.38    -6.38    -5.14    -2.93
-K least                    28.1     29.7     26.9     26.7
+S21 at 1 GHz (dB)          13.97    13.90    13.06    12.91
+S21, mismatch (dB)         13.43    13.20    12.48
+S21 0.3 to 2.2 GHz (dB)    12.60    11.16    11.89    12.30
+S21 band, mismatch (dB)    11.93    10.23    11.17    11.86
+S11 worst (dB)             -16.35   -12.31   -16.79   -10.32
+S11, mismatch (dB)         -16.10   -11.19            -9.75
+S22 worst (dB)             -4.38    -6.33    -5.10    -2.96
+K least                    28.1     29.7     26.9     26.6
 delta greatest             0.980    0.966    0.974    0.989
--3 dB bandwidth (GHz)      2.77     2.27     2.84     3.44
-NF (dB)                    2.49     2.92     2.17     2.20
-NF, mismatch (dB)          2.56
-NF 0.3 to 2.2 GHz (dB)     2.88     3.44     2.57     2.63
-M1 share (%)               0.36     0.75     0.44     0.50
-cancel_db (dB)             14.58    10.55    13.62    13.81
-P1dB (dBm)                 -15.00   -17.90   -15.98   -11.06
-P1dB, mismatch (dBm)       -15.31   -18.31   -16.56
-settle, 1 us ramp (us)     0.15     0.50     0.60     0.02
-settle, mismatch (us)      0.23     0.70     1.95     0.03
-function gain (dB)         13.94    13.78    12.97    12.95
+-3 dB bandwidth (GHz)      2.77     2.27     2.85     3.43
+NF (dB)                    2.49     2.91     2.17     2.20
+NF, mismatch (dB)          2.62
+NF 0.3 to 2.2 GHz (dB)     2.88     3.42     2.55     2.63
+M1 share (%)               0.36     0.73     0.42     0.49
+cancel_db (dB)             14.58    10.68    13.73    13.90
+P1dB (dBm)                 -15.00   -17.89   -15.95   -11.05
+P1dB, mismatch (dBm)       -15.28   -18.32   -16.44
+settle, 1 us ramp (us)     0.00     0.29     0.44     0.00
+settle, mismatch (us)      0.11     0.39     0.71     0.00
+bias_settle (us)           0.18     0.56     0.66     0.02
+function gain (dB)         13.94    13.84    13.02    12.89
 power (mW)                 18.82
 =========================  =======  =======  =======  =======
 
 Every row of the specification holds at every corner and in every mismatch
 sample, and so do the project's own rows s21_band, s21_band_mismatch and
-nf_band. The 100 us ramp settles before the ramp ends in every case, and the
-start-up device's current at the end is at most 0.0016% of the reference.
-M1's share and cancel_db at ss_hot, ss_cold and ff_cold are from the noise
-runs of the same sign-off, where only nf and the share at tt are rows. The
-mismatch row of the band runs at tt, ss_hot and ss_cold, and the band's
-worst sample at ff_cold comes from the s11_mismatch runs there.
+nf_band. The start-up is now read from V(NS) (section 12.4), which settles
+before the 1 us ramp ends at tt and ff_cold, and the 100 us ramp settles
+before the ramp ends in every case. bias_settle holds every bias line to
+2% as well, and takes longest at ss_cold. The start-up device's current at
+the end is at most 0.0016% of the reference (schematic). M1's share and
+cancel_db at ss_hot, ss_cold and ff_cold are from the noise runs of the
+same sign-off, where only nf and the share at tt are rows. The mismatch
+row of the band runs at tt, ss_hot and ss_cold, and the band's worst
+sample at ff_cold comes from the s11_mismatch runs there.
 
-The least S21 in the band is 11.08 dB at ss_hot and 10.49 dB in its worst
+The least S21 in the band is 11.16 dB at ss_hot and 10.23 dB in its worst
 mismatch sample, so the IP covers 0.3 to 2.2 GHz with 10 dB of gain at
-every corner. The -3 dB bandwidth stretch row still misses at ss_hot
-(2.27 GHz against 2.5 GHz) and is on the pending list. S22 is no row, and
-is -2.9 dB at worst because the follower's output resistance is about
-10 ohm at ff_cold. The supply power at code 01 is 18.82 mW at tt, within
-the 19 mW target, and 32.96 mW at ff_cold (the datasheet gives every corner
-and code).
+every corner. The mismatch samples draw every device and rsil unit of the
+drawn bias on its own, so each sample differs from the samples before the
+bias was drawn (10.49 dB at worst then). The -3 dB bandwidth stretch row
+still misses at ss_hot (2.27 GHz against 2.5 GHz) and is on the pending
+list. S22 is no row, and is -3.0 dB at worst because the follower's output
+resistance is about 10 ohm at ff_cold. The supply power at code 01 is
+18.82 mW at tt, within the 19 mW target, and 32.38 mW at ff_cold (the
+datasheet gives every corner and code).
 
 cancel_db compares M1's noise at the output with the sensing path working
 and with both sensing gates AC-shorted (section 8.3). M1 is cancelled by
@@ -161,7 +174,8 @@ fixed Rc (cancellation ratio 0.67, section 4).
 ``make sensitivity`` takes 30 fF off one net of the core at a time, as a
 negative capacitor to VSS at the core's port in a copy of lna.spice, and
 runs the sp bench at ss_hot on the signed netlist. The table gives the
-least S21 from 0.3 to 2.2 GHz of that run on the current design.
+least S21 from 0.3 to 2.2 GHz of that run on the design before the bias
+was drawn (bias schematic).
 
 ==========  ==============  ==========
 Net         Least S21 (dB)  Gain (dB)
@@ -275,51 +289,61 @@ VDD, and costs 0.03 dB of the least S21 in the band at ss_hot.
 4. Operating point
 ==================
 
-The op bench runs on the schematic in signoff/lna_schematic.toml, because
-the extracted core has no device names. It prints the reference current
-(MN1's drain current), the saturation margins (Vds less the model's vdss)
+The op bench reads the core's devices by name, so it runs with the core's
+schematic: in signoff/lna_schematic.toml with the bias schematic too, and in
+sweeps/bias_drawn.toml with the bias from its merged extraction. It prints
+the reference current, the saturation margins (Vds less the model's vdss)
 and the gm R products, with the rsil unit read at the same corner. The
-cancellation ratio is (gm3 + gm5) Rc over 1 + Rf/Rs. The table is from
-``signoff sim signoff/lna_schematic.toml op --corner tt,ss_hot,ss_cold,ff_cold
---at code=0,1,2,3`` at code 01 on the current design, whose op figures are
-those of the lna_schematic.toml run of ``make signoff``.
+reference current is the drop from NS to T1 over RB's 20 units, each read
+by a bench-only unit at the corner, which is MN2's drain current on the
+schematic to four figures. The earlier tables gave MN1's drain current,
+which differs from MN2's by -7% (ss_cold) to +3% (ff_cold) because the two
+drains of the PMOS mirror sit at different voltages. The cancellation ratio
+is (gm3 + gm5) Rc over 1 + Rf/Rs. The table is from ``signoff sim
+sweeps/bias_drawn.toml op --corner tt,ss_hot,ss_cold,ff_cold --at
+code=0,1,2,3`` at code 01 on the current design. With the bias schematic
+(signoff/lna_schematic.toml) every figure is the same to the digits shown.
 
 =====================  =======  =======  =======  =======
 Figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
-Iref (uA)              119.10   82.09    100.82   187.81
-I1 (mA)                5.34     3.67     4.47     8.43
-I3 (mA)                3.52     2.41     2.95     5.56
-I5 (mA)                1.70     1.03     1.10     2.81
-I6 (mA)                6.20     4.02     4.59     10.00
-gm3/Id (1/V)           15.48    16.27    18.27    14.55
+Iref (uA)              117.57   84.46    109.11   178.17
+V(NS) (mV)             102.0    97.3     84.6     107.4
+I1 (mA)                5.34     3.72     4.54     8.27
+I3 (mA)                3.52     2.45     3.00     5.46
+I5 (mA)                1.70     1.05     1.12     2.74
+I6 (mA)                6.20     4.07     4.65     9.84
+gm3/Id (1/V)           15.48    16.21    18.19    14.63
 rsil unit (ohm)        39.2     52.0     34.9     27.2
-gm1 Rf                 19.8     19.3     16.7     19.6
-gm3 RL                 12.8     12.2     11.3     13.2
-cancellation ratio     0.91     0.67     0.87     1.29
-A1 = v(Y)/v(G)         8.36     7.37     7.28     8.93
-v(Z)/v(G)              8.57     7.68     7.72     9.15
-follower gain          0.693    0.628    0.681    0.754
-Y (V)                  0.623    0.617    0.692    0.645
-Z (V)                  0.772    0.650    0.691    0.871
-OUT (V)                0.624    0.518    0.448    0.719
-RL drop (V)            0.428    0.430    0.389    0.449
-M1 margin (V)          0.097    0.075    0.045    0.109
-M1C margin (V)         0.136    0.169    0.315    0.116
-M2 margin (V)          0.346    0.234    0.195    0.438
-M3 margin (V)          0.152    0.113    0.094    0.184
-M4 margin (V)          0.281    0.202    0.313    0.337
-M5 margin (V)          0.205    0.218    0.220    0.214
-M7 margin (V)          0.435    0.337    0.288    0.514
+gm1 Rf                 19.8     19.5     16.8     19.4
+gm3 RL                 12.8     12.4     11.4     13.0
+cancellation ratio     0.92     0.68     0.88     1.28
+A1 = v(Y)/v(G)         8.36     7.42     7.32     8.86
+v(Z)/v(G)              8.57     7.74     7.78     9.07
+follower gain          0.693    0.629    0.683    0.753
+Y (V)                  0.623    0.618    0.694    0.643
+Z (V)                  0.772    0.646    0.687    0.877
+OUT (V)                0.624    0.517    0.447    0.720
+RL drop (V)            0.428    0.434    0.393    0.443
+M1 margin (V)          0.096    0.075    0.044    0.106
+M1C margin (V)         0.137    0.170    0.316    0.119
+M2 margin (V)          0.346    0.232    0.193    0.441
+M3 margin (V)          0.151    0.113    0.093    0.181
+M4 margin (V)          0.282    0.198    0.308    0.348
+M5 margin (V)          0.204    0.221    0.223    0.210
+M7 margin (V)          0.435    0.336    0.286    0.517
 =====================  =======  =======  =======  =======
 
 With the cascoded reference the gm R products stay within 8% of tt at
-ss_hot and ff_cold. At ss_cold they fall by 12 to 16%, which the bias does
-not hold, and S21 there is 13.00 dB. The default code carries 7.5% more
+ss_hot and ff_cold. At ss_cold they fall by 12 to 15%, which the bias does
+not hold, and S21 there is 13.06 dB. The default code carries 7.5% more
 current than the earlier design's, so every current and gm R product above
 is that much higher. M5 at 116 um takes part of M4's current off RL, whose
-drop is 0.428 V at tt and 0.430 V at ss_hot. With M6's body on OUT, OUT sits 20 to 40 mV higher than with the
-body on VSS, and M7, 4% narrower, keeps 0.29 V or more above saturation.
+drop is 0.428 V at tt and 0.434 V at ss_hot. With M6's body on OUT, OUT
+sits 20 to 40 mV higher than with the body on VSS, and M7, 4% narrower,
+keeps 0.29 V or more above saturation. The reference resistor as drawn
+(section 12.1) moved I1 by +1.4% at ss_hot and ss_cold and by -1.8% at
+ff_cold against the single resistor before it, and nothing at tt.
 
 5. Crossings and mismatch
 =========================
@@ -328,55 +352,57 @@ body on VSS, and M7, 4% narrower, keeps 0.29 V or more above saturation.
 -------------
 
 ``make crossings`` runs sp, startup and the power-down benches (enable and
-tied, section 11.4) on the extracted core and op on the schematic at every combination of MOS ss and ff, passives wcs and bcs,
--40 and 85 C, and 1.08 and 1.32 V. The configurations are
-sweeps/crossings.toml and sweeps/crossings_schematic.toml, written by
-sweeps/crossings.py. The table gives the figures of that run on the current
-design at code 01 (names read as process, passives, temperature, supply;
-the worse ramp for settling).
+power, section 11.4) with both blocks extracted, and op on the core's
+schematic with the drawn bias, at every combination of MOS ss and ff,
+passives wcs and bcs, -40 and 85 C, and 1.08 and 1.32 V. The
+configurations are sweeps/crossings.toml and sweeps/crossings_bias_drawn.toml,
+written by sweeps/crossings.py. The table gives the figures of that run on
+the current design at code 01 (names read as process, passives,
+temperature, supply; the worse ramp for settling).
 
 ====================  =======  =======  =======  =======  =======  =======  =======
 Crossing              S21      S11      S21      settle   gm3/Id   M1       follower
                       (dB)     (dB)     band     (us)     (1/V)    margin   gain
                                         (dB)                       (V)
 ====================  =======  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   13.00    -16.80   11.83    0.60     18.27    0.045    0.681
-ss wcs -40 C 1.32 V   13.90    -14.18   12.95    0.37     17.48    0.091    0.713
-ss wcs 85 C 1.08 V    13.84    -12.20   11.08    0.50     16.27    0.075    0.628
-ss wcs 85 C 1.32 V    14.87    -12.88   12.34    0.42     15.69    0.124    0.662
-ss bcs -40 C 1.08 V   11.86    -13.33   11.15    0.26     16.39    0.023    0.711
-ss bcs -40 C 1.32 V   12.67    -10.97   12.11    0.12     15.68    0.083    0.740
-ss bcs 85 C 1.08 V    13.17    -17.09   11.54    0.14     14.96    0.055    0.659
-ss bcs 85 C 1.32 V    14.11    -15.88   12.67    0.11     14.38    0.117    0.690
-ff wcs -40 C 1.08 V   13.57    -15.74   12.46    0.19     16.67    0.073    0.704
-ff wcs -40 C 1.32 V   14.30    -13.59   13.35    0.13     16.03    0.119    0.731
-ff wcs 85 C 1.08 V    14.62    -14.05   12.01    0.06     14.89    0.106    0.657
-ff wcs 85 C 1.32 V    15.48    -15.32   12.98    0.18     14.37    0.151    0.685
-ff bcs -40 C 1.08 V   12.31    -11.77   11.60    0.02     15.13    0.052    0.730
-ff bcs -40 C 1.32 V   12.96    -10.23   12.35    0.02     14.55    0.109    0.754
-ff bcs 85 C 1.08 V    13.78    -17.50   12.18    0.00     13.78    0.088    0.684
-ff bcs 85 C 1.32 V    14.57    -15.89   13.06    0.05     13.26    0.143    0.709
+ss wcs -40 C 1.08 V   13.06    -16.79   11.89    0.44     18.19    0.044    0.683
+ss wcs -40 C 1.32 V   13.95    -14.11   13.01    0.27     17.40    0.092    0.715
+ss wcs 85 C 1.08 V    13.90    -12.31   11.16    0.29     16.21    0.075    0.629
+ss wcs 85 C 1.32 V    14.94    -12.98   12.42    0.23     15.64    0.125    0.663
+ss bcs -40 C 1.08 V   11.79    -13.39   11.09    0.18     16.49    0.023    0.710
+ss bcs -40 C 1.32 V   12.62    -11.06   12.05    0.06     15.78    0.081    0.738
+ss bcs 85 C 1.08 V    13.11    -16.93   11.45    0.07     15.03    0.054    0.658
+ss bcs 85 C 1.32 V    14.05    -15.85   12.59    0.00     14.46    0.114    0.688
+ff wcs -40 C 1.08 V   13.62    -15.63   12.51    0.04     16.60    0.073    0.706
+ff wcs -40 C 1.32 V   14.34    -13.49   13.40    0.03     15.97    0.119    0.732
+ff wcs 85 C 1.08 V    14.68    -14.16   12.08    0.02     14.84    0.106    0.658
+ff wcs 85 C 1.32 V    15.54    -15.43   13.05    0.00     14.32    0.151    0.686
+ff bcs -40 C 1.08 V   12.25    -11.90   11.54    0.00     15.22    0.052    0.729
+ff bcs -40 C 1.32 V   12.91    -10.32   12.30    0.00     14.63    0.106    0.753
+ff bcs 85 C 1.08 V    13.72    -17.62   12.12    0.00     13.85    0.086    0.682
+ff bcs 85 C 1.32 V    14.52    -16.01   13.00    0.00     13.33    0.140    0.707
 ====================  =======  =======  =======  =======  =======  =======  =======
 
-S21 at 1 GHz holds 11.86 dB or more and S11 -10.23 dB or less at every
-crossing, and the least S21 in the band 11.08 dB or more, at ss_hot itself,
-so the targets of 11 dB, -9 dB and 10.5 dB hold at every crossing. The bias
-starts at every crossing and at codes 00, 01 and 11, and settles 0.66 us
-after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V, code 00) with its
-start-up current at most 0.035% of the reference at the end. At the end
-codes the same run gives S21 of 11.59 dB or more (code 00) and S11 of
--10.07 dB or less (code 11).
+S21 at 1 GHz holds 11.79 dB or more and S11 -10.32 dB or less at every
+crossing, and the least S21 in the band 11.09 dB or more (ss, bcs, -40 C,
+1.08 V), so the targets of 11 dB, -9 dB and 10.5 dB hold at every
+crossing. The bias starts at every crossing and at codes 00, 01 and 11,
+and settles 0.54 us after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V,
+code 00). At the end codes the same run gives S21 of 11.55 dB or more
+(code 00) and S11 of -10.21 dB or less (code 11).
 
-Three operating-point misses are listed, not mended. M3's gm/Id falls to
-13.26 at ff, bcs, 85 C, 1.32 V, and M1C sits 49 mV below saturation at ff,
+Two operating-point misses are listed, not mended. M3's gm/Id falls to
+13.33 at ff, bcs, 85 C, 1.32 V, and M1C sits 50 mV below saturation at ff,
 wcs, 85 C, 1.32 V, because one VCAS serves both cascodes. Both grew with
-the default code's 7.5% more current. The follower's gain at code 00 at
-ss_hot is 0.6196, against the 0.62 of the follower_gain row, which runs at
-code 01. S21 is 13.78 dB or more at the fast, hot crossings. ``make
-crossings`` exits non-zero for these misses, and for the off current at the
-four fast crossings at 85 C (section 11.4). Since the power bench carries
-the power-down rows, the run also prints the power rows, which the
-specification states at tt alone: 10.6 to 33.8 mW over the crossings and
+the default code's 7.5% more current. S21 is 13.72 dB or more at the fast,
+hot crossings. The follower's gain at code 00 at ss_hot, which missed the
+follower_gain row's 0.62 by 0.0004 before the bias was drawn, is now
+0.621, since the reference at the slow corners rose by 1.5% with the
+reference resistor's units (section 12.1). ``make crossings`` exits
+non-zero for the two misses, and for the off current at the four fast
+crossings at 85 C (section 11.4). Since the power bench carries the
+power-down rows, the run also prints the power rows, which the
+specification states at tt alone: 10.8 to 33.0 mW over the crossings and
 codes, over 20 mW at the fast, low-resistance ones, as at ff_cold in the
 datasheet's power table.
 
@@ -393,7 +419,8 @@ the others turned off by the kit's instance parameter mm_ok=0 in copies
 under build/. Turning one instance's draw off changes the draws of those
 after it, so the runs hold different samples and only their sigmas
 compare. The table gives the least value and the sigma in dB of that run on
-the current design at the crossing, where the nominal S21 at 1 GHz is
+the design before the bias was drawn (bias schematic) at the crossing,
+where the nominal S21 at 1 GHz is
 11.86 dB and the least S21 in the band 11.15 dB.
 
 ====================  =========  =========  ==========  ==========
@@ -431,109 +458,125 @@ the reference toward PTAT and lowered the nominal S21 at the crossing by
 cascodes at twice the width and length gave the same sigma and lowered the
 crossing by 0.23 dB, to 11.00 dB in its least sample. Neither was taken,
 because the reference keeps its slope (review of revision 5, P1), and the
-higher gain of the current design leaves 0.39 dB above the target at the
+higher gain of the design leaves 0.39 dB above the target at the
 crossing.
+
+With the bias drawn, 20 samples at the same crossing as ``signoff sim
+--samples`` draws them (``signoff sim sweeps/crossings.toml sp --corner
+x_ss_bcs_cold_108 --samples 20``, both blocks extracted) give S21 at 1 GHz
+of 11.27 dB at least (sigma 0.273 dB, 11.79 dB nominal) and the least S21
+in the band 10.52 dB at least (sigma 0.292 dB), so the target of 11 dB in
+each of 20 samples still holds. Every device and rsil unit of the drawn
+bias is drawn on its own, so these samples are not those above, and the
+split by device was not run again: the extracted bias has no device names
+for it.
 
 5.3 Headroom over the trim codes
 --------------------------------
 
-The op bench was run on the schematic at the 16 crossings at codes 00, 01
-and 11 (``signoff sim sweeps/crossings_schematic.toml op --corner <all 16>
---at code=0,1,3``) on the current design. The replicas of M4 in the bias
-(M4C for VCAS and M4R for VBS) keep their sizes for M4 at 273 um in 3.5 um
-fingers. M4 is now 160 um in 10 um fingers, whose lower threshold leaves
-M3's Vds about 15 mV lower than matched replicas would. Raising VCAS to
-restore it would take M1C further below saturation at the fast, hot
-crossings. The first table gives the drop
-across RL and M4's saturation margin, the second the margins of M3 and M5,
-and the third those of M1 and M1C, all in volts.
+The op bench was run on the core's schematic with the drawn bias at the 16
+crossings at codes 00, 01 and 11 (``signoff sim
+sweeps/crossings_bias_drawn.toml op --corner <all 16> --at code=0,1,3``,
+part of ``make crossings``) on the current design. The replicas of M4 in
+the bias (M4C for VCAS and M4R for VBS) keep their sizes for M4 at 273 um
+in 3.5 um fingers. M4 is now 160 um in 10 um fingers, whose lower
+threshold leaves M3's Vds about 15 mV lower than matched replicas would.
+Raising VCAS to restore it would take M1C further below saturation at the
+fast, hot crossings. The first table gives the drop across RL and M4's
+saturation margin, the second the margins of M3 and M5, and the third
+those of M1 and M1C, all in volts.
 
 ====================  =======  =======  =======  =======  =======  =======
 Crossing              RL drop  RL drop  RL drop  M4       M4       M4
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.370    0.389    0.396    0.346    0.313    0.302
-ss wcs -40 C 1.32 V   0.429    0.452    0.459    0.471    0.426    0.412
-ss wcs 85 C 1.08 V    0.410    0.430    0.437    0.236    0.202    0.192
-ss wcs 85 C 1.32 V    0.471    0.495    0.503    0.358    0.312    0.298
-ss bcs -40 C 1.08 V   0.381    0.402    0.409    0.321    0.289    0.278
-ss bcs -40 C 1.32 V   0.442    0.468    0.477    0.430    0.382    0.366
-ss bcs 85 C 1.08 V    0.416    0.437    0.444    0.223    0.189    0.179
-ss bcs 85 C 1.32 V    0.479    0.505    0.514    0.331    0.282    0.266
-ff wcs -40 C 1.08 V   0.357    0.375    0.381    0.296    0.261    0.250
-ff wcs -40 C 1.32 V   0.412    0.433    0.440    0.426    0.381    0.367
-ff wcs 85 C 1.08 V    0.392    0.413    0.420    0.185    0.147    0.135
-ff wcs 85 C 1.32 V    0.461    0.491    0.500    0.300    0.247    0.230
-ff bcs -40 C 1.08 V   0.368    0.388    0.395    0.269    0.234    0.223
-ff bcs -40 C 1.32 V   0.425    0.449    0.457    0.387    0.337    0.321
-ff bcs 85 C 1.08 V    0.398    0.419    0.426    0.170    0.133    0.121
-ff bcs 85 C 1.32 V    0.468    0.498    0.508    0.276    0.220    0.201
+ss wcs -40 C 1.08 V   0.374    0.393    0.399    0.340    0.308    0.299
+ss wcs -40 C 1.32 V   0.434    0.456    0.463    0.463    0.420    0.408
+ss wcs 85 C 1.08 V    0.415    0.434    0.440    0.231    0.198    0.188
+ss wcs 85 C 1.32 V    0.476    0.500    0.506    0.351    0.307    0.294
+ss bcs -40 C 1.08 V   0.377    0.397    0.403    0.326    0.296    0.287
+ss bcs -40 C 1.32 V   0.438    0.462    0.469    0.437    0.393    0.379
+ss bcs 85 C 1.08 V    0.412    0.432    0.438    0.228    0.197    0.188
+ss bcs 85 C 1.32 V    0.475    0.499    0.506    0.338    0.293    0.279
+ff wcs -40 C 1.08 V   0.361    0.378    0.384    0.291    0.257    0.247
+ff wcs -40 C 1.32 V   0.416    0.437    0.444    0.419    0.375    0.362
+ff wcs 85 C 1.08 V    0.396    0.417    0.423    0.179    0.142    0.132
+ff wcs 85 C 1.32 V    0.466    0.495    0.504    0.293    0.242    0.226
+ff bcs -40 C 1.08 V   0.365    0.383    0.389    0.274    0.242    0.232
+ff bcs -40 C 1.32 V   0.421    0.443    0.450    0.394    0.348    0.334
+ff bcs 85 C 1.08 V    0.394    0.414    0.420    0.175    0.141    0.131
+ff bcs 85 C 1.32 V    0.463    0.491    0.500    0.283    0.232    0.216
 ====================  =======  =======  =======  =======  =======  =======
 
 ====================  =======  =======  =======  =======  =======  =======
 Crossing              M3       M3       M3       M5       M5       M5
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.086    0.094    0.096    0.205    0.220    0.225
-ss wcs -40 C 1.32 V   0.136    0.151    0.156    0.259    0.277    0.282
-ss wcs 85 C 1.08 V    0.103    0.113    0.116    0.203    0.218    0.223
-ss wcs 85 C 1.32 V    0.159    0.175    0.181    0.259    0.278    0.284
-ss bcs -40 C 1.08 V   0.073    0.078    0.079    0.192    0.207    0.211
-ss bcs -40 C 1.32 V   0.135    0.150    0.155    0.247    0.266    0.272
-ss bcs 85 C 1.08 V    0.092    0.098    0.100    0.187    0.202    0.207
-ss bcs 85 C 1.32 V    0.157    0.174    0.179    0.244    0.264    0.270
-ff wcs -40 C 1.08 V   0.118    0.129    0.132    0.160    0.173    0.177
-ff wcs -40 C 1.32 V   0.169    0.186    0.191    0.210    0.226    0.231
-ff wcs 85 C 1.08 V    0.141    0.153    0.157    0.154    0.170    0.176
-ff wcs 85 C 1.32 V    0.194    0.212    0.217    0.219    0.243    0.251
-ff bcs -40 C 1.08 V   0.108    0.115    0.118    0.147    0.160    0.164
-ff bcs -40 C 1.32 V   0.167    0.184    0.190    0.198    0.214    0.220
-ff bcs 85 C 1.08 V    0.131    0.140    0.143    0.137    0.152    0.157
-ff bcs 85 C 1.32 V    0.191    0.209    0.215    0.202    0.226    0.234
+ss wcs -40 C 1.08 V   0.086    0.093    0.095    0.209    0.223    0.227
+ss wcs -40 C 1.32 V   0.137    0.152    0.156    0.263    0.280    0.285
+ss wcs 85 C 1.08 V    0.104    0.113    0.115    0.206    0.221    0.225
+ss wcs 85 C 1.32 V    0.159    0.176    0.180    0.263    0.281    0.287
+ss bcs -40 C 1.08 V   0.073    0.078    0.079    0.190    0.203    0.207
+ss bcs -40 C 1.32 V   0.134    0.147    0.151    0.244    0.261    0.266
+ss bcs 85 C 1.08 V    0.091    0.098    0.099    0.184    0.198    0.203
+ss bcs 85 C 1.32 V    0.155    0.171    0.175    0.241    0.259    0.264
+ff wcs -40 C 1.08 V   0.119    0.129    0.132    0.163    0.175    0.179
+ff wcs -40 C 1.32 V   0.170    0.186    0.191    0.213    0.229    0.234
+ff wcs 85 C 1.08 V    0.142    0.153    0.156    0.157    0.173    0.178
+ff wcs 85 C 1.32 V    0.195    0.212    0.217    0.223    0.246    0.253
+ff bcs -40 C 1.08 V   0.107    0.114    0.116    0.145    0.157    0.160
+ff bcs -40 C 1.32 V   0.165    0.181    0.186    0.195    0.210    0.215
+ff bcs 85 C 1.08 V    0.130    0.139    0.141    0.135    0.149    0.153
+ff bcs 85 C 1.32 V    0.189    0.206    0.211    0.199    0.221    0.227
 ====================  =======  =======  =======  =======  =======  =======
 
 ====================  =======  =======  =======  =======  =======  =======
 Crossing              M1       M1       M1       M1C      M1C      M1C
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.037    0.045    0.047    0.324    0.315    0.313
-ss wcs -40 C 1.32 V   0.077    0.091    0.096    0.280    0.265    0.260
-ss wcs 85 C 1.08 V    0.065    0.075    0.078    0.178    0.169    0.166
-ss wcs 85 C 1.32 V    0.108    0.124    0.130    0.134    0.117    0.112
-ss bcs -40 C 1.08 V   0.019    0.023    0.024    0.341    0.336    0.335
-ss bcs -40 C 1.32 V   0.069    0.083    0.088    0.286    0.270    0.265
-ss bcs 85 C 1.08 V    0.048    0.055    0.056    0.201    0.196    0.194
-ss bcs 85 C 1.32 V    0.100    0.117    0.122    0.146    0.129    0.124
-ff wcs -40 C 1.08 V   0.063    0.073    0.076    0.171    0.160    0.156
-ff wcs -40 C 1.32 V   0.103    0.119    0.124    0.128    0.110    0.104
-ff wcs 85 C 1.08 V    0.094    0.106    0.110    0.012    -0.000   -0.004
-ff wcs 85 C 1.32 V    0.134    0.151    0.156    -0.031   -0.049   -0.055
-ff bcs -40 C 1.08 V   0.046    0.052    0.054    0.187    0.179    0.177
-ff bcs -40 C 1.32 V   0.093    0.109    0.114    0.134    0.116    0.110
-ff bcs 85 C 1.08 V    0.079    0.088    0.090    0.033    0.024    0.021
-ff bcs 85 C 1.32 V    0.125    0.143    0.148    -0.018   -0.037   -0.043
+ss wcs -40 C 1.08 V   0.037    0.044    0.046    0.324    0.316    0.314
+ss wcs -40 C 1.32 V   0.078    0.092    0.096    0.279    0.264    0.260
+ss wcs 85 C 1.08 V    0.065    0.075    0.077    0.178    0.170    0.167
+ss wcs 85 C 1.32 V    0.109    0.125    0.129    0.133    0.117    0.112
+ss bcs -40 C 1.08 V   0.019    0.023    0.023    0.342    0.337    0.336
+ss bcs -40 C 1.32 V   0.068    0.081    0.085    0.288    0.273    0.269
+ss bcs 85 C 1.08 V    0.048    0.054    0.055    0.202    0.196    0.195
+ss bcs 85 C 1.32 V    0.099    0.114    0.118    0.148    0.132    0.128
+ff wcs -40 C 1.08 V   0.064    0.073    0.076    0.171    0.160    0.157
+ff wcs -40 C 1.32 V   0.103    0.119    0.123    0.127    0.110    0.105
+ff wcs 85 C 1.08 V    0.095    0.106    0.109    0.012    -0.000   -0.003
+ff wcs 85 C 1.32 V    0.135    0.151    0.156    -0.031   -0.050   -0.055
+ff bcs -40 C 1.08 V   0.045    0.052    0.053    0.188    0.180    0.178
+ff bcs -40 C 1.32 V   0.091    0.106    0.110    0.136    0.119    0.114
+ff bcs 85 C 1.08 V    0.078    0.086    0.089    0.034    0.025    0.023
+ff bcs 85 C 1.32 V    0.123    0.140    0.144    -0.016   -0.034   -0.039
 ====================  =======  =======  =======  =======  =======  =======
 
 M3, M4 and M5 stay in saturation at every crossing and code. The RL drop
-at code 11 is 0.444 V at ss, bcs, 85 C, 1.08 V, 0.437 V at ss_hot (ss, wcs,
-85 C, 1.08 V) and 0.420 and 0.426 V at the fast, hot crossings at 1.08 V,
-within the plan's 0.45 V since M5 was widened (section 10.31). M4's margin
-is least at ff, bcs, 85 C, 1.08 V, 121 mV at code 11, and M3's at ss, bcs,
--40 C, 1.08 V, 73 mV at code 00. M1 keeps 19 mV or more (ss, bcs, -40 C,
-1.08 V at code 00).
+at code 11 is 0.438 V at ss, bcs, 85 C, 1.08 V, 0.440 V at ss_hot (ss, wcs,
+85 C, 1.08 V) and 0.423 and 0.420 V at the fast, hot crossings at 1.08 V,
+within the plan's 0.45 V. M4's margin is least at ff, bcs, 85 C, 1.08 V,
+131 mV at code 11, and M3's at ss, bcs, -40 C, 1.08 V, 73 mV at code 00.
+M1 keeps 19 mV or more (ss, bcs, -40 C, 1.08 V at code 00).
 
 Two listed misses grow with the reference. M1C is below saturation at ff,
-wcs, 85 C, 1.32 V at every code (-31, -49 and -55 mV at codes 00, 01 and
-11), at ff, bcs, 85 C, 1.32 V at every code (-18, -37 and -43 mV), and at
-ff, wcs, 85 C, 1.08 V at codes 01 and 11 (-0.5 and -4 mV). M3's gm/Id is
-below 14 at ff, bcs, 85 C, 1.32 V at every code (13.57, 13.27 and 13.17)
-and at ff, bcs, 85 C, 1.08 V at codes 01 and 11 (13.79 and 13.70).
+wcs, 85 C, 1.32 V at every code (-31, -50 and -55 mV at codes 00, 01 and
+11), at ff, bcs, 85 C, 1.32 V at every code (-16, -34 and -39 mV), and at
+ff, wcs, 85 C, 1.08 V at codes 01 and 11 (0.0 and -3 mV). M3's gm/Id is
+below 14 at ff, bcs, 85 C, 1.32 V at every code (13.61, 13.33 and 13.25)
+and at ff, bcs, 85 C, 1.08 V at codes 01 and 11 (13.85 and 13.77).
+Against the tables of the schematic bias with its single reference
+resistor, M4's margin rose by up to 15 mV at the bcs crossings at code 11,
+where the top code now carries less current (section 12.1), and no other
+margin or drop moved by more than 8 mV.
 
 6. Layout
 =========
 
 layout/lna_core.py places the kit's PCells (nmos, pmos, rsil, cmim) and
 draws straight routes, and ``make gds`` writes build/gds/lna_core.gds. The
+bias is drawn the same way by layout/lna_bias.py (section 12.2), and both
+scripts share their drawing helpers (layout/draw.py). The
 cell is 231.6 um by 158.1 um. doc/lna_core_layout.png is drawn from it by
 layout/plot_layout.py.
 
@@ -562,7 +605,7 @@ core was drawn, gave the same result. OUT stays below VDD through the
 supply ramp at every corner and at codes 00, 01 and 11 (startup bench with
 V(OUT) and V(VDD) saved, 1 and 100 us ramps), so the p-well to n-well
 junction stays reverse-biased. The largest V(OUT) - V(VDD) over those 24
-runs on the current design is +4 uV, at the first time step while both are
+runs before the bias was drawn is +4 uV, at the first time step while both are
 near zero, from a copy of the startup bench that saves the two nets.
 
 M4 is 16 fingers of 10 um, the widest finger that the kit's model file
@@ -598,8 +641,8 @@ from the VDD rail (runs/attempts/s21_band-4.md).
 ``signoff run signoff/lna_core.toml`` of ``make signoff`` passes DRC (the
 kit's deck, zero errors) and LVS (a match, 16 ports), and catches the
 planted layout fault layout_open (a missing via in M1's gate strap) by LVS.
-Its core_s21 row, on Magic's per-finger netlist, holds 12.96 dB at ff_cold
-and 13.97 dB at tt.
+Its core_s21 row, on Magic's per-finger netlist with the bias's schematic,
+holds 12.91 dB at ff_cold and 13.97 dB at tt.
 
 ``make rules`` runs the project's own layout/rules.py on the drawn core and
 finds no LU.b violation, no wide-metal spacing violation, one isolated
@@ -618,12 +661,14 @@ rules``, run by ``make test``, stands in.
 
 Two static pins, TRIM1 and TRIM0, trim the reference current of the bias.
 A pin tied to VDD is 1, and the default code 01 gives a reference 7.5% above
-that of the untrimmed design, which code 00 now gives. The reference resistor is XRB with three rsil pieces of
-its width in series (XRT1, XRT2 and XRT3). The sg13_lv_nmos switch XMT0,
-driven by TRIM0, shorts XRT2 and XRT3, and XMT1, driven by TRIM1, shorts
-XRT1 and XRT2, so two switches give four independent resistances. Each
-switch is 200 um wide and about 2.9 ohm on at tt (3.9 ohm at ss_hot), and
-the lengths were fitted at tt with that resistance included. The reference
+that of the untrimmed design, which code 00 now gives. The reference resistor is RB, 20 rsil units in series,
+with three trim pieces of the same unit below it: RT1 (two units in
+parallel), RT2 (one) and RT3 (three in parallel). The sg13_lv_nmos switch
+XMT0, driven by TRIM0, shorts RT2 and RT3, and XMT1, driven by TRIM1,
+shorts RT1 and RT2, so two switches give four independent resistances.
+Each switch is 200 um wide and about 2.9 ohm on at tt (3.9 ohm at
+ss_hot), and the unit's length was fitted at tt with that resistance
+included. The reference
 of this beta multiplier goes about as R^-1.17 at tt, not R^-2, because MN1
 and MN2 run near weak inversion, so a step of 7.5% in current takes 6 to 7%
 in resistance.
@@ -636,7 +681,7 @@ Item          Rule
 pins          TRIM1 and TRIM0, static, tied to VDD or VSS
 polarity      a pin tied to VDD is 1
 default       code 01
-range         code 00 is -7.1%, 10 is +1.0% and 11 is +2.4% of the reference at
+range         code 00 is -7.1%, 10 is +1.0% and 11 is +2.2% of the reference at
               tt
 headroom      the top code keeps the earlier top current, so the supply power
               at tt stays within 20 mW and the RL drop where it was
@@ -650,44 +695,45 @@ The top code was +15% at first, which missed the power row and M4's
 headroom (section 10.21). The default code was later raised by 7.5% for
 the band at ss_hot (section 1), and the codes were spaced again: code 00
 gives the earlier default, and codes 10 and 11 add what the supply power
-at tt and the drop across RL leave. The lengths of XRB, XRT1, XRT2 and XRT3
-(241.2, 5.7, 10.9 and 3.57 um) were fitted at tt. The table gives the
-reference current (MN1's drain current) of each code from ``signoff sim
-signoff/lna_schematic.toml op --corner tt,ss_hot,ss_cold,ff_cold --at
-code=0,1,2,3`` on the schematic, and the supply power at tt from the
-power_trim row of ``make signoff`` with the core extracted.
+at tt and the drop across RL leave. The resistor was then drawn from one
+unit, whose length (10.87 um) was fitted at tt to the default code's
+reference (section 12.1). The table gives the reference current (RB's
+current, section 4) of each code from ``signoff sim sweeps/bias_drawn.toml
+op --corner tt,ss_hot,ss_cold,ff_cold --at code=0,1,2,3`` on the drawn
+bias, and the supply power at tt from the power_trim row of ``make
+signoff`` with both blocks extracted.
 
 ====  ========  ========  ========  ========  ========  ========
 Code  Iref tt   Iref      Iref      Iref      Step at   Power
       (uA)      ss_hot    ss_cold   ff_cold   tt (%)    at tt
                 (uA)      (uA)      (uA)                (mW)
 ====  ========  ========  ========  ========  ========  ========
-00    110.65    76.51     93.62     173.81    -7.09     17.55
-01    119.10    82.09     100.82    187.81    +0.00     18.82
-10    120.30    82.89     101.87    189.77    +1.01     19.00
-11    121.90    83.93     103.25    192.54    +2.35     19.24
+00    109.25    78.66     101.31    165.14    -7.08     17.61
+01    117.57    84.46     109.11    178.17    +0.00     18.82
+10    118.75    85.28     110.23    180.04    +1.00     18.99
+11    120.11    86.23     111.55    182.22    +2.16     19.19
 ====  ========  ========  ========  ========  ========  ========
 
-The steps at the other corners lie within 0.5 points of those at tt
-(code 00 from -6.8 to -7.5%, code 11 from +2.3 to +2.5%).
+The steps at the other corners lie within 0.3 points of those at tt
+(code 00 from -6.9 to -7.3%, code 11 from +2.1 to +2.3%).
 
 The table gives the trim rows at each corner from ``make signoff``, with
-the core extracted. Settling is for the 1 us ramp, and the 100 us ramp
+both blocks extracted. Settling is for the 1 us ramp, and the 100 us ramp
 settles before its end at every corner and code.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21, code 00 (dB)          13.70    13.50    12.71    12.74
-S21, code 11 (dB)          14.06    13.94    13.09    13.03
-S11 worst, code 00 (dB)    -16.44   -11.64   -16.89   -10.61
-S11 worst, code 11 (dB)    -16.30   -12.39   -16.75   -10.07
-NF, code 00 (dB)           2.55     3.00     2.23     2.23
-NF, code 11 (dB)           2.48     2.90     2.16     2.19
-P1dB, code 00 (dBm)        -15.07   -17.92   -16.18   -11.03
-P1dB, code 11 (dBm)        -15.00   -17.90   -15.93   -11.09
-settle, code 00 (us)       0.19     0.57     0.66     0.03
-settle, code 11 (us)       0.14     0.48     0.58     0.01
+S21, code 00 (dB)          13.71    13.57    12.78    12.70
+S21, code 11 (dB)          14.05    13.99    13.14    12.97
+S11 worst, code 00 (dB)    -16.44   -11.76   -16.89   -10.67
+S11 worst, code 11 (dB)    -16.31   -12.48   -16.75   -10.21
+NF, code 00 (dB)           2.54     2.99     2.22     2.23
+NF, code 11 (dB)           2.48     2.89     2.15     2.20
+P1dB, code 00 (dBm)        -15.06   -17.91   -16.13   -11.04
+P1dB, code 11 (dBm)        -15.00   -17.90   -15.90   -11.07
+settle, code 00 (us)       0.00     0.32     0.54     0.00
+settle, code 11 (us)       0.00     0.29     0.43     0.00
 =========================  =======  =======  =======  =======
 
 Every trim row holds at every corner and code. The headroom at the end codes
@@ -703,7 +749,9 @@ The startup bench holds the zero state with bench-only leakage on the bias
 nets and judges settling against the working value forced by .nodeset. With
 the start-up device's drain moved to the cascode-gate net (the planted
 startup_slip), the reference never starts and the startup row fails. This
-is caught in every ``signoff run signoff/lna.toml``.
+is caught in every ``signoff run signoff/lna.toml``. The bench now reads
+the reference from V(NS) and checks its nets first (section 12.4), and the
+slip is carried into the layout script too.
 
 8.2 Resistor noise
 ------------------
@@ -757,7 +805,7 @@ so only a figure catches it.
 ``make lg_sweep`` runs the sp bench at tt, ss_hot and ff_cold in a copy of
 the design for each Lg, each with its own extraction. The table gives S21
 at 1 GHz, the worst S11 and the least S21 from 0.3 to 2.2 GHz (dB,
-extracted core, current design).
+extracted core, bias schematic, before the bias was drawn).
 
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 Lg (nH)  S21     S11     band    S21     S11     band    S21     S11     band
@@ -772,7 +820,8 @@ Lg (nH)  S21     S11     band    S21     S11     band    S21     S11     band
 A larger Lg lowers S11 at ss_hot, where the input resistance is highest,
 and at ff_cold up to 3.0 nH, and raises the band at ss_hot a little. The
 design takes 3.0 nH, where S11 is best at ff_cold. Beyond it S11 rises at
-ff_cold and S21 falls there (``make lg_sweep`` on the current design).
+ff_cold and S21 falls there (``make lg_sweep`` before the bias was
+drawn).
 
 8.7 Model
 ---------
@@ -800,7 +849,7 @@ Cin, Lg       input network, each driven alone
 
 The model bench (model/bench.py, the command bench ``model``) builds these
 from the netlist that the configuration simulates, so in signoff/lna.toml
-from the extracted core with the bias as schematic. AC runs hold G, Y and Z
+from both extracted blocks. AC runs hold G, Y and Z
 at AC ground through 1 F and drive one of them at a time, and the currents
 in the holding sources give the matrix. Noise runs probe one node through
 1 ohm with the other two held, and the follower's noise is read at the load
@@ -811,20 +860,20 @@ the model as sources between their two nets. The same command then runs the
 whole LNA's .noise and AC at 0.3, 1 and 2.2 GHz.
 
 The cancellation condition gm3 Rc = 1 + Rf/Rs is printed as its ratio
-(model_cancel_ratio), 0.78 at tt, 0.57 at ss_hot, 0.74 at ss_cold and 1.10
+(model_cancel_ratio), 0.78 at tt, 0.57 at ss_hot, 0.75 at ss_cold and 1.08
 at ff_cold. It reads lower than the op bench's ratio (0.91 at tt), because
 the model's gm3 is the transconductance from G into Z, after the Cs and Cp
 dividers and M4, where the op bench adds the devices' own gm3 and gm5. The
 table compares the model with the transistors at 1 GHz (model bench of
-``make signoff``, extracted core).
+``make signoff``, both blocks extracted).
 
 =========  ========  ========  =======  =========  =========  =======
 Corner     NF model  NF tran.  gap      S21 model  S21 tran.  gap
 =========  ========  ========  =======  =========  =========  =======
 tt         2.505     2.495     0.010    14.09      13.97      0.12
-ss_hot     2.935     2.923     0.012    13.99      13.84      0.16
-ss_cold    2.190     2.175     0.015    13.09      13.00      0.08
-ff_cold    2.204     2.197     0.006    13.04      12.96      0.08
+ss_hot     2.921     2.908     0.012    14.06      13.90      0.16
+ss_cold    2.180     2.166     0.015    13.14      13.06      0.08
+ff_cold    2.210     2.204     0.006    12.99      12.91      0.08
 =========  ========  ========  =======  =========  =========  =======
 
 Across the band the model keeps the conductances of 1 GHz and scales every
@@ -849,10 +898,16 @@ signoff``).
 9. CPU time
 ===========
 
-One whole ``make signoff`` (``signoff run`` of the three configurations)
-took 15.3 min of wall time and 100 min of CPU on 8 cores on the current
-design, with the trim rows, the model bench, the band's mismatch row, the
-power-down rows and the six planted faults. Before the power-down mode it
+One whole ``make signoff`` (``signoff run`` of the four configurations,
+started together) took 16.5 min of wall time and 106 min of CPU on 8 cores
+on the current design, with both blocks extracted, the trim rows, the
+model bench, the band's mismatch row, the power-down rows and the eight
+planted faults. lna.toml sets the wall time (13.6 min of rows and 2.9 min
+of faults), and the three small configurations run beside it in about
+2 min. The transient benches select KLU (section 10.38), without which one
+P1dB run on the drawn bias took ten times as long. Before the bias was
+drawn, with the configurations run one after another, it took 15.3 min and
+100 min of CPU. Before the power-down mode it
 took 12.4 min and 87 min of CPU; the enable bench's 40 mismatch runs take
 about 12 s each on an idle core. Before the P1dB sweep was shortened it took
 20.7 min and 146 min of CPU, and the P1dB bench dominated, with 42 runs of
@@ -1060,6 +1115,62 @@ Each failure met while building the design is listed with its cause and fix.
   the runs with a pins code (folders *_pins_*), and its test case holds
   such a folder.
 
+10.34 Contact ends of a segmented reference
+  Drawn as 24 equal segments, the 241.2 um reference resistor reads 944
+  ohm against 840 ohm as one device at tt (a one-resistor deck), because
+  every rsil carries the kit's contact resistance at both ends (rzspec,
+  about 2.3 ohm an end at 2 um). That would have lowered the reference by
+  about 13%, since it goes about as R^-1.2. The schematic now lists every
+  unit as it is drawn, and the unit's length was fitted again (section
+  12.1).
+
+10.35 Reference PMOS in narrow fingers
+  A first unit plan split MP1 to MP6 into 2.75 um fingers for one mirror
+  row. MP1's fingers then no longer matched M2's and M5's (11 and 11.6 um),
+  and gm1 Rf fell by 2% at tt and 3% at ff_cold at the same reference (op
+  bench). The mirror devices keep their 11 um fingers, and MP1 and MP2 are
+  a matched pair side by side.
+
+10.36 A lost label renames no net
+  The first planted case for the startup bench's net check left out BP's
+  label in the drawn bias. signoff's extraction names every net from the
+  schematic once the match succeeds, so the net was still BP and the case
+  passed. The planted case now renames BP in the schematic and the label
+  (tests/faults/bias_net_renamed.patch), as a rename in the bias would.
+  As a fault of lna.toml it was not counted as caught, because signoff's
+  fault check asks a row to go from pass to fail, and the startup row
+  then gives no value, an error that fails the run. The patch is instead
+  applied by a test of post.settle to copies of the bias's schematic and
+  layout script, whose net check then fails. In a copy with the patch and
+  ``make extracted``, every startup run at tt failed with "lna_bias in the
+  run's netlist has no net BP", and without the check the run after the
+  1 us ramp read 0.04 us, a pass.
+
+10.37 Settling row without its options
+  The first bias_startup post line named a working-value file that the
+  bench does not write and read a start-up column that the bench no longer
+  has, so every run of bias_settle gave no value and signoff failed the
+  row. It now names vns_work.txt and passes --no-leak.
+
+10.38 Transient benches slow on the drawn bias
+  The first ``make signoff`` with both blocks extracted took 820 to 920 s
+  for one P1dB run, against about 100 s before, 62 s on average for an
+  enable run, and 23.8 min before it stopped, because the enable bench at
+  ff, bcs, 85 C, 1.32 V failed at the EN edge (timestep too small at D2).
+  The time points and iterations of a P1dB run were the same with and
+  without the bias's wiring capacitance (3625 points and 10,829 iterations
+  over a tenth of the run); 665 capacitors that couple the resistor
+  strings' inner nodes to each other and to the bus lines made each
+  factorization of the default sparse solver about eight times dearer.
+  The transient decks (startup, enable, power, function and p1db) now
+  select KLU: a P1dB run takes 75 to 80 s, the failing enable run 6 s, and
+  startup, enable, power and function at the four corners with every
+  at-value give the default solver's figures to four decimals (against
+  the runs of section 12.3 and the tone runs of the first ``make
+  signoff``), as P1dB does within 0.002 dB on the
+  schematic bias at tt and at codes 00 and 11. The noise bench and the
+  model bench keep the default solver, since KLU breaks .noise.
+
 11. Power-down mode
 ===================
 
@@ -1134,21 +1245,21 @@ through the ramp.
 ---------------------------
 
 The table gives the mode's figures from ``make signoff`` on the current
-design (extracted core, bias schematic, code 01). The mismatch line is the
-worst of 10 samples at each corner.
+design (both blocks extracted, code 01). The mismatch line is the worst of
+10 samples at each corner.
 
 ==============================  =======  =======  =======  =======
 Figure                          tt       ss_hot   ss_cold  ff_cold
 ==============================  =======  =======  =======  =======
-off current (uA)                0.037    0.056    0.007    0.013
+off current (uA)                0.037    0.055    0.007    0.013
 off current at 85 C (uA)                                   1.555
-enable time (us)                0.55     0.84     0.96     0.32
-enable time, mismatch (us)      0.65     1.14     1.37     0.38
+enable time (us)                0.55     0.84     0.98     0.33
+enable time, mismatch (us)      0.63     1.08     1.19     0.37
 off isolation S21 (dB)          -36.3    -38.4    -36.1    -34.8
 off from a 1 us ramp (uA)       0.076    0.102    0.048    0.049
 off from a 100 us ramp (uA)     0.067    0.089    0.041    0.043
-EN = ENB = 0 (mA)               0.307    0.158    0.111    0.498
-EN = ENB = 1 (uA)               0.44     0.52     0.05     0.33
+EN = ENB = 0 (mA)               0.307    0.158    0.112    0.498
+EN = ENB = 1 (uA)               0.44     0.53     0.06     0.33
 ==============================  =======  =======  =======  =======
 
 Every row of the mode holds. From a zero start the off current reads two
@@ -1163,13 +1274,14 @@ The planted fault enable_slip (tests/faults/enable_slip.patch) puts MS2's
 gate back on VSS and leaves SU unclamped, so with EN = 0 MS1 pulls BP
 against MEP. 15 us after EN falls the supply then carries 0.72 to 2.25 mA
 at the four corners, and off_current fails (faults check of ``make
-signoff``).
+signoff``). With the bias drawn, the patch carries the same slip into the
+layout script (section 12.4).
 
 11.4 Crossings
 --------------
 
 The table gives the mode's figures at the 16 crossings from ``make
-crossings`` on the current design (extracted core, code 01). The off
+crossings`` on the current design (both blocks extracted, code 01). The off
 current from power-up is the worse of the 1 and 100 us ramps.
 
 ====================  =======  =======  =======  =======  =======  =======
@@ -1177,29 +1289,29 @@ Crossing              off      enable   off from isolat.  EN=ENB   EN=ENB
                       (uA)     (us)     ramp     (dB)     =0       =1
                                         (uA)              (mA)     (uA)
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.007    0.96     0.048    -36.1    0.111    0.05
-ss wcs -40 C 1.32 V   0.001    0.75     0.048    -36.0    0.287    0.09
-ss wcs 85 C 1.08 V    0.056    0.84     0.102    -38.4    0.158    0.52
-ss wcs 85 C 1.32 V    0.037    0.80     0.105    -38.3    0.307    0.59
-ss bcs -40 C 1.08 V   0.014    0.71     0.039    -35.4    0.118    0.05
-ss bcs -40 C 1.32 V   0.002    0.50     0.039    -35.3    0.291    0.08
-ss bcs 85 C 1.08 V    0.065    0.61     0.089    -37.0    0.162    0.45
-ss bcs 85 C 1.32 V    0.045    0.52     0.093    -37.0    0.305    0.50
-ff wcs -40 C 1.08 V   0.021    0.58     0.058    -35.5    0.282    0.28
-ff wcs -40 C 1.32 V   0.009    0.46     0.059    -35.4    0.497    0.39
+ss wcs -40 C 1.08 V   0.007    0.98     0.048    -36.1    0.112    0.06
+ss wcs -40 C 1.32 V   0.001    0.76     0.048    -36.0    0.281    0.09
+ss wcs 85 C 1.08 V    0.055    0.84     0.102    -38.4    0.158    0.53
+ss wcs 85 C 1.32 V    0.037    0.78     0.105    -38.3    0.307    0.60
+ss bcs -40 C 1.08 V   0.014    0.72     0.039    -35.4    0.118    0.05
+ss bcs -40 C 1.32 V   0.002    0.51     0.039    -35.3    0.291    0.09
+ss bcs 85 C 1.08 V    0.066    0.62     0.089    -37.0    0.162    0.45
+ss bcs 85 C 1.32 V    0.046    0.52     0.093    -37.0    0.305    0.50
+ff wcs -40 C 1.08 V   0.020    0.59     0.058    -35.5    0.282    0.29
+ff wcs -40 C 1.32 V   0.009    0.46     0.058    -35.4    0.497    0.40
 ff wcs 85 C 1.08 V    1.403    0.57     1.355    -37.8    0.347    2.56
-ff wcs 85 C 1.32 V    1.552    0.48     1.502    -37.8    0.626    2.86
-ff bcs -40 C 1.08 V   0.028    0.41     0.048    -34.9    0.279    0.25
-ff bcs -40 C 1.32 V   0.013    0.32     0.049    -34.8    0.498    0.33
-ff bcs 85 C 1.08 V    1.405    0.41     1.355    -36.5    0.348    2.52
-ff bcs 85 C 1.32 V    1.555    0.34     1.501    -36.5    0.630    2.83
+ff wcs 85 C 1.32 V    1.552    0.48     1.501    -37.8    0.626    2.86
+ff bcs -40 C 1.08 V   0.029    0.42     0.048    -34.9    0.279    0.26
+ff bcs -40 C 1.32 V   0.013    0.33     0.049    -34.8    0.498    0.33
+ff bcs 85 C 1.08 V    1.405    0.41     1.354    -36.5    0.348    2.52
+ff bcs 85 C 1.32 V    1.555    0.34     1.500    -36.5    0.630    2.83
 ====================  =======  =======  =======  =======  =======  =======
 
 The enable time, the isolation and the current with EN = ENB hold their
 rows at every crossing. The off current holds 1 uA at the 12 crossings
-that are cold or slow (0.065 uA at most), and reads 1.40 to 1.56 uA at the
+that are cold or slow (0.066 uA at most), and reads 1.40 to 1.55 uA at the
 four fast crossings at 85 C, the same after EN falls and from power-up.
-There the plan holds it to 5 uA (off_current_hot, 1.56 uA at ff, bcs, 85 C,
+There the plan holds it to 5 uA (off_current_hot, 1.55 uA at ff, bcs, 85 C,
 1.32 V), since the core's devices leak with their gates at a rail and the
 core has no switch; against the 1 uA of off_current those four are listed
 on the pending list with their figures. The crossings configuration also
@@ -1225,18 +1337,171 @@ the clamps add their junctions to NR, VC, SU and BP: settling after the
 of the design before the mode, run at three crossings). At ff, wcs, 85 C
 sp moved by 0.001 dB at most.
 
-12. Open points
+12. Drawn bias
+==============
+
+12.1 Circuit as drawn
+---------------------
+
+layout/lna_bias.py draws lna_bias as its schematic gives it, and the
+schematic changed in one place for it. Each rsil unit carries its contact
+resistance at both ends (section 10.34), so the reference resistor and its
+trim pieces are now one unit, 2 um by 10.87 um, repeated in one
+orientation: RB is 20 units in series, RT1 two in parallel, RT2 one and
+RT3 three in parallel. RCAS is 36 units of 1 um by 25 um (6.50 kOhm, the
+earlier 950 um resistor within 0.4%), and each filter resistor 11 such
+units (about 2 kOhm). The schematic lists every unit, and the unit's length
+was fitted at tt to the earlier reference at code 01 with the switches'
+on-resistance included. The transistors keep their sizes and fingers
+(section 10.35).
+
+The table gives the reference current (RB's current, section 4) at each
+code before and after the change, from the op bench with MN2's drain
+current probed on a copy of the design before it, and from ``signoff sim
+sweeps/bias_drawn.toml op --corner tt,ss_hot,ss_cold,ff_cold --at
+code=0,1,2,3`` on the drawn bias. The schematic gives the same figures to
+the digits shown.
+
+====  ===============  ===============  ===============  ===============  ========
+Code  tt (uA)          ss_hot (uA)      ss_cold (uA)     ff_cold (uA)     step at
+      before, now      before, now      before, now      before, now      tt (%)
+====  ===============  ===============  ===============  ===============  ========
+00    108.81, 109.25   77.35, 78.66     99.54, 101.31    167.42, 165.14   -7.08
+01    117.55, 117.57   83.25, 84.46     107.46, 109.11   181.72, 178.17   +0.00
+10    118.79, 118.75   84.10, 85.28     108.62, 110.23   183.72, 180.04   +1.00
+11    120.45, 120.11   85.20, 86.23     110.15, 111.55   186.56, 182.22   +2.16
+====  ===============  ===============  ===============  ===============  ========
+
+The contact ends have a corner spread of their own, so the reference now
+spans 84.5 to 178.2 uA at code 01 in place of 83.3 to 181.7 uA, 1.5% more
+at the slow corners and 2% less at ff_cold. The steps of codes 00 and 11
+narrowed slightly, because RT1 and RT3 are now half and a third of a unit.
+
+12.2 Layout
+-----------
+
+layout/lna_bias.py places the kit's PCells and draws straight routes with
+the helpers that it shares with the core's script (layout/draw.py), and
+``make gds`` writes build/gds/lna_bias.gds. The cell is 389.0 um by
+115.0 um (44,735 um2), of which the five MIMs take 63%.
+doc/lna_bias_layout.png is drawn from it by layout/plot_layout.py.
+
+The five MIMs stand in one row above a strip of devices, with the VSS
+rail along the bottom and the VDD rail under the MIMs. The table gives the
+matching as drawn.
+
+==================  ==========================================================
+Devices             Arrangement
+==================  ==========================================================
+MN1, MN2            2-finger units in one row, D B B B B A B B B B D (A = MN1,
+                    B = MN2, D = dummy), common centre
+MC1, MC2            the same order in the row beside it, so D1 and D2 run
+                    straight between the rows
+MP1, MP2            11 um single fingers side by side in one orientation,
+                    between two dummies; MP3 to MP6 continue the PMOS row
+M4C, M4R, M3R, M7R  each under the PMOS that feeds it, with a dummy finger on
+                    each side
+RB, RT1 to RT3      one array of 26 units of 2 um by 10.87 um in one
+                    orientation, a dummy unit on VSS at each end; MT0 beside
+                    it and MT1 above its trim end
+RCAS, RF*           meanders of equal 1 um by 25 um units joined at
+                    alternate ends
+CFP1, CFP2, CFN,    MIM units of 75 um, the kit's largest
+CFC, CFS
+==================  ==========================================================
+
+Every port and the inner nets BP, NR, SU, NS, VC, BC, BS, BN, D1, D2, T1,
+T2, T3, NC and NB are labelled on metal in the top cell. Substrate ties
+run along the VSS rail and beside the device rows, and VSS is the only net
+that taps the substrate.
+
+12.3 Extraction
+---------------
+
+Magic's netlist of the bias (``signoff extract signoff/lna_bias.toml
+lna_bias``) holds 123 MOS fingers (18 of them dummies), 108 rsil units, the
+5 MIMs and 939 fF of wiring capacitance in 989 capacitors. ``make
+extracted`` merges the parallel fingers into 34 MOS devices, with the
+fringe of the merged fingers added back as 18 capacitors, as for the core,
+and lna.toml simulates both blocks from their merged netlists. lna_bias.toml
+simulates Magic's per-finger netlist.
+
+The merged bias was compared with the per-finger one before its figures
+were taken: sp, noise, startup, enable and power at the four corners with
+every at-value of lna.toml, once with the merged bias and once with
+Magic's (``signoff sim signoff/lna.toml sp noise startup enable power``
+in a copy whose lna_bias entry names no extracted netlist). Every figure
+agrees within 0.0003, but for bias settling after the 1 us ramp, which
+differs by 0.003 us at ss_hot and 0.07 us at ss_cold at code 00.
+
+Drawing the bias moved nothing at DC, since the extraction adds
+capacitance and no resistance, and the sizes are the schematic's: the
+reference, VBP, VBN, VCAS and VBS agree with the schematic bias to six
+figures at the four corners (startup bench working values; VBP 0.576,
+0.466, 0.402 and 0.682 V, VBN 0.590, 0.582, 0.657 and 0.611 V, VCAS 0.902,
+0.860, 0.878 and 0.950 V, VBS 0.484, 0.485, 0.569 and 0.494 V at tt,
+ss_hot, ss_cold and ff_cold). Against the schematic bias, with the core
+extracted in both, S21 at 1 GHz moved by +0.001 dB, the least S21 in the
+band by +0.001 dB, S11 by +0.005 dB at most, NF at 1 GHz by -0.0001 dB and
+NF over the band by -0.001 dB at most, and bias settling after the 1 us
+ramp from 0.39 to 0.44 us at ss_cold and from 0.30 to 0.29 us at ss_hot
+(``signoff sim signoff/lna.toml sp noise startup`` on both).
+
+12.4 Benches, rows and faults
+-----------------------------
+
+The drawn bias has no device names, so the startup bench reads the
+reference as V(NS), the top of the reference resistor, against its
+working value from an operating point at the end supply, and writes VBP,
+VBN, VCAS, VBS and SU beside it. Its post script first reads the run's
+netlist and fails unless lna_bias holds the nets BP, NR, SU and NS, because
+the bench's leakage on a missing net would make a new node and no error.
+The start-up device's own current has no net, so startup_leak moved to
+lna_schematic.toml with the earlier bench (benches/startup_leak.sp), which
+reads it by device probe on the schematic.
+
+signoff/lna_bias.toml judges the drawn bias on Magic's per-finger netlist,
+loaded by the core's schematic: DRC, LVS, extraction, the locked row
+bias_settle (the reference within 5% and VBP, VBN, VCAS and VBS each within
+2% of its working value, after a 1 and a 100 us ramp), the rule script's
+rows, and the planted layout fault bias_layout_open (the Via1 from NS to
+RB1 left out), which LVS catches. startup_slip and enable_slip now patch
+the layout script with the schematic, and are built by ``make extracted``.
+A new planted case, bias_net_renamed, renames BP in the schematic and its
+label, and a test of post.settle applies it (section 10.36).
+
+12.5 Sign-off
+-------------
+
+``make signoff`` runs signoff/lna_bias.toml beside the other three
+configurations. On the drawn bias it passes the lock check, DRC (the kit's
+deck, no error), LVS (140 devices and 10 ports match) and the extraction
+(939 fF of wiring capacitance), and its planted layout fault
+bias_layout_open fails LVS. The locked row bias_settle holds at the four
+corners on Magic's per-finger bias, 0.66 us at worst (ss_cold, 1 us ramp;
+0.18, 0.56 and 0.02 us at tt, ss_hot and ff_cold). The rows lu_b and
+wide_space stand open with a 'tool:' reason as the core's do, and ``make
+rules`` finds no LU.b or wide-metal spacing violation and no isolated well
+on the bias, so the run ends at SIGNOFF OPEN. lna.toml, which now simulates
+both blocks from their merged extractions, ends at SIGNOFF PASS with all
+37 items and its five planted faults, startup_slip and enable_slip among
+them with the slips carried into the layout script. lna_core.toml and
+lna_schematic.toml end as before, OPEN on the core's two rule rows and
+PASS.
+
+13. Open points
 ===============
 
 Every open point is on the pending list, which CI prints. The least S21
-from 0.3 to 2.2 GHz now holds 10 dB at every corner and in every mismatch
+from 0.3 to 2.2 GHz holds 10 dB at every corner and in every mismatch
 sample, and 10.5 dB at every corner and crossing, but the -3 dB bandwidth
 at ss_hot is 2.27 GHz against the stretch row's 2.5 GHz. M3's gm/Id and
 M1C's margin miss at fast and hot crossings, and both grew with the
-default code's higher current. The follower's gain at code 00 at ss_hot is
-0.6196 against the follower_gain row's 0.62, which runs at code 01. The
-rule rows lu_b and wide_space stand open because signoff cannot take their
-figures, and signoff refuses the isolbox device, for which lna.spice
-carries the kit's model. The off current reads 1.40 to 1.56 uA at the four
-fast crossings at 85 C against off_current's 1 uA (section 11.4). The
-drawn bias generator is not built yet.
+default code's higher current. The rule rows lu_b and wide_space of both
+drawn blocks stand open because signoff cannot take their figures, and
+signoff refuses the isolbox device, for which lna.spice carries the kit's
+model. The off current reads 1.40 to 1.55 uA at the four fast crossings at
+85 C against off_current's 1 uA (section 11.4). Both analog blocks are
+drawn, and every row of the three earlier configurations holds with the
+bias drawn; the follower's gain at code 00 at ss_hot, listed before, now
+holds (section 5.1).

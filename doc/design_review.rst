@@ -554,8 +554,8 @@ Section 12 of the plan (revision 4) was reviewed by one reviewer with the
 requirements, the plan and the circuit, with trial runs on copies: the
 merged extracted core with ideal off levels on the bias lines, a
 one-finger split of the bias and the start-up bench on a flat bias. L1,
-L4 and L5 belong to the power-down mode, which is built; L2 and L3 belong
-to the drawn bias, which is not built yet (pending row lna_bias_layout).
+L4 and L5 belong to the power-down mode, and L2 and L3 to the drawn bias.
+Both are built.
 
 .. list-table::
    :header-rows: 1
@@ -585,18 +585,27 @@ to the drawn bias, which is not built yet (pending row lna_bias_layout).
        extracted bias, and a bench-only leakage on a missing net silently
        makes a new node.
      - serious
-     - Not built yet for the start-up bench, which runs on the schematic
-       bias. The enable bench already reads the reference as V(NS), the
-       top of the reference resistor, against its working value.
-     - enable_settle rows; start-up rows on the drawn bias once it is
-       drawn (pending row lna_bias_layout)
+     - The startup bench reads the reference as V(NS), the top of the
+       reference resistor, against its working value, and its post script
+       fails unless lna_bias in the run's netlist holds BP, NR, SU and NS.
+       startup_leak moved to lna_schematic.toml with the probe bench
+       (benches/startup_leak.sp).
+     - startup, startup_mismatch and startup_trim rows on the drawn bias;
+       bias_settle in lna_bias.toml; fault startup_slip (schematic and
+       layout); post.settle tests with a missing net, and one that applies
+       the planted rename of BP (tests/faults/bias_net_renamed.patch) to
+       the bias's schematic and layout script
    * - L3
      - Magic's per-finger bias makes a p1db run 63% longer, which would
        put CI near 22 minutes.
      - serious
-     - Not built yet: the bias is still simulated from its schematic.
-     - CI wall time in the closing record once the bias is drawn (pending
-       row lna_bias_layout)
+     - lna.toml simulates the bias from the project's merged extraction
+       (34 MOS devices in place of 123 fingers), and only lna_bias.toml
+       the per-finger netlist. The merged and per-finger bias agree within
+       0.0003 in every figure of sp, noise, enable and power at the four
+       corners (design notes, section 12.3).
+     - wall time of ``make signoff``, 16.5 min on 8 cores (design notes,
+       section 9), and of CI in the closing record
    * - L4
      - An inverter inside lna_bias for ENB is logic, which the
        specification excludes.

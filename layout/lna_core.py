@@ -1,7 +1,15 @@
 # -----------------------------------------------------------------------------
 # lna_core.py  Noise-canceling core drawn from the kit's PCells
 # -----------------------------------------------------------------------------
+import os
+import sys
+
 import pya
+
+# klayout -r leaves the script's own folder off the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (LAYER, layout, cuts, label, middle, name_tag, pcell,  # noqa: E402
+                  place, rect, snap, stack, start, um)
 
 OUT_PATH = globals().get("out", "build/gds/lna_core.gds")
 
@@ -75,82 +83,9 @@ Y_BUS     = (CAP_AT - 6.8, CAP_AT - 5.4)
 PLATE_BUS = (CAP_AT - 4.2, CAP_AT - 1.6)     # TopMetal1
 
 
-# -- Layers -------------------------------------------------------------------
+# -- Layout -------------------------------------------------------------------
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("lna_core")
-
-NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19,
-           "Metal2": 10, "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50,
-           "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
-           "NWell": 31, "TEXT": 63}
-LAYER  = {name: layout.layer(number, 0) for name, number in NUMBERS.items()}
-GRID   = 0.005
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-# cut above each metal: size, space, enclosure kept on every side
-CUTS = [("Via1", 0.19, 0.29, 0.06), ("Via2", 0.19, 0.29, 0.06),
-        ("Via3", 0.19, 0.29, 0.06), ("Via4", 0.19, 0.29, 0.06),
-        ("TopVia1", 0.42, 0.42, 0.42)]
-
-
-# -- Helpers ------------------------------------------------------------------
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def rect(layer, x0, y0, x1, y1, cell=top):
-    cell.shapes(LAYER[layer]).insert(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-
-
-def cuts(layer, size, space, x0, y0, x1, y1, cell=top):
-    pitch = size + space
-    nx = max(1, int((x1 - x0 + space) / pitch + 1e-6))
-    ny = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-    left = snap(x0 + (x1 - x0 - nx * pitch + space) / 2)
-    bottom = snap(y0 + (y1 - y0 - ny * pitch + space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = left + i * pitch, bottom + j * pitch
-            rect(layer, x, y, x + size, y + size, cell)
-
-
-def stack(x0, y0, x1, y1, low, high, cell=top):
-    """Metals low to high (indices into METALS) over one box, with their cuts."""
-    for level in range(low, high + 1):
-        rect(METALS[level], x0, y0, x1, y1, cell)
-    for level in range(low, high):
-        name, size, space, margin = CUTS[level]
-        cuts(name, size, space, x0 + margin, y0 + margin, x1 - margin, y1 - margin, cell)
-
-
-def place(cell, x, y, mirror=False, parent=top):
-    trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-    parent.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    return trans
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {name}")
-    return cell
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
-
-
-def middle(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-def name_tag(text, x, y):
-    """A device's name on the kit's TEXT layer, which names no net."""
-    top.shapes(LAYER["TEXT"]).insert(pya.DText(text, x, y))
+top = start("lna_core")
 
 
 # -- Transistor rows ----------------------------------------------------------
@@ -504,6 +439,6 @@ PORTS = [
     ("GP",   "Metal3", (middle(m5["pad"])[0], 30.0)),
 ]
 for net, metal, (x, y) in PORTS:
-    top.shapes(layout.layer(NUMBERS[metal], 25)).insert(pya.DText(net, x, y))
+    label(net, metal, x, y)
 
 layout.write(OUT_PATH)

@@ -28,7 +28,6 @@ RSIL_LINE = re.compile(r"\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s
 BLOCKS = """model block benches
 .include {header}
 .include {netlist}
-.include {root}/spice/lna_bias.spice
 .include {root}/spice/lna_lg.spice
 
 VDD vdd 0 {{vdd}}
@@ -112,7 +111,6 @@ LNA = """model transistor reference
 .include {header}
 .include {netlist}
 .include {root}/spice/lna.spice
-.include {root}/spice/lna_bias.spice
 .include {root}/spice/lna_lg.spice
 
 VDD vdd 0 {{vdd}}

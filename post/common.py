@@ -123,6 +123,55 @@ def check_extracted(rundir, cell):
         raise ValueError(f"{path} holds no extraction of {cell}, so the run simulated its schematic")
 
 
+def subcircuit_nets(path, name):
+    """Every node name on the element lines of one subcircuit in a netlist."""
+    path = Path(path)
+    body, inside = [], False
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            if inside or body:
+                raise ValueError(f"{path.name} defines {name} twice")
+            inside = True
+            body.append(fields[2:])
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("+"):
+            body.append(([keyword[1:]] if keyword[1:] else []) + fields[1:])
+        elif inside and not keyword.startswith("."):
+            body.append(fields[1:])
+    if inside:
+        raise ValueError(f"{path.name} does not end {name}")
+    if not body:
+        return None
+    return {field.lower() for fields in body for field in fields if "=" not in field}
+
+
+def check_nets(rundir, name, nets):
+    """Fail unless the subcircuit that the run simulated has every net named.
+
+    An element that a bench attaches to a missing inner net makes a new node
+    and no error, so a bench that touches inner nets checks them first.
+    """
+    found = None
+    for file in ("cells.spice", "run.sp"):
+        path = Path(rundir) / file
+        if path.exists():
+            nodes = subcircuit_nets(path, name)
+            if nodes is not None:
+                if found is not None:
+                    raise ValueError(f"the run defines {name} in more than one file")
+                found = nodes
+    if found is None:
+        raise ValueError(f"the run's netlist has no subcircuit {name}")
+    missing = [net for net in nets if net.lower() not in found]
+    if missing:
+        raise ValueError(f"{name} in the run's netlist has no net {', '.join(missing)}")
+
+
 # -- Reporting ----------------------------------------------------------------
 
 def report(figures):

@@ -1,22 +1,25 @@
 # -----------------------------------------------------------------------------
 # settle.py  Start-up settling time and start-up leakage
 # -----------------------------------------------------------------------------
-# The startup bench writes the reference current (startup.txt, iref_work.txt);
-# the enable bench writes V(NS), the reference current times its resistor
-# (enable.txt, enable_work.txt), and has no start-up current to read.
+# The startup bench writes V(NS), the reference current times its resistor,
+# and the four bias lines (startup.txt, NAME_work.txt); the schematic's
+# startup_leak bench writes the reference and start-up device currents
+# (startup.txt, iref_work.txt); the enable bench writes V(NS) (enable.txt,
+# enable_work.txt). Only the startup_leak bench has a start-up current.
 import argparse
 from pathlib import Path
 
 import numpy as np
 
-from post.common import check_increasing, read_columns, read_number, run, spice_number
+from post.common import check_increasing, check_nets, read_columns, read_number, run, spice_number
 
-BAND = 0.05
+BAND      = 0.05                # reference
+LINE_BAND = 0.02                # each bias line
 
 
-def settling_time(time, iref, working, ramp):
+def settling_time(time, iref, working, ramp, band=BAND):
     """Time after the ramp (or edge) at which |iref| last leaves the band around |working|."""
-    edge = BAND * abs(working)
+    edge = band * abs(working)
     error = np.abs(iref) - abs(working)
     outside = np.abs(error) > edge
     if outside[-1]:
@@ -44,24 +47,39 @@ def measure(argv):
                         help="the run has no start-up current column; print settle_us alone")
     parser.add_argument("--file", default="startup.txt")
     parser.add_argument("--work", default="iref_work.txt")
+    parser.add_argument("--line", action="append", default=[],
+                        help="a bias line that must also settle, within 2%% of the value in LINE_work.txt")
+    parser.add_argument("--nets", action="append", default=[], metavar="SUBCKT:NET,...",
+                        help="inner nets that the bench touches, each of which the run's netlist must have")
     args = parser.parse_args(argv)
 
-    working = read_number(args.rundir / args.work)
-    if working == 0:
-        raise ValueError(f"the working value in {args.work} is zero")
-    columns = ["time", args.iref] + ([] if args.no_leak else [args.istart])
+    for entry in args.nets:
+        name, _, nets = entry.partition(":")
+        if not name or not nets or "" in nets.split(","):
+            raise ValueError(f"--nets {entry!r} is not SUBCKT:NET,...")
+        check_nets(args.rundir, name, nets.split(","))
+
+    working = {args.iref: read_number(args.rundir / args.work)}
+    for line in args.line:
+        working[line] = read_number(args.rundir / f"{line}_work.txt")
+    for name, value in working.items():
+        if value == 0:
+            raise ValueError(f"the working value of {name} is zero")
+    columns = ["time", *working] + ([] if args.no_leak else [args.istart])
     vectors = read_columns(args.rundir / args.file, columns)
     time = vectors["time"]
     check_increasing(time, "time")
     if not 0 <= args.ramp < time[-1]:
         raise ValueError(f"--ramp {args.ramp:g} s does not end inside the run")
 
-    settle = settling_time(time, vectors[args.iref], working, args.ramp)
+    settle = settling_time(time, vectors[args.iref], working[args.iref], args.ramp)
+    for line in args.line:
+        settle = max(settle, settling_time(time, vectors[line], working[line], args.ramp, LINE_BAND))
     if args.no_leak:
         return {"settle_us": settle * 1e6}
     return {
         "settle_us": settle * 1e6,
-        "leak_pct":  100 * abs(vectors[args.istart][-1]) / abs(working),
+        "leak_pct":  100 * abs(vectors[args.istart][-1]) / abs(working[args.iref]),
     }
 
 

@@ -8,14 +8,14 @@ from pathlib import Path
 from post.common import check_extracted, run, run_conditions
 from post.sparams import Z0, load_network
 
-CELL        = "lna_core"
+CELLS       = ("lna_core", "lna_bias")
 CORNER_NAME = re.compile(r"[a-z0-9_]+")
 
 
 def header(corner, conditions):
     return "\n".join([
         f" lna at corner {corner} ({conditions})",
-        f" {CELL} simulated from its extracted layout, the bias, Lg, Cin and Cout from their schematics",
+        f" {' and '.join(CELLS)} simulated from their extracted layouts, Lg, Cin and Cout from their schematics",
         f" S-parameters of benches/sp.sp, {Z0:g} ohm reference",
     ])
 
@@ -23,7 +23,8 @@ def header(corner, conditions):
 def write(rundir, corner, out):
     if not CORNER_NAME.fullmatch(corner):
         raise ValueError(f"{corner!r} is not a corner name")
-    check_extracted(rundir, CELL)
+    for cell in CELLS:
+        check_extracted(rundir, cell)
     conditions = run_conditions(rundir)
     network = load_network(rundir)
 

@@ -27,17 +27,43 @@ XMVC VC VC VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMP8 VC ENB VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
 
 * reference resistor and trim
-* XRB with three pieces of its width in series. TRIM0 shorts XRT2 and XRT3,
-* TRIM1 shorts XRT1 and XRT2, so each code has a length of its own. The
-* reference goes about as R^-1.2 here, not R^-2, so the lengths were fitted
-* in simulation at tt with the switches' on-resistance included.
-* Code 00 sits 7% below the default and codes 10 and 11 only 1% and 2.3%
+* One rsil unit, 2 um by 10.87 um and drawn in one orientation, makes every
+* piece: RB is 20 units in series, RT1 two in parallel, RT2 one, RT3 three
+* in parallel. TRIM0 shorts RT2 and RT3, TRIM1 shorts RT1 and RT2, so each
+* code has a resistance of its own. Each unit carries its two contact ends
+* (about a tenth of its resistance), so the netlist lists every unit as it
+* is drawn. The unit's length was fitted in simulation at tt (op bench) to
+* the 119.1 uA of the earlier single resistor at code 01, with the
+* switches' on-resistance included; the reference goes about as R^-1.2.
+* Code 00 sits 6.8% below the default and codes 10 and 11 1.0% and 2.1%
 * above it, because the top code is held by the supply power at tt and by
 * the drop across RL at the hot, low-supply crossings.
-XRB  NS T1 VSS rsil w=2u l=241.2u
-XRT1 T1 T2 VSS rsil w=2u l=5.7u
-XRT2 T2 T3 VSS rsil w=2u l=10.9u
-XRT3 T3 VSS VSS rsil w=2u l=3.57u
+XRB1 NS RB1 VSS rsil w=2u l=10.87u
+XRB2 RB1 RB2 VSS rsil w=2u l=10.87u
+XRB3 RB2 RB3 VSS rsil w=2u l=10.87u
+XRB4 RB3 RB4 VSS rsil w=2u l=10.87u
+XRB5 RB4 RB5 VSS rsil w=2u l=10.87u
+XRB6 RB5 RB6 VSS rsil w=2u l=10.87u
+XRB7 RB6 RB7 VSS rsil w=2u l=10.87u
+XRB8 RB7 RB8 VSS rsil w=2u l=10.87u
+XRB9 RB8 RB9 VSS rsil w=2u l=10.87u
+XRB10 RB9 RB10 VSS rsil w=2u l=10.87u
+XRB11 RB10 RB11 VSS rsil w=2u l=10.87u
+XRB12 RB11 RB12 VSS rsil w=2u l=10.87u
+XRB13 RB12 RB13 VSS rsil w=2u l=10.87u
+XRB14 RB13 RB14 VSS rsil w=2u l=10.87u
+XRB15 RB14 RB15 VSS rsil w=2u l=10.87u
+XRB16 RB15 RB16 VSS rsil w=2u l=10.87u
+XRB17 RB16 RB17 VSS rsil w=2u l=10.87u
+XRB18 RB17 RB18 VSS rsil w=2u l=10.87u
+XRB19 RB18 RB19 VSS rsil w=2u l=10.87u
+XRB20 RB19 T1 VSS rsil w=2u l=10.87u
+XRT1A T1 T2 VSS rsil w=2u l=10.87u
+XRT1B T1 T2 VSS rsil w=2u l=10.87u
+XRT2 T2 T3 VSS rsil w=2u l=10.87u
+XRT3A T3 VSS VSS rsil w=2u l=10.87u
+XRT3B T3 VSS VSS rsil w=2u l=10.87u
+XRT3C T3 VSS VSS rsil w=2u l=10.87u
 
 * trim switches
 * 200 um each, about 2.9 ohm on at tt and 3.9 ohm at ss_hot against the
@@ -56,14 +82,51 @@ XMS4 SM VC VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XMS1 BP SU VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cascode gate
-* M4 replica at its core density over about 6.6 kOhm, sets M3's Vds near 0.3 V
+* M4 replica at its core density over about 6.5 kOhm, sets M3's Vds near 0.3 V
 * Sized for M4 at 273 um in 3.5 um fingers. M4 is now 160 um in 10 um
 * fingers, whose lower threshold leaves M3's Vds about 15 mV under the
 * replica's aim. Raising VCAS back would push M1C further into triode at the
 * fast, hot crossings, so the replica stays.
 XMP3 BC BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
 XM4C BC BC NC VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
-XRCAS NC VSS VSS rsil w=1u l=950u
+* RCAS: 36 units of 1 um by 25 um in series, 6.50 kOhm with their contact
+* ends, the earlier 950 um resistor within 0.4%
+XRCAS1 NC RCAS1 VSS rsil w=1u l=25u
+XRCAS2 RCAS1 RCAS2 VSS rsil w=1u l=25u
+XRCAS3 RCAS2 RCAS3 VSS rsil w=1u l=25u
+XRCAS4 RCAS3 RCAS4 VSS rsil w=1u l=25u
+XRCAS5 RCAS4 RCAS5 VSS rsil w=1u l=25u
+XRCAS6 RCAS5 RCAS6 VSS rsil w=1u l=25u
+XRCAS7 RCAS6 RCAS7 VSS rsil w=1u l=25u
+XRCAS8 RCAS7 RCAS8 VSS rsil w=1u l=25u
+XRCAS9 RCAS8 RCAS9 VSS rsil w=1u l=25u
+XRCAS10 RCAS9 RCAS10 VSS rsil w=1u l=25u
+XRCAS11 RCAS10 RCAS11 VSS rsil w=1u l=25u
+XRCAS12 RCAS11 RCAS12 VSS rsil w=1u l=25u
+XRCAS13 RCAS12 RCAS13 VSS rsil w=1u l=25u
+XRCAS14 RCAS13 RCAS14 VSS rsil w=1u l=25u
+XRCAS15 RCAS14 RCAS15 VSS rsil w=1u l=25u
+XRCAS16 RCAS15 RCAS16 VSS rsil w=1u l=25u
+XRCAS17 RCAS16 RCAS17 VSS rsil w=1u l=25u
+XRCAS18 RCAS17 RCAS18 VSS rsil w=1u l=25u
+XRCAS19 RCAS18 RCAS19 VSS rsil w=1u l=25u
+XRCAS20 RCAS19 RCAS20 VSS rsil w=1u l=25u
+XRCAS21 RCAS20 RCAS21 VSS rsil w=1u l=25u
+XRCAS22 RCAS21 RCAS22 VSS rsil w=1u l=25u
+XRCAS23 RCAS22 RCAS23 VSS rsil w=1u l=25u
+XRCAS24 RCAS23 RCAS24 VSS rsil w=1u l=25u
+XRCAS25 RCAS24 RCAS25 VSS rsil w=1u l=25u
+XRCAS26 RCAS25 RCAS26 VSS rsil w=1u l=25u
+XRCAS27 RCAS26 RCAS27 VSS rsil w=1u l=25u
+XRCAS28 RCAS27 RCAS28 VSS rsil w=1u l=25u
+XRCAS29 RCAS28 RCAS29 VSS rsil w=1u l=25u
+XRCAS30 RCAS29 RCAS30 VSS rsil w=1u l=25u
+XRCAS31 RCAS30 RCAS31 VSS rsil w=1u l=25u
+XRCAS32 RCAS31 RCAS32 VSS rsil w=1u l=25u
+XRCAS33 RCAS32 RCAS33 VSS rsil w=1u l=25u
+XRCAS34 RCAS33 RCAS34 VSS rsil w=1u l=25u
+XRCAS35 RCAS34 RCAS35 VSS rsil w=1u l=25u
+XRCAS36 RCAS35 VSS VSS rsil w=1u l=25u
 
 * sensing-device gate, low-voltage cascode replica
 * M3 at 1/19 of its core width and M4 at 1/19 of its earlier 273 um, three
@@ -79,16 +142,57 @@ XMP5 BN BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XM7R BN BN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
 
 * output filters
-* About 2 kOhm into 8 to 17 pF, in MIM units of 75 um (the kit's largest).
+* About 2 kOhm into 8 to 17 pF: each resistor 11 units of 1 um by 25 um in
+* series, each capacitor a MIM unit of 75 um (the kit's largest).
 * RF on M2's gate would otherwise reach VBP through Cgd and move I1.
-XRFP BP VBP VSS rsil w=1u l=280u
+XRFP1 BP RFP1 VSS rsil w=1u l=25u
+XRFP2 RFP1 RFP2 VSS rsil w=1u l=25u
+XRFP3 RFP2 RFP3 VSS rsil w=1u l=25u
+XRFP4 RFP3 RFP4 VSS rsil w=1u l=25u
+XRFP5 RFP4 RFP5 VSS rsil w=1u l=25u
+XRFP6 RFP5 RFP6 VSS rsil w=1u l=25u
+XRFP7 RFP6 RFP7 VSS rsil w=1u l=25u
+XRFP8 RFP7 RFP8 VSS rsil w=1u l=25u
+XRFP9 RFP8 RFP9 VSS rsil w=1u l=25u
+XRFP10 RFP9 RFP10 VSS rsil w=1u l=25u
+XRFP11 RFP10 VBP VSS rsil w=1u l=25u
 XCFP1 VBP VDD cap_cmim w=75u l=75u
 XCFP2 VBP VDD cap_cmim w=75u l=75u
-XRFN BN VBN VSS rsil w=1u l=280u
+XRFN1 BN RFN1 VSS rsil w=1u l=25u
+XRFN2 RFN1 RFN2 VSS rsil w=1u l=25u
+XRFN3 RFN2 RFN3 VSS rsil w=1u l=25u
+XRFN4 RFN3 RFN4 VSS rsil w=1u l=25u
+XRFN5 RFN4 RFN5 VSS rsil w=1u l=25u
+XRFN6 RFN5 RFN6 VSS rsil w=1u l=25u
+XRFN7 RFN6 RFN7 VSS rsil w=1u l=25u
+XRFN8 RFN7 RFN8 VSS rsil w=1u l=25u
+XRFN9 RFN8 RFN9 VSS rsil w=1u l=25u
+XRFN10 RFN9 RFN10 VSS rsil w=1u l=25u
+XRFN11 RFN10 VBN VSS rsil w=1u l=25u
 XCFN VBN VSS cap_cmim w=75u l=75u
-XRFC BC VCAS VSS rsil w=1u l=280u
+XRFC1 BC RFC1 VSS rsil w=1u l=25u
+XRFC2 RFC1 RFC2 VSS rsil w=1u l=25u
+XRFC3 RFC2 RFC3 VSS rsil w=1u l=25u
+XRFC4 RFC3 RFC4 VSS rsil w=1u l=25u
+XRFC5 RFC4 RFC5 VSS rsil w=1u l=25u
+XRFC6 RFC5 RFC6 VSS rsil w=1u l=25u
+XRFC7 RFC6 RFC7 VSS rsil w=1u l=25u
+XRFC8 RFC7 RFC8 VSS rsil w=1u l=25u
+XRFC9 RFC8 RFC9 VSS rsil w=1u l=25u
+XRFC10 RFC9 RFC10 VSS rsil w=1u l=25u
+XRFC11 RFC10 VCAS VSS rsil w=1u l=25u
 XCFC VCAS VSS cap_cmim w=75u l=75u
-XRFS BS VBS VSS rsil w=1u l=280u
+XRFS1 BS RFS1 VSS rsil w=1u l=25u
+XRFS2 RFS1 RFS2 VSS rsil w=1u l=25u
+XRFS3 RFS2 RFS3 VSS rsil w=1u l=25u
+XRFS4 RFS3 RFS4 VSS rsil w=1u l=25u
+XRFS5 RFS4 RFS5 VSS rsil w=1u l=25u
+XRFS6 RFS5 RFS6 VSS rsil w=1u l=25u
+XRFS7 RFS6 RFS7 VSS rsil w=1u l=25u
+XRFS8 RFS7 RFS8 VSS rsil w=1u l=25u
+XRFS9 RFS8 RFS9 VSS rsil w=1u l=25u
+XRFS10 RFS9 RFS10 VSS rsil w=1u l=25u
+XRFS11 RFS10 VBS VSS rsil w=1u l=25u
 XCFS VBS VSS cap_cmim w=75u l=75u
 
 * power-down clamps

@@ -168,7 +168,7 @@ def test_probe_refuses(name, orient):
 def test_netlist_groups_of_the_project():
     groups = split.netlist_groups(ROOT)
     assert groups["core"] == ["build/extracted/lna_core.merged.spice"]
-    assert groups["bias"] == ["spice/lna_bias.spice"]
+    assert groups["bias"] == ["build/extracted/lna_bias.merged.spice"]
     assert groups["schematic"] == ["spice/lna_core.spice"]
     assert groups["top"] == ["spice/lna.spice", "spice/lna_lg.spice"]
 

@@ -38,12 +38,14 @@ def write_p1db(folder):
 
 
 def write_startup(folder):
+    # Every line rises to its working value after the 1 us ramp.
     time = np.linspace(0, 16e-6, 1601)
-    iref = 100e-6 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.2e-6))
-    istart = 1e-6 * np.exp(-time / 1e-6)
-    np.savetxt(folder / "startup.txt", np.column_stack([time, iref, istart]), fmt="% .8e",
-               header=" time            iref            istart", comments="")
-    (folder / "iref_work.txt").write_text("1.0e-04\n")
+    rise = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.2e-6)
+    working = {"vns": 0.1, "vbp": 0.6, "vbn": 0.45, "vcas": 0.7, "vbs": 0.5}
+    np.savetxt(folder / "startup.txt", np.column_stack([time] + [value * rise for value in working.values()]),
+               fmt="% .8e", header=" time " + " ".join(working), comments="")
+    for name, value in working.items():
+        (folder / f"{name}_work.txt").write_text(f"{value:.8e}\n")
 
 
 @pytest.fixture
@@ -100,7 +102,8 @@ def test_every_plot_written(data, tmp_path):
     "corners/spec/sp/ss_cold/sp_port2.txt",
     "corners/spec/noise/ff_cold/noise_sweep.txt",
     "typical/spec/p1db/tt/p1db.txt",
-    "typical/spec/startup/tt_ramp_1u/iref_work.txt",
+    "typical/spec/startup/tt_ramp_1u/vns_work.txt",
+    "typical/spec/startup/tt_ramp_1u/vbs_work.txt",
 ])
 def test_missing_input(data, tmp_path, relative):
     (data / relative).unlink()

@@ -1,6 +1,10 @@
 # -----------------------------------------------------------------------------
 # test_post_settle.py  Known-answer tests of start-up settling and leakage
 # -----------------------------------------------------------------------------
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -171,3 +175,139 @@ def test_enable_missing_working_value_fails(tmp_path, run_post):
     (tmp_path / "enable_work.txt").unlink()
     status, _, reason = run_enable(run_post, tmp_path)
     assert status == 1 and "enable_work.txt" in reason
+
+
+# -- The startup bench: V(NS) and the bias lines, and the nets it touches ----
+
+LINES = {"vns": 0.1, "vbp": 0.6, "vbn": 0.45}
+NETLIST = """* extracted bias
+.subckt lna_bias VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 EN ENB
+X0 BP BP VDD VDD sg13_lv_pmos w=11u l=0.2u
+X1 NR
++ BP VDD VDD sg13_lv_pmos w=11u l=0.2u
+X2 SU ENB VDD VDD sg13_lv_pmos w=0.5u l=8u
+X3 NS RB1 VSS rsil w=2u l=10.87u
+.ends lna_bias
+"""
+
+
+def write_line_run(folder, starts, netlist=NETLIST):
+    # Each line rises to its working value with one time constant from its start.
+    time = np.linspace(0, LENGTH, 4001)
+    columns = [time]
+    for name, working in LINES.items():
+        late = np.clip(time - starts[name], 0, None)
+        columns.append(working * (1 - np.exp(-late / TAU)))
+        (folder / f"{name}_work.txt").write_text(f"{working:.8e}\n")
+    np.savetxt(folder / "startup.txt", np.column_stack(columns), fmt="% .8e",
+               header=" time " + " ".join(LINES), comments="")
+    (folder / "cells.spice").write_text(netlist)
+
+
+def run_lines(run_post, folder, *extra):
+    return run_post("settle", folder, "--ramp", RAMP, "--iref", "vns", "--work", "vns_work.txt",
+                    "--no-leak", "--line", "vbp", "--line", "vbn", *extra)
+
+
+@pytest.mark.parametrize("late", ["vns", "vbp", "vbn"])
+def test_latest_signal_sets_the_time(tmp_path, run_post, late):
+    # The late signal starts at 6 us, the others at 2 us; a line has a 2% band.
+    starts = {name: 6e-6 if name == late else 2e-6 for name in LINES}
+    write_line_run(tmp_path, starts)
+    status, figures, _ = run_lines(run_post, tmp_path)
+    band = 0.05 if late == "vns" else 0.02
+    expected = max(6e-6 + TAU * np.log(1 / band), 2e-6 + TAU * np.log(50)) - RAMP
+    assert status == 0 and figures["settle_us"] == pytest.approx(expected * 1e6, abs=0.01)
+
+
+def test_line_band_is_two_percent(tmp_path, run_post):
+    # The same start: the lines' 2% band takes ln(50) time constants, not ln(20).
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES})
+    status, figures, _ = run_lines(run_post, tmp_path)
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx((3e-6 + TAU * np.log(50) - RAMP) * 1e6, abs=0.01)
+
+
+def test_missing_line_working_value_fails(tmp_path, run_post):
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES})
+    (tmp_path / "vbn_work.txt").unlink()
+    status, _, reason = run_lines(run_post, tmp_path)
+    assert status == 1 and "vbn_work.txt" in reason
+
+
+def test_missing_line_column_fails(tmp_path, run_post):
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES})
+    (tmp_path / "vcas_work.txt").write_text("0.4\n")
+    status, _, reason = run_lines(run_post, tmp_path, "--line", "vcas")
+    assert status == 1 and "vcas" in reason
+
+
+def test_nets_present_pass(tmp_path, run_post):
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES})
+    status, _, _ = run_lines(run_post, tmp_path, "--nets", "lna_bias:BP,NR,SU,NS")
+    assert status == 0
+
+
+@pytest.mark.parametrize("net", ["BP", "NR", "SU", "NS"])
+def test_missing_net_fails(tmp_path, run_post, net):
+    # The label of one net is lost, so the extraction names it after a place.
+    lines = NETLIST.splitlines()
+    lines = [" ".join("net_17_3" if field == net else field for field in line.split())
+             if not line.startswith(".subckt") else line for line in lines]
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES}, "\n".join(lines) + "\n")
+    status, _, reason = run_lines(run_post, tmp_path, "--nets", "lna_bias:BP,NR,SU,NS")
+    assert status == 1 and net in reason
+
+
+def test_missing_subcircuit_fails(tmp_path, run_post):
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES}, NETLIST.replace("lna_bias", "lna_other"))
+    status, _, reason = run_lines(run_post, tmp_path, "--nets", "lna_bias:BP")
+    assert status == 1 and "no subcircuit lna_bias" in reason
+
+
+def test_subcircuit_in_two_files_fails(tmp_path, run_post):
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES})
+    (tmp_path / "run.sp").write_text("title\n" + NETLIST)
+    status, _, reason = run_lines(run_post, tmp_path, "--nets", "lna_bias:BP")
+    assert status == 1 and "more than one" in reason
+
+
+def test_unended_subcircuit_fails(tmp_path, run_post):
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES}, NETLIST.replace(".ends lna_bias", ""))
+    status, _, reason = run_lines(run_post, tmp_path, "--nets", "lna_bias:BP")
+    assert status == 1 and "does not end" in reason
+
+
+@pytest.mark.parametrize("entry", ["lna_bias", "lna_bias:", ":BP", "lna_bias:BP,,NS"])
+def test_garbled_nets_entry_fails(tmp_path, run_post, entry):
+    write_line_run(tmp_path, {name: 3e-6 for name in LINES})
+    status, _, _ = run_lines(run_post, tmp_path, "--nets", entry)
+    assert status == 1
+
+
+# -- The planted rename on the project's own bias ----------------------------
+
+def bias_copy(folder, planted):
+    """spice/lna_bias.spice and layout/lna_bias.py in a folder, the rename applied or not."""
+    root = Path(__file__).resolve().parents[1]
+    for name in ("spice/lna_bias.spice", "layout/lna_bias.py"):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / name, folder / name)
+    if planted:
+        patch = root / "tests" / "faults" / "bias_net_renamed.patch"
+        subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(patch)], check=True)
+    run_folder = folder / "run"
+    run_folder.mkdir()
+    shutil.copy(folder / "spice" / "lna_bias.spice", run_folder / "cells.spice")
+    return run_folder
+
+
+def test_bias_as_designed_has_the_nets(tmp_path):
+    from post.common import check_nets
+    check_nets(bias_copy(tmp_path, planted=False), "lna_bias", ["BP", "NR", "SU", "NS"])
+
+
+def test_bias_with_a_renamed_net_fails(tmp_path):
+    from post.common import check_nets
+    with pytest.raises(ValueError, match="no net BP"):
+        check_nets(bias_copy(tmp_path, planted=True), "lna_bias", ["BP", "NR", "SU", "NS"])

@@ -89,7 +89,7 @@ def test_header_names_corner_and_extraction(case, run_post, name, corner, condit
     assert status == 0
     lines = out.read_text().splitlines()
     assert lines[0] == f"! lna at corner {corner} ({conditions})"
-    assert "lna_core simulated from its extracted layout" in lines[1]
+    assert "lna_core and lna_bias simulated from their extracted layouts" in lines[1]
     assert "50 ohm reference" in lines[2]
     assert any(line.startswith("# Hz S RI R 50") for line in lines)
 
@@ -117,6 +117,7 @@ def test_missing_file(case, run_post, name):
     ("sp_port2.txt", " 1.0000000000e+09", " 1.0000000000e+11"),
     ("sp_port1.txt", "v(p2)", "v(p3)"),
     ("cells.spice", "* lna_core, extracted by the project\n", ""),
+    ("cells.spice", "* lna_bias, extracted by the project\n", ""),
     ("run.sp", "* run at ss", "* ss"),
 ])
 def test_garbled_file(case, run_post, name, old, new):

@@ -3,3 +3,7 @@
 * lna_core
 .subckt lna_core G OUT VDD VSS
 .ends lna_core
+* lna_bias, extracted by the project
+* lna_bias
+.subckt lna_bias VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 EN ENB
+.ends lna_bias
