@@ -6,9 +6,8 @@ lna operating point
 * the signs of the PMOS devices taken off. Device names hold on the schematic
 * only, so this bench runs with the core's schematic. The reference is read
 * from the nets NS and T1 across RB, so the bias can be drawn or schematic.
-* A bench-only rsil
-* unit, equal to those of Rf, Rc and RL, reads the unit's resistance at the
-* corner for the gm R products.
+* A bench-only rsil unit, equal to those of Rf, Rc and RL, reads the unit's
+* resistance at the corner for the gm R products.
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
 

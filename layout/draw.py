@@ -90,6 +90,36 @@ def um(value):
     return f"{round(value, 4):g}u"
 
 
+# -- Resistor units -----------------------------------------------------------
+
+def units(w, l, count, pitch, origin):
+    """rsil units side by side; the (bottom, top) terminal boxes of each."""
+    cell = pcell("rsil", w=um(w), l=um(l))
+    x0, y0 = origin
+    terminals = []
+    for k in range(count):
+        x = x0 + k * pitch
+        place(cell, x, y0)
+        terminals.append(((x + 0.02, y0 - 0.33, x + w - 0.02, y0 - 0.07),
+                          (x + 0.02, y0 + l + 0.07, x + w - 0.02, y0 + l + 0.33)))
+    return terminals
+
+
+def join(a, b):
+    """Metal1 between two terminal boxes at one height."""
+    rect("Metal1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
+
+
+def series(terminals, first):
+    """Metal1 jumpers at alternate ends; the string's two free terminals."""
+    side = 0 if first == "bottom" else 1
+    start = terminals[0][side]
+    for k in range(len(terminals) - 1):
+        side = 1 - side
+        join(terminals[k][side], terminals[k + 1][side])
+    return start, terminals[-1][1 - side]
+
+
 # -- Text ---------------------------------------------------------------------
 
 def name_tag(text, x, y):

@@ -6,7 +6,8 @@ import sys
 
 # klayout -r leaves the script's own folder off the module path.
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import cuts, label, middle, name_tag, pcell, place, rect, stack, start, um  # noqa: E402
+from draw import (cuts, join, label, middle, name_tag, pcell, place, rect,  # noqa: E402
+                  series, stack, start, um, units)
 
 OUT_PATH = globals().get("out", "build/gds/lna_bias.gds")
 top = start("lna_bias")
@@ -149,21 +150,9 @@ place(pcell("ntap1", w=um(WELL[2] - WELL[0] - 1.0), l="1u"), WELL[0] + 0.5, NTAP
 
 # -- Reference array and trim switches ----------------------------------------
 
-def unit_terminals(x, y, w, l):
-    return ((x + 0.02, y - 0.33, x + w - 0.02, y - 0.07),
-            (x + 0.02, y + l + 0.07, x + w - 0.02, y + l + 0.33))
-
-
-def join(a, b):
-    rect("Metal1", min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
-
-
 ref = {}
-unit = pcell("rsil", w=um(REF_UNIT[0]), l=um(REF_UNIT[1]))
-for k, name in enumerate(REF_ORDER):
-    x = REF_AT[0] + k * REF_PITCH
-    place(unit, x, REF_AT[1])
-    ref.setdefault(name, []).append(unit_terminals(x, REF_AT[1], *REF_UNIT))
+for name, pair in zip(REF_ORDER, units(*REF_UNIT, len(REF_ORDER), REF_PITCH, REF_AT)):
+    ref.setdefault(name, []).append(pair)
 for group in ("RT3", "RT2", "RT1", "RB"):
     members = [k for k, name in enumerate(REF_ORDER) if name.startswith(group)]
     x = REF_AT[0] + (members[0] + members[-1]) / 2 * REF_PITCH + REF_UNIT[0] / 2
@@ -226,18 +215,18 @@ rect("Metal1", 15.3, left_dummy[1][1], 16.08, 17.8)
 # Each unit has its drain (MN) or source (MC) in the middle column, so D1 and
 # D2 run straight up between the rows on Metal1.
 
-units = [UNIT_AT + k * UNIT_PITCH for k in range(len(UNIT_ORDER))]
+unit_origins = [UNIT_AT + k * UNIT_PITCH for k in range(len(UNIT_ORDER))]
 kinds = list(UNIT_ORDER)
 finger = pcell("nmos", w=um(2 * FINGER), l="0.13u", ng=2)
-for x in units:
+for x in unit_origins:
     place(finger, x, MN_AT)
     place(finger, x, MC_AT)
     column(x + 0.58, MN_AT + FINGER, MC_AT)
 
-active = [x for x, kind in zip(units, kinds) if kind != "D"]
-a_unit = units[kinds.index("A")]
-b_units = [x for x, kind in zip(units, kinds) if kind == "B"]
-d_units = [x for x, kind in zip(units, kinds) if kind == "D"]
+active = [x for x, kind in zip(unit_origins, kinds) if kind != "D"]
+a_unit = unit_origins[kinds.index("A")]
+b_units = [x for x, kind in zip(unit_origins, kinds) if kind == "B"]
+d_units = [x for x, kind in zip(unit_origins, kinds) if kind == "D"]
 first, last = active[0], active[-1]
 
 # NR gates below the MN row, VC gates above the MC row
@@ -260,7 +249,7 @@ for x in [a_unit] + d_units:
     for column_x in (x + 0.07, x + 1.09) + ((x + 0.58,) if x in d_units else ()):
         tap(column_x, VSS_ROW[0] + 0.1, VSS_ROW[1] - 0.1)
 rect("Metal2", 99.2, NS_ROW[0], last + 1.37, NS_ROW[1])
-rect("Metal2", units[0] - 0.1, VSS_ROW[0], 121.5, VSS_ROW[1])
+rect("Metal2", unit_origins[0] - 0.1, VSS_ROW[0], 121.5, VSS_ROW[1])
 rect("Metal2", 120.7, 0.0, 121.5, 10.6)
 
 # D2 between the rows
@@ -454,24 +443,10 @@ rect("Metal4", 136.0, ENB_BUS[0], 259.8, ENB_BUS[1])
 
 # -- Resistor strings ---------------------------------------------------------
 
-def string(start, count):
-    """Units joined at alternate ends, the first entered at the top."""
-    terminals = []
-    for k in range(count):
-        x = LONG_AT[0] + (start + k) * LONG_PITCH
-        place(long_unit, x, LONG_AT[1])
-        terminals.append(unit_terminals(x, LONG_AT[1], *LONG_UNIT))
-    side = 1
-    for k in range(count - 1):
-        side = 1 - side
-        join(terminals[k][side], terminals[k + 1][side])
-    return terminals[0][1], terminals[-1][1 - side]
-
-
-long_unit = pcell("rsil", w=um(LONG_UNIT[0]), l=um(LONG_UNIT[1]))
 ends, first_unit = {}, 0
 for name, count in STRINGS:
-    ends[name] = string(first_unit, count)
+    origin = (LONG_AT[0] + first_unit * LONG_PITCH, LONG_AT[1])
+    ends[name] = series(units(*LONG_UNIT, count, LONG_PITCH, origin), "top")
     name_tag(name, LONG_AT[0] + (first_unit + count / 2) * LONG_PITCH, LONG_AT[1] + LONG_UNIT[1] / 2)
     first_unit += count
 

@@ -9,7 +9,7 @@ import pya
 # klayout -r leaves the script's own folder off the module path.
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (LAYER, layout, cuts, label, middle, name_tag, pcell,  # noqa: E402
-                  place, rect, snap, stack, start, um)
+                  place, rect, series, snap, stack, start, um, units)
 
 OUT_PATH = globals().get("out", "build/gds/lna_core.gds")
 
@@ -210,30 +210,6 @@ for x in TIE_AT:
 
 
 # -- Resistors ----------------------------------------------------------------
-
-def units(w, l, count, pitch, origin):
-    """Units side by side; the (bottom, top) terminal boxes of each."""
-    cell = pcell("rsil", w=um(w), l=um(l))
-    x0, y0 = origin
-    terminals = []
-    for k in range(count):
-        x = x0 + k * pitch
-        place(cell, x, y0)
-        terminals.append(((x + 0.02, y0 - 0.33, x + w - 0.02, y0 - 0.07),
-                          (x + 0.02, y0 + l + 0.07, x + w - 0.02, y0 + l + 0.33)))
-    return terminals
-
-
-def series(terminals, first):
-    """Metal1 jumpers at alternate ends; the string's two free terminals."""
-    side = 0 if first == "bottom" else 1
-    start = terminals[0][side]
-    for k in range(len(terminals) - 1):
-        side = 1 - side
-        a, b = terminals[k][side], terminals[k + 1][side]
-        rect("Metal1", a[0], a[1], b[2], b[3])
-    return start, terminals[-1][1 - side]
-
 
 ends = {"dummy": []}
 array = units(*UNIT, sum(count for _, count, _ in ARRAY), UNIT_PITCH, ARRAY_AT)
