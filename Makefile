@@ -100,9 +100,13 @@ build/gds/%.gds: layout/%.py
 # and the merged copy of M1 that device_cap compares with its fingers
 extracted: build/extracted/lna_core.merged.spice build/extracted/lna_bias.merged.spice build/device_cap/m1_merged.spice
 
+# The bias's reference, mirror and replica fingers stay one device each, as
+# in its schematic, so that each draws its own mismatch.
+APART_lna_bias := nr bs bc bp
+
 build/extracted/%.merged.spice: build/gds/%.gds layout/merge_fingers.py $(wildcard spice/lna_*.spice)
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ $(foreach net,$(APART_$*),--apart $(net))
 
 # The merged copy is renamed so that the bench can hold it beside the fingers.
 build/device_cap/m1_merged.spice: benches/device_cap_fingers.spice layout/merge_fingers.py

@@ -40,16 +40,17 @@ RLKN xlna.xbias.nr 0 1meg
 .nodeset v(xlna.xbias.bp)=0.55 v(xlna.xbias.nr)=0.5
 
 .control
-save @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids] @n.xlna.xbias.xms1.nsg13_lv_nmos[ids]
+* MN1 is two instances, one a finger
+save @n.xlna.xbias.xmn1a.nsg13_lv_nmos[ids] @n.xlna.xbias.xmn1b.nsg13_lv_nmos[ids] @n.xlna.xbias.xms1.nsg13_lv_nmos[ids]
 
 * working value with the supply at its end value
 op
-let iref_work = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids]
+let iref_work = @n.xlna.xbias.xmn1a.nsg13_lv_nmos[ids] + @n.xlna.xbias.xmn1b.nsg13_lv_nmos[ids]
 echo $&iref_work > iref_work.txt
 
 * ramp from zero
 tran 10n $&stop uic
-let iref = @n.xlna.xbias.xmn1.nsg13_lv_nmos[ids]
+let iref = @n.xlna.xbias.xmn1a.nsg13_lv_nmos[ids] + @n.xlna.xbias.xmn1b.nsg13_lv_nmos[ids]
 let istart = @n.xlna.xbias.xms1.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames

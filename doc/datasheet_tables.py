@@ -27,7 +27,7 @@ CHARACTERISTICS = [
     ("Noise figure over the band",  "worst, 0.3 to 2.2 GHz",      ["nf_band"],                     "dB",  2, "extracted layout"),
     ("M1's share of output noise",  "1 GHz",                      ["noise_share"],                 "%",   2, "extracted layout"),
     ("Input P1dB",                  "1 GHz",                      ["p1db", "p1db_mismatch"],       "dBm", 2, "extracted layout"),
-    ("Supply power",                "code 01",                    ["power"],                       "mW",  2, "extracted layout"),
+    ("Supply power",                "code 01",                    ["power", "@power.pdc_mw"],      "mW",  2, "extracted layout"),
     ("Tone gain from a cold start", "1 GHz tone",                 ["function_typ", "function"],    "dB",  2, "extracted layout"),
     ("Bias settling",               "after a 1 or 100 us ramp",   ["startup", "startup_mismatch"], "us",  2, "extracted layout"),
     ("Model NF gap",                "model against transistors",  ["model_agreement"],             "dB",  3, "model"),
@@ -150,15 +150,14 @@ def read_band(rundir, corners):
 
 
 def read_power(rundir, corners):
-    """Supply power of the power bench's runs, one line per trim code."""
+    """Supply power of the power bench's runs at every corner and trim code."""
     runs = {}
     for folder in (Path(rundir) / "power").glob("*"):
         match = POWER_RUN.fullmatch(folder.name)
         if folder.is_dir() and match:
             runs[(match["corner"], int(match["code"]))] = folder
-    lines = []
+    values = []
     for code in sorted(CODES):
-        line = [CODES[code]]
         for corner in corners:
             folder = runs.get((corner, code))
             if folder is None:
@@ -171,9 +170,18 @@ def read_power(rundir, corners):
                 value = math.nan
             if not math.isfinite(value):
                 raise ValueError(f"{log} does not print pdc_mw once as a number")
-            line.append(f"{value:.2f}")
-        lines.append(line)
-    return lines
+            values.append({"row": "@power.pdc_mw", "corner": corner, "at": {"code": str(code)},
+                           "sample": None, "value": value, "unit": "mW"})
+    return values
+
+
+def with_power(values, power, code=1):
+    """A run's values with the power bench's runs at one trim code, which
+    give the supply power line its corners."""
+    chosen = [value for value in power if value["at"].get("code") == str(code)]
+    if not chosen:
+        raise ValueError(f"the power runs hold no supply power at code {CODES[code]}")
+    return values + chosen
 
 
 # -- Tables -------------------------------------------------------------------
@@ -204,13 +212,38 @@ def rst_table(header, lines):
     return "\n".join(out) + "\n"
 
 
-def characteristics(values, entries):
+def characteristics(values, entries, typical_corner="tt"):
+    """Least and greatest over the corners that a row ran at. A row run at
+    one corner gives that corner's value alone, and says so."""
     lines = []
     for name, conditions, rows, unit, decimals, netlist in entries:
         scale = 1000.0 if unit == "mV" else 1.0
-        least, typical, greatest = spread(values, rows)
+        least, typical, greatest = spread(values, rows, typical_corner)
+        corners = {value["corner"] for value in values if value["row"] in rows}
+        if len(corners) == 1:
+            corner = corners.pop()
+            typical = spread(values, rows, corner)[1]
+            if typical is None:
+                raise ValueError(f"{', '.join(rows)} ran at {corner} in mismatch samples alone")
+            least = greatest = None
+            only = f"typical ({corner}) only" if corner == typical_corner else f"{corner} only"
+            conditions = f"{conditions}, {only}"
         lines.append([name, conditions, text(least, decimals, scale), text(typical, decimals, scale),
                       text(greatest, decimals, scale), unit, netlist])
+    return lines
+
+
+def power_table(values, corners):
+    lines = []
+    for code in sorted(CODES):
+        line = [CODES[code]]
+        for corner in corners:
+            found = [value["value"] for value in values
+                     if value["corner"] == corner and value["at"].get("code") == str(code)]
+            if len(found) != 1:
+                raise ValueError(f"no single supply power at {corner}, code {CODES[code]}")
+            line.append(f"{found[0]:.2f}")
+        lines.append(line)
     return lines
 
 
@@ -247,14 +280,15 @@ def main(argv=None):
         core = read_values(args.runs / "lna_core" / "spec" / "values.csv")
         bias = read_values(args.runs / "lna_bias" / "spec" / "values.csv")
         schematic = read_values(args.runs / "lna_schematic" / "spec" / "values.csv")
+        power = read_power(args.power, CORNERS)
 
         header = ["Figure", "Conditions", "Least", "Typical", "Greatest", "Unit", "Netlist"]
-        lines = (characteristics(lna, CHARACTERISTICS) + characteristics(core, CORE)
+        lines = (characteristics(with_power(lna, power), CHARACTERISTICS) + characteristics(core, CORE)
                  + characteristics(bias, BIAS) + characteristics(schematic, SCHEMATIC))
         power_down = characteristics(lna, POWER_DOWN)
         trims = trim_table(lna)
         band = read_band(args.runs / "lna" / "spec", CORNERS)
-        power = read_power(args.power, CORNERS)
+        power_lines = power_table(power, CORNERS)
     except (OSError, ValueError, KeyError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         sys.exit(1)
@@ -262,14 +296,15 @@ def main(argv=None):
     sources = ("signoff run of signoff/lna.toml, signoff/lna_core.toml, signoff/lna_bias.toml and "
                "signoff/lna_schematic.toml "
                "(values.csv of each, S22 from the sp runs' post.log)")
-    write(args.out / "datasheet_characteristics.rst", rst_table(header, lines), sources)
+    write(args.out / "datasheet_characteristics.rst", rst_table(header, lines),
+          sources + "; supply power over the corners from the power bench at code 01 (make datasheet)")
     write(args.out / "datasheet_power_down.rst", rst_table(header, power_down), sources)
     write(args.out / "datasheet_trim.rst",
           rst_table(["Figure", "Code", "Least", "Typical", "Greatest", "Unit"], trims), sources)
     write(args.out / "datasheet_model.rst",
           rst_table(["Corner", "GHz", "S21 (dB)", "S21 model", "NF (dB)", "NF model"], band),
           "the model bench of the signoff run of signoff/lna.toml (model_band.csv of each corner)")
-    write(args.out / "datasheet_power.rst", rst_table(["Code"] + CORNERS, power),
+    write(args.out / "datasheet_power.rst", rst_table(["Code"] + CORNERS, power_lines),
           "the power bench of signoff/lna.toml at every corner and code (make datasheet)")
 
 

@@ -179,8 +179,12 @@ def pre_layout(device):
     return int(value)
 
 
-def group_key(device, scope):
+def group_key(device, scope, apart=frozenset()):
     drain, gate, source, bulk = device.nets
+    # Fingers on these gates keep one mismatch draw each, as their own
+    # instances in the schematic do.
+    if gate in apart:
+        return (scope, id(device))
     finger_width = number(device.parameters["w"], "w", device.statement) / fingers(device)
     others = tuple((key, number_key(value)) for key, value in sorted(device.parameters.items())
                    if key not in SUMMED and key != device.fingers_key)
@@ -190,7 +194,7 @@ def group_key(device, scope):
             frozenset((drain, source)), f"{finger_width:.6g}", others, present)
 
 
-def read_netlist(path):
+def read_netlist(path, apart=frozenset()):
     try:
         text = path.read_text()
     except OSError as error:
@@ -224,7 +228,7 @@ def read_netlist(path):
         device = parse_device(item)
         if device is None:
             continue
-        key = group_key(device, scope)
+        key = group_key(device, scope, apart)
         if key in groups:
             groups[key].merged.append(device)
         else:
@@ -233,6 +237,10 @@ def read_netlist(path):
 
     if subcircuits == 0:
         raise NetlistError("no .subckt in the file")
+    gates = {device.nets[1] for device in devices}
+    missing = sorted(set(apart) - gates)
+    if missing:
+        raise NetlistError(f"no MOS has its gate on {', '.join(missing)}")
     if depth != 0:
         raise NetlistError("the file ends inside a .subckt")
     return items, devices
@@ -325,10 +333,12 @@ def main(argv=None):
                                      description="Merge the parallel MOS fingers of an extracted netlist.")
     parser.add_argument("input", type=Path)
     parser.add_argument("output", type=Path)
+    parser.add_argument("--apart", action="append", default=[], metavar="NET",
+                        help="leave every finger on this gate net a device of its own")
     args = parser.parse_args(argv)
 
     try:
-        items, devices = read_netlist(args.input)
+        items, devices = read_netlist(args.input, frozenset(net.lower() for net in args.apart))
         lines, added = merge(items, devices)
     except NetlistError as error:
         # A netlist left from an earlier run would be simulated as this one.

@@ -11,7 +11,8 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 
-HOLLOW, HATCHED = 1, 5                  # KLayout's stipple numbers
+SOLID, HOLLOW, HATCHED = 0, 1, 5        # KLayout's stipple numbers
+GLYPH = (8, 16)                         # pixels of one character of the view's font, wide and high
 
 # GDS layer, datatype: colour, stipple
 SHOWN = {
@@ -28,6 +29,48 @@ SHOWN = {
     (126, 0): (0xff3f9f, HOLLOW),       # TopMetal1
 }
 
+# the picture's own layers, above the kit's
+HALO      = (253, 0)
+NETS      = (254, 0)
+NAMES     = (255, 0)
+OWN       = {HALO: (0xffffff, SOLID), NETS: (0x1f3fbf, HOLLOW), NAMES: (0x000000, HOLLOW)}
+
+
+# -- Enlarged views -----------------------------------------------------------
+# The bias's transistors stand at a 1.8 um pitch, too close for their names
+# at the width of the whole cell. Their strip is drawn again enlarged below
+# the cell with its own names, and a key gives the groups that they form.
+
+DETAIL = {
+    "lna_bias": {
+        "region":  (99.0, 0.0, 170.0, 36.9),
+        "scale":   5.0,
+        "title":   "beta multiplier, replicas, start-up and power-down clamps, 5 times enlarged",
+        "grouped": {"RB": ("reference resistor", ["RT1", "RT2", "RT3"])},
+        "renamed": {"MN": "MN1, MN2", "MC": "MC1, MC2"},
+        "moved":   {"VBN": (0.0, 8.0), "VCAS": (0.0, 8.0), "MT0": (0.0, -2.0), "MT1": (0.0, -2.0),
+                    "MS3": (0.0, 1.2)},
+        "hidden":  ["T1", "T2", "T3"],
+        "key": [
+            ("beta multiplier",   "MP1, MP2, MN1, MN2"),
+            ("cascodes",          "MC1, MC2, and MP6, MVC, MP8 on VC"),
+            ("start-up",          "MS1 to MS4"),
+            ("cascode replica",   "MP3, M4C, RCAS"),
+            ("VBS replica",       "MP4, M4R, M3R"),
+            ("VBN replica",       "MP5, M7R"),
+            ("power-down clamps", "MEP, MER, MEC, MES, MEN, MEA, MEB"),
+            ("trim",              "MT0, MT1, RT1 to RT3"),
+            ("filters",           "RFP, RFN, RFC, RFS and the five MIMs"),
+            ("labels",            "nets in blue, devices in black"),
+        ],
+    },
+}
+PANEL_GAP  = 16.0                       # um from the cell down to its enlarged copy
+KEY_COLUMN = 52.0                       # um from a group's name to its devices
+KEY_LINE   = 7.0                        # um between the key's lines
+
+
+# -- Picture ------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -46,7 +89,6 @@ def main():
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "2")
     view.load_layout(str(args.gds), True)
-    view.max_hier()
 
     # The PCells' own type names would crowd out the device names of the
     # top cell, so they are cleared from this copy.
@@ -60,7 +102,15 @@ def main():
 
     # caption above the cell, on a layer of its own
     bbox = cell.dbbox()
-    cell.shapes(layout.layer(255, 0)).insert(db.DText(caption, bbox.left, bbox.top + 4.0))
+    box = bbox.enlarged(2.0, 2.0)
+    box.top += 8.0
+    if args.cell in DETAIL:
+        try:
+            box += enlarge(layout, cell, DETAIL[args.cell], box.width() / args.width)
+        except ValueError as error:
+            parser.error(str(error))
+    cell.shapes(layout.layer(*NAMES)).insert(db.DText(caption, bbox.left, bbox.top + 4.0))
+    view.max_hier()
     view.add_missing_layers()
 
     # Only the outlines that explain the floorplan are drawn.
@@ -68,23 +118,105 @@ def main():
     while not iterator.at_end():
         props = iterator.current()
         key = (props.source_layer, props.source_datatype)
-        if key in SHOWN or props.source_datatype == 25 or key in ((63, 0), (255, 0)):
-            colour, stipple = SHOWN.get(key, (0x000000, HOLLOW))
+        if key in SHOWN or key in OWN or props.source_datatype == 25 or key == (63, 0):
+            colour, stipple = SHOWN.get(key) or OWN.get(key) or (0x000000, HOLLOW)
             props.fill_color, props.frame_color = colour, colour
             props.dither_pattern = stipple
-            props.transparent = True
+            props.transparent = key != HALO
             props.visible = True
         else:
             props.visible = False
         view.set_layer_properties(iterator, props)
         iterator.next()
 
-    box = bbox.enlarged(2.0, 2.0)
-    box.top += 8.0
     height = round(args.width * box.height() / box.width())
     args.png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(args.png), args.width, height, 1, 1, 0, box, False)
     stamp(args.png, caption)
+
+
+def enlarge(layout, cell, detail, pixel):
+    """Draw the cell's dense region again below it, scaled up, and name its
+    devices and nets there and the rest in place; gives the added box."""
+    texts = take_texts(layout, cell)
+    region = db.DBox(*detail["region"])
+    scale = detail["scale"]
+    bbox = cell.dbbox()
+    frames = cell.shapes(layout.layer(*NAMES))
+
+    # copy of the region under the cell
+    top = bbox.bottom - PANEL_GAP
+    place = db.DCplxTrans(scale, 0.0, False, db.DVector(bbox.left - scale * region.left,
+                                                        top - scale * region.top))
+    cell.insert(db.DCellInstArray(layout.clip(cell, region).cell_index(), place))
+    panel = place * region
+    frames.insert(region)
+    frames.insert(panel)
+    labels = [(detail["title"], db.DPoint(panel.center().x, panel.top + 2.0), True, NAMES),
+              ("enlarged below", db.DPoint(region.center().x, region.bottom - 6.0), True, NAMES)]
+
+    # names in place, or in the copy
+    hidden = set(detail["hidden"])
+    for _, members in detail["grouped"].values():
+        hidden.update(members)
+    for string, (point, net) in texts.items():
+        if string in hidden:
+            continue
+        layer = NETS if net else NAMES
+        point += db.DVector(*detail["moved"].get(string, (0.0, 0.0)))
+        if region.contains(point):
+            labels.append((detail["renamed"].get(string, string), place * point, False, layer))
+        elif string in detail["grouped"]:
+            labels.append((detail["grouped"][string][0], point, True, layer))
+        else:
+            labels.append((string, point, False, layer))
+
+    # key of the groups under the copy
+    rows = (len(detail["key"]) + 1) // 2
+    for k, (group, devices) in enumerate(detail["key"]):
+        x = panel.left + (k // rows) * panel.width() / 2
+        y = panel.bottom - 8.0 - (k % rows) * KEY_LINE
+        labels.append((group, db.DPoint(x, y), False, NAMES))
+        labels.append((devices, db.DPoint(x + KEY_COLUMN, y), False, NAMES))
+
+    write_labels(layout, cell, labels, pixel)
+    return db.DBox(panel.left, panel.bottom - 8.0 - rows * KEY_LINE, panel.right, panel.top)
+
+
+def take_texts(layout, cell):
+    """The cell's own texts by their strings, with their places and whether
+    they label a net, removed from this copy of the layout with those of
+    the PCells."""
+    for index in cell.called_cells():
+        for layer in layout.layer_indexes():
+            layout.cell(index).shapes(layer).clear(db.Shapes.STexts)
+    texts = {}
+    for index in layout.layer_indexes():
+        shapes = cell.shapes(index)
+        for shape in shapes.each(db.Shapes.STexts):
+            text = shape.dtext
+            texts[text.string] = (db.DPoint(text.x, text.y), layout.get_info(index).datatype == 25)
+        shapes.clear(db.Shapes.STexts)
+    return texts
+
+
+def write_labels(layout, cell, labels, pixel):
+    """Each label on a white ground of its own size; two that would overlap
+    are an error, since the picture would hide one of them."""
+    grounds = []
+    for string, point, centred, layer in labels:
+        width, height = len(string) * GLYPH[0] * pixel, GLYPH[1] * pixel
+        left = point.x - width / 2 if centred else point.x
+        ground = db.DBox(left, point.y, left + width, point.y + height).enlarged(pixel, pixel)
+        for other, other_ground in grounds:
+            if ground.overlaps(other_ground):
+                raise ValueError(f"the labels {other} and {string} overlap")
+        grounds.append((string, ground))
+        cell.shapes(layout.layer(*HALO)).insert(ground)
+        text = db.DText(string, point.x, point.y)
+        if centred:
+            text.halign = db.HAlign.HAlignCenter
+        cell.shapes(layout.layer(*layer)).insert(text)
 
 
 def shown(path):

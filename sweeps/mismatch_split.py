@@ -18,13 +18,15 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import numpy  # noqa: E402
+
 from post.common import spice_number  # noqa: E402
 
 CONFIG       = "sweeps/crossings.toml"
 CELLS        = "signoff/lna.toml"
 BENCH        = "sp"
 DECK         = "benches/sp.sp"
-CORNERS      = {"x_ss_bcs_cold_108": 20, "ss_hot": 10}
+CORNERS      = {"ss_hot": 20, "x_ss_bcs_cold_108": 20}
 FIGURES      = ["s21_db", "s21_band_db"]
 GAIN_ROW     = "s21"
 MOS          = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -35,6 +37,8 @@ CSV_DB       = 1e-3         # dB, values.csv against post.log
 TIMEOUT      = 3600         # s, one signoff invocation
 SAME         = "gave the same"
 PROBE_MODELS = "build/probe_models.spice"
+BIAS_CELL    = "lna_bias"
+BIAS_TEXT    = {"drawn": "both blocks extracted", "schematic": "core extracted, bias schematic"}
 
 KIT_MODELS   = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_SIGMAS   = "sg13g2_moslv_mismatch.lib"
@@ -67,6 +71,27 @@ CORE_DEVICES = [
     ("M6",  "sg13_lv_nmos", "FG",   None),
     ("M7",  "sg13_lv_nmos", "VBN",  None),
 ]
+
+
+# Operating point printed in every sample: name, unit, ngspice expression.
+# {M3} and the like stand for a core device's instance.
+NODES = [
+    ("op_vrb",     "mV", "(v(xlna.xbias.ns) - v(xlna.xbias.t1)) * 1e3"),
+    ("op_i1",      "mA", "abs({M1}[ids]) * 1e3"),
+    ("op_i3",      "mA", "abs({M3}[ids]) * 1e3"),
+    ("op_i5",      "mA", "abs({M5}[ids]) * 1e3"),
+    ("op_i6",      "mA", "abs({M6}[ids]) * 1e3"),
+    ("op_rl_drop", "V",  "v(vdd) - v(xlna.z)"),
+    ("op_z",       "V",  "v(xlna.z)"),
+    ("op_out",     "V",  "v(xlna.out)"),
+    ("op_m1",      "V",  "abs({M1}[vds]) - abs({M1}[vdss])"),
+    ("op_m1c",     "V",  "abs({M1C}[vds]) - abs({M1C}[vdss])"),
+    ("op_m3",      "V",  "abs({M3}[vds]) - abs({M3}[vdss])"),
+    ("op_m4",      "V",  "abs({M4}[vds]) - abs({M4}[vdss])"),
+    ("op_m5",      "V",  "abs({M5}[vds]) - abs({M5}[vdss])"),
+    ("op_m7",      "V",  "abs({M7}[vds]) - abs({M7}[vdss])"),
+]
+CURRENTS = ["op_i1", "op_i3", "op_i5", "op_i6"]
 
 
 class SplitError(Exception):
@@ -275,15 +300,16 @@ def nominal_run(spec):
 
 
 def collect(spec, samples):
-    """Figures of the nominal run and of every sample, from a run's spec folder."""
+    """Figures of the nominal run and of every sample in the order of their
+    seeds, from a run's spec folder."""
     spec = Path(spec)
     folder, gain = nominal_run(spec)
     nominal = read_figures(spec / BENCH / folder / "post.log")
     if abs(nominal["s21_db"] - gain) > CSV_DB:
         raise SplitError(f"{folder}: post.log gives s21_db {nominal['s21_db']}, values.csv {gain}")
     found = sorted(path.name for path in (spec / BENCH).glob(f"{folder}_sample_*"))
-    wanted = sorted(f"{folder}_sample_{index}" for index in range(1, samples + 1))
-    if found != wanted:
+    wanted = [f"{folder}_sample_{index}" for index in range(1, samples + 1)]
+    if found != sorted(wanted):
         raise SplitError(f"{spec / BENCH} holds {len(found)} sample runs of {folder}, {samples} wanted")
     return nominal, [read_figures(spec / BENCH / name / "post.log") for name in wanted]
 
@@ -301,7 +327,24 @@ def summary(nominal, samples, name):
 
 # -- Copies -------------------------------------------------------------------
 
-def netlist_groups(root):
+def drop_cell(text, name):
+    """A configuration without the [[cell]] table of one cell, so that
+    signoff simulates that cell's schematic."""
+    lines = text.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if line.strip() == "[[cell]]"]
+    found = []
+    for start in starts:
+        end = next((index for index in range(start + 1, len(lines)) if lines[index].lstrip().startswith("[")),
+                   len(lines))
+        if any(re.fullmatch(rf'name\s*=\s*"{re.escape(name)}"\s*', line.strip()) for line in lines[start:end]):
+            found.append((start, end))
+    if len(found) != 1:
+        raise SplitError(f"{CELLS} holds {len(found)} [[cell]] tables of {name}")
+    start, end = found[0]
+    return "".join(lines[:start] + lines[end:])
+
+
+def netlist_groups(root, bias="drawn"):
     """Simulated netlists of the core and the bias, and the deck's other includes."""
     config = tomllib.loads((root / CELLS).read_text())
     pattern = config.get("library", {}).get("schematic")
@@ -311,17 +354,21 @@ def netlist_groups(root):
     schematics = {str(Path(pattern.format(cell=cell))) for cell in config["library"].get("cells", [])}
     groups = {
         "core":      [extracted.get("lna_core", pattern.format(cell="lna_core"))],
-        "bias":      [extracted.get("lna_bias", pattern.format(cell="lna_bias"))],
+        "bias":      [extracted.get(BIAS_CELL, pattern.format(cell=BIAS_CELL))],
         "schematic": [pattern.format(cell="lna_core")],
     }
     deck = root / DECK
     includes = re.findall(r"^\.include\s+(\S+)", deck.read_text(), re.MULTILINE | re.IGNORECASE)
     top = [str((deck.parent / name).resolve().relative_to(root.resolve())) for name in includes]
     groups["top"] = [name for name in top if name not in schematics]
+    if bias == "schematic":
+        groups["bias"] = [pattern.format(cell=BIAS_CELL)]
+    elif bias != "drawn":
+        raise SplitError(f"bias {bias!r} is neither drawn nor schematic")
     return groups
 
 
-def copy_tree(root, destination):
+def copy_tree(root, destination, bias="drawn"):
     """Tracked files of the root and the build outputs that the benches read."""
     if destination.exists():
         shutil.rmtree(destination)
@@ -350,6 +397,8 @@ def copy_tree(root, destination):
                 except OSError:
                     pass
             shutil.copy2(source, target)
+    if bias == "schematic":
+        edit(destination / CELLS, lambda text: drop_cell(text, BIAS_CELL))
 
 
 def edit(path, change):
@@ -380,13 +429,13 @@ def signoff(copy, corner, samples, at, jobs, equal=False):
 
 # -- Split runs ---------------------------------------------------------------
 
-def run_split(root, out, groups, variants, at, jobs):
+def run_split(root, out, groups, variants, at, jobs, bias):
     results = {}
     for variant in variants:
         _, switches = VARIANTS[variant]
         for corner, samples in CORNERS.items():
             copy = out / "split" / variant / corner
-            copy_tree(root, copy)
+            copy_tree(root, copy, bias)
             for group, models in switches.items():
                 count = 0
                 for name in groups[group]:
@@ -402,10 +451,10 @@ def run_split(root, out, groups, variants, at, jobs):
     return results
 
 
-def print_split(results, variants, at):
+def print_split(results, variants, at, bias):
     where = "".join(f", {entry}" for entry in at)
     for corner, samples in CORNERS.items():
-        print(f"\nS21 in {samples} mismatch samples at {corner}{where} (dB)\n")
+        print(f"\nS21 in {samples} mismatch samples at {corner}{where}, {BIAS_TEXT[bias]} (dB)\n")
         print(f"{'Run':<9}{'Draws':<38}{'Figure':<13}{'Nominal':>9}{'Least':>9}{'Mean':>9}{'Sigma':>8}{'Spread':>8}")
         for variant in variants:
             if (variant, corner) not in results:
@@ -428,6 +477,127 @@ def check_equal(results):
             if spread > EQUAL_DB:
                 failures.append(f"with every draw off, {name} still spans {spread:.4f} dB at {corner}")
     return failures
+
+
+# -- Operating point by sample ------------------------------------------------
+
+def node_probes(names):
+    """ngspice lines that print the operating point, one value a line."""
+    paths = {}
+    for label, model, _, _ in CORE_DEVICES:
+        paths[label] = f"@n.xlna.xcore.{names[label].lower()}.n{model}"
+    lines = ["op"]
+    for name, _, expression in NODES:
+        lines.append(f"let {name} = {expression.format(**paths)}")
+    lines += [f"print {name}" for name, _, _ in NODES]
+    return "\n".join(lines) + "\n"
+
+
+def add_probes(text, probes):
+    """The deck with the probes run first in its control block."""
+    count = len(re.findall(r"^\.control\s*$", text, re.MULTILINE))
+    if count != 1:
+        raise SplitError(f"{DECK} holds {count} .control lines")
+    return re.sub(r"^\.control\s*$", lambda match: match.group(0) + "\n" + probes.rstrip("\n"), text,
+                  count=1, flags=re.MULTILINE)
+
+
+def read_nodes(path):
+    """Operating point of one run, from ngspice's printed 'name = value' lines."""
+    path = Path(path)
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(op_[a-z0-9_]+)\s*=\s*(\S+)", line.strip())
+        if not match:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise SplitError(f"{path} prints {name} twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SplitError(f"{path} gives {name} no number") from None
+        if not math.isfinite(value):
+            raise SplitError(f"{path} gives {name} as {match.group(2)}")
+        found[name] = value
+    missing = [name for name, _, _ in NODES if name not in found]
+    if missing:
+        raise SplitError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def worst_and_best(rows, figure):
+    """Indices of the rows with the least and the greatest figure."""
+    if not rows:
+        raise SplitError("no samples to compare")
+    values = [row[figure] for row in rows]
+    return values.index(min(values)), values.index(max(values))
+
+
+def current_fit(rows, figure):
+    """Least-squares dB per percent of each current, their sum (every current
+    moved together) and the fit's R squared."""
+    if len(rows) < len(CURRENTS) + 2:
+        raise SplitError(f"{len(rows)} samples are too few to fit {figure} on {len(CURRENTS)} currents")
+    logs = numpy.array([[math.log(row[name]) for name in CURRENTS] for row in rows])
+    values = numpy.array([row[figure] for row in rows])
+    matrix = numpy.column_stack([logs - logs.mean(axis=0), numpy.ones(len(rows))])
+    coefficients, _, rank, _ = numpy.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise SplitError(f"the currents of the samples do not separate in the fit of {figure}")
+    residual = values - matrix @ coefficients
+    total = ((values - values.mean()) ** 2).sum()
+    slopes = [float(value) / 100 for value in coefficients[:len(CURRENTS)]]
+    return slopes, sum(slopes), 1 - float((residual ** 2).sum() / total) if total else 0.0
+
+
+def relative_sigma(rows, name, against=None):
+    """Sigma in percent of a current, or of its ratio to another."""
+    values = [math.log(row[name] / (row[against] if against else 1.0)) for row in rows]
+    return 100 * statistics.stdev(values)
+
+
+def run_nodes(root, out, groups, at, jobs, bias):
+    names = core_devices((root / groups["core"][0]).read_text())
+    probes = node_probes(names)
+    results = {}
+    for corner, samples in CORNERS.items():
+        copy = out / "nodes" / corner
+        copy_tree(root, copy, bias)
+        edit(copy / DECK, lambda text: add_probes(text, probes))
+        spec = signoff(copy, corner, samples, at, jobs)
+        nominal, runs = collect(spec, samples)
+        folder, _ = nominal_run(spec)
+        nominal.update(read_nodes(spec / BENCH / folder / "run.log"))
+        for index, figures in enumerate(runs, start=1):
+            figures.update(read_nodes(spec / BENCH / f"{folder}_sample_{index}" / "run.log"))
+        results[corner] = (nominal, runs)
+    return results
+
+
+def print_nodes(results, at, bias):
+    where = "".join(f", {entry}" for entry in at)
+    columns = [("s21_band_db", "Band", 7, 3), ("s21_db", "S21", 7, 3)] + [
+        (name, name[3:].replace("_", " ").upper() if name[3] == "m" else name[3:].replace("_", " "),
+         9 if unit == "mV" else 8, 1 if unit == "mV" else 3) for name, unit, _ in NODES]
+    for corner, (nominal, runs) in results.items():
+        print(f"\nOperating point of each sample at {corner}{where}, {BIAS_TEXT[bias]}, least band first")
+        print("(band and S21 in dB, vrb across RB in mV, currents in mA, drop, nodes and margins Vds - Vdsat in V)\n")
+        print(f"{'Sample':<8}" + "".join(f"{title:>{width}}" for _, title, width, _ in columns))
+        order = sorted(range(len(runs)), key=lambda index: runs[index]["s21_band_db"])
+        for label, row in [("nominal", nominal)] + [(str(index + 1), runs[index]) for index in order]:
+            print(f"{label:<8}" + "".join(f"{row[name]:{width}.{digits}f}" for name, _, width, digits in columns))
+        worst, best = worst_and_best(runs, "s21_band_db")
+        print(f"{'w - b':<8}" + "".join(f"{runs[worst][name] - runs[best][name]:{width}.{digits}f}"
+                                        for name, _, width, digits in columns))
+        print(f"\nWorst sample {worst + 1}, best {best + 1}. Sigma in percent: vrb {relative_sigma(runs, 'op_vrb'):.2f}, "
+              + ", ".join(f"{name[3:]} {relative_sigma(runs, name):.2f} ({relative_sigma(runs, name, 'op_vrb'):.2f} "
+                          f"against vrb)" for name in CURRENTS))
+        for figure in ("s21_db", "s21_band_db"):
+            slopes, common, fit = current_fit(runs, figure)
+            print(f"{figure}: sigma {statistics.stdev(row[figure] for row in runs):.3f} dB; dB per percent of "
+                  + ", ".join(f"{name[3:]} {slope:+.4f}" for name, slope in zip(CURRENTS, slopes))
+                  + f"; every current together {common:+.4f}; R squared {fit:.3f}")
 
 
 # -- Sensitivity --------------------------------------------------------------
@@ -471,16 +641,17 @@ def sensitivity_plan(root, groups):
     return devices, plan
 
 
-def run_sensitivity(root, out, groups, at, jobs):
-    corner = next(iter(CORNERS))
+def run_sensitivity(root, out, at, jobs, corner):
+    """Probe runs at one corner, on the bias schematic, whose devices have names."""
+    groups = netlist_groups(root, "schematic")
     devices, plan = sensitivity_plan(root, groups)
     models = probe_models(KIT_MODELS / KIT_DEVICES, KIT_MODELS / KIT_PARAMS)
 
     def one(index):
         device, kind, changes, _ = plan[index]
         label = device["label"] if device else "reference"
-        copy = out / "sensitivity" / f"{index:03d}_{label}_{kind}"
-        copy_tree(root, copy)
+        copy = out / "sensitivity" / corner / f"{index:03d}_{label}_{kind}"
+        copy_tree(root, copy, "schematic")
         if device:
             orient = None
             if device["schematic"]:
@@ -513,10 +684,11 @@ def print_sensitivity(corner, devices, plan, figures, split, at):
             raise SplitError(f"the probe model on {device['label']} with no change does not reproduce the reference")
 
     where = "".join(f", {entry}" for entry in at)
-    print(f"\nS21 at 1 GHz for one sigma of each draw, one instance at a time, at {corner}{where}")
-    print(f"(reference {reference['s21_db']:.4f} dB, least in band {reference['s21_band_db']:.4f} dB)\n")
-    print(f"{'Device':<8}{'Instance':<10}{'w (um)':>8}{'l (um)':>8}{'S21, l+2nm':>12}{'sVT (mV)':>10}"
-          f"{'S21, +sVT':>11}{'suo (%)':>9}{'S21, +suo':>11}{'RSS':>8}{'RSS band':>10}")
+    print(f"\nS21 at 1 GHz and least S21 in the band for one sigma of each draw, one instance at a time,")
+    print(f"at {corner}{where}, {BIAS_TEXT['schematic']} "
+          f"(reference {reference['s21_db']:.4f} dB, band {reference['s21_band_db']:.4f} dB)\n")
+    print(f"{'Device':<8}{'Instance':<10}{'w (um)':>8}{'l (um)':>8}{'sVT (mV)':>10}{'suo (%)':>9}"
+          f"{'S21 l':>8}{'S21 VT':>8}{'S21 uo':>8}{'Band l':>8}{'Band VT':>8}{'Band uo':>8}{'RSS':>8}{'RSS band':>10}")
     totals = {"core": [0.0, 0.0], "bias": [0.0, 0.0]}
     rows = []
     for device in devices:
@@ -527,12 +699,14 @@ def print_sensitivity(corner, devices, plan, figures, split, at):
         rss_band = math.sqrt(sum(value ** 2 for value in band.values()))
         totals[group][0] += rss ** 2
         totals[group][1] += rss_band ** 2
-        rows.append((rss, label))
+        rows.append((rss, rss_band, label))
         print(f"{label:<8}{name:<10}{spice_number(params['w']) * 1e6:8.2f}{spice_number(params['l']) * 1e6:8.3f}"
-              f"{gain['l']:12.4f}{shifts[(name, 'vt')][1] * 1e3:10.2f}{gain['vt']:11.4f}"
-              f"{shifts[(name, 'uo')][1] * 100:9.3f}{gain['uo']:11.4f}{rss:8.4f}{rss_band:10.4f}")
+              f"{shifts[(name, 'vt')][1] * 1e3:10.2f}{shifts[(name, 'uo')][1] * 100:9.3f}"
+              + "".join(f"{gain[kind]:8.4f}" for kind in ("l", "vt", "uo"))
+              + "".join(f"{band[kind]:8.4f}" for kind in ("l", "vt", "uo"))
+              + f"{rss:8.4f}{rss_band:10.4f}")
 
-    print("\nRoot sum of squares against the sampled sigma (dB)\n")
+    print(f"\nRoot sum of squares against the sampled sigma at {corner} (dB)\n")
     print(f"{'MOS':<8}{'S21':>8}{'Band':>8}{'Run':>8}{'S21':>8}{'Band':>8}")
     totals["every"] = [totals["core"][0] + totals["bias"][0], totals["core"][1] + totals["bias"][1]]
     for group, run in (("core", "core"), ("bias", "bias"), ("every", "mos")):
@@ -545,8 +719,10 @@ def print_sensitivity(corner, devices, plan, figures, split, at):
         else:
             measured = f"{'not run':>16}"
         print(f"{group:<8}{math.sqrt(gain):8.3f}{math.sqrt(band):8.3f}{run:>8}{measured}")
-    largest = ", ".join(f"{label} {rss:.3f}" for rss, label in sorted(rows, reverse=True)[:5])
-    print(f"\nLargest contributors to S21 at 1 GHz (dB): {largest}")
+    for title, index in (("S21 at 1 GHz", 0), ("the band", 1)):
+        largest = sorted(rows, key=lambda row: row[index], reverse=True)[:6]
+        print(f"Largest contributors to {title} at {corner} (dB): "
+              + ", ".join(f"{row[2]} {row[index]:.3f}" for row in largest))
 
 
 # -- Command line -------------------------------------------------------------
@@ -557,6 +733,9 @@ def main(argv=None):
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="passed to every signoff sim, for example code=2")
     parser.add_argument("--variants", default=",".join(VARIANTS))
+    parser.add_argument("--bias", choices=sorted(BIAS_TEXT), default="drawn",
+                        help="bias netlist of the split and operating-point runs")
+    parser.add_argument("--no-nodes", action="store_true")
     parser.add_argument("--no-sensitivity", action="store_true")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
@@ -570,12 +749,15 @@ def main(argv=None):
 
     failures = []
     try:
-        groups = netlist_groups(root)
-        split = run_split(root, out, groups, variants, args.at, args.jobs)
-        print_split(split, variants, args.at)
+        groups = netlist_groups(root, args.bias)
+        split = run_split(root, out, groups, variants, args.at, args.jobs, args.bias)
+        print_split(split, variants, args.at, args.bias)
         failures += check_equal(split)
+        if not args.no_nodes:
+            print_nodes(run_nodes(root, out, groups, args.at, args.jobs, args.bias), args.at, args.bias)
         if not args.no_sensitivity:
-            print_sensitivity(*run_sensitivity(root, out, groups, args.at, args.jobs), split, args.at)
+            for corner in CORNERS:
+                print_sensitivity(*run_sensitivity(root, out, args.at, args.jobs, corner), split, args.at)
     except (OSError, SplitError, KeyError, ValueError, subprocess.SubprocessError, tomllib.TOMLDecodeError) as error:
         failures.append(" ".join(str(error).split()))
     for failure in failures:

@@ -112,13 +112,13 @@ def power(tmp_path):
 
 
 def test_power_by_code_and_corner(power):
-    lines = datasheet_tables.read_power(power, CORNERS)
+    lines = datasheet_tables.power_table(datasheet_tables.read_power(power, CORNERS), CORNERS)
     assert lines[0] == ["00", "10.25", "20.25", "30.25", "40.25"]
     assert lines[2] == ["10", "12.25", "22.25", "32.25", "42.25"]
 
 
 def test_power_corners_in_either_order(power):
-    lines = datasheet_tables.read_power(power, CORNERS[::-1])
+    lines = datasheet_tables.power_table(datasheet_tables.read_power(power, CORNERS[::-1]), CORNERS[::-1])
     assert lines[3] == ["11", "43.25", "33.25", "23.25", "13.25"]
 
 
@@ -143,5 +143,77 @@ def test_power_down_rows(spec):
     assert datasheet_tables.spread(values[::-1], ["pins_illegal"]) == (0.0004, 0.3, 0.3)
     lines = datasheet_tables.characteristics(values, [entry for entry in datasheet_tables.POWER_DOWN
                                                       if entry[2][0] in ("off_current", "off_current_hot")])
-    assert lines[0][2:6] == ["0.040", "0.040", "0.060", "uA"]
-    assert lines[1][2:6] == ["1.600", "", "1.600", "uA"]
+    assert lines[0][1:6] == ["15 us after EN falls", "0.040", "0.040", "0.060", "uA"]
+    assert lines[1][1:6] == ["ff, bcs, 85 C, 1.32 V, ff_cold only", "", "1.600", "", "uA"]
+
+
+# -- Least and greatest over the corners -----------------------------------------
+# Supply power runs at tt alone in the signoff run; the power runs print
+# 18.5 (tt), 11.5 (ss_hot), 12.5 (ss_cold) and 32.5 mW (ff_cold) at code 01,
+# and 0.5 mW more for each code above it.
+
+LINES = {entry[0]: entry for entry in datasheet_tables.CHARACTERISTICS}
+
+
+@pytest.fixture
+def runs(tmp_path):
+    folder = tmp_path / "datasheet_tables"
+    shutil.copytree(ROOT / "tests" / "cases" / "datasheet_tables", folder)
+    return folder
+
+
+def line(values, name):
+    return datasheet_tables.characteristics(values, [LINES[name]])[0]
+
+
+def test_one_corner_is_typical_only(runs):
+    values = datasheet_tables.read_values(runs / "values.csv")
+    assert line(values, "M1's share of output noise") == [
+        "M1's share of output noise", "1 GHz, typical (tt) only", "", "0.36", "", "%", "extracted layout"]
+
+
+def test_one_corner_takes_the_slower_ramp(runs):
+    values = datasheet_tables.read_values(runs / "values.csv")
+    assert line(values, "Bias settling")[1:5] == ["after a 1 or 100 us ramp, typical (tt) only", "", "0.71", ""]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_four_corners_and_samples(runs, order):
+    values = datasheet_tables.read_values(runs / "values.csv")[::order]
+    assert line(values, "Noise figure")[1:5] == ["1 GHz, source at 290 K", "2.17", "2.49", "3.02"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_power_over_the_power_runs(runs, order):
+    values = datasheet_tables.read_values(runs / "values.csv")[::order]
+    power = datasheet_tables.read_power(runs / "power", CORNERS[::order])
+    assert line(values, "Supply power")[1:5] == ["code 01, typical (tt) only", "", "18.50", ""]
+    assert line(datasheet_tables.with_power(values, power), "Supply power")[1:6] == [
+        "code 01", "11.50", "18.50", "32.50", "mW"]
+
+
+def test_supply_power_without_code_01_fails(runs):
+    power = [value for value in datasheet_tables.read_power(runs / "power", CORNERS)
+             if value["at"]["code"] != "1"]
+    with pytest.raises(ValueError, match="code 01"):
+        datasheet_tables.with_power(datasheet_tables.read_values(runs / "values.csv"), power)
+
+
+def test_supply_power_missing_run_fails(runs):
+    shutil.rmtree(runs / "power" / "power" / "ff_cold_code_1.0")
+    with pytest.raises(ValueError, match="ff_cold, code 01"):
+        datasheet_tables.read_power(runs / "power", CORNERS)
+
+
+def test_one_corner_in_samples_alone_fails(runs):
+    values = datasheet_tables.read_values(runs / "values.csv")
+    values = [value for value in values if value["row"] != "noise_share"]
+    values.append({"row": "noise_share", "corner": "tt", "at": {}, "sample": "1", "value": 0.4, "unit": "%"})
+    with pytest.raises(ValueError, match="samples alone"):
+        line(values, "M1's share of output noise")
+
+
+def test_line_without_values_fails(runs):
+    values = datasheet_tables.read_values(runs / "values.csv")
+    with pytest.raises(ValueError, match="no values"):
+        line(values, "Input P1dB")

@@ -450,3 +450,38 @@ def test_continuation_first(tmp_path):
     source = tmp_path / "first.spice"
     source.write_text("+ w=1u\n" + (CASES / "four_fingers.spice").read_text())
     assert_fails(tmp_path, source, "continuation")
+
+
+# -- Fingers kept apart -------------------------------------------------------
+
+def merge_apart(tmp_path, source, *nets):
+    output = tmp_path / "apart.spice"
+    command = [sys.executable, str(SCRIPT), str(source), str(output)]
+    for net in nets:
+        command += ["--apart", net]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60), output
+
+
+def test_fingers_on_an_apart_gate_stay_apart(tmp_path):
+    result, output = merge_apart(tmp_path, CASES / "four_fingers.spice", "G")
+    assert result.returncode == 0, result.stderr
+    devices = transistors(output.read_text())
+    assert len(devices) == 4
+    assert all(device["w"] == pytest.approx(1e-6, rel=REL) and device.get("ng", 1) == 1 for device in devices)
+    assert "0 capacitors added" in output.read_text().splitlines()[0]
+
+
+def test_other_gates_still_merge(tmp_path):
+    before = transistors(FIXTURE.read_text())
+    gates = sorted({device["nets"][1] for device in before})
+    result, output = merge_apart(tmp_path, FIXTURE, gates[0])
+    assert result.returncode == 0, result.stderr
+    after = transistors(output.read_text())
+    kept = [device for device in before if device["nets"][1] == gates[0]]
+    assert len(after) == len(kept) + len({device["nets"][1] for device in before} - {gates[0]})
+
+
+def test_apart_gate_not_in_the_netlist(tmp_path):
+    result, output = merge_apart(tmp_path, CASES / "four_fingers.spice", "nb")
+    assert result.returncode == 1
+    assert "nb" in result.stderr and not output.exists()

@@ -1,7 +1,9 @@
 # -----------------------------------------------------------------------------
 # test_mismatch_split.py  Tests of the mismatch split's readers and edits
 # -----------------------------------------------------------------------------
+import math
 import shutil
+import tomllib
 
 import pytest
 
@@ -83,6 +85,20 @@ def test_collect_counts_samples(spec):
         split.collect(spec, 4)
     with pytest.raises(split.SplitError, match="3 sample runs"):
         split.collect(spec, 2)
+
+
+def test_collect_keeps_the_seed_order(spec):
+    # Samples 10 and 11 sort before 2 by name; each must stay at its seed.
+    base = spec / "sp" / f"{NOMINAL}_sample_1"
+    for index in range(1, 12):
+        folder = spec / "sp" / f"{NOMINAL}_sample_{index}"
+        if not folder.exists():
+            shutil.copytree(base, folder)
+        text = (folder / "post.log").read_text()
+        value = split.read_figures(folder / "post.log")["s21_band_db"]
+        (folder / "post.log").write_text(text.replace(f"s21_band_db = {value:g}", f"s21_band_db = {10 + index / 100:g}"))
+    _, runs = split.collect(spec, 11)
+    assert [run["s21_band_db"] for run in runs] == [10 + index / 100 for index in range(1, 12)]
 
 
 def test_collect_missing_post_log(spec):
@@ -213,3 +229,105 @@ def test_probe_models_changed_kit(tmp_path):
     path.write_text((CASES / "devices.lib").read_text().replace("factuo=1", "factuo=1.0"))
     with pytest.raises(split.SplitError):
         split.probe_models(path, "/kit/sg13g2_moslv_parm.lib")
+
+
+# -- Operating point by sample ------------------------------------------------
+
+def test_nodes_from_run_log():
+    nodes = split.read_nodes(CASES / "run.log")
+    assert len(nodes) == len(split.NODES)
+    assert nodes["op_vrb"] == 83.87052
+    assert nodes["op_i3"] == 2.0653
+    assert nodes["op_m4"] == 0.2795
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("op_m7 = 3.451000e-01\n", ""),
+    lambda text: text.replace("op_i3 = 2.065300e+00", "op_i3 = 2.06.5"),
+    lambda text: text.replace("op_z = 7.034376e-01", "op_z = nan"),
+    lambda text: text + "op_i1 = 3.3\n",
+    lambda text: "",
+])
+def test_nodes_missing_or_garbled(tmp_path, change):
+    path = tmp_path / "run.log"
+    path.write_text(change((CASES / "run.log").read_text()))
+    with pytest.raises(split.SplitError):
+        split.read_nodes(path)
+
+
+def test_node_probes_name_the_core_devices():
+    names = split.core_devices((CASES / "core.spice").read_text())
+    probes = split.node_probes(names)
+    lines = probes.splitlines()
+    assert lines[0] == "op"
+    assert "let op_i3 = abs(@n.xlna.xcore.x1.nsg13_lv_nmos[ids]) * 1e3" in lines
+    assert ("let op_m5 = abs(@n.xlna.xcore.x24.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.x24.nsg13_lv_pmos[vdss])"
+            in lines)
+    assert sum(line.startswith("print ") for line in lines) == len(split.NODES)
+    assert "{" not in probes
+
+
+def test_probes_go_first_in_the_control_block():
+    deck = "title\nR1 a 0 1\n.control\nac dec 10 1 10\n.endc\n.end\n"
+    text = split.add_probes(deck, "op\nprint op_z\n")
+    assert text == "title\nR1 a 0 1\n.control\nop\nprint op_z\nac dec 10 1 10\n.endc\n.end\n"
+    for wrong in ("title\n.end\n", deck.replace(".endc", ".endc\n.control\n.endc")):
+        with pytest.raises(split.SplitError):
+            split.add_probes(wrong, "op\n")
+
+
+@pytest.mark.parametrize("values, worst, best", [([10.2, 11.8, 11.0], 0, 1), ([11.8, 11.0, 10.2], 2, 0)])
+def test_worst_and_best_in_either_order(values, worst, best):
+    rows = [{"s21_band_db": value} for value in values]
+    assert split.worst_and_best(rows, "s21_band_db") == (worst, best)
+    with pytest.raises(split.SplitError):
+        split.worst_and_best([], "s21_band_db")
+
+
+def test_current_fit_known_slopes():
+    # band = 0.03 dB per % of I3 - 0.01 dB per % of I5, nothing from I1 and I6
+    rows = []
+    for index in range(8):
+        currents = {"op_i1": 3.0 * (1 + 0.01 * (index % 3)), "op_i3": 2.0 * (1 + 0.02 * index),
+                    "op_i5": 1.0 * (1 + 0.03 * ((index * 5) % 7)), "op_i6": 4.0 * (1 + 0.01 * (index % 2))}
+        band = 11.0 + 3.0 * math.log(currents["op_i3"] / 2.0) - 1.0 * math.log(currents["op_i5"])
+        rows.append({**currents, "s21_band_db": band})
+    slopes, common, fit = split.current_fit(rows, "s21_band_db")
+    assert slopes == pytest.approx([0.0, 0.03, -0.01, 0.0], abs=1e-9)
+    assert common == pytest.approx(0.02, abs=1e-9)
+    assert fit == pytest.approx(1.0)
+    with pytest.raises(split.SplitError):
+        split.current_fit(rows[:4], "s21_band_db")
+
+
+def test_relative_sigma():
+    rows = [{"op_i3": 2.0 * math.exp(0.05 * sign), "op_vrb": 90.0 * math.exp(0.03 * sign)} for sign in (-1, 1)]
+    assert split.relative_sigma(rows, "op_i3") == pytest.approx(100 * 0.1 / math.sqrt(2))
+    assert split.relative_sigma(rows, "op_i3", "op_vrb") == pytest.approx(100 * 0.04 / math.sqrt(2))
+
+
+# -- Bias schematic -----------------------------------------------------------
+
+def test_bias_schematic_drops_its_cell():
+    text = split.drop_cell((ROOT / split.CELLS).read_text(), split.BIAS_CELL)
+    config = tomllib.loads(text)
+    assert [cell["name"] for cell in config["cell"]] == ["lna_core"]
+    assert config["library"]["cells"] == ["lna_core", "lna_bias"]
+    assert len(config["bench"]) == len(tomllib.loads((ROOT / split.CELLS).read_text())["bench"])
+
+
+def test_bias_cell_missing_or_twice():
+    text = (ROOT / split.CELLS).read_text()
+    with pytest.raises(split.SplitError):
+        split.drop_cell(text.replace('name       = "lna_bias"', 'name       = "lna_bias2"'), split.BIAS_CELL)
+    block = text[text.index("[[cell]]"):text.index("[spice]")]
+    with pytest.raises(split.SplitError):
+        split.drop_cell(text + "\n" + block, split.BIAS_CELL)
+
+
+def test_netlist_groups_with_the_bias_schematic():
+    groups = split.netlist_groups(ROOT, "schematic")
+    assert groups["core"] == ["build/extracted/lna_core.merged.spice"]
+    assert groups["bias"] == ["spice/lna_bias.spice"]
+    with pytest.raises(split.SplitError):
+        split.netlist_groups(ROOT, "extracted")
