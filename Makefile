@@ -80,8 +80,9 @@ sensitivity: setup extracted
 	    echo "$$net: least S21 in the band $$band dB"; \
 	done
 
-# S21 spread with each source of mismatch alone, and each device's share,
-# at the slow crossing and ss_hot, each run in a copy under build/
+# the band's and S21's spread in 20 samples at ss_hot and the slow crossing:
+# each source of mismatch alone, each sample's operating point and each
+# device's share (on the bias schematic), each run in a copy under build/
 MISMATCH_AT ?=
 mismatch_split: setup extracted
 	$(PYTHON) sweeps/mismatch_split.py -j 2 $(foreach entry,$(MISMATCH_AT),--at $(entry))
@@ -100,13 +101,13 @@ build/gds/%.gds: layout/%.py
 # and the merged copy of M1 that device_cap compares with its fingers
 extracted: build/extracted/lna_core.merged.spice build/extracted/lna_bias.merged.spice build/device_cap/m1_merged.spice
 
-# The bias's reference, mirror and replica fingers stay one device each, as
-# in its schematic, so that each draws its own mismatch.
-APART_lna_bias := nr bs bc bp
+# MN1, MN2 and M3R are parted into the devices of the bias schematic, MN2
+# into four of four fingers, so that each draws its own mismatch.
+SPLIT_lna_bias := nr=4 bs=3
 
 build/extracted/%.merged.spice: build/gds/%.gds layout/merge_fingers.py $(wildcard spice/lna_*.spice)
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ $(foreach net,$(APART_$*),--apart $(net))
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@ $(foreach entry,$(SPLIT_$*),--split $(entry))
 
 # The merged copy is renamed so that the bench can hold it beside the fingers.
 build/device_cap/m1_merged.spice: benches/device_cap_fingers.spice layout/merge_fingers.py

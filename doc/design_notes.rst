@@ -412,64 +412,135 @@ datasheet's power table.
 The rows s21_mismatch, s11_mismatch, p1db_mismatch, startup_mismatch,
 nf_mismatch and s21_band_mismatch run 10 fixed-seed samples (section 2).
 ``make mismatch_split`` (sweeps/mismatch_split.py) runs the sp bench with
-20 samples at the slowest crossing for S21 (ss, bcs, -40 C, 1.08 V) and 10
-at ss_hot, first as ``signoff sim --samples`` draws them (the kit's
-mismatch libraries for MOS, rsil and MIM) and then with each source alone,
-the others turned off by the kit's instance parameter mm_ok=0 in copies
-under build/. Turning one instance's draw off changes the draws of those
-after it, so the runs hold different samples and only their sigmas
-compare. The table gives the least value and the sigma in dB of that run on
-the design before the bias was drawn (bias schematic) at the crossing,
-where the nominal S21 at 1 GHz is
-11.86 dB and the least S21 in the band 11.15 dB.
+20 samples at ss_hot and at the slowest crossing for S21 (ss, bcs, -40 C,
+1.08 V), both blocks extracted. It runs them first as ``signoff sim
+--samples`` draws them (the kit's mismatch libraries for MOS, rsil and
+MIM) and then with each source alone, the others turned off by the kit's
+instance parameter mm_ok=0 in copies under build/. Turning one instance's
+draw off changes the draws of those after it, so the runs hold different
+samples and only their sigmas compare. It then prints the operating point
+of every sample, and moves one device at a time by one sigma of each of
+the kit's draws on the core's extraction with the bias schematic, whose
+devices keep their names.
 
-====================  =========  =========  ==========  ==========
-Draws                 S21 least  S21 sigma  band least  band sigma
-====================  =========  =========  ==========  ==========
-all                   11.39      0.234      10.66       0.247
-bias MOS and passive  11.46      0.227      10.73       0.235
-core MOS and passive  11.64      0.108      10.90       0.118
-MOS alone             11.68      0.161      10.97       0.170
-rsil and MIM alone    11.86      0.005      11.15       0.004
-====================  =========  =========  ==========  ==========
-
-The same run at ss_hot gives the least S21 in the band down to 10.49 dB
-(sigma 0.423 dB) as signoff draws, 10.29 dB (0.463) with the bias's MOS
-alone and 10.88 dB (0.119) with the core's alone, against 11.08 dB
-nominal. So the target of 11 dB at 1 GHz in each of 20 samples at the
-crossing holds, with 11.39 dB at worst, and so does 10 dB of band in each
-of 10 samples at ss_hot, with 10.49 dB.
-
-The spread comes from the bias, not from the core's large devices. The
-script also moves one device at a time by one sigma of each of the kit's
-draws (2 nm of l, delvto and factuo) at the crossing, with no mismatch.
-The largest shares of S21 at 1 GHz are MN1 of the reference (0.128 dB),
-M3's replica M3R (0.105), MN2 (0.084), M3 itself (0.078) and MP1 (0.070).
-The reference group gives 0.18 dB and M3's replica path 0.13 dB, and every
-core device but M3 and M7 (0.026) gives 0.008 dB or less. The delvto draw
-of the small bias devices counts as much as the l draw, which no area
-scales.
-
-Two changes that cut the spread were tried in copies of the bias, each
-refitted to the same power at tt. K of 32 in place of 8 cut the sigma from
-0.241 to 0.213 dB and raised the band at ss_hot by 0.18 dB, but it moved
-the reference toward PTAT and lowered the nominal S21 at the crossing by
-0.07 dB, so its least sample gained only 0.01 dB. MN1, MN2 and their
-cascodes at twice the width and length gave the same sigma and lowered the
-crossing by 0.23 dB, to 11.00 dB in its least sample. Neither was taken,
-because the reference keeps its slope (review of revision 5, P1), and the
-higher gain of the design leaves 0.39 dB above the target at the
+The table gives the least value and the sigma of the least S21 in the
+band, in dB, from ``sweeps/mismatch_split.py -j 8`` on the netlist whose
+bias fingers were still merged into one device each (before the change
+below). The nominal band is 11.162 dB at ss_hot and 11.086 dB at the
 crossing.
 
-With the bias drawn, 20 samples at the same crossing as ``signoff sim
---samples`` draws them (``signoff sim sweeps/crossings.toml sp --corner
-x_ss_bcs_cold_108 --samples 20``, both blocks extracted) give S21 at 1 GHz
-of 11.27 dB at least (sigma 0.273 dB, 11.79 dB nominal) and the least S21
-in the band 10.52 dB at least (sigma 0.292 dB), so the target of 11 dB in
-each of 20 samples still holds. Every device and rsil unit of the drawn
-bias is drawn on its own, so these samples are not those above, and the
-split by device was not run again: the extracted bias has no device names
-for it.
+====================  ==========  ==========  ==========  ==========
+Draws                 ss_hot      ss_hot      crossing    crossing
+                      least       sigma       least       sigma
+====================  ==========  ==========  ==========  ==========
+all                   10.230      0.452       10.523      0.292
+bias MOS and passive  10.630      0.244       10.769      0.158
+core MOS and passive  10.774      0.163       10.830      0.120
+MOS alone             10.566      0.349       10.754      0.237
+rsil and MIM alone    11.147      0.005       11.081      0.005
+====================  ==========  ==========  ==========  ==========
+
+The bias's share is 1.54 times and the core's 1.36 times larger at ss_hot,
+so the hot corner does not spread more because of one device. No device
+sits at its edge either. The table below gives each sample at
+ss_hot from the same run, least band first, with the voltage across RB
+(mV, the reference current times RB), the drain currents of M1, M3, M5
+and M6 (mA), the drop across RL, Z and OUT (V) and the saturation margins
+Vds - Vdsat (V). In the worst sample (9) every current is low, the
+reference by 11% and I3 by 16%, and its least margin is M1's 0.056 V
+against 0.075 V nominal. In the best (8) every current is high and the
+least margin is M1's 0.081 V. No device leaves saturation in any sample.
+
+========  ======  ======  =====  ======  ======  ======  ======  =======  =====  =====  ======  =====  ======  =====  ======  =====
+Sample    Band    S21     V(RB)  I1      I3      I5      I6      RL drop  Z      OUT    M1      M1C    M3      M4     M5      M7
+========  ======  ======  =====  ======  ======  ======  ======  =======  =====  =====  ======  =====  ======  =====  ======  =====
+nominal   11.162  13.902  94.6   3.718   2.446   1.053   4.070   0.434    0.646  0.517  0.075   0.170  0.113   0.198  0.221   0.336
+9         10.230  13.202  83.9   3.263   2.065   0.861   3.792   0.377    0.703  0.524  0.056   0.189  0.099   0.279  0.174   0.345
+11        10.283  13.183  89.7   3.497   2.208   0.940   3.318   0.396    0.684  0.537  0.069   0.176  0.114   0.241  0.187   0.364
+12        10.405  13.316  88.5   3.420   2.111   0.913   3.672   0.374    0.706  0.519  0.050   0.196  0.098   0.282  0.166   0.342
+17        10.583  13.434  89.5   3.525   2.184   0.960   3.849   0.382    0.698  0.524  0.067   0.178  0.111   0.259  0.174   0.345
+15        10.690  13.521  91.1   3.574   2.258   1.000   3.833   0.392    0.688  0.525  0.071   0.176  0.117   0.241  0.182   0.347
+20        10.844  13.663  92.5   3.596   2.261   0.982   4.030   0.400    0.680  0.519  0.062   0.181  0.105   0.245  0.189   0.338
+18        10.855  13.695  90.0   3.597   2.218   0.977   4.327   0.387    0.693  0.511  0.050   0.193  0.098   0.266  0.176   0.327
+2         10.982  13.745  94.8   3.819   2.374   1.053   3.859   0.413    0.667  0.521  0.075   0.171  0.121   0.212  0.199   0.342
+7         11.070  13.843  97.6   3.777   2.359   1.049   4.197   0.409    0.671  0.520  0.083   0.158  0.129   0.210  0.195   0.337
+16        11.078  13.850  93.0   3.650   2.295   1.013   4.358   0.401    0.679  0.514  0.073   0.171  0.121   0.226  0.191   0.329
+10        11.175  13.917  95.9   3.706   2.514   1.051   3.835   0.457    0.623  0.519  0.068   0.180  0.102   0.184  0.242   0.340
+5         11.218  13.973  94.6   3.655   2.434   1.041   4.299   0.435    0.645  0.515  0.067   0.179  0.104   0.206  0.222   0.331
+13        11.275  14.022  94.8   3.689   2.598   1.062   3.937   0.480    0.600  0.521  0.073   0.171  0.104   0.155  0.265   0.341
+14        11.284  14.036  89.4   3.543   2.548   1.024   4.055   0.476    0.604  0.516  0.071   0.173  0.098   0.166  0.264   0.335
+19        11.304  14.009  97.1   3.791   2.455   1.080   4.275   0.429    0.651  0.514  0.074   0.170  0.115   0.200  0.216   0.330
+3         11.473  14.130  96.9   3.856   2.547   1.115   4.166   0.447    0.633  0.510  0.082   0.163  0.116   0.179  0.232   0.327
+1         11.484  14.163  99.8   3.962   2.453   1.129   4.678   0.413    0.667  0.505  0.080   0.161  0.125   0.206  0.197   0.317
+6         11.540  14.258  95.4   3.790   2.589   1.082   4.487   0.471    0.609  0.506  0.075   0.167  0.112   0.156  0.256   0.321
+4         11.700  14.350  94.8   3.789   2.780   1.151   4.315   0.508    0.572  0.515  0.084   0.159  0.104   0.122  0.293   0.331
+8         11.781  14.410  101.1  4.036   2.850   1.199   4.292   0.516    0.564  0.514  0.081   0.162  0.105   0.112  0.296   0.330
+9 less 8  -1.551  -1.207  -17.2  -0.772  -0.785  -0.338  -0.500  -0.139   0.139  0.010  -0.025  0.027  -0.006  0.168  -0.122  0.015
+========  ======  ======  =====  ======  ======  ======  ======  =======  =====  =====  ======  =====  ======  =====  ======  =====
+
+The currents spread alike at the two corners: sigma 4.55 and 4.74% across
+RB, 8.72 and 8.54% in I3, 8.01 and 8.30% in I6, at ss_hot and at the
+crossing. A least-squares fit of the 20 band figures on the four currents
+(R squared 0.99 at both) gives the band 0.061 dB per percent of every
+current together at ss_hot and 0.037 dB at the crossing. At ss_hot the
+gm of every stage is least and the band's edge sits at the -3 dB
+bandwidth (2.27 GHz), so the follower's current counts 0.019 dB per
+percent there against 0.012 dB, and M5's +0.010 against -0.002 dB. The
+same current spread therefore moves the band 1.65 times further at
+ss_hot, close to the ratio of the sigmas (1.55).
+
+The split by device gives the same picture. For one sigma of each draw the
+band moves at ss_hot (and at the crossing) by 0.213 dB (0.133) for MN1,
+0.165 (0.120) for M3R, 0.160 (0.087) for MN2, 0.133 (0.073) for MP1, 0.116
+(0.088) for M3 and 0.093 (0.059) for M7R. The reference devices, which
+move every current at once, gain the most at ss_hot. Most of the shares
+of MN1, MN2, M3R and M3 come from the length draw, 2 nm once per instance
+at L = 0.13 um whatever the area, and most of MP1's and M7R's from the
+threshold draw, which area scales.
+
+A merged device drew one length for all its fingers, while the layout
+holds one gate a finger. The bias schematic now gives MN1 as two
+instances of one finger, MN2 as four of four fingers and M3R as three of
+one, and make extracted parts the drawn fingers on NR and BS the same way
+(``layout/merge_fingers.py --split nr=4 --split bs=3``), so the signed
+netlist holds the 40 devices that the schematic draws
+(runs/attempts/s21_band_mismatch-4.md). Nothing else moves: the nominal
+figures, the operating point and the power are those of section 4.
+
+With 100 samples at ss_hot (``signoff sim signoff/lna.toml sp --corner
+ss_hot --samples 100``, both blocks extracted) the sigma of the band falls
+from 0.387 to 0.327 dB and that of S21 at 1 GHz from 0.307 to 0.260 dB. At
+the crossing (``signoff sim sweeps/crossings.toml sp --corner
+x_ss_bcs_cold_108 --samples 100``) the band's sigma is 0.215 dB and S21's
+0.200 dB. The targets are judged in samples 1 to 20, which are those of
+``--samples 20``. They give the band 10.187 dB at worst at ss_hot (11.162
+dB nominal), the band 10.464 dB and S21 at 1 GHz 11.232 dB at worst at the
+crossing (11.086 and 11.794 dB nominal), so all three targets (10.65,
+10.65 and 11.3 dB) are missed and stay open in signoff/pending. The least
+of a block of 20 fixed samples moves by up to 0.41 dB from one block to
+the next at the same sigma (10.19, 10.56, 10.52, 10.60 and 10.58 dB at
+ss_hot), and any change of the instances draws other samples, so 20
+samples cannot rank a lever that moves the sigma by 0.06 dB. With the
+sigma of 0.33 dB the least of 20 samples lies near 10.5 dB at ss_hot on
+average.
+
+Three further levers were tried in copies. Every finger of MN1, MN2, MP4,
+M4R and M3R as a device of its own (56 devices) gave the same sigma, 0.330
+dB, but made a P1dB run 24% longer and one ``make signoff`` 19.3 min, too
+long for CI (runs/attempts/s21_band_mismatch-1.md). Its samples 1 to 20
+happened to give 10.622 dB at ss_hot and 10.694 and 11.442 dB at the
+crossing. The core's M3 and M7 fingers kept apart as well left the sigma
+at 0.381 dB in 20 samples and drew worse ones (10.249 dB at ss_hot,
+runs/attempts/s21_band_mismatch-2.md). The replicas of the M3 and M7
+paths at twice their area cut the sigma in 20 samples to 0.302 dB at
+ss_hot and 0.199 dB at the crossing for 0.36 mW more at tt (19.18 mW), but
+their least sample at ss_hot was 10.520 dB, and the change needs the
+replica rows redrawn (runs/attempts/s21_band_mismatch-3.md). Earlier, with the bias
+schematic, K of 32 in place of 8 and MN1, MN2 and their cascodes at twice
+the width and length were tried. The first moved the reference toward
+PTAT and lowered the crossing, and the second gave the same sigma and
+lowered the crossing by 0.23 dB, so neither was taken (review of revision
+5, P1).
 
 5.3 Headroom over the trim codes
 --------------------------------
@@ -1170,6 +1241,28 @@ Each failure met while building the design is listed with its cause and fix.
   signoff``), as P1dB does within 0.002 dB on the
   schematic bias at tt and at codes 00 and 11. The noise bench and the
   model bench keep the default solver, since KLU breaks .noise.
+
+10.39 Merged fingers drew one mismatch sample
+  At ss_hot the least S21 in the band was 10.23 dB in the worst of 20
+  samples, 0.93 dB under nominal. layout/merge_fingers.py had folded the
+  sixteen fingers of MN2, the two of MN1 and the three of M3R each into one
+  device, and the kit draws w and l once per instance with no area
+  scaling, so each merged device moved the length of all its fingers as
+  one. The gain at ss_hot, which moves 1.65 times further per percent of
+  bias current than at the slow crossing, turned that into the spread
+  (section 5.2). The bias schematic now gives MN1 and M3R as one instance
+  a finger and MN2 as four instances, and make extracted parts the drawn
+  fingers the same way, which cuts the band's sigma at ss_hot from 0.387
+  to 0.327 dB in 100 samples. Every finger a device of its own gave the
+  same sigma but took CI past 20 minutes.
+
+10.40 Mismatch samples read in name order
+  The first node table of sweeps/mismatch_split.py paired each sample's
+  operating point with another sample's band, and its fit of the band on
+  the currents gave R squared 0.06. collect() listed the sample folders in
+  name order (1, 10, 11, ..., 2), which only the statistics had tolerated.
+  It now returns them in the order of their seeds, and a test with eleven
+  samples holds it there. The fit gives R squared 0.99.
 
 11. Power-down mode
 ===================

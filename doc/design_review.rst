@@ -600,7 +600,8 @@ Both are built.
        put CI near 22 minutes.
      - serious
      - lna.toml simulates the bias from the project's merged extraction
-       (34 MOS devices in place of 123 fingers), and only lna_bias.toml
+       (34 MOS devices in place of 123 fingers at first, 40 since MN1,
+       MN2 and M3R are parted into the schematic's instances), and only lna_bias.toml
        the per-finger netlist. The merged and per-finger bias agree within
        0.0003 in every figure of sp, noise, enable and power at the four
        corners (design notes, section 12.3).
@@ -623,3 +624,130 @@ Both are built.
        pulls BP against its PMOS clamp: 0.72 to 2.25 mA at the four
        corners 15 us after EN falls.
      - fault enable_slip, caught by the off_current row
+
+10. Review of the whole specification built
+===========================================
+
+The landed design, with both blocks drawn, was read and simulated on a
+clean clone by one reviewer. Q1, Q3 and Q5 are covered here. Q2 and Q4
+belong to the gain step and the model over the band, which are not built
+yet (lna_step in signoff/pending), so their fixes are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The band's margin in mismatch at ss_hot is 0.23 dB (10.23 dB in the
+       worst of 20 samples), too thin to pay for the gain step.
+     - serious
+     - The cause was found: the gain at ss_hot moves 0.061 dB per percent
+       of every bias current against 0.037 dB at the slow crossing, and the
+       merged bias drew one length for all fingers of MN1, MN2 and M3R.
+       Those devices are now parted into instances of one or four fingers
+       in the schematic and the merge, which cuts the band's sigma at
+       ss_hot from 0.387 to 0.327 dB (100 samples). Samples 1 to 20 of the
+       new netlist give 10.19 dB at ss_hot and 10.46 dB at ss, bcs, -40 C,
+       1.08 V, so the 10.65 dB targets are missed after four attempts and
+       stay in signoff/pending.
+     - s21_band_mismatch; the 20- and 100-sample runs and ``make
+       mismatch_split`` (design notes, section 5.2);
+       runs/attempts/s21_band_mismatch-1.md to -4.md
+   * - Q2
+     - A shunt-only gain step follows the follower's output resistance and
+       Cout.
+     - serious
+     - Open: a matched attenuator between two coupling capacitors, with
+       the gain step.
+     - not built yet (lna_step in signoff/pending)
+   * - Q3
+     - The datasheet's characteristics gave the supply power as 18.82 mW
+       least, typical and greatest, while it runs from 11.52 to 32.38 mW
+       over the corners.
+     - moderate
+     - Each line gives least and greatest over the corners that its rows
+       ran at. A line run at one corner says so in its condition and leaves
+       least and greatest empty. Supply power takes the power bench's runs
+       at code 01 at the four corners.
+     - doc/datasheet_tables.py and tests/test_datasheet_tables.py (one
+       corner, four corners in both orders, missing runs)
+   * - Q4
+     - The model reads 0.5 to 1.2 dB more S21 at 2.2 GHz than the
+       transistors.
+     - moderate
+     - Open: a model within 0.5 dB over the band, after the gain step.
+     - not built yet
+   * - Q5
+     - The bias layout's picture printed every device label at one scale,
+       so the reference's labels overlapped.
+     - minor
+     - The picture labels ports and device groups over the whole cell and
+       adds the dense strip five times enlarged with every device name, a
+       key of the groups, and a check in layout/plot_layout.py that stops
+       when two labels would overlap.
+     - doc/lna_bias_layout.png (``make plots``)
+
+11. Review of the plan for the margin and the gain step (revision 6)
+====================================================================
+
+One reviewer read architecture section 14 and the project as built and
+probed a 12 dB pi on the schematic. S3 and S4 belong to the margin and are
+covered here. S1, S2, S5 and S6 belong to the gain step and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The step follows rsil's absolute value against 50 ohm (10.88 to
+       12.35 dB over the corners in the probe).
+     - serious
+     - Open: the step centred at tt and held within 11 to 13 dB elsewhere.
+     - not built yet (lna_step in signoff/pending)
+   * - S2
+     - A second 25 pF capacitor costs 1 to 1.6 dB at 0.3 GHz.
+     - serious
+     - Open: each capacitor at least 50 pF.
+     - not built yet
+   * - S3
+     - The 12 dB pi costs 0.39 to 0.41 dB, so the margin must hold 0.4 dB
+       lower.
+     - serious
+     - Targets of 10.65 dB in each of 20 samples at ss_hot and at ss, bcs,
+       -40 C, 1.08 V without the step. Neither is met (10.19 and 10.46 dB),
+       which signoff/pending states with the sigma behind them.
+     - the 20-sample runs (design notes, section 5.2)
+   * - S4
+     - A replica split into copies is folded back into one mismatch draw
+       by layout/merge_fingers.py, and the replica lever costs power.
+     - serious as a trap
+     - layout/merge_fingers.py takes ``--split NET=COUNT`` and parts each
+       device on that gate into that many devices of equal fingers, and
+       make extracted parts MN1, MN2 and M3R as the bias schematic's
+       instances are. It fails when a listed net is the gate of no MOS or
+       the fingers do not part equally. The replicas at twice their area,
+       which cost 0.36 mW at tt (19.18 mW), were tried and not taken.
+     - tests/test_merge_fingers.py; the 20-sample runs on the signed
+       netlist; power; runs/attempts/s21_band_mismatch-3.md
+   * - S5
+     - A settle run of both step directions at 1 GHz would take CI past
+       20 minutes, and K alone judged stability.
+     - moderate
+     - Open: each direction in its own run of at most 0.5 us, and abs(Delta)
+       beside K.
+     - not built yet
+   * - S6
+     - The pins GS and GSB would clash with the sensing stage's gate node.
+     - serious
+     - Open: the pins are STEP and STEPB.
+     - not built yet

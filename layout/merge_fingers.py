@@ -179,12 +179,8 @@ def pre_layout(device):
     return int(value)
 
 
-def group_key(device, scope, apart=frozenset()):
+def group_key(device, scope):
     drain, gate, source, bulk = device.nets
-    # Fingers on these gates keep one mismatch draw each, as their own
-    # instances in the schematic do.
-    if gate in apart:
-        return (scope, id(device))
     finger_width = number(device.parameters["w"], "w", device.statement) / fingers(device)
     others = tuple((key, number_key(value)) for key, value in sorted(device.parameters.items())
                    if key not in SUMMED and key != device.fingers_key)
@@ -194,7 +190,37 @@ def group_key(device, scope, apart=frozenset()):
             frozenset((drain, source)), f"{finger_width:.6g}", others, present)
 
 
-def read_netlist(path, apart=frozenset()):
+def split_groups(devices, splits):
+    """Each merged device on a gate of splits parted into that many devices
+    of equal finger count, or into its fingers where it has fewer.
+
+    The kit draws w and l once per instance, so the schematic gives such a
+    device as that many instances, and the netlist keeps their draws.
+    """
+    parted = []
+    for device in devices:
+        count = splits.get(device.nets[1])
+        fingers_in = [device, *device.merged]
+        if not count or len(fingers_in) == 1:
+            parted.append(device)
+            continue
+        total = sum(fingers(finger) for finger in fingers_in)
+        if any(fingers(finger) != 1 for finger in fingers_in):
+            raise NetlistError(f"line {device.statement.number}: {device.name} on {device.nets[1]} "
+                               f"is not one device a finger, so it cannot be parted")
+        parts = min(count, total)
+        if total % parts:
+            raise NetlistError(f"line {device.statement.number}: the {total} fingers of {device.name} "
+                               f"on {device.nets[1]} do not part into {parts} equal devices")
+        size = total // parts
+        for start in range(0, total, size):
+            head, *rest = fingers_in[start:start + size]
+            head.merged = rest
+            parted.append(head)
+    return parted
+
+
+def read_netlist(path, splits=None):
     try:
         text = path.read_text()
     except OSError as error:
@@ -228,7 +254,7 @@ def read_netlist(path, apart=frozenset()):
         device = parse_device(item)
         if device is None:
             continue
-        key = group_key(device, scope, apart)
+        key = group_key(device, scope)
         if key in groups:
             groups[key].merged.append(device)
         else:
@@ -237,13 +263,13 @@ def read_netlist(path, apart=frozenset()):
 
     if subcircuits == 0:
         raise NetlistError("no .subckt in the file")
-    gates = {device.nets[1] for device in devices}
-    missing = sorted(set(apart) - gates)
-    if missing:
-        raise NetlistError(f"no MOS has its gate on {', '.join(missing)}")
     if depth != 0:
         raise NetlistError("the file ends inside a .subckt")
-    return items, devices
+    splits = splits or {}
+    missing = sorted(set(splits) - {device.nets[1] for device in devices})
+    if missing:
+        raise NetlistError(f"no MOS has its gate on {', '.join(missing)}")
+    return items, split_groups(devices, splits)
 
 
 # -- Merging ------------------------------------------------------------------
@@ -333,12 +359,18 @@ def main(argv=None):
                                      description="Merge the parallel MOS fingers of an extracted netlist.")
     parser.add_argument("input", type=Path)
     parser.add_argument("output", type=Path)
-    parser.add_argument("--apart", action="append", default=[], metavar="NET",
-                        help="leave every finger on this gate net a device of its own")
+    parser.add_argument("--split", action="append", default=[], metavar="NET=COUNT",
+                        help="part each device on this gate net into COUNT devices of equal fingers")
     args = parser.parse_args(argv)
 
     try:
-        items, devices = read_netlist(args.input, frozenset(net.lower() for net in args.apart))
+        splits = {}
+        for entry in args.split:
+            net, equals, count = entry.partition("=")
+            if not net or not equals or not count.isdigit() or int(count) < 1:
+                raise NetlistError(f"--split {entry} is not NET=COUNT")
+            splits[net.lower()] = int(count)
+        items, devices = read_netlist(args.input, splits)
         lines, added = merge(items, devices)
     except NetlistError as error:
         # A netlist left from an earlier run would be simulated as this one.

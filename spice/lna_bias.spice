@@ -7,30 +7,18 @@
 
 * beta multiplier, K = 8
 * NMOS at the core's L so that gm R tracks in M1 and M3
-* MN1 and MN2 are one instance per drawn 7.5 um finger. The kit draws w
-* and l once per instance and no area scales that draw, so one 16-finger
-* instance moved the length of all 16 fingers as one. make extracted keeps
-* the fingers on NR, BS, BC and BP apart to match.
+* The kit draws w and l once per instance and no area scales that draw,
+* so one 16-finger MN2 moved the length of all its fingers as one. MN1 is
+* two instances of one finger and MN2 four of four fingers, and make
+* extracted parts the drawn fingers on NR the same way.
 XMP1 BP BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XMP2 NR BP VDD VDD sg13_lv_pmos w=11u l=0.20u ng=1
 XMN1A D1 NR VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
 XMN1B D1 NR VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2A D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2B D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2C D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2D D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2E D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2F D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2G D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2H D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2I D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2J D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2K D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2L D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2M D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2N D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2O D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
-XMN2P D2 NR NS VSS sg13_lv_nmos w=7.5u l=0.13u ng=1
+XMN2A D2 NR NS VSS sg13_lv_nmos w=30u l=0.13u ng=4
+XMN2B D2 NR NS VSS sg13_lv_nmos w=30u l=0.13u ng=4
+XMN2C D2 NR NS VSS sg13_lv_nmos w=30u l=0.13u ng=4
+XMN2D D2 NR NS VSS sg13_lv_nmos w=30u l=0.13u ng=4
 
 * NMOS cascodes
 * MN2's Vds followed the supply, and at L = 0.13 um its DIBL moved the
@@ -151,14 +139,10 @@ XRCAS36 RCAS35 VSS VSS rsil w=1u l=25u
 * sensing-device gate, low-voltage cascode replica
 * M3 at 1/19 of its core width and M4 at 1/19 of its earlier 273 um, three
 * core fingers each, so VBS holds M3's density near its real Vds; 1/58 left
-* S21 at 10.85 dB in one mismatch sample of a slow crossing. One instance
-* a finger, as for MN1 and MN2.
-XMP4A BS BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
-XMP4B BS BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
-XMP4C BS BP VDD VDD sg13_lv_pmos w=5.5u l=0.20u ng=1
-XM4RA BS BC NB VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
-XM4RB BS BC NB VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
-XM4RC BS BC NB VSS sg13_lv_nmos w=4.7u l=0.13u ng=1
+* S21 at 10.85 dB in one mismatch sample of a slow crossing. M3R is one
+* instance a finger, as MN1 is, and make extracted parts it the same way.
+XMP4 BS BP VDD VDD sg13_lv_pmos w=16.5u l=0.20u ng=3
+XM4R BS BC NB VSS sg13_lv_nmos w=14.1u l=0.13u ng=3
 XM3RA NB BS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 XM3RB NB BS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1
 XM3RC NB BS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1

@@ -452,36 +452,41 @@ def test_continuation_first(tmp_path):
     assert_fails(tmp_path, source, "continuation")
 
 
-# -- Fingers kept apart -------------------------------------------------------
+# -- Devices parted for their mismatch draws ----------------------------------
 
-def merge_apart(tmp_path, source, *nets):
-    output = tmp_path / "apart.spice"
+def merge_split(tmp_path, source, *splits):
+    output = tmp_path / "split.spice"
     command = [sys.executable, str(SCRIPT), str(source), str(output)]
-    for net in nets:
-        command += ["--apart", net]
+    for entry in splits:
+        command += ["--split", entry]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60), output
 
 
-def test_fingers_on_an_apart_gate_stay_apart(tmp_path):
-    result, output = merge_apart(tmp_path, CASES / "four_fingers.spice", "G")
+@pytest.mark.parametrize("count, devices, ng", [(2, 2, 2), (4, 4, 1), (8, 4, 1), (1, 1, 4)])
+def test_split_into_equal_devices(tmp_path, count, devices, ng):
+    result, output = merge_split(tmp_path, CASES / "four_fingers.spice", f"G={count}")
     assert result.returncode == 0, result.stderr
-    devices = transistors(output.read_text())
-    assert len(devices) == 4
-    assert all(device["w"] == pytest.approx(1e-6, rel=REL) and device.get("ng", 1) == 1 for device in devices)
-    assert "0 capacitors added" in output.read_text().splitlines()[0]
+    found = transistors(output.read_text())
+    assert len(found) == devices
+    assert all(device["w"] == pytest.approx(ng * 1e-6, rel=REL) and device.get("ng", 1) == ng for device in found)
+    assert sum(device["ad"] + device["as"] for device in found) == pytest.approx(
+        sum(device["ad"] + device["as"] for device in transistors((CASES / "four_fingers.spice").read_text())),
+        rel=REL)
 
 
 def test_other_gates_still_merge(tmp_path):
     before = transistors(FIXTURE.read_text())
     gates = sorted({device["nets"][1] for device in before})
-    result, output = merge_apart(tmp_path, FIXTURE, gates[0])
+    kept = [device for device in before if device["nets"][1] == gates[0]]
+    result, output = merge_split(tmp_path, FIXTURE, f"{gates[0]}={len(kept)}")
     assert result.returncode == 0, result.stderr
     after = transistors(output.read_text())
-    kept = [device for device in before if device["nets"][1] == gates[0]]
     assert len(after) == len(kept) + len({device["nets"][1] for device in before} - {gates[0]})
 
 
-def test_apart_gate_not_in_the_netlist(tmp_path):
-    result, output = merge_apart(tmp_path, CASES / "four_fingers.spice", "nb")
+@pytest.mark.parametrize("entry, words", [("G=3", "do not part"), ("nb=2", "no MOS has its gate on nb"),
+                                          ("G", "not NET=COUNT"), ("G=0", "not NET=COUNT")])
+def test_split_refused(tmp_path, entry, words):
+    result, output = merge_split(tmp_path, CASES / "four_fingers.spice", entry)
     assert result.returncode == 1
-    assert "nb" in result.stderr and not output.exists()
+    assert words in result.stderr and not output.exists()

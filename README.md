@@ -222,7 +222,7 @@ this machine, which also runs Magic and netgen for extraction and LVS.
 | `make crossings` | runs sp, startup, enable and power on the extracted blocks, and op on the core's schematic with the drawn bias at codes 00, 01 and 11, at the 16 crossings of the ranges |
 | `make lg_sweep` | runs the sp bench at tt, ss_hot and ff_cold for gate inductances of 2.3 to 3.4 nH, each in a copy under build/ |
 | `make sensitivity` | runs the sp bench at ss_hot with 30 fF taken off one net of the core at a time, each in a copy under build/, and prints the least S21 in the band |
-| `make mismatch_split` | runs the sp bench with 20 mismatch samples at ss, bcs, -40 C, 1.08 V and 10 at ss_hot with each source of mismatch alone, and one device at a time, each in a copy under build/ |
+| `make mismatch_split` | runs the sp bench with 20 mismatch samples at ss_hot and at ss, bcs, -40 C, 1.08 V with each source of mismatch alone, prints each sample's operating point, and moves one device at a time on the bias schematic, each in a copy under build/ |
 | `make touchstone` | runs the sp bench at the four corners and writes one S2P file a corner into build/touchstone/ |
 | `make plots` | runs sp and noise at the four corners and p1db and startup at tt into build/datasheet/, then draws the datasheet's curves and the pictures of both layouts into doc/ |
 | `make datasheet` | runs the power bench at every corner and code, and writes the datasheet's tables (doc/datasheet_*.rst) from it and the last `make signoff` |
