@@ -25,10 +25,17 @@ table:
 	@$(PYTHON) -m post.results signoff/lna.toml=build/results/lna/spec/table.md \
 	    signoff/lna_schematic.toml=build/results/op/spec/table.md
 
-test: setup extracted rules pytest signoff
-	@echo
-	@echo "Open items (signoff/pending)"
-	@cat signoff/pending
+# The rule counts and pytest run beside the sign-off, in the idle cores of
+# its fault checks, and their logs are printed after its own.
+test: setup extracted
+	@mkdir -p build/logs; \
+	$(MAKE) --no-print-directory rules > build/logs/rules.log 2>&1 & rules=$$!; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & pytest=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	wait $$rules || status=1; wait $$pytest || status=1; \
+	cat build/logs/rules.log build/logs/pytest.log; \
+	echo; echo "Open items (signoff/pending)"; cat signoff/pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -97,8 +97,11 @@ with the low passive corner, 1.32 V, -40 C).
 =============================
 
 The table gives the least, typical and greatest value of each figure over
-the four corners and, where a row runs them, ten fixed-seed mismatch
-samples. Typical is the tt corner without mismatch at code 01. The figures
+the corners that its rows run at and, where a row runs them, ten
+fixed-seed mismatch samples. Typical is the tt corner without mismatch at
+code 01. A figure run at tt alone is marked typical only, and one run at
+one other condition alone gives that value as least and greatest. Supply
+power is taken from the power bench at the four corners at code 01. The figures
 come from ``signoff run signoff/lna.toml``, which simulates both drawn
 blocks from their extractions with parallel fingers merged and every
 capacitance kept (Lg, Cin and Cout stay schematic), except core_s21 and
@@ -137,7 +140,7 @@ plots (sp bench, extracted layout, ``make plots``).
 The output is the source of the follower M6, AC-coupled through Cout. Its
 resistance is about 15 ohm at tt (10 ohm at ff_cold, 22 ohm at ss_hot) with
 the reactance of Cout in series at the bottom of the band, so S22 in the
-band is only -2.7 to -6.7 dB over the corners and mismatch samples
+band is only -2.8 to -6.6 dB over the corners and mismatch samples
 (section 4). The follower drives a 50 ohm load
 and is not matched to it. A following stage that needs a match must
 provide it.
@@ -148,16 +151,18 @@ node Z and the follower's gate FG lies, so the least S21 from 0.3 to
 every corner, at every crossing of the ranges and in every mismatch sample
 that was run. The table gives it at each corner (``make signoff``,
 extracted layout with every finger's capacitance, code 01). The mismatch
-column is the worst of the ten fixed-seed samples of the same run.
+column is the worst of the ten fixed-seed samples of the same run. In 100
+samples at ss_hot the least S21 in the band has a sigma of 0.33 dB (design
+notes, section 5.2).
 
 =========  =========  ============  =============  ==========
 Corner     S21 1 GHz  Least S21 in  Least S21,     -3 dB
            (dB)       band (dB)     mismatch (dB)  band (GHz)
 =========  =========  ============  =============  ==========
-tt         13.97      12.60         11.93          2.77
-ss_hot     13.90      11.16         10.23          2.27
-ss_cold    13.06      11.89         11.17          2.85
-ff_cold    12.91      12.30         11.86          3.43
+tt         13.97      12.60         12.10          2.77
+ss_hot     13.90      11.16         10.50          2.27
+ss_cold    13.06      11.89         11.35          2.85
+ff_cold    12.91      12.30         11.95          3.43
 =========  =========  ============  =============  ==========
 
 Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is

@@ -214,7 +214,8 @@ def rst_table(header, lines):
 
 def characteristics(values, entries, typical_corner="tt"):
     """Least and greatest over the corners that a row ran at. A row run at
-    one corner gives that corner's value alone, and says so."""
+    tt alone is typical only, and says so; one run at another corner alone
+    gives that value as its least and greatest, its condition naming it."""
     lines = []
     for name, conditions, rows, unit, decimals, netlist in entries:
         scale = 1000.0 if unit == "mV" else 1.0
@@ -222,12 +223,14 @@ def characteristics(values, entries, typical_corner="tt"):
         corners = {value["corner"] for value in values if value["row"] in rows}
         if len(corners) == 1:
             corner = corners.pop()
-            typical = spread(values, rows, corner)[1]
+            least, typical, greatest = spread(values, rows, corner)
             if typical is None:
                 raise ValueError(f"{', '.join(rows)} ran at {corner} in mismatch samples alone")
-            least = greatest = None
-            only = f"typical ({corner}) only" if corner == typical_corner else f"{corner} only"
-            conditions = f"{conditions}, {only}"
+            if corner == typical_corner:
+                least = greatest = None
+                conditions = f"{conditions}, typical ({corner}) only"
+            else:
+                typical = None
         lines.append([name, conditions, text(least, decimals, scale), text(typical, decimals, scale),
                       text(greatest, decimals, scale), unit, netlist])
     return lines

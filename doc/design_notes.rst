@@ -117,24 +117,24 @@ sp runs. bias_settle is from lna_bias.toml on Magic's per-finger bias.
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
 S21 at 1 GHz (dB)          13.97    13.90    13.06    12.91
-S21, mismatch (dB)         13.43    13.20    12.48
+S21, mismatch (dB)         13.57    13.41    12.63
 S21 0.3 to 2.2 GHz (dB)    12.60    11.16    11.89    12.30
-S21 band, mismatch (dB)    11.93    10.23    11.17    11.86
+S21 band, mismatch (dB)    12.10    10.50    11.35    11.95
 S11 worst (dB)             -16.35   -12.31   -16.79   -10.32
-S11, mismatch (dB)         -16.10   -11.19            -9.75
+S11, mismatch (dB)         -16.20   -11.51            -9.87
 S22 worst (dB)             -4.38    -6.33    -5.10    -2.96
 K least                    28.1     29.7     26.9     26.6
 delta greatest             0.980    0.966    0.974    0.989
 -3 dB bandwidth (GHz)      2.77     2.27     2.85     3.43
 NF (dB)                    2.49     2.91     2.17     2.20
-NF, mismatch (dB)          2.62
+NF, mismatch (dB)          2.59
 NF 0.3 to 2.2 GHz (dB)     2.88     3.42     2.55     2.63
 M1 share (%)               0.36     0.73     0.42     0.49
 cancel_db (dB)             14.58    10.68    13.73    13.90
 P1dB (dBm)                 -15.00   -17.89   -15.95   -11.05
-P1dB, mismatch (dBm)       -15.28   -18.32   -16.44
+P1dB, mismatch (dBm)       -15.25   -18.21   -16.39
 settle, 1 us ramp (us)     0.00     0.29     0.44     0.00
-settle, mismatch (us)      0.11     0.39     0.71     0.00
+settle, mismatch (us)      0.07     0.36     0.87     0.00
 bias_settle (us)           0.18     0.56     0.66     0.02
 function gain (dB)         13.94    13.84    13.02    12.89
 power (mW)                 18.82
@@ -152,11 +152,12 @@ same sign-off, where only nf and the share at tt are rows. The mismatch
 row of the band runs at tt, ss_hot and ss_cold, and the band's worst
 sample at ff_cold comes from the s11_mismatch runs there.
 
-The least S21 in the band is 11.16 dB at ss_hot and 10.23 dB in its worst
+The least S21 in the band is 11.16 dB at ss_hot and 10.50 dB in its worst
 mismatch sample, so the IP covers 0.3 to 2.2 GHz with 10 dB of gain at
 every corner. The mismatch samples draw every device and rsil unit of the
-drawn bias on its own, so each sample differs from the samples before the
-bias was drawn (10.49 dB at worst then). The -3 dB bandwidth stretch row
+drawn bias on its own, and MN1, MN2 and M3R as the instances of section
+5.2, so each sample differs from the samples before (10.49 dB at worst
+with the bias schematic, 10.23 dB with the bias's fingers merged). The -3 dB bandwidth stretch row
 still misses at ss_hot (2.27 GHz against 2.5 GHz) and is on the pending
 list. S22 is no row, and is -3.0 dB at worst because the follower's output
 resistance is about 10 ohm at ff_cold. The supply power at code 01 is
@@ -523,6 +524,22 @@ ss_hot), and any change of the instances draws other samples, so 20
 samples cannot rank a lever that moves the sigma by 0.06 dB. With the
 sigma of 0.33 dB the least of 20 samples lies near 10.5 dB at ss_hot on
 average.
+
+The same split on the new netlist (``sweeps/mismatch_split.py -j 8``,
+samples 1 to 20) gives the table below. The bias's share fell from 0.244
+to 0.223 dB at ss_hot and MOS alone from 0.349 to 0.259 dB, within what
+20 samples can tell apart.
+
+====================  ==========  ==========  ==========  ==========
+Draws                 ss_hot      ss_hot      crossing    crossing
+                      least       sigma       least       sigma
+====================  ==========  ==========  ==========  ==========
+all                   10.187      0.411       10.464      0.272
+bias MOS and passive  10.906      0.223       10.887      0.155
+core MOS and passive  10.774      0.163       10.830      0.120
+MOS alone             10.833      0.259       10.883      0.173
+rsil and MIM alone    11.147      0.005       11.081      0.005
+====================  ==========  ==========  ==========  ==========
 
 Three further levers were tried in copies. Every finger of MN1, MN2, MP4,
 M4R and M3R as a device of its own (56 devices) gave the same sigma, 0.330
@@ -970,12 +987,16 @@ signoff``).
 ===========
 
 One whole ``make signoff`` (``signoff run`` of the four configurations,
-started together) took 16.5 min of wall time and 106 min of CPU on 8 cores
+started together) took 17.0 min of wall time and 109 min of CPU on 8 cores
 on the current design, with both blocks extracted, the trim rows, the
 model bench, the band's mismatch row, the power-down rows and the eight
-planted faults. lna.toml sets the wall time (13.6 min of rows and 2.9 min
+planted faults. lna.toml sets the wall time (13.6 min of rows and 3.4 min
 of faults), and the three small configurations run beside it in about
-2 min. The transient benches select KLU (section 10.38), without which one
+2 min. ``make test`` runs the rule counts and pytest beside it. With MN1,
+MN2 and M3R parted into their schematic instances (section 5.2) a P1dB run
+takes 9% longer. With every finger of the bias's reference and replicas a
+device of its own it took 24% longer, and ``make signoff`` 19.3 min and
+125 min of CPU. Before that change it took 16.5 min and 106 min of CPU. The transient benches select KLU (section 10.38), without which one
 P1dB run on the drawn bias took ten times as long. Before the bias was
 drawn, with the configurations run one after another, it took 15.3 min and
 100 min of CPU. Before the power-down mode it
@@ -1514,9 +1535,11 @@ that taps the substrate.
 Magic's netlist of the bias (``signoff extract signoff/lna_bias.toml
 lna_bias``) holds 123 MOS fingers (18 of them dummies), 108 rsil units, the
 5 MIMs and 939 fF of wiring capacitance in 989 capacitors. ``make
-extracted`` merges the parallel fingers into 34 MOS devices, with the
-fringe of the merged fingers added back as 18 capacitors, as for the core,
-and lna.toml simulates both blocks from their merged netlists. lna_bias.toml
+extracted`` merges the parallel fingers into 40 MOS devices, with the
+fringe of the merged fingers added back as 20 capacitors, as for the core,
+and lna.toml simulates both blocks from their merged netlists. MN1, MN2
+and M3R are parted into the instances of the schematic (section 5.2), and
+every other device into one; the first merge gave 34 devices. lna_bias.toml
 simulates Magic's per-finger netlist.
 
 The merged bias was compared with the per-finger one before its figures

@@ -136,7 +136,8 @@ def test_power_garbled_log_fails(power, text):
 
 
 def test_power_down_rows(spec):
-    # The hot off current runs at ff_cold alone, so it has no typical value;
+    # The hot off current runs at ff_cold alone, so it has no typical value
+    # and its one value is least and greatest;
     # EN = ENB runs at two pin codes, the greater at tt is typical.
     values = datasheet_tables.read_values(spec / "values.csv")
     assert datasheet_tables.spread(values, ["pins_illegal"]) == (0.0004, 0.3, 0.3)
@@ -144,7 +145,7 @@ def test_power_down_rows(spec):
     lines = datasheet_tables.characteristics(values, [entry for entry in datasheet_tables.POWER_DOWN
                                                       if entry[2][0] in ("off_current", "off_current_hot")])
     assert lines[0][1:6] == ["15 us after EN falls", "0.040", "0.040", "0.060", "uA"]
-    assert lines[1][1:6] == ["ff, bcs, 85 C, 1.32 V, ff_cold only", "", "1.600", "", "uA"]
+    assert lines[1][1:6] == ["ff, bcs, 85 C, 1.32 V", "1.600", "", "1.600", "uA"]
 
 
 # -- Least and greatest over the corners -----------------------------------------

@@ -100,24 +100,24 @@ typical and greatest value of each figure.
 | Row | Figure | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
 | s21 | S21 at 1 GHz | at least 10 dB | 12.91 dB | ff_cold | met |
-| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.48 dB | ss_cold | met (own row) |
+| s21_mismatch | S21, 10 mismatch samples | at least 10 dB | 12.63 dB | ss_cold | met (own row) |
 | s21_band | least S21, 0.3 to 2.2 GHz | at least 10 dB | 11.16 dB | ss_hot | met (own row) |
-| s21_band_mismatch | the same, 10 mismatch samples | at least 10 dB | 10.23 dB | ss_hot | met (own row) |
+| s21_band_mismatch | the same, 10 mismatch samples | at least 10 dB | 10.50 dB | ss_hot | met (own row) |
 | s11 | S11, 0.3 to 2.2 GHz | at most -8 dB | -10.32 dB | ff_cold | met |
-| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.75 dB | ff_cold | met (own row) |
+| s11_mismatch | S11, 10 mismatch samples | at most -8 dB | -9.87 dB | ff_cold | met (own row) |
 | stability | Rollett K, 10 MHz to 10 GHz | at least 1 | 26.6 | ff_cold | met |
 | stability_delta | abs(delta), 10 MHz to 10 GHz | at most 1 | 0.989 | ff_cold | met |
 | nf | NF at 1 GHz | at most 5 dB | 2.91 dB | ss_hot | met |
-| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.62 dB | tt | met |
+| nf_mismatch | NF at 1 GHz, 10 mismatch samples | at most 5 dB | 2.59 dB | tt | met |
 | nf_band | NF, 0.3 to 2.2 GHz | at most 5 dB | 3.42 dB | ss_hot | met (own row) |
 | noise_share | M1's share of the output noise | at most 25% | 0.36% | tt | met |
 | p1db | input P1dB at 1 GHz | at least -22 dBm | -17.89 dBm | ss_hot | met |
-| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.32 dBm | ss_hot | met (own row) |
+| p1db_mismatch | input P1dB, 10 mismatch samples | at least -22 dBm | -18.21 dBm | ss_hot | met (own row) |
 | power | supply power | at most 20 mW | 18.82 mW | tt | met |
 | function_typ | tone gain from a cold start | at least 10 dB | 13.94 dB | tt | met |
 | function | tone gain from a cold start | at least 10 dB | 12.89 dB | ff_cold | met |
 | startup | bias settling after the ramp, 1 and 100 us | at most 5 us | 0.44 us | ss_cold | met |
-| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 0.71 us | ss_cold | met (own row) |
+| startup_mismatch | the same, 10 mismatch samples | at most 5 us | 0.87 us | ss_cold | met (own row) |
 | startup_leak | start-up current at the end, schematic | at most 1% | 0.0016% | ss_hot | met (own row) |
 | model_agreement | model NF against the transistors | at most 0.5 dB | 0.015 dB | ss_cold | met |
 | model_s21 | the model's S21 at 1 GHz | at least 10 dB | 12.99 dB | ff_cold | met (own row) |
@@ -133,7 +133,7 @@ typical and greatest value of each figure.
 | off_current | supply current 15 us after EN falls | at most 1 uA | 0.055 uA | ss_hot | met (own row) |
 | off_current_hot | the same at ff, bcs, 85 C, 1.32 V | at most 5 uA | 1.55 uA | ff_cold at 85 C | met (own row) |
 | enable_settle | reference settling after EN rises | at most 5 us | 0.98 us | ss_cold | met (own row) |
-| enable_settle_mismatch | the same, 10 mismatch samples | at most 5 us | 1.19 us | ss_cold | met (own row) |
+| enable_settle_mismatch | the same, 10 mismatch samples | at most 5 us | 1.25 us | ss_cold | met (own row) |
 | off_isolation | S21 at 1 GHz with EN = 0 | at most -20 dB | -34.8 dB | ff_cold | met (own row) |
 | off_ramp | supply current after a ramp with EN tied low, 1 and 100 us | at most 1 uA | 0.10 uA | ss_hot | met (own row) |
 | pins_illegal | supply current with EN = ENB, both levels | at most 2 mA | 0.50 mA | ff_cold, both low | met (own row) |
@@ -150,7 +150,10 @@ The band was won back at ss_hot by the follower without body effect, 7.5%
 more current at the default code, a narrower follower and less capacitance
 at Z (runs/attempts/s21_band-6.md). The least S21 from 0.3 to 2.2 GHz is
 12.60, 11.16, 11.89 and 12.30 dB at tt, ss_hot, ss_cold and ff_cold, 11.09 dB or more
-at every crossing, and 10.23 dB in the worst mismatch sample. The
+at every crossing, and 10.50 dB in the worst of the ten mismatch samples of
+`make signoff` (10.19 dB in 20 samples at ss_hot, sigma 0.33 dB in 100,
+which leaves less than the gain step needs; design notes, section 5.2, and
+the pending list). The
 signed netlist reads within 0.01 dB of Magic's per-finger netlist at every
 corner (design notes, sections 3 and 12.3). Supply power at code 01 spans
 11.52 mW
@@ -168,7 +171,7 @@ single resistor before them.
 With EN = 0 and ENB = 1 the LNA draws 0.007 to 0.055 uA at the four
 corners 15 us after EN falls, 1.55 uA at ff, bcs, 85 C, 1.32 V, and passes
 S21 of -34.8 dB or less; after EN rises the reference settles within
-1.19 us in every mismatch sample (make signoff, both blocks extracted).
+1.25 us in every mismatch sample (make signoff, both blocks extracted).
 
 The planted faults are caught: startup_slip (the start-up device's drain
 on VC, in the schematic and the layout) by the startup row (no start at
@@ -215,7 +218,7 @@ this machine, which also runs Magic and netgen for extraction and LVS.
 | Command | Action |
 |---|---|
 | `make` | installs the Python packages, draws and extracts both blocks, runs every bench at tt and prints the table of results |
-| `make test` | draws and extracts both blocks, runs the rule script on them, the tests of the project's scripts, `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | draws and extracts both blocks, then runs `signoff run` on every configuration in signoff/ with the rule script on both blocks and the tests of the project's scripts beside it, and prints signoff/pending |
 | `make gds` | draws the core and the bias into build/gds/lna_core.gds and build/gds/lna_bias.gds |
 | `make extracted` | extracts both blocks with `signoff extract` and merges their parallel fingers into build/extracted/CELL.merged.spice, and merges M1's one-finger netlist for the device_cap bench |
 | `make rules` | counts LU.b and wide-metal spacing violations on both drawn blocks, and checks that M6's isolated p-well is on OUT and its ring on VDD |
@@ -243,8 +246,10 @@ layout rule rows each are on the pending list, signoff/pending, with a
 'tool:' reason. CI prints that list, which also holds the refusal of the
 kit's isolbox device as a 'tool:' row, the off current at the four fast
 crossings at 85 C against the 1 uA row, the bandwidth stretch row missed
-at ss_hot and the plan's figures still missed at some crossings, each with
-its figure, reason and records of attempts.
+at ss_hot, the plan's figures still missed at some crossings, the band's
+margin in 20 mismatch samples that the gain step needs, and the gain step
+itself, not built yet, each with its figure, reason and records of
+attempts.
 
 ## 6. Files
 
