@@ -528,7 +528,12 @@ average.
 The same split on the new netlist (``sweeps/mismatch_split.py -j 8``,
 samples 1 to 20) gives the table below. The bias's share fell from 0.244
 to 0.223 dB at ss_hot and MOS alone from 0.349 to 0.259 dB, within what
-20 samples can tell apart.
+20 samples can tell apart. The split by device on the new bias schematic
+puts the root sum of squares of the shares of the band at ss_hot at 0.328
+dB, from 0.383 dB (the bias's from 0.362 to 0.303 dB), and the largest
+shares left are MP1's threshold (0.133 dB), MN1A's and MN1B's (0.131 dB
+each), M3's length (0.116 dB) and M7R's threshold (0.093 dB), which only
+area or a lower sensitivity to the bias current can cut.
 
 ====================  ==========  ==========  ==========  ==========
 Draws                 ss_hot      ss_hot      crossing    crossing
