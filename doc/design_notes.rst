@@ -562,7 +562,10 @@ schematic, K of 32 in place of 8 and MN1, MN2 and their cascodes at twice
 the width and length were tried. The first moved the reference toward
 PTAT and lowered the crossing, and the second gave the same sigma and
 lowered the crossing by 0.23 dB, so neither was taken (review of revision
-5, P1).
+5, P1). The reference's voltage across RB was not tried again on the drawn
+bias, since K of 32 was its lever, and the pole at Z and FG was not tried
+again after the bandwidth stretch attempts (signoff/pending). No device
+sits at its edge at ss_hot, so no headroom lever applies there.
 
 5.3 Headroom over the trim codes
 --------------------------------
