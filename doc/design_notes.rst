@@ -1004,7 +1004,9 @@ of faults), and the three small configurations run beside it in about
 MN2 and M3R parted into their schematic instances (section 5.2) a P1dB run
 takes 9% longer. With every finger of the bias's reference and replicas a
 device of its own it took 24% longer, and ``make signoff`` 19.3 min and
-125 min of CPU. Before that change it took 16.5 min and 106 min of CPU. The transient benches select KLU (section 10.38), without which one
+125 min of CPU. Before that change it took 16.5 min and 106 min of CPU.
+``bash .ci/run`` on a clean clone with an empty HOME, with the rule
+counts and pytest beside the sign-off, took 14.9 min of wall time. The transient benches select KLU (section 10.38), without which one
 P1dB run on the drawn bias took ten times as long. Before the bias was
 drawn, with the configurations run one after another, it took 15.3 min and
 100 min of CPU. Before the power-down mode it
