@@ -201,13 +201,13 @@ def split_groups(devices, splits):
     for device in devices:
         count = splits.get(device.nets[1])
         fingers_in = [device, *device.merged]
-        if not count or len(fingers_in) == 1:
+        if not count:
             parted.append(device)
             continue
-        total = sum(fingers(finger) for finger in fingers_in)
         if any(fingers(finger) != 1 for finger in fingers_in):
             raise NetlistError(f"line {device.statement.number}: {device.name} on {device.nets[1]} "
                                f"is not one device a finger, so it cannot be parted")
+        total = len(fingers_in)
         parts = min(count, total)
         if total % parts:
             raise NetlistError(f"line {device.statement.number}: the {total} fingers of {device.name} "

@@ -256,6 +256,16 @@ def probe_models(path, params_path):
 
 # -- Run folders --------------------------------------------------------------
 
+def finite_number(path, name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SplitError(f"{path} gives {name} no number") from None
+    if not math.isfinite(value):
+        raise SplitError(f"{path} gives {name} as {text}")
+    return value
+
+
 def read_figures(path):
     """Figures of a post.log, every line 'name = value'."""
     path = Path(path)
@@ -266,13 +276,7 @@ def read_figures(path):
         match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
         if not match:
             raise SplitError(f"{path} line {number} is not 'name = value'")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SplitError(f"{path} line {number} holds no number") from None
-        if not math.isfinite(value):
-            raise SplitError(f"{path} gives {match.group(1)} as {match.group(2)}")
-        figures[match.group(1)] = value
+        figures[match.group(1)] = finite_number(path, match.group(1), match.group(2))
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise SplitError(f"{path} lacks {', '.join(missing)}")
@@ -513,13 +517,7 @@ def read_nodes(path):
         name = match.group(1)
         if name in found:
             raise SplitError(f"{path} prints {name} twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SplitError(f"{path} gives {name} no number") from None
-        if not math.isfinite(value):
-            raise SplitError(f"{path} gives {name} as {match.group(2)}")
-        found[name] = value
+        found[name] = finite_number(path, name, match.group(2))
     missing = [name for name, _, _ in NODES if name not in found]
     if missing:
         raise SplitError(f"{path} lacks {', '.join(missing)}")

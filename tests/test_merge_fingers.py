@@ -490,3 +490,11 @@ def test_split_refused(tmp_path, entry, words):
     result, output = merge_split(tmp_path, CASES / "four_fingers.spice", entry)
     assert result.returncode == 1
     assert words in result.stderr and not output.exists()
+
+
+def test_split_refuses_a_multi_finger_device(tmp_path):
+    source = tmp_path / "ng.spice"
+    source.write_text(".subckt one d g s b\nX0 d g s b sg13_lv_nmos w=2u l=0.13u ng=2 pre_layout=0\n.ends one\n")
+    result, output = merge_split(tmp_path, source, "g=2")
+    assert result.returncode == 1
+    assert "not one device a finger" in result.stderr and not output.exists()
