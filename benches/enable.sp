@@ -12,6 +12,7 @@ lna enable bench
 * operating point with EN = 1.
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 
 VDD vdd 0 {vdd}
 
@@ -26,10 +27,16 @@ VTRIM0 trim0 0 {vdd*bit0}
 VEN en 0 dc {vdd*en0} pwl(0 {vdd*en0} {tedge} {vdd*en0} {tedge+100p} {vdd*(1-en0)})
 VENB enb 0 dc {vdd*(1-en0)} pwl(0 {vdd*(1-en0)} {tedge} {vdd*(1-en0)} {tedge+100p} {vdd*en0})
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 {vdd*stp}
+VSTEPB stpb 0 {vdd*stpb}
+
 * 50 ohm ports
 R1 p1 0 50
 R2 p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 * KLU in place of the default solver, whose factorizations the drawn
 * bias's coupled resistor strings made about eight times dearer, and which

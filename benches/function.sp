@@ -8,6 +8,7 @@ lna function bench
 * gain is read over 2.0 to 2.2 us.
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 
 * -30 dBm available from 50 ohm: EMF peak sqrt(8 Rs P)
 .param pin=-30 emfpk={sqrt(8*50*1e-3*pwr(10,pin/10))}
@@ -25,10 +26,17 @@ VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 100n {vdd*bit0})
 VEN en 0 dc {vdd*en} pwl(0 0 100n {vdd*en})
 VENB enb 0 dc {vdd*enb} pwl(0 0 100n {vdd*enb})
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level; a pin
+* tied high rises with the supply
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 dc {vdd*stp} pwl(0 0 100n {vdd*stp})
+VSTEPB stpb 0 dc {vdd*stpb} pwl(0 0 100n {vdd*stpb})
+
 VEMF emf 0 dc 0 sin(0 {emfpk} 1g 1.5u)
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 * KLU in place of the default solver, whose factorizations the drawn
 * bias's coupled resistor strings made about eight times dearer

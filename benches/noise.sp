@@ -4,6 +4,7 @@ lna noise bench
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 .include ../spice/lna_bias.spice
 
 VDD vdd 0 {vdd}
@@ -19,11 +20,17 @@ VTRIM0 trim0 0 {vdd*bit0}
 VEN en 0 {vdd*en}
 VENB enb 0 {vdd*enb}
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 {vdd*stp}
+VSTEPB stpb 0 {vdd*stpb}
+
 * source and load, load noise excluded
 VS e1 0 dc 0 ac 1
 RS e1 p1 50
 RLOAD p2 0 50 noisy=0
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 * AC shorts at both sensing gates, after Cs and Cp, open in the first run.
 * The gates are shorted rather than SC to keep M4 a cascode and every load

@@ -10,6 +10,7 @@ lna operating point
 * resistance at the corner for the gm R products.
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 
 VDD vdd 0 {vdd}
 
@@ -24,10 +25,16 @@ VTRIM0 trim0 0 {vdd*bit0}
 VEN en 0 {vdd*en}
 VENB enb 0 {vdd*enb}
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 {vdd*stp}
+VSTEPB stpb 0 {vdd*stpb}
+
 VIN emf 0 dc 0 ac 1
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 * unit resistor probe
 XRU ru 0 0 rsil w=2u l=10u

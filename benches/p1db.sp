@@ -4,6 +4,7 @@ lna p1db bench
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 
 VDD vdd 0 {vdd}
 
@@ -18,6 +19,12 @@ VTRIM0 trim0 0 {vdd*bit0}
 VEN en 0 {vdd*en}
 VENB enb 0 {vdd*enb}
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 {vdd*stp}
+VSTEPB stpb 0 {vdd*stpb}
+
 * Each step lasts 40 ns, so the Cs and Cf bias networks (about 50 ns) and the
 * bias filters mostly follow the rectified shift before the last 10 ns are
 * measured. Steps fall on zero crossings of the tone, so the EMF stays continuous.
@@ -31,7 +38,7 @@ VENB enb 0 {vdd*enb}
 BEMF emf 0 v = {emfpk(0)} * pwr(10, (time < step ? p0 : p1 + floor(time/step) - 1)/20) * sin(2*3.14159265*1e9*time)
 RS emf p1 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 * KLU in place of the default solver, whose factorizations the drawn
 * bias's coupled resistor strings made about eight times dearer

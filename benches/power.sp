@@ -12,6 +12,7 @@ lna power bench
 * the IP but must draw a bounded current.
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 
 .param ramp=100n tread=4.9u
 .csparam stop={ramp+tread}
@@ -30,9 +31,16 @@ VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 {ramp} {vdd*bit0})
 VEN en 0 dc {vdd*en} pwl(0 0 {ramp} {vdd*en})
 VENB enb 0 dc {vdd*enb} pwl(0 0 {ramp} {vdd*enb})
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level; a pin
+* tied high rises with the supply
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 dc {vdd*stp} pwl(0 0 {ramp} {vdd*stp})
+VSTEPB stpb 0 dc {vdd*stpb} pwl(0 0 {ramp} {vdd*stpb})
+
 RS p1 0 50
 RLOAD p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 * KLU in place of the default solver, whose factorizations the drawn
 * bias's coupled resistor strings made about eight times dearer

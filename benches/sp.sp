@@ -4,6 +4,7 @@ lna sp bench
 * ----------------------------------------------------------------------------
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 .include ../spice/lna_bias.spice
 
 * supply
@@ -20,12 +21,18 @@ VTRIM0 trim0 0 {vdd*bit0}
 VEN en 0 {vdd*en}
 VENB enb 0 {vdd*enb}
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 {vdd*stp}
+VSTEPB stpb 0 {vdd*stpb}
+
 * ports: 2 V EMF behind 50 ohm, so the incident wave is 1 V
 V1 e1 0 dc 0 ac {drive1}
 R1 e1 p1 50
 V2 e2 0 dc 0 ac {drive2}
 R2 e2 p2 50
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 .param drive1=2 drive2=0
 .control

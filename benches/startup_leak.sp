@@ -6,6 +6,7 @@ lna startup_leak bench
 * has, so this bench runs in lna_schematic.toml alone.
 .include ../spice/lna.spice
 .include ../spice/lna_lg.spice
+.include ../spice/lna_step.spice
 .include ../spice/lna_core.spice
 .include ../spice/lna_bias.spice
 
@@ -26,10 +27,17 @@ VTRIM0 trim0 0 dc {vdd*bit0} pwl(0 0 {ramp} {vdd*bit0})
 VEN en 0 dc {vdd*en} pwl(0 0 {ramp} {vdd*en})
 VENB enb 0 dc {vdd*enb} pwl(0 0 {ramp} {vdd*enb})
 
+* gain-step pins from one code, 0 to 3, STEP its high bit and STEPB its low:
+* 1 is full gain, 2 the step, 0 and 3 tie both pins to one level; a pin
+* tied high rises with the supply
+.param atten=1 stp={floor(atten/2)} stpb={atten-2*floor(atten/2)}
+VSTEP stp 0 dc {vdd*stp} pwl(0 0 {ramp} {vdd*stp})
+VSTEPB stpb 0 dc {vdd*stpb} pwl(0 0 {ramp} {vdd*stpb})
+
 * 50 ohm ports
 R1 p1 0 50
 R2 p2 0 50
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 * Bench-only leakage. It holds the reference in its zero state, which ngspice
 * otherwise leaves on its own, so only a working start-up can turn it on.

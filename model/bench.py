@@ -120,7 +120,7 @@ VDD vdd 0 {{vdd}}
 VS e1 0 dc 0 ac 1
 RS e1 p1 50
 RLOAD p2 0 50 noisy=0
-XLNA p1 p2 vdd 0 trim1 trim0 en enb lna
+XLNA p1 p2 vdd 0 trim1 trim0 en enb stp stpb lna
 
 .control
 set numdgt=10
@@ -139,7 +139,14 @@ VTRIM0 trim0 0 {{vdd*bit0}}
 * is of the running LNA, so only code 2 (EN = 1, ENB = 0) is taken
 .param pins=2 en={{floor(pins/2)}} enb={{pins-2*floor(pins/2)}}
 VEN en 0 {{vdd*en}}
-VENB enb 0 {{vdd*enb}}"""
+VENB enb 0 {{vdd*enb}}
+
+* gain-step pins from one code, STEP its high bit and STEPB its low; the
+* model is of the full-gain state, so only code 1 (STEP = 0, STEPB = 1) is
+* taken
+.param atten=1 stp={{floor(atten/2)}} stpb={{atten-2*floor(atten/2)}}
+VSTEP stp 0 {{vdd*stp}}
+VSTEPB stpb 0 {{vdd*stpb}}"""
 
 LNA_RUN = """ac lin 1 {f} {f}
 print v(p2) > lna_ac_{index}.txt

@@ -29,14 +29,16 @@ def value_at(freq, values, point):
 
 # -- Network ------------------------------------------------------------------
 
-def load_network(rundir):
+def load_network(rundir, prefix="sp"):
+    """The two-port of PREFIX_port1.txt (port 1 driven) and PREFIX_port2.txt."""
     names = ["v(p1)", "v(p2)"]
-    run1 = read_columns(rundir / "sp_port1.txt", ["frequency"], names)
-    run2 = read_columns(rundir / "sp_port2.txt", ["frequency"], names)
+    first, second = f"{prefix}_port1.txt", f"{prefix}_port2.txt"
+    run1 = read_columns(rundir / first, ["frequency"], names)
+    run2 = read_columns(rundir / second, ["frequency"], names)
 
     freq = run1["frequency"]
     if len(freq) != len(run2["frequency"]) or not np.allclose(freq, run2["frequency"], rtol=1e-9, atol=0):
-        raise ValueError("sp_port1.txt and sp_port2.txt have different frequencies")
+        raise ValueError(f"{first} and {second} have different frequencies")
     check_increasing(freq, "frequency")
 
     # The 2 V EMF behind 50 ohm makes the incident wave 1 V at the driven port.

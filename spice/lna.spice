@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * lna.spice    wideband noise-canceling LNA, top level
 * ----------------------------------------------------------------------------
-.subckt lna RFIN RFOUT VDD VSS TRIM1 TRIM0 EN ENB
+.subckt lna RFIN RFOUT VDD VSS TRIM1 TRIM0 EN ENB STEP STEPB
 
 * input coupling and gate peaking
 * four 75 um units (the kit's largest MIM), about 34 pF, 16 ohm at 300 MHz
@@ -19,10 +19,8 @@ XBIAS VDD VSS VBP VBN VCAS VBS TRIM1 TRIM0 EN ENB lna_bias
 * kit's model: the p-well on OUT, the n-well ring on VDD, the substrate VSS.
 XISO OUT VDD VSS isolbox l=22.7u w=16u
 
-* output coupling
-* three 75 um units, about 25 pF
-XCOUT1 OUT RFOUT cap_cmim w=75u l=75u
-XCOUT2 OUT RFOUT cap_cmim w=75u l=75u
-XCOUT3 OUT RFOUT cap_cmim w=75u l=75u
+* output coupling and the gain step: Cout, the 12 dB pi and the second
+* capacitor, drawn as one block
+XSTEP OUT RFOUT VSS STEP STEPB lna_step
 
 .ends lna
