@@ -140,13 +140,13 @@ rules: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 	    done; \
 	done
 
-# sp, startup and the power-down benches (enable, power) on the extracted
+# sp, the gain step, startup and the power-down benches (enable, power) on the extracted
 # blocks, and op on the core's schematic with the drawn bias at the default
 # and end trim codes, at every crossing of the ranges, outside CI
 CROSSINGS = $(shell grep -o 'x_[a-z0-9_]*' sweeps/crossings.toml | paste -sd, -)
 crossings: extracted
 	@status=0; \
-	signoff sim sweeps/crossings.toml sp startup enable power --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna || status=1; \
+	signoff sim sweeps/crossings.toml sp step startup enable power --corner $(CROSSINGS) -j 4 --samples 0 --out build/crossings/lna || status=1; \
 	signoff sim sweeps/crossings_bias_drawn.toml op --corner $(CROSSINGS) --at code=0,1,3 -j 4 --out build/crossings/op || status=1; \
 	$(PYTHON) -m post.results sweeps/crossings.toml=build/crossings/lna/spec/table.md \
 	    sweeps/crossings_bias_drawn.toml=build/crossings/op/spec/table.md; \
@@ -158,19 +158,22 @@ crossings: extracted
 CORNERS     := tt ss_hot ss_cold ff_cold
 CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ,)
 
-# one S2P file a corner, from the sp bench on the extracted layout
+# two S2P files a corner, full gain and the step, from the step bench on
+# the extracted layout
 touchstone: setup extracted
-	signoff sim signoff/lna.toml sp --corner $(CORNER_LIST) --samples 0 -j 3 --out build/touchstone/runs
+	signoff sim signoff/lna.toml step --corner $(CORNER_LIST) --samples 0 -j 3 --out build/touchstone/runs
 	@set -e; for corner in $(CORNERS); do \
-	    echo "build/touchstone/lna_$$corner.s2p"; \
-	    $(PYTHON) -m post.touchstone build/touchstone/runs/spec/sp/$$corner --corner $$corner \
-	        --out build/touchstone/lna_$$corner.s2p; \
+	    for state in full step; do \
+	        echo "build/touchstone/lna_$${corner}_$$state.s2p"; \
+	        $(PYTHON) -m post.touchstone build/touchstone/runs/spec/step/$$corner --corner $$corner \
+	            --state $$state --out build/touchstone/lna_$${corner}_$$state.s2p; \
+	    done; \
 	done
 
 # the datasheet's curves under doc/, from runs on the extracted layout, and
 # the pictures of both blocks
 plots: setup extracted
-	signoff sim signoff/lna.toml sp noise --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
+	signoff sim signoff/lna.toml sp noise step --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
 	signoff sim signoff/lna.toml p1db startup --corner tt --samples 0 -j 3 --out build/datasheet/typical
 	$(PYTHON) doc/plot_datasheet.py build/datasheet
 	$(PYTHON) layout/plot_layout.py

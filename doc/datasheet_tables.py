@@ -42,6 +42,10 @@ BIAS = [
     ("Bias settling, every line",   "after a 1 or 100 us ramp",   ["bias_settle"],                 "us",  2, "per-finger bias"),
 ]
 
+STEP_BLOCK = [
+    ("Step of lna_step alone",      "1 GHz, between 50 ohm ports", ["step_block_db"],             "dB",  2, "per-finger step"),
+]
+
 SCHEMATIC = [
     ("M3 gm/Id",                    "operating point",            ["m3_gm_id"],                    "1/V", 2, "schematic"),
     ("M1 above saturation",         "operating point",            ["m1_margin"],                   "mV",  0, "schematic"),
@@ -54,7 +58,8 @@ POWER_DOWN = [
     ("Off current, hot",            "ff, bcs, 85 C, 1.32 V",      ["off_current_hot"],             "uA",  3, "extracted layout"),
     ("Off current from power-up",   "EN tied low, 1 or 100 us ramp", ["off_ramp"],                 "uA",  3, "extracted layout"),
     ("Enable time",                 "reference within 5%",        ["enable_settle", "enable_settle_mismatch"], "us", 2, "extracted layout"),
-    ("Off isolation S21",           "1 GHz, EN = 0",              ["off_isolation"],               "dB",  1, "extracted layout"),
+    ("Off current in the step",     "15 us after EN falls, STEP = 1", ["off_current_step"],        "uA",  3, "extracted layout"),
+    ("Off isolation S21",           "1 GHz, EN = 0, either step state", ["off_isolation"],         "dB",  1, "extracted layout"),
     ("Supply current, EN = ENB",    "both low or both high",      ["pins_illegal"],                "mA",  4, "extracted layout"),
 ]
 
@@ -65,6 +70,23 @@ TRIM = [
     ("Input P1dB",                ["p1db_trim"],    "dBm", 2),
     ("Bias settling",             ["startup_trim"], "us",  2),
     ("Supply power at tt",        ["power_trim"],   "mW",  2),
+]
+
+# figure, rows, unit, decimals, the value taken where a row has several at a
+# corner (the settling's two ways, the tied pins' two levels)
+STEP = [
+    ("Step at 1 GHz",                 ["step_db"],              "dB",  2, max),
+    ("Step flatness, 0.3 to 2.2 GHz", ["step_flat"],            "dB",  2, max),
+    ("S21 in the step, 1 GHz",        ["@step.s21_step_db"],    "dB",  2, min),
+    ("S11 in the step",               ["step_s11"],             "dB",  2, max),
+    ("S22 in the step",               ["step_s22"],             "dB",  2, max),
+    ("Rollett K in the step",         ["step_stability"],       "",    0, min),
+    ("abs(delta) in the step",        ["step_stability_delta"], "",    3, max),
+    ("Noise figure in the step",      ["step_nf"],              "dB",  2, max),
+    ("Input P1dB in the step",        ["step_p1db"],            "dBm", 2, min),
+    ("Step settling, either way",     ["step_settle"],          "us",  3, max),
+    ("Rollett K, STEP = STEPB",       ["step_illegal"],         "",    0, min),
+    ("abs(delta), STEP = STEPB",      ["step_illegal_delta"],   "",    3, max),
 ]
 
 WHERE = re.compile(r"(?P<corner>[a-z0-9_]+?)(?: (?P<at>(?:[a-z0-9_]+=\S+ ?)+?))?(?: sample (?P<sample>\d+))?")
@@ -101,13 +123,14 @@ def read_values(path):
     return values
 
 
-OFF_RUN = re.compile(r".*_pins_[0-9.]+(?:_.*)?")
+OFF_RUN = re.compile(r".*_(?:pins_[0-9.]+|atten_[023](?:\.0)?)(?:_.*)?")
 
 
 def read_post_figure(rundir, bench, figure):
     """One printed figure of every run folder of a bench, by folder name.
-    Runs with the LNA off or its pins tied (pins = 0, 1 or 3) are left out,
-    since the characteristics are those of the running LNA."""
+    Runs with the LNA off or its pins tied (pins = 0, 1 or 3), and runs in
+    the step or with the step's pins tied (atten = 0, 2 or 3), are left out,
+    since the characteristics are those of the running LNA in full gain."""
     folders = sorted(path for path in (Path(rundir) / bench).glob("*")
                      if path.is_dir() and not OFF_RUN.fullmatch(path.name))
     if not folders:
@@ -236,6 +259,22 @@ def characteristics(values, entries, typical_corner="tt"):
     return lines
 
 
+def step_table(values, corners, entries=STEP):
+    """The step's rows by corner, nominal runs only; a corner left out of a
+    row is left empty."""
+    lines = []
+    for name, rows, unit, decimals, worst in entries:
+        chosen = [value for value in values if value["row"] in rows and value["sample"] is None]
+        if not chosen:
+            raise ValueError(f"no values for {', '.join(rows)}")
+        line = [name]
+        for corner in corners:
+            found = [value["value"] for value in chosen if value["corner"] == corner]
+            line.append(text(worst(found), decimals) if found else "")
+        lines.append(line + [unit])
+    return lines
+
+
 def power_table(values, corners):
     lines = []
     for code in sorted(CODES):
@@ -280,15 +319,19 @@ def main(argv=None):
     try:
         lna = read_values(args.runs / "lna" / "spec" / "values.csv")
         lna += read_post_figure(args.runs / "lna" / "spec", "sp", "s22_db")
+        lna += read_post_figure(args.runs / "lna" / "spec", "step", "s21_step_db")
         core = read_values(args.runs / "lna_core" / "spec" / "values.csv")
         bias = read_values(args.runs / "lna_bias" / "spec" / "values.csv")
+        step_block = read_values(args.runs / "lna_step" / "spec" / "values.csv")
         schematic = read_values(args.runs / "lna_schematic" / "spec" / "values.csv")
         power = read_power(args.power, CORNERS)
 
         header = ["Figure", "Conditions", "Least", "Typical", "Greatest", "Unit", "Netlist"]
         lines = (characteristics(with_power(lna, power), CHARACTERISTICS) + characteristics(core, CORE)
-                 + characteristics(bias, BIAS) + characteristics(schematic, SCHEMATIC))
+                 + characteristics(bias, BIAS) + characteristics(step_block, STEP_BLOCK)
+                 + characteristics(schematic, SCHEMATIC))
         power_down = characteristics(lna, POWER_DOWN)
+        steps = step_table(lna, CORNERS)
         trims = trim_table(lna)
         band = read_band(args.runs / "lna" / "spec", CORNERS)
         power_lines = power_table(power, CORNERS)
@@ -296,12 +339,14 @@ def main(argv=None):
         print(f"datasheet_tables: {error}", file=sys.stderr)
         sys.exit(1)
 
-    sources = ("signoff run of signoff/lna.toml, signoff/lna_core.toml, signoff/lna_bias.toml and "
-               "signoff/lna_schematic.toml "
+    sources = ("signoff run of signoff/lna.toml, signoff/lna_core.toml, signoff/lna_bias.toml, "
+               "signoff/lna_step.toml and signoff/lna_schematic.toml "
                "(values.csv of each, S22 from the sp runs' post.log)")
     write(args.out / "datasheet_characteristics.rst", rst_table(header, lines),
           sources + "; supply power over the corners from the power bench at code 01 (make datasheet)")
     write(args.out / "datasheet_power_down.rst", rst_table(header, power_down), sources)
+    write(args.out / "datasheet_step.rst", rst_table(["Figure"] + CORNERS + ["Unit"], steps),
+          sources + "; S21 in the step from the step runs' post.log")
     write(args.out / "datasheet_trim.rst",
           rst_table(["Figure", "Code", "Least", "Typical", "Greatest", "Unit"], trims), sources)
     write(args.out / "datasheet_model.rst",

@@ -24,7 +24,7 @@ from post.p1db import compression_point, sweep
 from post.settle import BAND, settling_time
 from post.sparams import BAND_LOW, BAND_TOP, db, load_network, stability
 
-CELLS    = ("lna_core", "lna_bias")
+CELLS    = ("lna_core", "lna_bias", "lna_step")
 CONFIG   = ROOT / "signoff" / "lna.toml"
 CORNERS  = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS  = {"tt": "#1f5fa8", "ss_hot": "#c8372d", "ss_cold": "#7b4fa8", "ff_cold": "#2e8b3e"}
@@ -89,6 +89,9 @@ class Runs:
     def noise(self, corner):
         return self.folder("corners", "noise", corner)
 
+    def step(self, corner):
+        return self.folder("corners", "step", corner)
+
     def p1db(self):
         return self.folder("typical", "p1db", TYPICAL)
 
@@ -100,6 +103,8 @@ class Runs:
         for corner in CORNERS:
             files += [self.sp(corner) / name for name in ("sp_port1.txt", "sp_port2.txt", "cells.spice")]
             files += [self.noise(corner) / name for name in (SWEEP_FILE, "run.sp", "cells.spice")]
+            files += [self.step(corner) / name for name in
+                      ("full_port1.txt", "full_port2.txt", "step_port1.txt", "step_port2.txt", "cells.spice")]
         files += [self.p1db() / name for name in ("p1db.txt", "cells.spice")]
         files += [self.startup() / name for name in
                   ["startup.txt", "cells.spice"] + [f"{line}_work.txt" for line in STARTUP_LINES]]
@@ -194,6 +199,25 @@ def s_parameter_plots(runs, rows, out):
     return written + [path]
 
 
+def step_plot(runs, rows, out):
+    """S21 in full gain (solid) and in the step (dashed) at every corner."""
+    figure, axes = new_figure(corners_title("S21 in both step states"))
+    band(axes)
+    for corner in CORNERS:
+        full, step = load_network(runs.step(corner), "full"), load_network(runs.step(corner), "step")
+        axes.semilogx(full.f / 1e9, db(full.s[:, 1, 0]), color=COLOURS[corner], linewidth=1.2,
+                      label=f"{corner}, full gain")
+        axes.semilogx(step.f / 1e9, db(step.s[:, 1, 0]), color=COLOURS[corner], linewidth=1.2,
+                      linestyle="--", label=f"{corner}, step")
+    s21_min = spec_limit(rows, "s21", "min")
+    limit(axes, s21_min, f"S21 limit at 1 GHz in full gain ({s21_min:g} dB)")
+    frequency_axis(axes, full.f)
+    axes.set_ylabel("S21 (dB)", fontsize=9)
+    path = out / "lna_step_s21.png"
+    save(figure, axes, path)
+    return [path]
+
+
 def noise_plot(runs, rows, out):
     resistor = post_options("noise")["source-resistor"]
     nf_max = spec_limit(rows, "nf", "max")
@@ -286,7 +310,8 @@ def main(argv=None):
         runs.check()
         rows = spec_rows()
         args.out.mkdir(parents=True, exist_ok=True)
-        written = (s_parameter_plots(runs, rows, args.out) + noise_plot(runs, rows, args.out)
+        written = (s_parameter_plots(runs, rows, args.out) + step_plot(runs, rows, args.out)
+                   + noise_plot(runs, rows, args.out)
                    + p1db_plot(runs, args.out) + startup_plot(runs, args.out))
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         reason = " ".join(str(error).split())

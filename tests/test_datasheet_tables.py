@@ -218,3 +218,31 @@ def test_line_without_values_fails(runs):
     values = datasheet_tables.read_values(runs / "values.csv")
     with pytest.raises(ValueError, match="no values"):
         line(values, "Input P1dB")
+
+
+# -- Gain step by corner -------------------------------------------------------
+
+STEP_LINES = {entry[0]: entry for entry in datasheet_tables.STEP}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_by_corner(spec, order):
+    # Samples stay out of the table; two ways and two tied levels give the worst.
+    values = datasheet_tables.read_values(spec / "values.csv")[::order]
+    entries = [STEP_LINES[name] for name in ("Step at 1 GHz", "Step settling, either way", "Rollett K, STEP = STEPB")]
+    lines = datasheet_tables.step_table(values, ["tt", "ss_hot", "ff_cold"], entries)
+    assert lines[0] == ["Step at 1 GHz", "12.10", "12.70", "", "dB"]
+    assert lines[1] == ["Step settling, either way", "0.011", "", "", "us"]
+    assert lines[2] == ["Rollett K, STEP = STEPB", "41", "44", "", ""]
+
+
+def test_step_row_without_values_fails(spec):
+    values = [value for value in datasheet_tables.read_values(spec / "values.csv") if value["row"] != "step_db"]
+    with pytest.raises(ValueError, match="step_db"):
+        datasheet_tables.step_table(values, ["tt"], [STEP_LINES["Step at 1 GHz"]])
+
+
+def test_post_figure_leaves_out_the_step_states(spec):
+    # sp/tt_atten_0 ties both step pins low and sp/tt_atten_2_pins_1 is off in the step.
+    values = datasheet_tables.read_post_figure(spec, "sp", "s22_db")
+    assert {value["corner"] for value in values} == {"tt", "ss_hot"}

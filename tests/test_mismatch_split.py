@@ -309,11 +309,13 @@ def test_relative_sigma():
 # -- Bias schematic -----------------------------------------------------------
 
 def test_bias_schematic_drops_its_cell():
-    text = split.drop_cell((ROOT / split.CELLS).read_text(), split.BIAS_CELL)
-    config = tomllib.loads(text)
-    assert [cell["name"] for cell in config["cell"]] == ["lna_core"]
-    assert config["library"]["cells"] == ["lna_core", "lna_bias"]
-    assert len(config["bench"]) == len(tomllib.loads((ROOT / split.CELLS).read_text())["bench"])
+    original = tomllib.loads((ROOT / split.CELLS).read_text())
+    config = tomllib.loads(split.drop_cell((ROOT / split.CELLS).read_text(), split.BIAS_CELL))
+    kept = [cell["name"] for cell in original["cell"] if cell["name"] != split.BIAS_CELL]
+    assert "lna_core" in kept and len(kept) == len(original["cell"]) - 1
+    assert [cell["name"] for cell in config["cell"]] == kept
+    assert config["library"]["cells"] == original["library"]["cells"]
+    assert len(config["bench"]) == len(original["bench"])
 
 
 def test_bias_cell_missing_or_twice():

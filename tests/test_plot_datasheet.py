@@ -12,7 +12,7 @@ import pytest
 from conftest import CASES, ROOT
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-PNGS    = ["lna_s21.png", "lna_s11.png", "lna_s22.png", "lna_stability.png",
+PNGS    = ["lna_s21.png", "lna_s11.png", "lna_s22.png", "lna_stability.png", "lna_step_s21.png",
            "lna_nf.png", "lna_p1db.png", "lna_startup.png"]
 SCRIPT  = ROOT / "doc" / "plot_datasheet.py"
 PNG_TAG = b"\x89PNG\r\n\x1a\n"
@@ -56,6 +56,12 @@ def data(tmp_path):
     for corner, celsius in zip(CORNERS, [27, 85, -40, -40]):
         sp = root / "corners" / "spec" / "sp" / corner
         shutil.copytree(CASES / "touchstone" / "amplifier", sp)
+        step = root / "corners" / "spec" / "step" / corner
+        step.mkdir(parents=True)
+        shutil.copy(extracted, step)
+        for state in ("full", "step"):
+            for port in (1, 2):
+                shutil.copy(sp / f"sp_port{port}.txt", step / f"{state}_port{port}.txt")
         noise = root / "corners" / "spec" / "noise" / corner
         shutil.copytree(CASES / "nf_sweep", noise)
         (noise / "run.sp").write_text(f"* run at {corner}\n.temp {celsius}\n")
@@ -100,6 +106,7 @@ def test_every_plot_written(data, tmp_path):
 
 @pytest.mark.parametrize("relative", [
     "corners/spec/sp/ss_cold/sp_port2.txt",
+    "corners/spec/step/ff_cold/step_port1.txt",
     "corners/spec/noise/ff_cold/noise_sweep.txt",
     "typical/spec/p1db/tt/p1db.txt",
     "typical/spec/startup/tt_ramp_1u/vns_work.txt",

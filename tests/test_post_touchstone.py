@@ -89,9 +89,33 @@ def test_header_names_corner_and_extraction(case, run_post, name, corner, condit
     assert status == 0
     lines = out.read_text().splitlines()
     assert lines[0] == f"! lna at corner {corner} ({conditions})"
-    assert "lna_core and lna_bias simulated from their extracted layouts" in lines[1]
+    assert "lna_core, lna_bias and lna_step simulated from their extracted layouts" in lines[1]
     assert "50 ohm reference" in lines[2]
+    assert lines[3] == "! in full gain (STEP = 0, STEPB = 1)"
     assert any(line.startswith("# Hz S RI R 50") for line in lines)
+
+
+@pytest.mark.parametrize("state, gain", [("full", 2 / 7), ("step", 4)])
+def test_step_states(case, run_post, state, gain):
+    # The step bench's two states from unequal port files, each read by its own name.
+    folder, other = case("amplifier"), case("l_pad")
+    for port in (1, 2):
+        (folder / f"sp_port{port}.txt").rename(folder / f"step_port{port}.txt")
+        shutil.copy(other / f"sp_port{port}.txt", folder / f"full_port{port}.txt")
+    out = folder.parent / f"lna_tt_{state}.s2p"
+    status, _, _ = run_post("touchstone", folder, "--corner", "tt", "--out", out, "--state", state)
+    assert status == 0
+    network = skrf.Network(str(out))
+    assert abs(network.s[0, 1, 0]) == pytest.approx(gain, abs=1e-9)
+    expected = "full gain (STEP = 0, STEPB = 1)" if state == "full" else "the gain step (STEP = 1, STEPB = 0)"
+    assert out.read_text().splitlines()[3] == f"! in {expected}"
+
+
+def test_unknown_state_fails(case, run_post):
+    folder = case("amplifier")
+    status, _, reason = run_post("touchstone", folder, "--corner", "tt", "--out", folder.parent / "x.s2p",
+                                 "--state", "nokit")
+    assert status == 1 and "state" in reason
 
 
 def test_command_line(case, run_cli):
@@ -118,6 +142,7 @@ def test_missing_file(case, run_post, name):
     ("sp_port1.txt", "v(p2)", "v(p3)"),
     ("cells.spice", "* lna_core, extracted by the project\n", ""),
     ("cells.spice", "* lna_bias, extracted by the project\n", ""),
+    ("cells.spice", "* lna_step, extracted by the project\n", ""),
     ("run.sp", "* run at ss", "* ss"),
 ])
 def test_garbled_file(case, run_post, name, old, new):
