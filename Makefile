@@ -96,7 +96,7 @@ mismatch_split: setup extracted
 
 # drawn blocks from the kit's PCells
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-gds: build/gds/lna_core.gds build/gds/lna_bias.gds
+gds: build/gds/lna_core.gds build/gds/lna_bias.gds build/gds/lna_step.gds
 
 # The kit's PCell library writes a fixed file under /tmp, so copies that
 # draw at once (the fault builds) take turns.
@@ -106,7 +106,7 @@ build/gds/%.gds: layout/%.py
 
 # Magic's netlists with parallel fingers merged, which the benches simulate,
 # and the merged copy of M1 that device_cap compares with its fingers
-extracted: build/extracted/lna_core.merged.spice build/extracted/lna_bias.merged.spice build/device_cap/m1_merged.spice
+extracted: build/extracted/lna_core.merged.spice build/extracted/lna_bias.merged.spice build/extracted/lna_step.merged.spice build/device_cap/m1_merged.spice
 
 # MN1, MN2 and M3R are parted into the devices of the bias schematic, MN2
 # into four of four fingers, so that each draws its own mismatch.
@@ -129,7 +129,7 @@ build/device_cap/m1_merged.spice: benches/device_cap_fingers.spice layout/merge_
 # lna_bias.toml. LVS passes with M6's n-well ring floating or on OUT, so
 # only this count catches either.
 RULES  := lu_b wide_space isolation_ring isolation_well
-DRAWN  := lna_core lna_bias
+DRAWN  := lna_core lna_bias lna_step
 rules: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 	@set -e; for cell in $(DRAWN); do \
 	    $(PYTHON) layout/rules.py build/gds/$$cell.gds --top $$cell > build/rules_$$cell.txt; \
@@ -175,6 +175,7 @@ plots: setup extracted
 	$(PYTHON) doc/plot_datasheet.py build/datasheet
 	$(PYTHON) layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py lna_bias
+	$(PYTHON) layout/plot_layout.py lna_step
 
 # the datasheet's tables, from the last `make signoff` (build/signoff) and a
 # run of the power bench at every corner and code. The power rows hold at tt
