@@ -40,6 +40,7 @@ OWN       = {HALO: (0xffffff, SOLID), NETS: (0x1f3fbf, HOLLOW), NAMES: (0x000000
 # The bias's transistors stand at a 1.8 um pitch, too close for their names
 # at the width of the whole cell. Their strip is drawn again enlarged below
 # the cell with its own names, and a key gives the groups that they form.
+# The gain step's strip between its two MIM blocks is shown the same way.
 
 DETAIL = {
     "lna_bias": {
@@ -64,10 +65,27 @@ DETAIL = {
             ("labels",            "nets in blue, devices in black"),
         ],
     },
+    "lna_step": {
+        "region":  (232.0, 0.0, 312.0, 146.0),
+        "scale":   3.5,
+        "title":   "switches, attenuator row and strings, 3.5 times enlarged",
+        "grouped": {},
+        "renamed": {},
+        "moved":   {},
+        "hidden":  [],
+        "key": [
+            ("coupling",     "CA on A, CB on B"),
+            ("series arm",   "RS1 to RS5"),
+            ("shunt arms",   "RA1 to RA4, RB1 to RB4"),
+            ("switches",     "MB, MSA, MSB"),
+            ("strings",      "RG, RH, RK, RP"),
+            ("labels",       "nets in blue, devices in black"),
+        ],
+    },
 }
 PANEL_GAP  = 16.0                       # um from the cell down to its enlarged copy
 KEY_COLUMN = 52.0                       # um from a group's name to its devices
-KEY_LINE   = 7.0                        # um between the key's lines
+KEY_LINE   = 7.0                        # um between the key's lines, or more in a wide cell
 
 
 # -- Picture ------------------------------------------------------------------
@@ -172,15 +190,18 @@ def enlarge(layout, cell, detail, pixel):
             labels.append((string, point, False, layer))
 
     # key of the groups under the copy
+    # A wide cell draws the font larger in um, so the lines are spaced by
+    # the glyph where it is taller than KEY_LINE.
     rows = (len(detail["key"]) + 1) // 2
+    line = max(KEY_LINE, 1.25 * GLYPH[1] * pixel)
     for k, (group, devices) in enumerate(detail["key"]):
         x = panel.left + (k // rows) * panel.width() / 2
-        y = panel.bottom - 8.0 - (k % rows) * KEY_LINE
+        y = panel.bottom - 8.0 - (k % rows) * line
         labels.append((group, db.DPoint(x, y), False, NAMES))
         labels.append((devices, db.DPoint(x + KEY_COLUMN, y), False, NAMES))
 
     write_labels(layout, cell, labels, pixel)
-    return db.DBox(panel.left, panel.bottom - 8.0 - rows * KEY_LINE, panel.right, panel.top)
+    return db.DBox(panel.left, panel.bottom - 8.0 - rows * line, panel.right, panel.top)
 
 
 def take_texts(layout, cell):
