@@ -26,7 +26,7 @@ VSS_RAIL   = (0.0, 3.0)
 CAP_SIZE   = 75.0
 CAP_PITCH  = 76.6
 CAP_ROWS   = (2.0, 2.0 + CAP_PITCH)
-CAP_GROUPS = {"CA": 1.0, "CB": STRIP_END + 2.6}  # left edge of each block's first MIM
+CAP_GROUPS = {"CA": 0.6, "CB": STRIP_END + 2.6}  # left edge of each block's first MIM
 
 # Switches, gates on top: name, w, ng, left edge of the active
 DEVICE_AT  = 4.0
