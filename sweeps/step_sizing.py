@@ -6,7 +6,8 @@
 # PATTERN a regular expression on the instance name), and the sp bench runs
 # at the four corners in both states (atten=1 full gain, atten=2 the step).
 # The reference is the LNA without the step: the same copy with lna_step
-# replaced by the former Cout, three 75 um units from OUT to RFOUT.
+# replaced by the former Cout, three 75 um units from OUT to RFOUT. Each
+# copy simulates lna_step from its schematic, whatever its layout.
 import argparse
 import re
 import shutil
@@ -22,6 +23,15 @@ from post.sparams import BAND_LOW, BAND_TOP, F_GAIN, db, load_network, value_at,
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 FORMER_COUT = "\n".join(f"XCOUT{k} OUT RFOUT cap_cmim w=75u l=75u" for k in (1, 2, 3))
+
+
+def schematic_step(config):
+    """lna.toml without lna_step's layout entry, so that the copy simulates the edited schematic."""
+    text = config.read_text()
+    block = re.search(r'\[\[cell\]\]\nname += "lna_step"\n(?:[a-z]+ += .*\n)+', text)
+    if block is None:
+        raise ValueError(f"{config} has no [[cell]] entry of lna_step")
+    config.write_text(text.replace(block.group(0), ""))
 
 
 def copy_tree(dest):
@@ -134,6 +144,7 @@ def main(argv=None):
         run_sp(reference, [1])
     copy = base / args.name
     copy_tree(copy)
+    schematic_step(copy / "signoff" / "lna.toml")
     block = copy / "spice" / "lna_step.spice"
     block.write_text(replace_lines(edit_instances(block.read_text(), args.edit), args.line))
     runs = run_sp(copy, [1, 2])
