@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
 CORNER  ?= tt
-BENCHES := sp noise p1db startup function power enable rsil_noise model
+BENCHES := sp step step_settle noise p1db startup function power enable rsil_noise model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup results table test pytest signoff lg_sweep sensitivity mismatch_split gds extracted rules crossings touchstone plots datasheet clean
@@ -159,9 +159,11 @@ CORNERS     := tt ss_hot ss_cold ff_cold
 CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ,)
 
 # two S2P files a corner, full gain and the step, from the step bench on
-# the extracted layout
+# the extracted layout; signoff sim exits non-zero at the corners where
+# step_db_typical does not run in CI, and post.touchstone fails on any run
+# that wrote no port files
 touchstone: setup extracted
-	signoff sim signoff/lna.toml step --corner $(CORNER_LIST) --samples 0 -j 3 --out build/touchstone/runs
+	-signoff sim signoff/lna.toml step --corner $(CORNER_LIST) --samples 0 -j 3 --out build/touchstone/runs
 	@set -e; for corner in $(CORNERS); do \
 	    for state in full step; do \
 	        echo "build/touchstone/lna_$${corner}_$$state.s2p"; \
@@ -171,9 +173,11 @@ touchstone: setup extracted
 	done
 
 # the datasheet's curves under doc/, from runs on the extracted layout, and
-# the pictures of both blocks
+# the pictures of the three blocks. step_db_typical holds at tt alone, so
+# signoff sim exits non-zero at the other corners; the plot script fails on
+# any run that wrote no curve.
 plots: setup extracted
-	signoff sim signoff/lna.toml sp noise step --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
+	-signoff sim signoff/lna.toml sp noise step --corner $(CORNER_LIST) --samples 0 -j 3 --out build/datasheet/corners
 	signoff sim signoff/lna.toml p1db startup --corner tt --samples 0 -j 3 --out build/datasheet/typical
 	$(PYTHON) doc/plot_datasheet.py build/datasheet
 	$(PYTHON) layout/plot_layout.py

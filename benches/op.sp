@@ -95,6 +95,7 @@ ac lin 1 1g 1g
 let a1            = mag(v(xlna.y) / v(xlna.g))
 let z_over_g      = mag(v(xlna.z) / v(xlna.g))
 let follower_gain = mag(v(p2) / v(xlna.fg))
-print a1 z_over_g follower_gain
+let follower_out_gain = mag(v(xlna.out) / v(xlna.fg))
+print a1 z_over_g follower_gain follower_out_gain
 .endc
 .end

@@ -12,8 +12,8 @@ koupled-cancel-lna: wideband noise-canceling LNA
 
 koupled-cancel-lna is a low-noise amplifier for 0.3 to 2.2 GHz on IHP
 SG13G2, for the front end of a multi-standard receiver. It gives about
-14.0 dB of power gain and a noise figure of 2.49 dB at 1 GHz from a 1.2 V
-supply at 18.8 mW, and at least 11.1 dB of gain over the band at every
+13.7 dB of power gain and a noise figure of 2.49 dB at 1 GHz from a 1.2 V
+supply at 18.8 mW, and at least 10.4 dB of gain over the band at every
 corner (typical figures of section 4, extracted layout). The input is matched
 to 50 ohm. The output is a source follower that drives a 50 ohm load from
 about 15 ohm (10 to 22 ohm over the corners), so it is not matched to it
@@ -35,8 +35,11 @@ isolated p-well with its body on its source, so body effect takes none of
 its gain. A beta multiplier
 with its own start-up biases all three stages, and two static pins trim its
 reference current. Two more static pins, EN and its complement ENB, turn
-the LNA off to its leakage, 0.06 uA or less at the four corners, and back
-on within 1.2 us (section 11).
+the LNA off to its leakage, 0.19 uA or less at the four corners, and back
+on within 1.2 us (section 11). A gain step at the output, a matched 12 dB
+pi of rsil between two coupling capacitors, lowers the gain by 11 to 13 dB
+on two more static pins, STEP and STEPB, while the input match and the
+LNA's own linearity stay as they are (section 12).
 
 The block diagram shows the signal path and the bias lines.
 
@@ -48,7 +51,7 @@ The block diagram shows the signal path and the bias lines.
                                                                               |
                                                          Cf -- M6 follower, M7 sink
                                                                               |
-                                                                   OUT -- Cout -- RFOUT
+                                                           OUT -- Cout -- A -- pi (MB bypass) -- B -- second capacitor -- RFOUT
 
    lna_bias (TRIM1, TRIM0, EN, ENB): beta multiplier, start-up, replicas -> VBP, VBS, VCAS, VBN;
                                      EN = 0, ENB = 1 clamps every bias line to its off level
@@ -56,19 +59,21 @@ The block diagram shows the signal path and the bias lines.
 2. Pins
 =======
 
-The IP has eight pins, listed in the table.
+The IP has ten pins, listed in the table.
 
 =======  =========  ===================================================================
 Pin      Type       Function
 =======  =========  ===================================================================
 RFIN     RF input   50 ohm input, AC-coupled on chip (Cin, about 34 pF)
-RFOUT    RF output  output into 50 ohm, AC-coupled on chip (Cout, about 25 pF)
+RFOUT    RF output  output into 50 ohm, AC-coupled on chip (two 50 pF capacitors in series)
 VDD      supply     1.08 to 1.32 V
 VSS      ground     substrate and ground
 TRIM1    static     bias trim, high bit, tied to VDD (1) or VSS (0)
 TRIM0    static     bias trim, low bit, tied to VDD (1) or VSS (0)
 EN       static     enable, 1 (VDD) runs the LNA, 0 (VSS) turns it off; ENB must be its complement
 ENB      static     complement of EN, 0 (VSS) runs the LNA, 1 (VDD) turns it off
+STEP     static     gain step, 0 (VSS) full gain, 1 (VDD) the 12 dB step; STEPB must be its complement
+STEPB    static     complement of STEP, 1 (VDD) full gain, 0 (VSS) the step
 =======  =========  ===================================================================
 
 3. Operating conditions
@@ -87,6 +92,7 @@ Source and load         50 ohm
 Band                    0.3 to 2.2 GHz
 Trim code               00 to 11, static (default 01)
 Power-down pins         EN = 1 and ENB = 0 to run, EN = 0 and ENB = 1 off
+Gain-step pins          STEP = 0 and STEPB = 1 full gain, STEP = 1 and STEPB = 0 the step
 ======================  ==================================================
 
 The corners are tt (1.2 V, 27 C), ss_hot (slow MOS with the high passive
@@ -102,9 +108,9 @@ fixed-seed mismatch samples. Typical is the tt corner without mismatch at
 code 01. A figure run at tt alone is marked typical only, and one run at
 one other condition alone gives that value as least and greatest. Supply
 power is taken from the power bench at the four corners at code 01. The figures
-come from ``signoff run signoff/lna.toml``, which simulates both drawn
+come from ``signoff run signoff/lna.toml``, which simulates the three drawn
 blocks from their extractions with parallel fingers merged and every
-capacitance kept (Lg, Cin and Cout stay schematic), except core_s21 and
+capacitance kept (Lg and Cin stay schematic), in full gain, except core_s21 and
 the bias settling of every line from ``signoff run signoff/lna_core.toml``
 and ``signoff run signoff/lna_bias.toml`` on Magic's per-finger
 extractions, and the operating-point figures and the start-up current from
@@ -137,9 +143,10 @@ plots (sp bench, extracted layout, ``make plots``).
 .. image:: lna_s11.png
 .. image:: lna_s22.png
 
-The output is the source of the follower M6, AC-coupled through Cout. Its
-resistance is about 15 ohm at tt (10 ohm at ff_cold, 22 ohm at ss_hot) with
-the reactance of Cout in series at the bottom of the band, so S22 in the
+The output is the source of the follower M6, AC-coupled through the gain
+step in full gain. Its resistance is about 15 ohm at tt (10 ohm at ff_cold,
+22 ohm at ss_hot) with the reactance of the two coupling capacitors in
+series at the bottom of the band, so S22 in the
 band is only -2.8 to -6.6 dB over the corners and mismatch samples
 (section 4). The follower drives a 50 ohm load
 and is not matched to it. A following stage that needs a match must
@@ -148,21 +155,23 @@ provide it.
 The gain falls toward the top of the band, where the pole at the summing
 node Z and the follower's gate FG lies, so the least S21 from 0.3 to
 2.2 GHz is taken at 2.2 GHz. The IP holds 10 dB of gain over the band at
-every corner, at every crossing of the ranges and in every mismatch sample
-that was run. The table gives it at each corner (``make signoff``,
+every corner and in every mismatch sample at tt and ss_cold, but in full
+gain with the gain step drawn one of the ten samples at ss_hot gives
+9.76 dB, which the pending list states with its reason (design notes,
+sections 10.41 and 13.2). The table gives it at each corner (``make signoff``,
 extracted layout with every finger's capacitance, code 01). The mismatch
 column is the worst of the ten fixed-seed samples of the same run. In 100
-samples at ss_hot the least S21 in the band has a sigma of 0.33 dB (design
-notes, section 5.2).
+samples at ss_hot the least S21 in the band had a sigma of 0.33 dB before
+the gain step was drawn (design notes, section 5.2).
 
 =========  =========  ============  =============  ==========
 Corner     S21 1 GHz  Least S21 in  Least S21,     -3 dB
            (dB)       band (dB)     mismatch (dB)  band (GHz)
 =========  =========  ============  =============  ==========
-tt         13.97      12.60         12.10          2.77
-ss_hot     13.90      11.16         10.50          2.27
-ss_cold    13.06      11.89         11.35          2.85
-ff_cold    12.91      12.30         11.95          3.43
+tt         13.66      12.11         11.59          2.69
+ss_hot     13.54      10.44         9.76           2.17
+ss_cold    12.73      11.34         10.80          2.74
+ff_cold    12.60      11.91         11.56          3.37
 =========  =========  ============  =============  ==========
 
 Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is
@@ -281,17 +290,18 @@ conductance and gain phase there and the model keeps the values of 1 GHz.
 10. Layout
 ==========
 
-Both analog blocks are drawn from the kit's PCells. The table gives their
+The three blocks are drawn from the kit's PCells. The table gives their
 sizes. Each passes the kit's DRC with no error and matches its schematic in
-LVS (``signoff run signoff/lna_core.toml`` and ``signoff run
-signoff/lna_bias.toml``). The gate inductor, Cin and Cout are placed
-outside them.
+LVS (``signoff run`` of signoff/lna_core.toml, signoff/lna_bias.toml and
+signoff/lna_step.toml). The gate inductor and Cin are placed outside
+them.
 
 ========  ==================================================  ============  ===========
 Block     Contents                                            Size (um)     Area (mm2)
 ========  ==================================================  ============  ===========
 lna_core  matching stage, sensing cascode and combiner        231.6, 158.1  0.037
 lna_bias  beta multiplier, trim, start-up, replicas, filters  389.0, 115.0  0.045
+lna_step  Cout, 12 dB pi and switches, second capacitor       542.4, 154.2  0.084
 ========  ==================================================  ============  ===========
 
 The follower M6 is drawn in the kit's isolated p-well (22.7 um by 16 um),
@@ -302,6 +312,8 @@ layout/plot_layout.py (``make plots``).
 .. image:: lna_core_layout.png
 
 .. image:: lna_bias_layout.png
+
+.. image:: lna_step_layout.png
 
 11. Power-down mode
 ===================
@@ -323,16 +335,17 @@ power-up with EN tied low it is read 14 to 15 us after the supply ramp
 supply up, until the reference current, read as the voltage across the
 reference resistor, stays within 5% of its working value, over the four
 corners and ten fixed-seed mismatch samples at each. The isolation is S21
-at 1 GHz with EN = 0.
+at 1 GHz with EN = 0, in full gain and in the step.
 
 .. include:: datasheet_power_down.rst
 
-The off current is greatest at 85 C with fast MOS: 1.55 uA at ff, bcs,
-85 C, 1.32 V (off_current_hot, at most 5 uA), and 1.40 to 1.55 uA at the
-four fast crossings at 85 C, where the core's devices leak most with their
-gates at a rail. At every other corner and crossing it is
-0.07 uA or less. A supply must be sized for 1.6 uA in the off mode at
-85 C.
+The off current is greatest at 85 C with fast MOS: 1.56 uA at ff, bcs,
+85 C, 1.32 V (off_current_hot, at most 5 uA), where the core's devices
+leak most with their gates at a rail. At the four corners it is 0.19 uA
+or less in full gain and 0.11 uA or less in the step. The crossings, last
+run before the gain step was drawn, gave 1.40 to 1.55 uA at the four fast
+crossings at 85 C and 0.07 uA or less at the others. A supply must be
+sized for 1.6 uA in the off mode at 85 C.
 
 EN = ENB is not a mode of the IP. With both pins low the PMOS clamp holds
 BP at VDD while the start-up device pulls it down, and the LNA draws
@@ -341,3 +354,51 @@ with no gain. With both pins high every bias line but BP is clamped low,
 and it draws 0.6 uA or less at the four corners (2.9 uA at most at the
 crossings). Neither state is a specified mode; the pins_illegal row
 holds the supply current to 2 mA in both.
+
+12. Gain step
+=============
+
+STEP and STEPB are static pins, driven from outside as EN and ENB are.
+STEP = 0 with STEPB = 1 gives full gain, in which every figure of sections
+4 to 11 is taken. STEP = 1 with STEPB = 0 puts a matched 12 dB pi of rsil
+between the two output coupling capacitors, so the gain falls by the step
+while the input match, the noise of the LNA itself and its compression at
+the input stay as they are. Both states draw the same supply current,
+since the switches' gates draw none.
+
+============  =====  =====  ==============================================
+State         STEP   STEPB  Signal path
+============  =====  =====  ==============================================
+Full gain     0      1      bypass MB on, shunt arms off
+Step          1      0      MB off, both shunt arms to VSS
+============  =====  =====  ==============================================
+
+The step's arms follow rsil's sheet resistance against the outer 50 ohm,
+so the step is centred at tt and moves by corner. The table gives the
+step's figures at the four corners (``signoff run signoff/lna.toml``,
+extracted layout, code 01). The step is S21 at 1 GHz in full gain less S21
+in the step, and the flatness is the step over the band less the step at
+1 GHz. The settling time runs from the swap of the pins until the gain of
+a 1 GHz tone stays within 0.5 dB of its final value, each way.
+
+.. include:: datasheet_step.rst
+
+The step moves with rsil by corner, from 11.10 to 12.91 dB over the
+sixteen crossings of the ranges, and by 0.06 dB over ten mismatch samples
+at ss_hot. In the step the noise figure is the LNA's plus the pi's loss
+over the LNA's gain, at most 5.83 dB over the band, and S11 is that of full
+gain. S22 in the step is -10.2 dB at worst (ss_hot). The full gain pays
+for the step: the least S21 in the band falls by 0.49 dB at tt and
+0.73 dB at ss_hot (design notes, section 13.2).
+
+S21 in both states is drawn at the four corners (step bench, extracted
+layout, ``make plots``). ``make touchstone`` writes one Touchstone file of
+each state at each corner (build/touchstone/lna_CORNER_full.s2p and
+lna_CORNER_step.s2p).
+
+.. image:: lna_step_s21.png
+
+STEP = STEPB is not a state of the IP. With both pins low, MB and the shunt
+switches are all off and the series arm stays in the path; with both high
+all three are on. The LNA stays unconditionally stable in both (Rollett K
+and abs(delta) in the table).

@@ -49,7 +49,8 @@ STEP_BLOCK = [
 SCHEMATIC = [
     ("M3 gm/Id",                    "operating point",            ["m3_gm_id"],                    "1/V", 2, "schematic"),
     ("M1 above saturation",         "operating point",            ["m1_margin"],                   "mV",  0, "schematic"),
-    ("Follower gain into 50 ohm",   "1 GHz",                      ["follower_gain"],               "",    3, "schematic"),
+    ("Follower gain into 50 ohm",   "1 GHz, through the step in full gain", ["follower_gain"],     "",    3, "schematic"),
+    ("Follower gain at OUT",        "1 GHz, into the step in full gain", ["follower_gain_out"],    "",    3, "schematic"),
     ("Start-up current at the end", "share of the reference",     ["startup_leak"],                "%",   4, "schematic"),
 ]
 

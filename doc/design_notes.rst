@@ -107,8 +107,9 @@ the bias moved S21 by 0.001 dB and NF by 0.0001 dB (section 12.3).
 
 The table gives each figure at the four corners from ``make signoff``
 (``signoff run`` of the four configurations) on the current design at
-code 01, with both drawn blocks simulated from the merged netlists that
-keep every finger's capacitance (sections 3 and 12.3). The mismatch rows
+code 01 in full gain, with the three drawn blocks simulated from the
+merged netlists that keep every finger's capacitance (sections 3, 12.3
+and 13). The mismatch rows
 hold the worst of 10 fixed-seed samples of the same run. The least S21 in
 the band over the mismatch samples is read from the post.log of the same
 sp runs. bias_settle is from lna_bias.toml on Magic's per-finger bias.
@@ -116,33 +117,34 @@ sp runs. bias_settle is from lna_bias.toml on Magic's per-finger bias.
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21 at 1 GHz (dB)          13.97    13.90    13.06    12.91
-S21, mismatch (dB)         13.57    13.41    12.63
-S21 0.3 to 2.2 GHz (dB)    12.60    11.16    11.89    12.30
-S21 band, mismatch (dB)    12.10    10.50    11.35    11.95
-S11 worst (dB)             -16.35   -12.31   -16.79   -10.32
-S11, mismatch (dB)         -16.20   -11.51            -9.87
-S22 worst (dB)             -4.38    -6.33    -5.10    -2.96
-K least                    28.1     29.7     26.9     26.6
-delta greatest             0.980    0.966    0.974    0.989
--3 dB bandwidth (GHz)      2.77     2.27     2.85     3.43
-NF (dB)                    2.49     2.91     2.17     2.20
+S21 at 1 GHz (dB)          13.66    13.54    12.73    12.60
+S21, mismatch (dB)         13.25    13.04    12.30
+S21 0.3 to 2.2 GHz (dB)    12.11    10.44    11.34    11.91
+S21 band, mismatch (dB)    11.59    9.76     10.80    11.56
+S11 worst (dB)             -16.23   -12.26   -16.65   -10.28
+S11, mismatch (dB)         -16.08   -11.46            -9.84
+S22 worst (dB)             -4.46    -6.38    -5.18    -3.05
+K least                    30.2     31.9     29.0     28.9
+delta greatest             0.976    0.962    0.969    0.983
+-3 dB bandwidth (GHz)      2.69     2.17     2.74     3.37
+NF (dB)                    2.50     2.92     2.17     2.21
 NF, mismatch (dB)          2.59
-NF 0.3 to 2.2 GHz (dB)     2.88     3.42     2.55     2.63
+NF 0.3 to 2.2 GHz (dB)     2.89     3.43     2.56     2.64
 M1 share (%)               0.36     0.73     0.42     0.49
-cancel_db (dB)             14.58    10.68    13.73    13.90
-P1dB (dBm)                 -15.00   -17.89   -15.95   -11.05
-P1dB, mismatch (dBm)       -15.25   -18.21   -16.39
+cancel_db (dB)             14.59    10.68    13.74    13.91
+P1dB (dBm)                 -15.42   -18.37   -16.47   -11.31
+P1dB, mismatch (dBm)       -15.68   -18.70   -16.89
 settle, 1 us ramp (us)     0.00     0.29     0.44     0.00
 settle, mismatch (us)      0.07     0.36     0.87     0.00
 bias_settle (us)           0.18     0.56     0.66     0.02
-function gain (dB)         13.94    13.84    13.02    12.89
+function gain (dB)         13.62    13.46    12.69    12.58
 power (mW)                 18.82
 =========================  =======  =======  =======  =======
 
 Every row of the specification holds at every corner and in every mismatch
-sample, and so do the project's own rows s21_band, s21_band_mismatch and
-nf_band. The start-up is now read from V(NS) (section 12.4), which settles
+sample, and so do the project's own rows s21_band and nf_band. The
+project's row s21_band_mismatch misses in one sample at ss_hot (9.76 dB),
+since the gain step was drawn (sections 10.41 and 13.2). The start-up is now read from V(NS) (section 12.4), which settles
 before the 1 us ramp ends at tt and ff_cold, and the 100 us ramp settles
 before the ramp ends in every case. bias_settle holds every bias line to
 2% as well, and takes longest at ss_cold. The start-up device's current at
@@ -152,15 +154,18 @@ same sign-off, where only nf and the share at tt are rows. The mismatch
 row of the band runs at tt, ss_hot and ss_cold, and the band's worst
 sample at ff_cold comes from the s11_mismatch runs there.
 
-The least S21 in the band is 11.16 dB at ss_hot and 10.50 dB in its worst
-mismatch sample, so the IP covers 0.3 to 2.2 GHz with 10 dB of gain at
-every corner. The mismatch samples draw every device and rsil unit of the
+The least S21 in the band is 10.44 dB at ss_hot and 9.76 dB in its worst
+mismatch sample (11.16 and 10.50 dB before the gain step), so the IP
+covers 0.3 to 2.2 GHz with 10 dB of gain at every corner but not in every
+sample at ss_hot. The mismatch samples draw every device and rsil unit of the
 drawn bias on its own, and MN1, MN2 and M3R as the instances of section
 5.2, so each sample differs from the samples before (10.49 dB at worst
 with the bias schematic, 10.23 dB with the bias's fingers merged). The -3 dB bandwidth stretch row
-still misses at ss_hot (2.27 GHz against 2.5 GHz) and is on the pending
-list. S22 is no row, and is -3.0 dB at worst because the follower's output
-resistance is about 10 ohm at ff_cold. The supply power at code 01 is
+still misses at ss_hot (2.17 GHz against 2.5 GHz) and is on the pending
+list. S22 is no row in full gain, and is -3.1 dB at worst because the
+follower's output resistance is about 10 ohm at ff_cold. The input P1dB
+fell by 0.26 to 0.52 dB over the corners with the step drawn, and the tone
+gain from a cold start by 0.31 to 0.38 dB. The supply power at code 01 is
 18.82 mW at tt, within the 19 mW target, and 32.38 mW at ff_cold (the
 datasheet gives every corner and code).
 
@@ -1295,6 +1300,35 @@ Each failure met while building the design is listed with its cause and fix.
   It now returns them in the order of their seeds, and a test with eleven
   samples holds it there. The fit gives R squared 0.99.
 
+10.41 Capacitor plates left out of the step's schematic
+  The full-gain cost of the step was 0.383 dB at ss_hot and 2.2 GHz on the
+  schematic and 0.726 dB with the block drawn, and s21_band_mismatch fell
+  to 9.76 dB in sample 9 at ss_hot. The kit's cap_cmim leaves its plates'
+  capacitance to the extraction, and each 50 pF capacitor is 35,000 um2 of
+  Metal5 over the substrate, about 280 fF on A and on B. The plates are now
+  in the sizing runs, but neither their side nor the switches' sizes take
+  the cost back (section 13.2), and the row stays open in signoff/pending.
+
+10.42 Step followed the follower's output resistance
+  The first notes of lna_step held that a matched pi's step does not
+  follow the follower's output resistance. It does once rsil moves every
+  arm, because the pi is then no longer matched and the follower drives it
+  from 10 to 22 ohm, not from 50 ohm: the step ran from 11.24 dB at
+  ff_cold to 12.56 dB at ss_hot in the first sizing. The notes now say so,
+  and the step is centred at tt inside its window.
+
+10.43 Sizing copies simulated the drawn step
+  Once lna_step had its layout key in signoff/lna.toml, the copies of
+  sweeps/step_sizing.py simulated its extraction whatever their edits, and
+  two variants printed the same figures. The script now takes lna_step's
+  [[cell]] entry out of the copy's lna.toml and fails when it has none.
+
+10.44 Picture key lines overlapped on the wide step
+  The key of doc/lna_step_layout.png printed its lines over one another,
+  because layout/plot_layout.py spaced them by a fixed 7 um while the font
+  grows in um on a wide cell. The spacing now grows with the glyph height,
+  and the bias picture comes out byte for byte as before.
+
 11. Power-down mode
 ===================
 
@@ -1615,19 +1649,195 @@ them with the slips carried into the layout script. lna_core.toml and
 lna_schematic.toml end as before, OPEN on the core's two rule rows and
 PASS.
 
-13. Open points
+13. Gain step
+=============
+
+13.1 Circuit
+------------
+
+lna_step (spice/lna_step.spice) holds the output coupling and a matched
+12 dB pi of rsil. Cout (CA, six 75 um MIM units, about 50 pF) couples OUT
+to the inner node A, the pi runs from A to B, and a second capacitor of the
+same size (CB) couples B to RFOUT. Both bottom plates are on the inner
+nodes. With STEP = 0 and STEPB = 1 the bypass MB shorts the series arm and
+both shunt switches are off (full gain); with STEP = 1 and STEPB = 0 MB is
+off and the shunt arms go to VSS (the step). A string of five rsil units
+(about 7 kOhm) holds B, and through the series arm A, at VSS, so every
+switch that is on sees Vgs = VDD and RFOUT has no DC path into the IP. The
+pins come from outside as EN and ENB do, because the IP holds no logic.
+
+The table gives the devices. Every arm is built from one rsil unit, so the
+ratio of the arms holds when rsil's sheet resistance moves.
+
+=============  ===========================================  ==================
+Device         Size                                         Value at tt
+=============  ===========================================  ==================
+CA, CB         six cap_cmim 75 um by 75 um each             about 50 pF each
+Series arm     five rsil units of 4 um by 10.4 um           about 102 ohm
+Shunt arms     four of the same units each                  about 82 ohm
+MB             sg13_lv, 600 um in 10 um fingers             about 0.7 ohm on
+MSA, MSB       sg13_lv, 70 um in 10 um fingers              about 6 ohm on
+Gate strings   seven rsil units of 0.5 um by 100 um each    about 9.7 kOhm
+Pull-down      five of the same units                       about 7 kOhm
+=============  ===========================================  ==================
+
+The pi is matched to 50 ohm at tt, so the follower sees about 50 ohm in
+both states. The step still follows rsil's absolute value against the
+outer 50 ohm, because the follower's output resistance (10 to 22 ohm) is
+far below 50 ohm: scaling every arm by 0.68 or 1.35 moves an ideal pi's
+step by 0.3 dB between 50 ohm ports but by 0.8 to 1.0 dB behind 15 ohm.
+An unmatched pi tuned for the least spread over the corners gave no better
+than the matched one, so the step is centred at tt and spans the window.
+
+13.2 Sizing
+-----------
+
+Each sizing was run with ``sweeps/step_sizing.py`` in a copy, with the sp
+bench in both states at the four corners, against the LNA without the step
+(the former Cout of three units), both other blocks extracted and
+lna_step schematic. Every variant and its figures are recorded in
+runs/attempts/step_sizing-1.md to -4.md. The bypass trades its
+on-resistance, which sets the cost at 0.3 GHz, against its junction and
+overlap capacitance on A and B, which sets the rise to 2.2 GHz: at ss_hot
+1200 um cost 0.468 dB at 2.2 GHz, 800 um 0.397 dB and 400 um 0.420 dB.
+Smaller shunt switches cost less in full gain but widen the step's spread,
+because their on-resistance falls with rsil at ff_cold (50 um gave 11.11 dB
+there). A decomposition at the first sizing put 0.15 dB of the cost at
+ss_hot and 2.2 GHz on the capacitors, off arms and pull-down, 0.11 dB on
+MB's on-resistance and 0.14 dB on its capacitance. At ss_hot MB's
+on-resistance is about twice that at tt, and the off switches' leakage at
+ff_cold is a few nA (the off current rows below hold it).
+
+The full-gain cost of the sizing taken is given by corner and frequency
+in the table, on the schematic and with the drawn block (the sp bench at
+the four corners with lna_step from its merged extraction, against the
+same reference).
+
+==========  ======================  ======================  ======================
+Corner      0.3 GHz (dB)            1 GHz (dB)              2.2 GHz (dB)
+            schematic, extracted    schematic, extracted    schematic, extracted
+==========  ======================  ======================  ======================
+tt          0.201, 0.272            0.222, 0.317            0.278, 0.494
+ss_hot      0.229, 0.290            0.259, 0.365            0.383, 0.726
+ss_cold     0.214, 0.278            0.237, 0.332            0.306, 0.548
+ff_cold     0.193, 0.277            0.210, 0.310            0.233, 0.386
+==========  ======================  ======================  ======================
+
+On the schematic the cost stays under the 0.4 dB budget at every corner and
+frequency. The drawn block misses it at ss_hot, ss_cold and tt at the top
+of the band, because each 50 pF capacitor puts about 280 fF of Metal5 over
+the substrate on its inner node (278 fF on A and 283 fF on B in Magic's
+extraction), which the schematic does not hold (section 10.41). With the
+plates added to the schematic the cost is 0.657 dB at ss_hot, and neither
+turning the capacitors over nor resizing the switches takes back more than
+0.02 dB (runs/attempts/s21_band_mismatch-5.md to -7.md).
+
+13.3 Layout
+-----------
+
+layout/lna_step.py draws the block on the helpers of layout/draw.py, and
+``make gds`` writes build/gds/lna_step.gds. The cell is 542.4 um by
+154.2 um (83,638 um2). Each capacitor is a block of three by two MIMs on
+one Metal5 plane and one TopMetal1 plane, CA on the left and CB on the
+right. The strip between them holds, from the bottom, the VSS rail with
+its substrate tie, MSA, MB and MSB, the row of the thirteen arm units with
+a dummy at each end, all in one orientation, and the 26 long units of the
+gate strings and the pull-down. A and B reach their plates on wide Metal5,
+and the five pins are labelled on TopMetal1. doc/lna_step_layout.png is
+drawn from the GDS by layout/plot_layout.py.
+
+.. image:: lna_step_layout.png
+
+13.4 Benches, rows and faults
+-----------------------------
+
+Every bench drives STEP and STEPB from one parameter, atten, as pins drives
+EN and ENB: 1 is full gain and the default, 2 the step, 0 and 3 tie both
+pins to one level. Every row that existed runs in full gain. The step bench
+(benches/step.sp, post.step) runs the sp sweeps in both states and gives
+the step, its flatness and the step state's match and stability. The
+step_settle bench starts a -30 dBm tone at 1 GHz from the operating point,
+swaps the pins at 50 ns and runs to 0.5 us, one way a run (way 0 to the
+step, way 1 back), and post.gain_settle reads the gain cycle by cycle. The
+noise, p1db, sp and enable benches give step_nf, step_p1db, step_illegal,
+off_isolation in both states and off_current_step. The model bench runs in
+full gain only.
+
+signoff/lna_step.toml judges the block alone: DRC, LVS (54 devices and 5
+ports, the arm dummies shorted to VSS and left out by LVS), Magic's
+extraction, the row step_block_db (the block between 50 ohm ports, Magic's
+per-finger netlist) and the fault step_via_open, a missing Via1 under a
+shunt arm, which fails LVS. The fault step_slip puts MB's gate string on
+STEP in the schematic and the layout, and the s21 row catches it: MB then
+switches with the shunt switches, so in full gain all three are off and
+the series arm alone costs about 8 dB (13.66 to 5.51 dB at tt).
+
+13.5 Figures
+------------
+
+``make signoff`` on the drawn step ends lna.toml at SIGNOFF OPEN with 50
+of 51 items met, the open one s21_band_mismatch, and its six planted faults
+caught; lna_step.toml at SIGNOFF PASS; lna_schematic.toml at SIGNOFF OPEN
+on follower_gain (0.609 at ss_hot), with follower_gain_out (0.636) met and
+follower_body_slip caught by it; lna_core.toml and lna_bias.toml at SIGNOFF
+OPEN on their 'tool:' rule rows as before. The table gives the step's
+figures by corner from that run (all three blocks extracted, code 01).
+
+.. include:: datasheet_step.rst
+
+Every row of the step holds at the four corners. The step is 12.06 dB at
+tt and runs from 11.21 dB at ff_cold to 12.65 dB at ss_hot, and its ten
+samples at ss_hot lie from 12.63 to 12.69 dB, since the arms share one
+unit and the switches' draws move it little. The step is flat within
+0.38 dB, worst at ss_hot, where the bottom plates load B in the step. S22
+in the step is -10.17 dB at ss_hot against -10 dB, the thinnest margin of
+the step, and -14.30 dB there on the schematic without the plates. The
+noise figure in the step is 5.83 dB at worst (ss_hot, 2.2 GHz), the
+input P1dB -17.11 dBm at ss_hot, and the gain settles within 12 ns of the
+swap to the step and 5 ns back (tt). With STEP = STEPB the LNA stays
+unconditionally stable (K of 39.7 or more, abs(delta) 0.970 at most). The
+block alone between 50 ohm ports steps 11.70 to 12.06 dB on Magic's
+per-finger netlist (lna_step.toml), where its step varies little with
+rsil because a matched pi scaled by k sits near its least loss. The merged
+and per-finger step netlists agree within 0.0001 dB in step_db and in S21
+at 2.2 GHz at ss_hot (``signoff sim sweeps/step_per_finger.toml step``).
+
+13.6 Crossings and mismatch
+---------------------------
+
+At the sixteen crossings (``signoff sim sweeps/crossings.toml step``, the
+step bench of ``make crossings``, the three blocks extracted) the step
+runs from 11.10 dB (ff, bcs, -40 C, 1.32 V) to 12.91 dB (ff, wcs, 85 C,
+1.32 V), inside 11 to 13 dB, and S22 in the step is -10.17 dB at worst
+(ss, wcs, 85 C, 1.08 V). The rest of ``make crossings`` was not rerun with
+the step drawn.
+
+In full gain the step costs the band at ss_hot 0.73 dB, so the band's
+margin in mismatch falls under its targets. With 20 samples as ``signoff
+sim --samples 20`` draws them, the least S21 in the band is 9.43 dB at
+ss_hot (sample 20, 10.44 dB nominal) and 9.93 dB at ss, bcs, -40 C, 1.08 V
+(10.57 dB nominal), against the 10.25 dB that the step was to leave, and
+S21 at 1 GHz at that crossing is 10.87 dB at worst. In the ten samples of
+s21_band_mismatch the least is 9.76 dB (sample 9 at ss_hot), so that row
+misses 10 dB. The three attempts of runs/attempts/s21_band_mismatch-5.md
+to -7.md found no sizing or orientation of the step that takes back more
+than 0.02 dB, and the pending list carries the row with its figure.
+
+
+14. Open points
 ===============
 
 Every open point is on the pending list, which CI prints. The least S21
-from 0.3 to 2.2 GHz holds 10 dB at every corner and in every mismatch
-sample, and 10.5 dB at every corner and crossing, but the -3 dB bandwidth
-at ss_hot is 2.27 GHz against the stretch row's 2.5 GHz. M3's gm/Id and
-M1C's margin miss at fast and hot crossings, and both grew with the
-default code's higher current. The rule rows lu_b and wide_space of both
-drawn blocks stand open because signoff cannot take their figures, and
-signoff refuses the isolbox device, for which lna.spice carries the kit's
-model. The off current reads 1.40 to 1.55 uA at the four fast crossings at
-85 C against off_current's 1 uA (section 11.4). Both analog blocks are
-drawn, and every row of the three earlier configurations holds with the
-bias drawn; the follower's gain at code 00 at ss_hot, listed before, now
-holds (section 5.1).
+from 0.3 to 2.2 GHz holds 10 dB at every corner, but with the gain step
+drawn one of the ten mismatch samples at ss_hot gives 9.76 dB, and the
+follower's gain through the step misses its row at ss_hot (0.609 against
+0.62); both come from the step's full-gain cost, mostly the bottom plates
+of its capacitors (section 13.2). The band's margin in 20 samples misses
+its targets with and without the step. The -3 dB bandwidth at ss_hot is
+2.17 GHz against the stretch row's 2.5 GHz. M3's gm/Id and M1C's margin
+miss at fast and hot crossings. The rule rows lu_b and wide_space of the
+core and the bias stand open because signoff cannot take their figures,
+and signoff refuses the isolbox device, for which lna.spice carries the
+kit's model. The off current read 1.40 to 1.55 uA at the four fast
+crossings at 85 C against off_current's 1 uA (section 11.4, before the
+step). The model over the band and with the step is not built yet.

@@ -629,9 +629,9 @@ Both are built.
 ===========================================
 
 The landed design, with both blocks drawn, was read and simulated on a
-clean clone by one reviewer. Q1, Q3 and Q5 are covered here. Q2 and Q4
-belong to the gain step and the model over the band, which are not built
-yet (lna_step in signoff/pending), so their fixes are still open.
+clean clone by one reviewer. Q1, Q2, Q3 and Q5 are covered here. Q4
+belongs to the model over the band and with the gain step, which is not
+built yet (model_band in signoff/pending), so its fix is still open.
 
 .. list-table::
    :header-rows: 1
@@ -662,9 +662,13 @@ yet (lna_step in signoff/pending), so their fixes are still open.
      - A shunt-only gain step follows the follower's output resistance and
        Cout.
      - serious
-     - Open: a matched attenuator between two coupling capacitors, with
-       the gain step.
-     - not built yet (lna_step in signoff/pending)
+     - lna_step is a matched 12 dB pi of rsil with an NMOS bypass between
+       Cout and a second capacitor, so the follower sees about 50 ohm in
+       both states. Its step still follows rsil against the outer 50 ohm
+       through the follower's 10 to 22 ohm, 11.21 to 12.65 dB over the
+       corners and flat within 0.38 dB (design notes, section 13).
+     - step_db, step_db_typical, step_db_mismatch and step_flat at every
+       corner; the step at the 16 crossings (``make crossings``)
    * - Q3
      - The datasheet's characteristics gave the supply power as 18.82 mW
        least, typical and greatest, while it runs from 11.52 to 32.38 mW
@@ -680,8 +684,9 @@ yet (lna_step in signoff/pending), so their fixes are still open.
      - The model reads 0.5 to 1.2 dB more S21 at 2.2 GHz than the
        transistors.
      - moderate
-     - Open: a model within 0.5 dB over the band, after the gain step.
-     - not built yet
+     - Open: a model within 0.5 dB over the band and with the gain step
+       (architecture section 14.3). The model bench runs in full gain.
+     - not built yet (model_band in signoff/pending)
    * - Q5
      - The bias layout's picture printed every device label at one scale,
        so the reference's labels overlapped.
@@ -697,7 +702,7 @@ yet (lna_step in signoff/pending), so their fixes are still open.
 
 One reviewer read architecture section 14 and the project as built and
 probed a 12 dB pi on the schematic. S3 and S4 belong to the margin and are
-covered here. S1, S2, S5 and S6 belong to the gain step and are open.
+covered here with the margin, and S1, S2, S5 and S6 with the gain step.
 
 .. list-table::
    :header-rows: 1
@@ -712,21 +717,39 @@ covered here. S1, S2, S5 and S6 belong to the gain step and are open.
      - The step follows rsil's absolute value against 50 ohm (10.88 to
        12.35 dB over the corners in the probe).
      - serious
-     - Open: the step centred at tt and held within 11 to 13 dB elsewhere.
-     - not built yet (lna_step in signoff/pending)
+     - The step is centred at tt (12.06 dB) and spans 11.21 dB at ff_cold
+       to 12.65 dB at ss_hot, 11.10 to 12.91 dB at the crossings and 12.70
+       to 12.77 dB in ten samples at ss_hot (the schematic step), inside
+       11 to 13 dB. The datasheet gives it by corner.
+     - step_db at the four corners and in 10 samples at ss_hot
+       (step_db_mismatch), step_db_typical at tt, the step at the 16
+       crossings (``make crossings``)
    * - S2
      - A second 25 pF capacitor costs 1 to 1.6 dB at 0.3 GHz.
      - serious
-     - Open: each capacitor at least 50 pF.
-     - not built yet
+     - Cout and the second capacitor are six 75 um units each, about
+       50 pF. The step is flat within 0.38 dB and S22 in the step is
+       -10.17 dB at worst (ss_hot). Their bottom plates, about 280 fF on
+       each inner node, take the full-gain cost at ss_hot and 2.2 GHz from
+       0.38 dB on the schematic to 0.73 dB drawn, past the 0.4 dB budget,
+       and s21_band_mismatch stays open (design notes, sections 10.41 and
+       13.2).
+     - s21_band at ff_cold, step_flat, step_s22; the full-gain cost table
+       (design notes, section 13.2); runs/attempts/step_sizing-1.md to -4.md
+       and s21_band_mismatch-5.md to -7.md
    * - S3
      - The 12 dB pi costs 0.39 to 0.41 dB, so the margin must hold 0.4 dB
        lower.
      - serious
      - Targets of 10.65 dB in each of 20 samples at ss_hot and at ss, bcs,
        -40 C, 1.08 V without the step. Neither is met (10.19 and 10.46 dB),
-       which signoff/pending states with the sigma behind them.
-     - the 20-sample runs (design notes, section 5.2)
+       which signoff/pending states with the sigma behind them. With the
+       step drawn in full gain the same samples give 9.43 and 9.93 dB
+       against 10.25 dB, and s21_band_mismatch itself misses (9.76 dB in
+       sample 9 at ss_hot), because the step costs 0.73 dB at ss_hot and
+       2.2 GHz on the extraction; both stay in signoff/pending.
+     - the 20-sample runs before and after the step (design notes,
+       sections 5.2 and 13); s21_band_mismatch
    * - S4
      - A replica split into copies is folded back into one mismatch draw
        by layout/merge_fingers.py, and the replica lever costs power.
@@ -743,11 +766,15 @@ covered here. S1, S2, S5 and S6 belong to the gain step and are open.
      - A settle run of both step directions at 1 GHz would take CI past
        20 minutes, and K alone judged stability.
      - moderate
-     - Open: each direction in its own run of at most 0.5 us, and abs(Delta)
+     - step_settle runs each way from the operating point in its own run
+       of 0.5 us, the two side by side (12 and 5 ns at tt, 40 s of CPU
+       each). step_stability_delta and step_illegal_delta judge abs(Delta)
        beside K.
-     - not built yet
+     - step_settle, step_stability, step_stability_delta, step_illegal,
+       step_illegal_delta; CI wall time in the closing record (design
+       notes, section 9)
    * - S6
      - The pins GS and GSB would clash with the sensing stage's gate node.
      - serious
-     - Open: the pins are STEP and STEPB.
-     - not built yet
+     - The pins are STEP and STEPB, after ENB in lna.spice.
+     - the sp bench in full gain (s21 at every corner); LVS of lna_step
