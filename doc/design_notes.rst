@@ -1777,9 +1777,10 @@ the series arm alone costs about 8 dB (13.66 to 5.51 dB at tt).
 
 ``make signoff`` on the drawn step ends lna.toml at SIGNOFF OPEN with 50
 of 51 items met, the open one s21_band_mismatch, and its six planted faults
-caught; lna_step.toml at SIGNOFF PASS; lna_schematic.toml at SIGNOFF OPEN
-on follower_gain (0.609 at ss_hot), with follower_gain_out (0.636) met and
-follower_body_slip caught by it; lna_core.toml and lna_bias.toml at SIGNOFF
+caught; lna_step.toml at SIGNOFF PASS; lna_schematic.toml failed on
+follower_gain (0.609 at ss_hot), and after follower_gain_out (0.636) was
+added and follower_body_slip aimed at it, its own ``signoff run`` ends at
+SIGNOFF OPEN on follower_gain with the fault caught; lna_core.toml and lna_bias.toml at SIGNOFF
 OPEN on their 'tool:' rule rows as before. The table gives the step's
 figures by corner from that run (all three blocks extracted, code 01).
 
