@@ -999,6 +999,25 @@ signoff``).
 9. CPU time
 ===========
 
+With the gain step drawn, ``bash .ci/run`` on a clean clone with an empty
+HOME took 24.3 min of wall time (1455 s), past the 20 min that CI is to
+stay under. lna.toml sets it, with 1212 s of rows and 200 s of faults, and
+its runs kept seven or eight of the eight cores busy from the first minute
+to the last. Its rows ran 8760 s of benches: P1dB 4580 s in 44 runs (104 s
+each), start-up 1220 s in 104, the tone gain from a cold start 786 s in 4,
+sp 787 s in 68, noise 509 s in 26, enable 340 s in 49, power 231 s, the
+step bench 214 s in 14 and step_settle 95 s in 2. The step's own rows and
+configuration add about 1000 s of CPU (about 2 min of wall time): two P1dB
+runs, the step bench, the settle runs, noise, sp and enable in the step,
+lna_step.toml and the step_slip fault. The same benches ran slower on the
+clean clone than in the ``make signoff`` of the same commit in the working
+tree (P1dB 104 against 85 s a run, the cold start 196 against 161 s),
+which itself took 23.1 min with 56 sp runs of other work beside it at its
+start. The P1dB bench is the lever left: a sweep that ends at -10 dBm for
+the mismatch rows, whose P1dB lies at -15.7 dBm or below, would save about
+740 s of CPU; it was not tried, and CI's wall time stays on the pending
+list.
+
 One whole ``make signoff`` (``signoff run`` of the four configurations,
 started together) took 17.0 min of wall time and 109 min of CPU on 8 cores
 on the current design, with both blocks extracted, the trim rows, the
