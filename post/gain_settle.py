@@ -18,6 +18,11 @@ from post.common import check_increasing, read_columns, run
 from post.tone import amplitude, transducer_gain_db
 
 
+def window_gain(time, emf, out, f0, start, stop):
+    """Transducer gain over the whole cycles of f0 in [start, stop]."""
+    return transducer_gain_db(amplitude(time, out, f0, start, stop), amplitude(time, emf, f0, start, stop))
+
+
 def cycle_gains(time, emf, out, f0, start, stop):
     """Transducer gain over each whole cycle of f0 in [start, stop]; cycle ends."""
     period = 1 / f0
@@ -72,16 +77,12 @@ def measure(argv):
     if not (time[0] <= args.before and args.swap + args.final < end):
         raise ValueError("the run does not hold the windows before and after the swap")
 
-    gain_before = transducer_gain_db(amplitude(time, out, args.f0, args.before, args.swap),
-                                     amplitude(time, emf, args.f0, args.before, args.swap))
-    half = args.final / 2
-    first, second = end - args.final, end - half
-    halves = [transducer_gain_db(amplitude(time, out, args.f0, a, b), amplitude(time, emf, args.f0, a, b))
-              for a, b in ((first, second), (second, end))]
+    gain_before = window_gain(time, emf, out, args.f0, args.before, args.swap)
+    first, second = end - args.final, end - args.final / 2
+    halves = [window_gain(time, emf, out, args.f0, a, b) for a, b in ((first, second), (second, end))]
     if abs(halves[0] - halves[1]) > args.steady:
         raise ValueError(f"the gain moves {abs(halves[0] - halves[1]):.3f} dB within the final window")
-    final = transducer_gain_db(amplitude(time, out, args.f0, first, end),
-                               amplitude(time, emf, args.f0, first, end))
+    final = window_gain(time, emf, out, args.f0, first, end)
     if abs(final - gain_before) < args.min_change:
         raise ValueError(f"the gain changes {final - gain_before:.3f} dB across the swap, "
                          f"less than {args.min_change:g} dB")
