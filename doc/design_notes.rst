@@ -1000,8 +1000,8 @@ signoff``).
 ===========
 
 With the gain step drawn, ``bash .ci/run`` on a clean clone with an empty
-HOME took 24.3 min of wall time (1455 s), past the 20 min that CI is to
-stay under. lna.toml sets it, with 1212 s of rows and 200 s of faults, and
+HOME took 24.3 min of wall time (1455 s), and 26.2 min (1572 s) in a
+second run of the same design, past the 20 min that CI is to stay under. lna.toml sets it, with 1212 s of rows and 200 s of faults, and
 its runs kept seven or eight of the eight cores busy from the first minute
 to the last. Its rows ran 8760 s of benches: P1dB 4580 s in 44 runs (104 s
 each), start-up 1220 s in 104, the tone gain from a cold start 786 s in 4,
