@@ -147,7 +147,7 @@ The output is the source of the follower M6, AC-coupled through the gain
 step in full gain. Its resistance is about 15 ohm at tt (10 ohm at ff_cold,
 22 ohm at ss_hot) with the reactance of the two coupling capacitors in
 series at the bottom of the band, so S22 in the
-band is only -2.8 to -6.6 dB over the corners and mismatch samples
+band is only -2.9 to -6.6 dB over the corners and mismatch samples
 (section 4). The follower drives a 50 ohm load
 and is not matched to it. A following stage that needs a match must
 provide it.
@@ -155,23 +155,22 @@ provide it.
 The gain falls toward the top of the band, where the pole at the summing
 node Z and the follower's gate FG lies, so the least S21 from 0.3 to
 2.2 GHz is taken at 2.2 GHz. The IP holds 10 dB of gain over the band at
-every corner and in every mismatch sample at tt and ss_cold, but in full
-gain with the gain step drawn one of the ten samples at ss_hot gives
-9.76 dB, which the pending list states with its reason (design notes,
-sections 10.41 and 13.2). The table gives it at each corner (``make signoff``,
+every corner and in each of the ten fixed-seed mismatch samples at tt,
+ss_hot and ss_cold. The table gives it at each corner (``make signoff``,
 extracted layout with every finger's capacitance, code 01). The mismatch
-column is the worst of the ten fixed-seed samples of the same run. In 100
-samples at ss_hot the least S21 in the band had a sigma of 0.33 dB before
-the gain step was drawn (design notes, section 5.2).
+column is the worst of the ten samples of the same run. In 100 samples at
+ss_hot the least S21 in the band has a sigma of 0.33 dB and 15 samples
+fall under 10 dB, so the band's margin in mismatch is on the pending list
+(design notes, section 13.6).
 
 =========  =========  ============  =============  ==========
 Corner     S21 1 GHz  Least S21 in  Least S21,     -3 dB
            (dB)       band (dB)     mismatch (dB)  band (GHz)
 =========  =========  ============  =============  ==========
-tt         13.66      12.11         11.59          2.69
-ss_hot     13.54      10.44         9.76           2.17
-ss_cold    12.73      11.34         10.80          2.74
-ff_cold    12.60      11.91         11.56          3.37
+tt         13.66      12.11         11.82          2.69
+ss_hot     13.54      10.44         10.04          2.17
+ss_cold    12.73      11.34         11.01          2.74
+ff_cold    12.60      11.91         11.72          3.37
 =========  =========  ============  =============  ==========
 
 Rollett K from 10 MHz to 10 GHz is drawn at the four corners. The LNA is
@@ -197,7 +196,7 @@ noise is mostly cancelled and is below 1% of the total at every corner.
 With both sensing gates AC-shorted after their coupling capacitors, M1's
 noise at the output rises by 14.6 dB at tt and by 10.7 dB at ss_hot, which
 is the depth of the cancellation (noise bench, extracted layout). The noise
-figure over the band is 3.42 dB at worst, at 2.2 GHz at ss_hot.
+figure over the band is 3.43 dB at worst, at 2.2 GHz at ss_hot.
 
 ==========================  =========
 Source                      Share (%)
@@ -246,20 +245,22 @@ drawn bias; the reference is the current through the reference resistor).
 ====  ===============  ==================  =========
 Code  Reference (uA)   Step from 01 (%)    Use
 ====  ===============  ==================  =========
-00    109.3            -7.1                less power
+00    112.4            -4.4                less power
 01    117.6            0                   default
 10    118.8            +1.0
-11    120.1            +2.2                most gain
+11    120.2            +2.2                most gain
 ====  ===============  ==================  =========
 
 The steps above the default are small because the top code is held by the
 supply power at tt (20 mW) and by the drop across the load RL at the hot,
-low-supply crossings. Code 00 gives the current of the earlier default.
+low-supply crossings. The step below it is held by the least S21 in the
+band at ss_hot, 10.16 dB at code 00.
 
-The rows of the specification hold at codes 00, 01 and 11 at every corner,
-and the power row at every code. The table gives the figures at the end
-codes 00 and 11 over the four corners, and power at tt at every code
-(``signoff run signoff/lna.toml``, extracted layout).
+The rows of the specification, and the least S21 from 0.3 to 2.2 GHz,
+hold at codes 00, 01 and 11 at every corner, and the power row at every
+code. The table gives the figures at the end codes 00 and 11 over the four
+corners, and power at tt at every code (``signoff run signoff/lna.toml``,
+extracted layout).
 
 .. include:: datasheet_trim.rst
 
@@ -384,7 +385,7 @@ a 1 GHz tone stays within 0.5 dB of its final value, each way.
 .. include:: datasheet_step.rst
 
 The step moves with rsil by corner, from 11.10 to 12.91 dB over the
-sixteen crossings of the ranges, and by 0.06 dB over ten mismatch samples
+sixteen crossings of the ranges, and by 0.09 dB over ten mismatch samples
 at ss_hot. In the step the noise figure is the LNA's plus the pi's loss
 over the LNA's gain, at most 5.83 dB over the band, and S11 is that of full
 gain. S22 in the step is -10.2 dB at worst (ss_hot). The full gain pays

@@ -66,6 +66,7 @@ POWER_DOWN = [
 
 TRIM = [
     ("Power gain S21",            ["s21_trim"],     "dB",  2),
+    ("Least S21 in the band",     ["s21_band_trim"], "dB", 2),
     ("Input reflection S11",      ["s11_trim"],     "dB",  2),
     ("Noise figure",              ["nf_trim"],      "dB",  2),
     ("Input P1dB",                ["p1db_trim"],    "dBm", 2),

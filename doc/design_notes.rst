@@ -118,33 +118,32 @@ sp runs. bias_settle is from lna_bias.toml on Magic's per-finger bias.
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
 S21 at 1 GHz (dB)          13.66    13.54    12.73    12.60
-S21, mismatch (dB)         13.25    13.04    12.30
+S21, mismatch (dB)         13.44    13.26    12.47
 S21 0.3 to 2.2 GHz (dB)    12.11    10.44    11.34    11.91
-S21 band, mismatch (dB)    11.59    9.76     10.80    11.56
+S21 band, mismatch (dB)    11.82    10.04    11.01    11.72
 S11 worst (dB)             -16.23   -12.26   -16.65   -10.28
-S11, mismatch (dB)         -16.08   -11.46            -9.84
+S11, mismatch (dB)         -15.92   -11.66            -9.82
 S22 worst (dB)             -4.46    -6.38    -5.18    -3.05
 K least                    30.2     31.9     29.0     28.9
 delta greatest             0.976    0.962    0.969    0.983
 -3 dB bandwidth (GHz)      2.69     2.17     2.74     3.37
 NF (dB)                    2.50     2.92     2.17     2.21
-NF, mismatch (dB)          2.59
+NF, mismatch (dB)          2.54
 NF 0.3 to 2.2 GHz (dB)     2.89     3.43     2.56     2.64
 M1 share (%)               0.36     0.73     0.42     0.49
 cancel_db (dB)             14.59    10.68    13.74    13.91
 P1dB (dBm)                 -15.42   -18.37   -16.47   -11.31
-P1dB, mismatch (dBm)       -15.68   -18.70   -16.89
+P1dB, mismatch (dBm)       -15.78   -18.71   -16.91
 settle, 1 us ramp (us)     0.00     0.29     0.44     0.00
-settle, mismatch (us)      0.07     0.36     0.87     0.00
+settle, mismatch (us)      0.12     0.42     1.96     0.00
 bias_settle (us)           0.18     0.56     0.66     0.02
 function gain (dB)         13.62    13.46    12.69    12.58
 power (mW)                 18.82
 =========================  =======  =======  =======  =======
 
 Every row of the specification holds at every corner and in every mismatch
-sample, and so do the project's own rows s21_band and nf_band. The
-project's row s21_band_mismatch misses in one sample at ss_hot (9.76 dB),
-since the gain step was drawn (sections 10.41 and 13.2). The start-up is now read from V(NS) (section 12.4), which settles
+sample, and so do the project's own rows s21_band, s21_band_mismatch and
+nf_band. The start-up is now read from V(NS) (section 12.4), which settles
 before the 1 us ramp ends at tt and ff_cold, and the 100 us ramp settles
 before the ramp ends in every case. bias_settle holds every bias line to
 2% as well, and takes longest at ss_cold. The start-up device's current at
@@ -154,13 +153,13 @@ same sign-off, where only nf and the share at tt are rows. The mismatch
 row of the band runs at tt, ss_hot and ss_cold, and the band's worst
 sample at ff_cold comes from the s11_mismatch runs there.
 
-The least S21 in the band is 10.44 dB at ss_hot and 9.76 dB in its worst
-mismatch sample (11.16 and 10.50 dB before the gain step), so the IP
-covers 0.3 to 2.2 GHz with 10 dB of gain at every corner but not in every
-sample at ss_hot. The mismatch samples draw every device and rsil unit of the
-drawn bias on its own, and MN1, MN2 and M3R as the instances of section
-5.2, so each sample differs from the samples before (10.49 dB at worst
-with the bias schematic, 10.23 dB with the bias's fingers merged). The -3 dB bandwidth stretch row
+The least S21 in the band is 10.44 dB at ss_hot and 10.04 dB in the worst
+of its ten mismatch samples (11.16 and 10.50 dB before the gain step). The
+samples draw every device and rsil unit on its own, in the order of the
+netlist, so a unit added to the bias draws other samples. 15 of 100
+samples at ss_hot fall under 10 dB (section 13.6), so the IP covers 0.3 to
+2.2 GHz with 10 dB of gain at every corner but not in every sample at
+ss_hot. The -3 dB bandwidth stretch row
 still misses at ss_hot (2.17 GHz against 2.5 GHz) and is on the pending
 list. S22 is no row in full gain, and is -3.1 dB at worst because the
 follower's output resistance is about 10 ohm at ff_cold. The input P1dB
@@ -393,22 +392,23 @@ S21 at 1 GHz holds 11.79 dB or more and S11 -10.32 dB or less at every
 crossing, and the least S21 in the band 11.09 dB or more (ss, bcs, -40 C,
 1.08 V), so the targets of 11 dB, -9 dB and 10.5 dB hold at every
 crossing. The bias starts at every crossing and at codes 00, 01 and 11,
-and settles 0.54 us after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V,
-code 00). At the end codes the same run gives S21 of 11.55 dB or more
-(code 00) and S11 of -10.21 dB or less (code 11).
+and settles 0.46 us after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V,
+code 00). At the end codes (``signoff sim sweeps/crossings.toml sp startup
+--corner <all 16> --at code=0,3``) S21 is 11.28 dB or more (code 00, ss,
+bcs, -40 C, 1.08 V), the least S21 in the band 10.16 dB or more (code 00,
+ss, wcs, 85 C, 1.08 V) and S11 -10.15 dB or less (code 11).
 
 Two operating-point misses are listed, not mended. M3's gm/Id falls to
 13.33 at ff, bcs, 85 C, 1.32 V, and M1C sits 50 mV below saturation at ff,
 wcs, 85 C, 1.32 V, because one VCAS serves both cascodes. Both grew with
 the default code's 7.5% more current. S21 is 13.72 dB or more at the fast,
-hot crossings. The follower's gain at code 00 at ss_hot, which missed the
-follower_gain row's 0.62 by 0.0004 before the bias was drawn, is now
-0.621, since the reference at the slow corners rose by 1.5% with the
-reference resistor's units (section 12.1). ``make crossings`` exits
+hot crossings. The follower's gain into the load at ss, wcs, 85 C, 1.08 V
+is 0.605 at code 00 and 0.609 at code 01, under the follower_gain row's
+0.62 since the gain step was drawn (section 13.2). ``make crossings`` exits
 non-zero for the two misses, and for the off current at the four fast
 crossings at 85 C (section 11.4). Since the power bench carries the
 power-down rows, the run also prints the power rows, which the
-specification states at tt alone: 10.8 to 33.0 mW over the crossings and
+specification states at tt alone: 11.1 to 33.1 mW over the crossings and
 codes, over 20 mW at the fast, low-resistance ones, as at ff_cold in the
 datasheet's power table.
 
@@ -591,85 +591,85 @@ those of M1 and M1C, all in volts.
 Crossing              RL drop  RL drop  RL drop  M4       M4       M4
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.374    0.393    0.399    0.340    0.308    0.299
-ss wcs -40 C 1.32 V   0.434    0.456    0.463    0.463    0.420    0.408
-ss wcs 85 C 1.08 V    0.415    0.434    0.440    0.231    0.198    0.188
-ss wcs 85 C 1.32 V    0.476    0.500    0.506    0.351    0.307    0.294
-ss bcs -40 C 1.08 V   0.377    0.397    0.403    0.326    0.296    0.287
-ss bcs -40 C 1.32 V   0.438    0.462    0.469    0.437    0.393    0.379
-ss bcs 85 C 1.08 V    0.412    0.432    0.438    0.228    0.197    0.188
-ss bcs 85 C 1.32 V    0.475    0.499    0.506    0.338    0.293    0.279
-ff wcs -40 C 1.08 V   0.361    0.378    0.384    0.291    0.257    0.247
-ff wcs -40 C 1.32 V   0.416    0.437    0.444    0.419    0.375    0.362
-ff wcs 85 C 1.08 V    0.396    0.417    0.423    0.179    0.142    0.132
-ff wcs 85 C 1.32 V    0.466    0.495    0.504    0.293    0.242    0.226
-ff bcs -40 C 1.08 V   0.365    0.383    0.389    0.274    0.242    0.232
-ff bcs -40 C 1.32 V   0.421    0.443    0.450    0.394    0.348    0.334
-ff bcs 85 C 1.08 V    0.394    0.414    0.420    0.175    0.141    0.131
-ff bcs 85 C 1.32 V    0.463    0.491    0.500    0.283    0.232    0.216
+ss wcs -40 C 1.08 V   0.382    0.393    0.399    0.328    0.308    0.298
+ss wcs -40 C 1.32 V   0.442    0.456    0.463    0.447    0.420    0.407
+ss wcs 85 C 1.08 V    0.422    0.434    0.440    0.218    0.198    0.188
+ss wcs 85 C 1.32 V    0.485    0.500    0.507    0.334    0.306    0.293
+ss bcs -40 C 1.08 V   0.385    0.397    0.403    0.314    0.296    0.287
+ss bcs -40 C 1.32 V   0.447    0.462    0.469    0.420    0.392    0.379
+ss bcs 85 C 1.08 V    0.420    0.432    0.438    0.216    0.197    0.187
+ss bcs 85 C 1.32 V    0.484    0.499    0.506    0.321    0.293    0.279
+ff wcs -40 C 1.08 V   0.368    0.378    0.384    0.277    0.257    0.246
+ff wcs -40 C 1.32 V   0.424    0.437    0.444    0.403    0.375    0.362
+ff wcs 85 C 1.08 V    0.404    0.417    0.423    0.165    0.142    0.131
+ff wcs 85 C 1.32 V    0.477    0.495    0.504    0.274    0.242    0.226
+ff bcs -40 C 1.08 V   0.372    0.383    0.389    0.261    0.242    0.232
+ff bcs -40 C 1.32 V   0.430    0.443    0.450    0.376    0.348    0.334
+ff bcs 85 C 1.08 V    0.402    0.414    0.420    0.162    0.141    0.130
+ff bcs 85 C 1.32 V    0.474    0.491    0.500    0.264    0.232    0.215
 ====================  =======  =======  =======  =======  =======  =======
 
 ====================  =======  =======  =======  =======  =======  =======
 Crossing              M3       M3       M3       M5       M5       M5
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.086    0.093    0.095    0.209    0.223    0.227
-ss wcs -40 C 1.32 V   0.137    0.152    0.156    0.263    0.280    0.285
-ss wcs 85 C 1.08 V    0.104    0.113    0.115    0.206    0.221    0.225
-ss wcs 85 C 1.32 V    0.159    0.176    0.180    0.263    0.281    0.287
-ss bcs -40 C 1.08 V   0.073    0.078    0.079    0.190    0.203    0.207
-ss bcs -40 C 1.32 V   0.134    0.147    0.151    0.244    0.261    0.266
-ss bcs 85 C 1.08 V    0.091    0.098    0.099    0.184    0.198    0.203
-ss bcs 85 C 1.32 V    0.155    0.171    0.175    0.241    0.259    0.264
-ff wcs -40 C 1.08 V   0.119    0.129    0.132    0.163    0.175    0.179
-ff wcs -40 C 1.32 V   0.170    0.186    0.191    0.213    0.229    0.234
-ff wcs 85 C 1.08 V    0.142    0.153    0.156    0.157    0.173    0.178
-ff wcs 85 C 1.32 V    0.195    0.212    0.217    0.223    0.246    0.253
-ff bcs -40 C 1.08 V   0.107    0.114    0.116    0.145    0.157    0.160
-ff bcs -40 C 1.32 V   0.165    0.181    0.186    0.195    0.210    0.215
-ff bcs 85 C 1.08 V    0.130    0.139    0.141    0.135    0.149    0.153
-ff bcs 85 C 1.32 V    0.189    0.206    0.211    0.199    0.221    0.227
+ss wcs -40 C 1.08 V   0.089    0.093    0.095    0.214    0.223    0.227
+ss wcs -40 C 1.32 V   0.143    0.152    0.156    0.269    0.280    0.285
+ss wcs 85 C 1.08 V    0.107    0.113    0.115    0.212    0.221    0.226
+ss wcs 85 C 1.32 V    0.166    0.176    0.180    0.270    0.281    0.287
+ss bcs -40 C 1.08 V   0.075    0.078    0.079    0.195    0.203    0.207
+ss bcs -40 C 1.32 V   0.139    0.147    0.152    0.251    0.261    0.267
+ss bcs 85 C 1.08 V    0.094    0.098    0.099    0.190    0.198    0.203
+ss bcs 85 C 1.32 V    0.161    0.171    0.175    0.248    0.259    0.265
+ff wcs -40 C 1.08 V   0.123    0.129    0.132    0.167    0.175    0.179
+ff wcs -40 C 1.32 V   0.176    0.186    0.191    0.219    0.229    0.234
+ff wcs 85 C 1.08 V    0.146    0.153    0.156    0.163    0.173    0.178
+ff wcs 85 C 1.32 V    0.201    0.212    0.217    0.232    0.246    0.254
+ff bcs -40 C 1.08 V   0.110    0.114    0.116    0.149    0.157    0.160
+ff bcs -40 C 1.32 V   0.172    0.181    0.186    0.201    0.210    0.215
+ff bcs 85 C 1.08 V    0.134    0.139    0.141    0.140    0.149    0.153
+ff bcs 85 C 1.32 V    0.196    0.206    0.211    0.207    0.221    0.227
 ====================  =======  =======  =======  =======  =======  =======
 
 ====================  =======  =======  =======  =======  =======  =======
 Crossing              M1       M1       M1       M1C      M1C      M1C
                       00       01       11       00       01       11
 ====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.037    0.044    0.046    0.324    0.316    0.314
-ss wcs -40 C 1.32 V   0.078    0.092    0.096    0.279    0.264    0.260
-ss wcs 85 C 1.08 V    0.065    0.075    0.077    0.178    0.170    0.167
-ss wcs 85 C 1.32 V    0.109    0.125    0.129    0.133    0.117    0.112
-ss bcs -40 C 1.08 V   0.019    0.023    0.023    0.342    0.337    0.336
-ss bcs -40 C 1.32 V   0.068    0.081    0.085    0.288    0.273    0.269
-ss bcs 85 C 1.08 V    0.048    0.054    0.055    0.202    0.196    0.195
-ss bcs 85 C 1.32 V    0.099    0.114    0.118    0.148    0.132    0.128
-ff wcs -40 C 1.08 V   0.064    0.073    0.076    0.171    0.160    0.157
-ff wcs -40 C 1.32 V   0.103    0.119    0.123    0.127    0.110    0.105
-ff wcs 85 C 1.08 V    0.095    0.106    0.109    0.012    -0.000   -0.003
-ff wcs 85 C 1.32 V    0.135    0.151    0.156    -0.031   -0.050   -0.055
-ff bcs -40 C 1.08 V   0.045    0.052    0.053    0.188    0.180    0.178
-ff bcs -40 C 1.32 V   0.091    0.106    0.110    0.136    0.119    0.114
-ff bcs 85 C 1.08 V    0.078    0.086    0.089    0.034    0.025    0.023
-ff bcs 85 C 1.32 V    0.123    0.140    0.144    -0.016   -0.034   -0.039
+ss wcs -40 C 1.08 V   0.040    0.044    0.046    0.321    0.316    0.314
+ss wcs -40 C 1.32 V   0.083    0.092    0.096    0.274    0.264    0.260
+ss wcs 85 C 1.08 V    0.069    0.075    0.077    0.175    0.170    0.167
+ss wcs 85 C 1.32 V    0.115    0.125    0.130    0.127    0.117    0.112
+ss bcs -40 C 1.08 V   0.020    0.023    0.024    0.340    0.337    0.336
+ss bcs -40 C 1.32 V   0.073    0.081    0.085    0.282    0.273    0.269
+ss bcs 85 C 1.08 V    0.050    0.054    0.055    0.199    0.196    0.195
+ss bcs 85 C 1.32 V    0.105    0.114    0.119    0.142    0.132    0.128
+ff wcs -40 C 1.08 V   0.067    0.073    0.076    0.166    0.160    0.157
+ff wcs -40 C 1.32 V   0.109    0.119    0.123    0.120    0.110    0.104
+ff wcs 85 C 1.08 V    0.099    0.106    0.109    0.007    -0.000   -0.003
+ff wcs 85 C 1.32 V    0.141    0.151    0.156    -0.038   -0.050   -0.055
+ff bcs -40 C 1.08 V   0.048    0.052    0.053    0.185    0.180    0.178
+ff bcs -40 C 1.32 V   0.097    0.106    0.111    0.130    0.119    0.114
+ff bcs 85 C 1.08 V    0.081    0.086    0.089    0.031    0.025    0.023
+ff bcs 85 C 1.32 V    0.130    0.140    0.144    -0.023   -0.034   -0.039
 ====================  =======  =======  =======  =======  =======  =======
 
 M3, M4 and M5 stay in saturation at every crossing and code. The RL drop
 at code 11 is 0.438 V at ss, bcs, 85 C, 1.08 V, 0.440 V at ss_hot (ss, wcs,
 85 C, 1.08 V) and 0.423 and 0.420 V at the fast, hot crossings at 1.08 V,
 within the plan's 0.45 V. M4's margin is least at ff, bcs, 85 C, 1.08 V,
-131 mV at code 11, and M3's at ss, bcs, -40 C, 1.08 V, 73 mV at code 00.
-M1 keeps 19 mV or more (ss, bcs, -40 C, 1.08 V at code 00).
+130 mV at code 11, and M3's at ss, bcs, -40 C, 1.08 V, 75 mV at code 00.
+M1 keeps 20 mV or more (ss, bcs, -40 C, 1.08 V at code 00).
 
 Two listed misses grow with the reference. M1C is below saturation at ff,
-wcs, 85 C, 1.32 V at every code (-31, -50 and -55 mV at codes 00, 01 and
-11), at ff, bcs, 85 C, 1.32 V at every code (-16, -34 and -39 mV), and at
+wcs, 85 C, 1.32 V at every code (-38, -50 and -55 mV at codes 00, 01 and
+11), at ff, bcs, 85 C, 1.32 V at every code (-23, -34 and -39 mV), and at
 ff, wcs, 85 C, 1.08 V at codes 01 and 11 (0.0 and -3 mV). M3's gm/Id is
-below 14 at ff, bcs, 85 C, 1.32 V at every code (13.61, 13.33 and 13.25)
+below 14 at ff, bcs, 85 C, 1.32 V at every code (13.50, 13.33 and 13.24)
 and at ff, bcs, 85 C, 1.08 V at codes 01 and 11 (13.85 and 13.77).
 Against the tables of the schematic bias with its single reference
 resistor, M4's margin rose by up to 15 mV at the bcs crossings at code 11,
 where the top code now carries less current (section 12.1), and no other
-margin or drop moved by more than 8 mV.
+margin or drop at codes 01 and 11 moved by more than 8 mV.
 
 6. Layout
 =========
@@ -762,11 +762,12 @@ rules``, run by ``make test``, stands in.
 
 Two static pins, TRIM1 and TRIM0, trim the reference current of the bias.
 A pin tied to VDD is 1, and the default code 01 gives a reference 7.5% above
-that of the untrimmed design, which code 00 now gives. The reference resistor is RB, 20 rsil units in series,
-with three trim pieces of the same unit below it: RT1 (two units in
-parallel), RT2 (one) and RT3 (three in parallel). The sg13_lv_nmos switch
-XMT0, driven by TRIM0, shorts RT2 and RT3, and XMT1, driven by TRIM1,
-shorts RT1 and RT2, so two switches give four independent resistances.
+that of the untrimmed design. The reference resistor is RB, 20 rsil units
+in series, with three trim pieces of the same unit below it: RT1 and RT2
+(two units in parallel each) and RT3 (three in parallel). The sg13_lv_nmos
+switch XMT0, driven by TRIM0, shorts RT2 and RT3, and XMT1, driven by
+TRIM1, shorts RT1 and RT2, so two switches give four independent
+resistances.
 Each switch is 200 um wide and about 2.9 ohm on at tt (3.9 ohm at
 ss_hot), and the unit's length was fitted at tt with that resistance
 included. The reference
@@ -782,58 +783,63 @@ Item          Rule
 pins          TRIM1 and TRIM0, static, tied to VDD or VSS
 polarity      a pin tied to VDD is 1
 default       code 01
-range         code 00 is -7.1%, 10 is +1.0% and 11 is +2.2% of the reference at
+range         code 00 is -4.4%, 10 is +1.0% and 11 is +2.2% of the reference at
               tt
 headroom      the top code keeps the earlier top current, so the supply power
               at tt stays within 20 mW and the RL drop where it was
+band          code 00 keeps the least S21 from 0.3 to 2.2 GHz above 10 dB at
+              ss_hot, where it moves about 0.06 dB per percent of bias current
 benches       every bench that holds the LNA takes the code as the parameter
               code (0 to 3, default 1) and ties each pin to {vdd} or 0
-rows          startup_trim, s21_trim, s11_trim, nf_trim and p1db_trim at codes
-              00 and 11 at every corner, power_trim at tt at every code
+rows          startup_trim, s21_trim, s21_band_trim, s11_trim, nf_trim and
+              p1db_trim at codes 00 and 11 at every corner, power_trim at tt
+              at every code
 ============  =================================================================
 
 The top code was +15% at first, which missed the power row and M4's
-headroom (section 10.21). The default code was later raised by 7.5% for
-the band at ss_hot (section 1), and the codes were spaced again: code 00
-gives the earlier default, and codes 10 and 11 add what the supply power
-at tt and the drop across RL leave. The resistor was then drawn from one
-unit, whose length (10.87 um) was fitted at tt to the default code's
-reference (section 12.1). The table gives the reference current (RB's
-current, section 4) of each code from ``signoff sim sweeps/bias_drawn.toml
-op --corner tt,ss_hot,ss_cold,ff_cold --at code=0,1,2,3`` on the drawn
-bias, and the supply power at tt from the power_trim row of ``make
-signoff`` with both blocks extracted.
+headroom (section 10.21). The default code was later raised by 7.5% for the
+band at ss_hot (section 1), and the codes were spaced again: codes 10 and
+11 add what the supply power at tt and the drop across RL leave, and code
+00 takes off what the band at ss_hot leaves (section 10.45). The resistor
+was then drawn from one unit, whose length (10.87 um) was fitted at tt to
+the default code's reference (section 12.1). The table gives the reference
+current (RB's current, section 4) of each code from ``signoff sim
+sweeps/bias_drawn.toml op --corner tt,ss_hot,ss_cold,ff_cold --at
+code=0,1,2,3`` on the drawn bias, and the supply power at tt from the
+power_trim row of ``make signoff`` with all three blocks extracted.
 
 ====  ========  ========  ========  ========  ========  ========
 Code  Iref tt   Iref      Iref      Iref      Step at   Power
       (uA)      ss_hot    ss_cold   ff_cold   tt (%)    at tt
                 (uA)      (uA)      (uA)                (mW)
 ====  ========  ========  ========  ========  ========  ========
-00    109.25    78.66     101.31    165.14    -7.08     17.61
-01    117.57    84.46     109.11    178.17    +0.00     18.82
-10    118.75    85.28     110.23    180.04    +1.00     18.99
-11    120.11    86.23     111.55    182.22    +2.16     19.19
+00    112.40    80.86     104.30    170.11    -4.41     18.07
+01    117.59    84.47     109.13    178.20    +0.00     18.82
+10    118.76    85.29     110.25    180.06    +0.99     18.99
+11    120.22    86.31     111.64    182.38    +2.24     19.20
 ====  ========  ========  ========  ========  ========  ========
 
-The steps at the other corners lie within 0.3 points of those at tt
-(code 00 from -6.9 to -7.3%, code 11 from +2.1 to +2.3%).
+The steps at the other corners lie within 0.2 points of those at tt
+(code 00 from -4.3 to -4.5%, code 11 from +2.2 to +2.4%).
 
 The table gives the trim rows at each corner from ``make signoff``, with
-both blocks extracted. Settling is for the 1 us ramp, and the 100 us ramp
+all three blocks extracted. Settling is for the 1 us ramp, and the 100 us ramp
 settles before its end at every corner and code.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold
 =========================  =======  =======  =======  =======
-S21, code 00 (dB)          13.71    13.57    12.78    12.70
-S21, code 11 (dB)          14.05    13.99    13.14    12.97
-S11 worst, code 00 (dB)    -16.44   -11.76   -16.89   -10.67
-S11 worst, code 11 (dB)    -16.31   -12.48   -16.75   -10.21
-NF, code 00 (dB)           2.54     2.99     2.22     2.23
-NF, code 11 (dB)           2.48     2.89     2.15     2.20
-P1dB, code 00 (dBm)        -15.06   -17.91   -16.13   -11.04
-P1dB, code 11 (dBm)        -15.00   -17.90   -15.90   -11.07
-settle, code 00 (us)       0.00     0.32     0.54     0.00
+S21, code 00 (dB)          13.50    13.34    12.55    12.47
+S21, code 11 (dB)          13.73    13.63    12.81    12.66
+S21 band, code 00 (dB)     11.90    10.16    11.13    11.78
+S21 band, code 11 (dB)     12.20    10.57    11.45    11.97
+S11 worst, code 00 (dB)    -16.29   -11.91   -16.72   -10.53
+S11 worst, code 11 (dB)    -16.19   -12.43   -16.62   -10.15
+NF, code 00 (dB)           2.53     2.96     2.20     2.22
+NF, code 11 (dB)           2.49     2.89     2.16     2.20
+P1dB, code 00 (dBm)        -15.49   -18.40   -16.59   -11.34
+P1dB, code 11 (dBm)        -15.40   -18.36   -16.41   -11.32
+settle, code 00 (us)       0.00     0.31     0.46     0.00
 settle, code 11 (us)       0.00     0.29     0.43     0.00
 =========================  =======  =======  =======  =======
 
@@ -1326,7 +1332,8 @@ Each failure met while building the design is listed with its cause and fix.
   capacitance to the extraction, and each 50 pF capacitor is 35,000 um2 of
   Metal5 over the substrate, about 280 fF on A and on B. The plates are now
   in the sizing runs, but neither their side nor the switches' sizes take
-  the cost back (section 13.2), and the row stays open in signoff/pending.
+  the cost back (section 13.2), and the band's margin in mismatch stays
+  open in signoff/pending.
 
 10.42 Step followed the follower's output resistance
   The first notes of lna_step held that a matched pi's step does not
@@ -1347,6 +1354,13 @@ Each failure met while building the design is listed with its cause and fix.
   because layout/plot_layout.py spaced them by a fixed 7 um while the font
   grows in um on a wide cell. The spacing now grows with the glyph height,
   and the bias picture comes out byte for byte as before.
+
+10.45 Code 00 lost the band at ss_hot
+  At code 00 the least S21 from 0.3 to 2.2 GHz was 9.98 dB at ss_hot,
+  because code 00 sat 7.1% below the default and the band edge there moves
+  about 0.06 dB per percent of bias current. The trim rows held S21 at
+  1 GHz only. RT2 is now two units in parallel, which puts code 00 at
+  -4.4%, and s21_band_trim holds the band at the end codes.
 
 11. Power-down mode
 ===================
@@ -1524,35 +1538,31 @@ layout/lna_bias.py draws lna_bias as its schematic gives it, and the
 schematic changed in one place for it. Each rsil unit carries its contact
 resistance at both ends (section 10.34), so the reference resistor and its
 trim pieces are now one unit, 2 um by 10.87 um, repeated in one
-orientation: RB is 20 units in series, RT1 two in parallel, RT2 one and
-RT3 three in parallel. RCAS is 36 units of 1 um by 25 um (6.50 kOhm, the
+orientation: RB is 20 units in series, RT1 and RT2 two in parallel each
+and RT3 three in parallel. RCAS is 36 units of 1 um by 25 um (6.50 kOhm, the
 earlier 950 um resistor within 0.4%), and each filter resistor 11 such
 units (about 2 kOhm). The schematic lists every unit, and the unit's length
 was fitted at tt to the earlier reference at code 01 with the switches'
 on-resistance included. The transistors keep their sizes and fingers
 (section 10.35).
 
-The table gives the reference current (RB's current, section 4) at each
-code before and after the change, from the op bench with MN2's drain
-current probed on a copy of the design before it, and from ``signoff sim
-sweeps/bias_drawn.toml op --corner tt,ss_hot,ss_cold,ff_cold --at
-code=0,1,2,3`` on the drawn bias. The schematic gives the same figures to
-the digits shown.
+The table gives the reference current (RB's current, section 4) at the
+default code before and after the change, from the op bench with MN2's
+drain current probed on a copy of the design before it, and from
+``signoff sim sweeps/bias_drawn.toml op --corner tt,ss_hot,ss_cold,ff_cold
+--at code=0,1,2,3`` on the drawn bias. The schematic gives the same
+figures to the digits shown. Section 7 gives every code.
 
-====  ===============  ===============  ===============  ===============  ========
-Code  tt (uA)          ss_hot (uA)      ss_cold (uA)     ff_cold (uA)     step at
-      before, now      before, now      before, now      before, now      tt (%)
-====  ===============  ===============  ===============  ===============  ========
-00    108.81, 109.25   77.35, 78.66     99.54, 101.31    167.42, 165.14   -7.08
-01    117.55, 117.57   83.25, 84.46     107.46, 109.11   181.72, 178.17   +0.00
-10    118.79, 118.75   84.10, 85.28     108.62, 110.23   183.72, 180.04   +1.00
-11    120.45, 120.11   85.20, 86.23     110.15, 111.55   186.56, 182.22   +2.16
-====  ===============  ===============  ===============  ===============  ========
+====  ===============  ===============  ===============  ===============
+Code  tt (uA)          ss_hot (uA)      ss_cold (uA)     ff_cold (uA)
+      before, now      before, now      before, now      before, now
+====  ===============  ===============  ===============  ===============
+01    117.55, 117.59   83.25, 84.47     107.46, 109.13   181.72, 178.20
+====  ===============  ===============  ===============  ===============
 
 The contact ends have a corner spread of their own, so the reference now
 spans 84.5 to 178.2 uA at code 01 in place of 83.3 to 181.7 uA, 1.5% more
-at the slow corners and 2% less at ff_cold. The steps of codes 00 and 11
-narrowed slightly, because RT1 and RT3 are now half and a third of a unit.
+at the slow corners and 2% less at ff_cold.
 
 12.2 Layout
 -----------
@@ -1578,7 +1588,7 @@ MP1, MP2            11 um single fingers side by side in one orientation,
                     between two dummies; MP3 to MP6 continue the PMOS row
 M4C, M4R, M3R, M7R  each under the PMOS that feeds it, with a dummy finger on
                     each side
-RB, RT1 to RT3      one array of 26 units of 2 um by 10.87 um in one
+RB, RT1 to RT3      one array of 27 units of 2 um by 10.87 um in one
                     orientation, a dummy unit on VSS at each end; MT0 beside
                     it and MT1 above its trim end
 RCAS, RF*           meanders of equal 1 um by 25 um units joined at
@@ -1596,8 +1606,8 @@ that taps the substrate.
 ---------------
 
 Magic's netlist of the bias (``signoff extract signoff/lna_bias.toml
-lna_bias``) holds 123 MOS fingers (18 of them dummies), 108 rsil units, the
-5 MIMs and 939 fF of wiring capacitance in 989 capacitors. ``make
+lna_bias``) holds 123 MOS fingers (18 of them dummies), 109 rsil units, the
+5 MIMs and 942 fF of wiring capacitance in 994 capacitors. ``make
 extracted`` merges the parallel fingers into 40 MOS devices, with the
 fringe of the merged fingers added back as 20 capacitors, as for the core,
 and lna.toml simulates both blocks from their merged netlists. MN1, MN2
@@ -1654,8 +1664,8 @@ label, and a test of post.settle applies it (section 10.36).
 
 ``make signoff`` runs signoff/lna_bias.toml beside the other three
 configurations. On the drawn bias it passes the lock check, DRC (the kit's
-deck, no error), LVS (140 devices and 10 ports match) and the extraction
-(939 fF of wiring capacitance), and its planted layout fault
+deck, no error), LVS (147 devices and 10 ports match) and the extraction
+(942 fF of wiring capacitance), and its planted layout fault
 bias_layout_open fails LVS. The locked row bias_settle holds at the four
 corners on Magic's per-finger bias, 0.66 us at worst (ss_cold, 1 us ramp;
 0.18, 0.56 and 0.02 us at tt, ss_hot and ff_cold). The rows lu_b and
@@ -1807,7 +1817,7 @@ figures by corner from that run (all three blocks extracted, code 01).
 
 Every row of the step holds at the four corners. The step is 12.06 dB at
 tt and runs from 11.21 dB at ff_cold to 12.65 dB at ss_hot, and its ten
-samples at ss_hot lie from 12.63 to 12.69 dB, since the arms share one
+samples at ss_hot lie from 12.61 to 12.70 dB, since the arms share one
 unit and the switches' draws move it little. The step is flat within
 0.38 dB, worst at ss_hot, where the bottom plates load B in the step. S22
 in the step is -10.17 dB at ss_hot against -10 dB, the thinnest margin of
@@ -1834,30 +1844,35 @@ the step drawn.
 
 In full gain the step costs the band at ss_hot 0.73 dB, so the band's
 margin in mismatch falls under its targets. With 20 samples as ``signoff
-sim --samples 20`` draws them, the least S21 in the band is 9.43 dB at
-ss_hot (sample 20, 10.44 dB nominal) and 9.93 dB at ss, bcs, -40 C, 1.08 V
-(10.57 dB nominal), against the 10.25 dB that the step was to leave, and
-S21 at 1 GHz at that crossing is 10.87 dB at worst. In the ten samples of
-s21_band_mismatch the least is 9.76 dB (sample 9 at ss_hot), so that row
-misses 10 dB. The three attempts of runs/attempts/s21_band_mismatch-5.md
-to -7.md found no sizing or orientation of the step that takes back more
-than 0.02 dB, and the pending list carries the row with its figure.
+sim --samples 20`` draws them, the least S21 in the band is 9.77 dB at
+ss_hot (sample 12, 10.44 dB nominal) and 10.13 dB at ss, bcs, -40 C,
+1.08 V (10.57 dB nominal), against the 10.25 dB that the step was to
+leave, and S21 at 1 GHz at that crossing is 11.04 dB at worst. With 100
+samples at ss_hot (``signoff sim signoff/lna.toml sp --corner ss_hot
+--samples 100``) the band's mean is 10.38 dB and its sigma 0.33 dB, and
+15 samples fall under 10 dB. In the ten samples of s21_band_mismatch the
+least is 10.04 dB (sample 8 at ss_hot), so that row holds, but only on
+its draw: seven of the ten blocks of ten samples in the 100 hold one under
+10 dB. The three attempts of runs/attempts/s21_band_mismatch-5.md to -7.md
+found no sizing or orientation of the step that takes back more than
+0.02 dB, and the pending list carries the band's margin with its figures.
 
 
 14. Open points
 ===============
 
 Every open point is on the pending list, which CI prints. The least S21
-from 0.3 to 2.2 GHz holds 10 dB at every corner, but with the gain step
-drawn one of the ten mismatch samples at ss_hot gives 9.76 dB, and the
-follower's gain through the step misses its row at ss_hot (0.609 against
-0.62); both come from the step's full-gain cost, mostly the bottom plates
-of its capacitors (section 13.2). The band's margin in 20 samples misses
-its targets with and without the step. The -3 dB bandwidth at ss_hot is
-2.17 GHz against the stretch row's 2.5 GHz. M3's gm/Id and M1C's margin
-miss at fast and hot crossings. The rule rows lu_b and wide_space of the
-core and the bias stand open because signoff cannot take their figures,
-and signoff refuses the isolbox device, for which lna.spice carries the
-kit's model. The off current read 1.40 to 1.55 uA at the four fast
-crossings at 85 C against off_current's 1 uA (section 11.4, before the
-step). The model over the band and with the step is not built yet.
+from 0.3 to 2.2 GHz holds 10 dB at every corner and code and in the ten
+mismatch samples of s21_band_mismatch, but 15 of 100 samples at ss_hot fall
+under 10 dB, and the follower's gain through the step misses its row at
+ss_hot (0.609 against 0.62); both come from the step's full-gain cost,
+mostly the bottom plates of its capacitors (section 13.2). The band's
+margin in 20 samples misses its targets with and without the step. The -3
+dB bandwidth at ss_hot is 2.17 GHz against the stretch row's 2.5 GHz. M3's
+gm/Id and M1C's margin miss at fast and hot crossings. The rule rows lu_b
+and wide_space of the core and the bias stand open because signoff cannot
+take their figures, and signoff refuses the isolbox device, for which
+lna.spice carries the kit's model. The off current read 1.40 to 1.55 uA at
+the four fast crossings at 85 C against off_current's 1 uA (section 11.4,
+before the step). The model over the band and with the step is not built
+yet.

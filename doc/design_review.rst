@@ -778,3 +778,24 @@ covered here with the margin, and S1, S2, S5 and S6 with the gain step.
      - serious
      - The pins are STEP and STEPB, after ENB in lna.spice.
      - the sp bench in full gain (s21 at every corner); LVS of lna_step
+
+12. Review of the trim codes over the band
+==========================================
+
+The landed design was simulated at the end trim codes over the band, with
+the three drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Code 00 gives the band 9.98 dB at ss_hot.
+     - moderate
+     - RT2 is two units in parallel, so code 00 is -4.4%: 10.16 dB.
+     - s21_band_trim at codes 00 and 11

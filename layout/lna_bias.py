@@ -35,11 +35,12 @@ CAP_AT    = 39.4
 CAP_PITCH = 78.2
 CAPS      = ["CFP1", "CFP2", "CFN", "CFC", "CFS"]
 
-# Reference array, left to right, in one orientation
+# Reference array, left to right, in one orientation, ending where the
+# beta multiplier starts
 REF_UNIT  = (2.0, 10.87)
 REF_AT    = (15.0, 5.0)
-REF_PITCH = 3.0
-REF_ORDER = (["dummy", "RT3C", "RT3B", "RT3A", "RT2", "RT1B", "RT1A"]
+REF_PITCH = 2.895
+REF_ORDER = (["dummy", "RT3C", "RT3B", "RT3A", "RT2B", "RT2A", "RT1B", "RT1A"]
              + [f"RB{k}" for k in range(20, 0, -1)] + ["dummy"])
 
 # Long strings as meanders of one unit, first terminal at the top
@@ -168,11 +169,11 @@ t1_end = ref["RB20"][0][1]
 
 rt3 = [ref[name][0] for name in ("RT3C", "RT3B", "RT3A")]
 rt1 = [ref[name][0] for name in ("RT1B", "RT1A")]
-rt2 = ref["RT2"][0]
+rt2 = [ref[name][0] for name in ("RT2B", "RT2A")]
 left_dummy, right_dummy = ref["dummy"]
-join(rt3[0][1], rt2[1])                                 # T3 on top
+join(rt3[0][1], rt2[-1][1])                             # T3 on top
 join(rt1[0][1], t1_end)                                 # T1 on top
-join(rt2[0], rt1[1][0])                                 # T2 below
+join(rt2[0][0], rt1[-1][0])                             # T2 below
 
 # VSS: the dummies, shorted, and the feet of RT3
 for dummy in (left_dummy, right_dummy):
@@ -187,14 +188,15 @@ for x in mt0.cols[1::2]:
     tap(x, 4.6, 13.4)
 rect("Metal2", 2.0, 4.5, 12.5, 13.5)
 rect("Metal2", 11.0, 3.2, 12.5, 4.5)
-rect("Metal2", 11.0, 3.2, rt2[0][2], 4.0)
-rect("Metal1", rt2[0][0], 3.2, rt2[0][2], rt2[0][3])
-cuts("Via1", 0.19, 0.29, rt2[0][0] + 0.1, 3.3, rt2[0][2] - 0.1, 3.9)
+t2_end = rt2[0][0]
+rect("Metal2", 11.0, 3.2, t2_end[2], 4.0)
+rect("Metal1", t2_end[0], 3.2, t2_end[2], t2_end[3])
+cuts("Via1", 0.19, 0.29, t2_end[0] + 0.1, 3.3, t2_end[2] - 0.1, 3.9)
 name_tag("MT0", 7.0, 9.0)
 
 mt1 = mos("nmos", 200, 0.13, 20, 17.5, 18.2)
 t3_top = 17.5
-rect("Metal1", 17.5, rt3[0][1][1], rt2[1][2], t3_top)
+rect("Metal1", 17.5, rt3[0][1][1], rt2[-1][1][2], t3_top)
 for x in mt1.cols[0::2]:
     column(x, mt1.y0, t3_top)
 for x in mt1.cols[1::2]:

@@ -36,16 +36,18 @@ XMP8 VC ENB VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
 
 * reference resistor and trim
 * One rsil unit, 2 um by 10.87 um and drawn in one orientation, makes every
-* piece: RB is 20 units in series, RT1 two in parallel, RT2 one, RT3 three
-* in parallel. TRIM0 shorts RT2 and RT3, TRIM1 shorts RT1 and RT2, so each
-* code has a resistance of its own. Each unit carries its two contact ends
-* (about a tenth of its resistance), so the netlist lists every unit as it
-* is drawn. The unit's length was fitted in simulation at tt (op bench) to
-* the 119.1 uA of the earlier single resistor at code 01, with the
+* piece: RB is 20 units in series, RT1 and RT2 two in parallel each, RT3
+* three in parallel. TRIM0 shorts RT2 and RT3, TRIM1 shorts RT1 and RT2, so
+* each code has a resistance of its own. Each unit carries its two contact
+* ends (about a tenth of its resistance), so the netlist lists every unit as
+* it is drawn. The unit's length was fitted in simulation at tt (op bench)
+* to the 119.1 uA of the earlier single resistor at code 01, with the
 * switches' on-resistance included; the reference goes about as R^-1.2.
-* Code 00 sits 6.8% below the default and codes 10 and 11 1.0% and 2.1%
-* above it, because the top code is held by the supply power at tt and by
-* the drop across RL at the hot, low-supply crossings.
+* Code 00 sits 4.4% below the default, so that the band keeps 10 dB at
+* ss_hot, where its edge moves about 0.06 dB per percent of bias current.
+* Codes 10 and 11 sit 1.0% and 2.2% above it, because the top code is held
+* by the supply power at tt and by the drop across RL at the hot,
+* low-supply crossings.
 XRB1 NS RB1 VSS rsil w=2u l=10.87u
 XRB2 RB1 RB2 VSS rsil w=2u l=10.87u
 XRB3 RB2 RB3 VSS rsil w=2u l=10.87u
@@ -68,7 +70,8 @@ XRB19 RB18 RB19 VSS rsil w=2u l=10.87u
 XRB20 RB19 T1 VSS rsil w=2u l=10.87u
 XRT1A T1 T2 VSS rsil w=2u l=10.87u
 XRT1B T1 T2 VSS rsil w=2u l=10.87u
-XRT2 T2 T3 VSS rsil w=2u l=10.87u
+XRT2A T2 T3 VSS rsil w=2u l=10.87u
+XRT2B T2 T3 VSS rsil w=2u l=10.87u
 XRT3A T3 VSS VSS rsil w=2u l=10.87u
 XRT3B T3 VSS VSS rsil w=2u l=10.87u
 XRT3C T3 VSS VSS rsil w=2u l=10.87u

@@ -40,6 +40,8 @@ def test_trim_codes(spec):
     lines = datasheet_tables.trim_table(datasheet_tables.read_values(spec / "values.csv"))
     assert ["Power gain S21", "00", "11.90", "12.90", "12.90", "dB"] in lines
     assert ["Power gain S21", "11", "13.10", "14.10", "14.10", "dB"] in lines
+    assert ["Least S21 in the band", "00", "10.10", "11.80", "11.80", "dB"] in lines
+    assert ["Least S21 in the band", "11", "10.60", "12.20", "12.20", "dB"] in lines
 
 
 def test_post_figure_per_folder(spec):
