@@ -343,10 +343,12 @@ at 1 GHz with EN = 0, in full gain and in the step.
 The off current is greatest at 85 C with fast MOS: 1.56 uA at ff, bcs,
 85 C, 1.32 V (off_current_hot, at most 5 uA), where the core's devices
 leak most with their gates at a rail. At the four corners it is 0.19 uA
-or less in full gain and 0.11 uA or less in the step. The crossings, last
-run before the gain step was drawn, gave 1.40 to 1.55 uA at the four fast
-crossings at 85 C and 0.07 uA or less at the others. A supply must be
-sized for 1.6 uA in the off mode at 85 C.
+or less in full gain and 0.11 uA or less in the step. At the sixteen
+crossings of the ranges it is 1.41 to 1.57 uA at the four with fast MOS at
+85 C, in either step state, and 0.20 uA or less at the others (enable
+bench of ``make crossings``, extracted layout, code 01). The supply is
+sized for 1.6 uA in the off mode at 85 C plus the gate leakage of the
+static pins held at VDD.
 
 EN = ENB is not a mode of the IP. With both pins low the PMOS clamp holds
 BP at VDD while the start-up device pulls it down, and the LNA draws
@@ -365,7 +367,7 @@ STEP = 0 with STEPB = 1 gives full gain, in which every figure of sections
 between the two output coupling capacitors, so the gain falls by the step
 while the input match, the noise of the LNA itself and its compression at
 the input stay as they are. Both states draw the same supply current,
-since the switches' gates draw none.
+since the switches' gates draw only leakage.
 
 ============  =====  =====  ==============================================
 State         STEP   STEPB  Signal path

@@ -356,57 +356,62 @@ ff_cold against the single resistor before it, and nothing at tt.
 5.1 Crossings
 -------------
 
-``make crossings`` runs sp, startup and the power-down benches (enable and
-power, section 11.4) with both blocks extracted, and op on the core's
-schematic with the drawn bias, at every combination of MOS ss and ff,
-passives wcs and bcs, -40 and 85 C, and 1.08 and 1.32 V. The
-configurations are sweeps/crossings.toml and sweeps/crossings_bias_drawn.toml,
-written by sweeps/crossings.py. The table gives the figures of that run on
-the current design at code 01 (names read as process, passives,
-temperature, supply; the worse ramp for settling).
+``make crossings`` runs sp, the gain step's bench (section 13.6), startup
+and the power-down benches (enable and power, section 11.4) with the three
+blocks extracted, and op on the core's schematic with the drawn bias, at
+every combination of MOS ss and ff, passives wcs and bcs, -40 and 85 C,
+and 1.08 and 1.32 V. The configurations are sweeps/crossings.toml and
+sweeps/crossings_bias_drawn.toml, written by sweeps/crossings.py. The
+table gives the figures of the same benches on the current design at code
+01, in full gain (``signoff sim sweeps/crossings.toml sp``, ``startup``
+and ``enable power``, each with ``--corner <all 16> --samples 0``, and the
+op run of section 5.3; names read as process, passives, temperature,
+supply; the worse ramp for settling).
 
 ====================  =======  =======  =======  =======  =======  =======  =======
 Crossing              S21      S11      S21      settle   gm3/Id   M1       follower
                       (dB)     (dB)     band     (us)     (1/V)    margin   gain
                                         (dB)                       (V)
 ====================  =======  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   13.06    -16.79   11.89    0.44     18.19    0.044    0.683
-ss wcs -40 C 1.32 V   13.95    -14.11   13.01    0.27     17.40    0.092    0.715
-ss wcs 85 C 1.08 V    13.90    -12.31   11.16    0.29     16.21    0.075    0.629
-ss wcs 85 C 1.32 V    14.94    -12.98   12.42    0.23     15.64    0.125    0.663
-ss bcs -40 C 1.08 V   11.79    -13.39   11.09    0.18     16.49    0.023    0.710
-ss bcs -40 C 1.32 V   12.62    -11.06   12.05    0.06     15.78    0.081    0.738
-ss bcs 85 C 1.08 V    13.11    -16.93   11.45    0.07     15.03    0.054    0.658
-ss bcs 85 C 1.32 V    14.05    -15.85   12.59    0.00     14.46    0.114    0.688
-ff wcs -40 C 1.08 V   13.62    -15.63   12.51    0.04     16.60    0.073    0.706
-ff wcs -40 C 1.32 V   14.34    -13.49   13.40    0.03     15.97    0.119    0.732
-ff wcs 85 C 1.08 V    14.68    -14.16   12.08    0.02     14.84    0.106    0.658
-ff wcs 85 C 1.32 V    15.54    -15.43   13.05    0.00     14.32    0.151    0.686
-ff bcs -40 C 1.08 V   12.25    -11.90   11.54    0.00     15.22    0.052    0.729
-ff bcs -40 C 1.32 V   12.91    -10.32   12.30    0.00     14.63    0.106    0.753
-ff bcs 85 C 1.08 V    13.72    -17.62   12.12    0.00     13.85    0.086    0.682
-ff bcs 85 C 1.32 V    14.52    -16.01   13.00    0.00     13.33    0.140    0.707
+ss wcs -40 C 1.08 V   12.73    -16.65   11.34    0.44     18.19    0.044    0.663
+ss wcs -40 C 1.32 V   13.67    -14.00   12.57    0.27     17.40    0.092    0.698
+ss wcs 85 C 1.08 V    13.54    -12.26   10.44    0.29     16.21    0.075    0.609
+ss wcs 85 C 1.32 V    14.62    -12.90   11.83    0.23     15.64    0.125    0.645
+ss bcs -40 C 1.08 V   11.43    -13.39   10.57    0.18     16.49    0.023    0.688
+ss bcs -40 C 1.32 V   12.30    -11.06   11.63    0.06     15.78    0.081    0.720
+ss bcs 85 C 1.08 V    12.72    -16.83   10.80    0.07     15.03    0.054    0.636
+ss bcs 85 C 1.32 V    13.70    -15.73   12.05    0.00     14.46    0.114    0.669
+ff wcs -40 C 1.08 V   13.31    -15.62   12.06    0.04     16.60    0.073    0.687
+ff wcs -40 C 1.32 V   14.07    -13.48   13.02    0.03     15.97    0.119    0.715
+ff wcs 85 C 1.08 V    14.35    -14.26   11.50    0.02     14.84    0.106    0.639
+ff wcs 85 C 1.32 V    15.24    -15.59   12.55    0.00     14.32    0.151    0.668
+ff bcs -40 C 1.08 V   11.91    -11.90   11.10    0.00     15.21    0.052    0.708
+ff bcs -40 C 1.32 V   12.60    -10.28   11.91    0.00     14.63    0.106    0.734
+ff bcs 85 C 1.08 V    13.35    -17.62   11.57    0.00     13.85    0.086    0.661
+ff bcs 85 C 1.32 V    14.19    -16.01   12.54    0.00     13.33    0.140    0.688
 ====================  =======  =======  =======  =======  =======  =======  =======
 
-S21 at 1 GHz holds 11.79 dB or more and S11 -10.32 dB or less at every
-crossing, and the least S21 in the band 11.09 dB or more (ss, bcs, -40 C,
-1.08 V), so the targets of 11 dB, -9 dB and 10.5 dB hold at every
-crossing. The bias starts at every crossing and at codes 00, 01 and 11,
-and settles 0.46 us after the 1 us ramp at worst (ss, wcs, -40 C, 1.08 V,
-code 00). At the end codes (``signoff sim sweeps/crossings.toml sp startup
---corner <all 16> --at code=0,3``) S21 is 11.28 dB or more (code 00, ss,
-bcs, -40 C, 1.08 V), the least S21 in the band 10.16 dB or more (code 00,
-ss, wcs, 85 C, 1.08 V) and S11 -10.15 dB or less (code 11).
+S21 at 1 GHz holds 11.43 dB or more and S11 -10.28 dB or less at every
+crossing, so the targets of 11 dB and -9 dB hold at every crossing. The
+least S21 in the band is 10.44 dB or more, least at ss, wcs, 85 C, 1.08 V
+(ss_hot), 0.06 dB under the 10.5 dB target set before the gain step, whose
+full-gain cost there is 0.73 dB (section 13.2). The bias starts at every
+crossing and at codes 00, 01 and 11, and settles 0.46 us after the 1 us
+ramp at worst (ss, wcs, -40 C, 1.08 V, code 00). At the end codes
+(``signoff sim sweeps/crossings.toml sp startup --corner <all 16> --at
+code=0,3``) S21 is 11.28 dB or more (code 00, ss, bcs, -40 C, 1.08 V), the
+least S21 in the band 10.16 dB or more (code 00, ss, wcs, 85 C, 1.08 V) and
+S11 -10.15 dB or less (code 11).
 
 Two operating-point misses are listed, not mended. M3's gm/Id falls to
 13.33 at ff, bcs, 85 C, 1.32 V, and M1C sits 50 mV below saturation at ff,
 wcs, 85 C, 1.32 V, because one VCAS serves both cascodes. Both grew with
-the default code's 7.5% more current. S21 is 13.72 dB or more at the fast,
+the default code's 7.5% more current. S21 is 13.35 dB or more at the fast,
 hot crossings. The follower's gain into the load at ss, wcs, 85 C, 1.08 V
 is 0.605 at code 00 and 0.609 at code 01, under the follower_gain row's
 0.62 since the gain step was drawn (section 13.2). ``make crossings`` exits
 non-zero for the two misses, and for the off current at the four fast
-crossings at 85 C (section 11.4). Since the power bench carries the
+crossings at 85 C in either step state (section 11.4). Since the power bench carries the
 power-down rows, the run also prints the power rows, which the
 specification states at tt alone: 11.1 to 33.1 mW over the crossings and
 codes, over 20 mW at the fast, low-resistance ones, as at ff_cold in the
@@ -1436,27 +1441,28 @@ through the ramp.
 ---------------------------
 
 The table gives the mode's figures from ``make signoff`` on the current
-design (both blocks extracted, code 01). The mismatch line is the worst of
-10 samples at each corner.
+design (all three blocks extracted, code 01, full gain but for the line of
+the step). The mismatch line is the worst of 10 samples at each corner,
+and the isolation the worse of the two step states.
 
 ==============================  =======  =======  =======  =======
 Figure                          tt       ss_hot   ss_cold  ff_cold
 ==============================  =======  =======  =======  =======
-off current (uA)                0.037    0.055    0.007    0.013
-off current at 85 C (uA)                                   1.555
+off current (uA)                0.150    0.194    0.107    0.101
+off current in the step (uA)    0.083    0.108    0.026    0.039
+off current at 85 C (uA)                                   1.558
 enable time (us)                0.55     0.84     0.98     0.33
-enable time, mismatch (us)      0.63     1.08     1.19     0.37
-off isolation S21 (dB)          -36.3    -38.4    -36.1    -34.8
-off from a 1 us ramp (uA)       0.076    0.102    0.048    0.049
-off from a 100 us ramp (uA)     0.067    0.089    0.041    0.043
+enable time, mismatch (us)      0.63     0.98     1.43     0.37
+off isolation S21 (dB)          -37.6    -39.7    -37.4    -36.1
+off from a 1 us ramp (uA)       0.161    0.218    0.117    0.106
+off from a 100 us ramp (uA)     0.120    0.151    0.086    0.084
 EN = ENB = 0 (mA)               0.307    0.158    0.112    0.498
-EN = ENB = 1 (uA)               0.44     0.53     0.06     0.33
+EN = ENB = 1 (uA)               0.53     0.65     0.13     0.39
 ==============================  =======  =======  =======  =======
 
-Every row of the mode holds. From a zero start the off current reads two
-to seven times what it reads after EN falls on a running LNA (0.10 uA at
-most, at ss_hot), which the plan's trial put on Cout still charging through
-M6. With both pins low the PMOS clamp holds BP at VDD while the ungated
+Every row of the mode holds. From a zero start the off current reads up
+to 0.22 uA (ss_hot, 1 us ramp), a little more than after EN falls on a
+running LNA (0.19 uA at most, at ss_hot). With both pins low the PMOS clamp holds BP at VDD while the ungated
 start-up pulls it down, and the LNA draws up to 0.50 mA with no gain; with
 both high every bias line but BP is clamped low, and the current is
 leakage.
@@ -1471,41 +1477,48 @@ layout script (section 12.4).
 11.4 Crossings
 --------------
 
-The table gives the mode's figures at the 16 crossings from ``make
-crossings`` on the current design (both blocks extracted, code 01). The off
-current from power-up is the worse of the 1 and 100 us ramps.
+The table gives the mode's figures at the 16 crossings from the enable,
+power and sp benches of ``make crossings`` (``signoff sim
+sweeps/crossings.toml enable power`` and ``sp``, ``--corner <all 16>
+--samples 0``) on the current design (all three blocks extracted, code 01,
+full gain but for the column of the step). The off current from power-up
+is the worse of the 1 and 100 us ramps, and the isolation the worse of the
+two step states.
 
-====================  =======  =======  =======  =======  =======  =======
-Crossing              off      enable   off from isolat.  EN=ENB   EN=ENB
-                      (uA)     (us)     ramp     (dB)     =0       =1
-                                        (uA)              (mA)     (uA)
-====================  =======  =======  =======  =======  =======  =======
-ss wcs -40 C 1.08 V   0.007    0.98     0.048    -36.1    0.112    0.06
-ss wcs -40 C 1.32 V   0.001    0.76     0.048    -36.0    0.281    0.09
-ss wcs 85 C 1.08 V    0.055    0.84     0.102    -38.4    0.158    0.53
-ss wcs 85 C 1.32 V    0.037    0.78     0.105    -38.3    0.307    0.60
-ss bcs -40 C 1.08 V   0.014    0.72     0.039    -35.4    0.118    0.05
-ss bcs -40 C 1.32 V   0.002    0.51     0.039    -35.3    0.291    0.09
-ss bcs 85 C 1.08 V    0.066    0.62     0.089    -37.0    0.162    0.45
-ss bcs 85 C 1.32 V    0.046    0.52     0.093    -37.0    0.305    0.50
-ff wcs -40 C 1.08 V   0.020    0.59     0.058    -35.5    0.282    0.29
-ff wcs -40 C 1.32 V   0.009    0.46     0.058    -35.4    0.497    0.40
-ff wcs 85 C 1.08 V    1.403    0.57     1.355    -37.8    0.347    2.56
-ff wcs 85 C 1.32 V    1.552    0.48     1.501    -37.8    0.626    2.86
-ff bcs -40 C 1.08 V   0.029    0.42     0.048    -34.9    0.279    0.26
-ff bcs -40 C 1.32 V   0.013    0.33     0.049    -34.8    0.498    0.33
-ff bcs 85 C 1.08 V    1.405    0.41     1.354    -36.5    0.348    2.52
-ff bcs 85 C 1.32 V    1.555    0.34     1.500    -36.5    0.630    2.83
-====================  =======  =======  =======  =======  =======  =======
+====================  =======  =======  =======  =======  =======  =======  =======
+Crossing              off      off in   enable   off      isolat.  EN=ENB   EN=ENB
+                      (uA)     step     (us)     from     (dB)     =0       =1
+                               (uA)              ramp              (mA)     (uA)
+                                                 (uA)
+====================  =======  =======  =======  =======  =======  =======  =======
+ss wcs -40 C 1.08 V   0.107    0.026    0.98     0.117    -37.4    0.112    0.13
+ss wcs -40 C 1.32 V   0.105    0.006    0.76     0.119    -37.3    0.281    0.17
+ss wcs 85 C 1.08 V    0.194    0.108    0.84     0.218    -39.7    0.158    0.65
+ss wcs 85 C 1.32 V    0.197    0.072    0.78     0.226    -39.6    0.307    0.72
+ss bcs -40 C 1.08 V   0.084    0.040    0.72     0.088    -36.8    0.118    0.10
+ss bcs -40 C 1.32 V   0.083    0.010    0.51     0.089    -36.7    0.291    0.14
+ss bcs 85 C 1.08 V    0.157    0.114    0.62     0.168    -38.4    0.162    0.53
+ss bcs 85 C 1.32 V    0.160    0.085    0.52     0.173    -38.3    0.305    0.59
+ff wcs -40 C 1.08 V   0.127    0.061    0.58     0.137    -36.8    0.282    0.37
+ff wcs -40 C 1.32 V   0.127    0.031    0.46     0.140    -36.7    0.497    0.48
+ff wcs 85 C 1.08 V    1.422    1.402    0.57     1.380    -39.1    0.347    2.59
+ff wcs 85 C 1.32 V    1.567    1.549    0.48     1.524    -39.1    0.626    2.89
+ff bcs -40 C 1.08 V   0.100    0.066    0.42     0.104    -36.2    0.279    0.32
+ff bcs -40 C 1.32 V   0.101    0.039    0.33     0.106    -36.1    0.498    0.39
+ff bcs 85 C 1.08 V    1.410    1.405    0.41     1.359    -37.8    0.348    2.53
+ff bcs 85 C 1.32 V    1.558    1.554    0.34     1.505    -37.8    0.630    2.84
+====================  =======  =======  =======  =======  =======  =======  =======
 
 The enable time, the isolation and the current with EN = ENB hold their
 rows at every crossing. The off current holds 1 uA at the 12 crossings
-that are cold or slow (0.066 uA at most), and reads 1.40 to 1.55 uA at the
-four fast crossings at 85 C, the same after EN falls and from power-up.
-There the plan holds it to 5 uA (off_current_hot, 1.55 uA at ff, bcs, 85 C,
-1.32 V), since the core's devices leak with their gates at a rail and the
-core has no switch; against the 1 uA of off_current those four are listed
-on the pending list with their figures. The crossings configuration also
+that are cold or slow (0.197 uA at most after EN falls, 0.226 uA from
+power-up and 0.114 uA in the step), and reads 1.41 to 1.57 uA at the four
+fast crossings at 85 C after EN falls, 1.40 to 1.55 uA there in the step
+and 1.36 to 1.52 uA from power-up. There the plan holds it to 5 uA
+(off_current_hot, 1.56 uA at ff, bcs, 85 C, 1.32 V), since the core's
+devices leak with their gates at a rail and the core has no switch;
+against the 1 uA of off_current those four are listed on the pending list
+with their figures. The crossings configuration also
 runs the enable bench at 85 C at every crossing, for off_current_hot,
 which repeats the hot crossings' figures.
 
@@ -1839,8 +1852,8 @@ At the sixteen crossings (``signoff sim sweeps/crossings.toml step``, the
 step bench of ``make crossings``, the three blocks extracted) the step
 runs from 11.10 dB (ff, bcs, -40 C, 1.32 V) to 12.91 dB (ff, wcs, 85 C,
 1.32 V), inside 11 to 13 dB, and S22 in the step is -10.17 dB at worst
-(ss, wcs, 85 C, 1.08 V). The rest of ``make crossings`` was not rerun with
-the step drawn.
+(ss, wcs, 85 C, 1.08 V). The rest of ``make crossings`` was run with the
+step drawn bench by bench (sections 5.1, 5.3 and 11.4).
 
 In full gain the step costs the band at ss_hot 0.73 dB, so the band's
 margin in mismatch falls under its targets. With 20 samples as ``signoff
@@ -1863,16 +1876,16 @@ found no sizing or orientation of the step that takes back more than
 
 Every open point is on the pending list, which CI prints. The least S21
 from 0.3 to 2.2 GHz holds 10 dB at every corner and code and in the ten
-mismatch samples of s21_band_mismatch, but 15 of 100 samples at ss_hot fall
-under 10 dB, and the follower's gain through the step misses its row at
-ss_hot (0.609 against 0.62); both come from the step's full-gain cost,
+mismatch samples of s21_band_mismatch, but 15 of 100 samples at ss_hot
+fall under 10 dB, and the follower's gain through the step misses its row
+at ss_hot (0.609 against 0.62); both come from the step's full-gain cost,
 mostly the bottom plates of its capacitors (section 13.2). The band's
-margin in 20 samples misses its targets with and without the step. The -3
-dB bandwidth at ss_hot is 2.17 GHz against the stretch row's 2.5 GHz. M3's
-gm/Id and M1C's margin miss at fast and hot crossings. The rule rows lu_b
-and wide_space of the core and the bias stand open because signoff cannot
-take their figures, and signoff refuses the isolbox device, for which
-lna.spice carries the kit's model. The off current read 1.40 to 1.55 uA at
-the four fast crossings at 85 C against off_current's 1 uA (section 11.4,
-before the step). The model over the band and with the step is not built
-yet.
+margin in 20 samples misses its targets with and without the step. The
+-3 dB bandwidth at ss_hot is 2.17 GHz against the stretch row's 2.5 GHz.
+M3's gm/Id and M1C's margin miss at fast and hot crossings. The rule rows
+lu_b and wide_space of the core and the bias stand open because signoff
+cannot take their figures, and signoff refuses the isolbox device, for
+which lna.spice carries the kit's model. The off current reads 1.41 to
+1.57 uA at the four fast crossings at 85 C against off_current's 1 uA, and
+1.40 to 1.55 uA there in the step (section 11.4). The model over the band
+and with the step is not built yet.
