@@ -1010,9 +1010,12 @@ signoff``).
 9. CPU time
 ===========
 
-With the gain step drawn, ``bash .ci/run`` on a clean clone with an empty
-HOME took 24.3 min of wall time (1455 s), and 26.2 min (1572 s) in a
-second run of the same design, past the 20 min that CI is to stay under. lna.toml sets it, with 1212 s of rows and 200 s of faults, and
+``bash .ci/run`` on a clean clone with an empty HOME took 21.8 min of wall
+time (1306 s) on the current design, with 1100 s of lna.toml's rows and
+163 s of its faults, past the 20 min that CI is to stay under. When the
+gain step was first drawn it took 24.3 min (1455 s) and 26.2 min (1572 s)
+in two runs of one design. The figures below are from the first of those.
+lna.toml sets the wall time, with 1212 s of rows and 200 s of faults, and
 its runs kept seven or eight of the eight cores busy from the first minute
 to the last. Its rows ran 8760 s of benches: P1dB 4580 s in 44 runs (104 s
 each), start-up 1220 s in 104, the tone gain from a cold start 786 s in 4,
@@ -1817,13 +1820,12 @@ the series arm alone costs about 8 dB (13.66 to 5.51 dB at tt).
 13.5 Figures
 ------------
 
-``make signoff`` on the drawn step ends lna.toml at SIGNOFF OPEN with 50
-of 51 items met, the open one s21_band_mismatch, and its six planted faults
-caught; lna_step.toml at SIGNOFF PASS; lna_schematic.toml failed on
-follower_gain (0.609 at ss_hot), and after follower_gain_out (0.636) was
-added and follower_body_slip aimed at it, its own ``signoff run`` ends at
-SIGNOFF OPEN on follower_gain with the fault caught; lna_core.toml and lna_bias.toml at SIGNOFF
-OPEN on their 'tool:' rule rows as before. The table gives the step's
+``make signoff`` on the current design ends lna.toml at SIGNOFF PASS with
+its 52 items met and its six planted faults caught, and lna_step.toml at
+SIGNOFF PASS. lna_schematic.toml ends at SIGNOFF OPEN on follower_gain
+(0.609 at ss_hot) with follower_gain_out (0.636) met and the fault
+follower_body_slip, aimed at it, caught. lna_core.toml and lna_bias.toml
+end at SIGNOFF OPEN on their 'tool:' rule rows. The table gives the step's
 figures by corner from that run (all three blocks extracted, code 01).
 
 .. include:: datasheet_step.rst
