@@ -254,7 +254,7 @@ Code  Reference (uA)   Step from 01 (%)    Use
 The steps above the default are small because the top code is held by the
 supply power at tt (20 mW) and by the drop across the load RL at the hot,
 low-supply crossings. The step below it is held by the least S21 in the
-band at ss_hot, 10.16 dB at code 00.
+band at ss_hot.
 
 The rows of the specification, and the least S21 from 0.3 to 2.2 GHz,
 hold at codes 00, 01 and 11 at every corner, and the power row at every

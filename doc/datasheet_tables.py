@@ -65,13 +65,13 @@ POWER_DOWN = [
 ]
 
 TRIM = [
-    ("Power gain S21",            ["s21_trim"],     "dB",  2),
-    ("Least S21 in the band",     ["s21_band_trim"], "dB", 2),
-    ("Input reflection S11",      ["s11_trim"],     "dB",  2),
-    ("Noise figure",              ["nf_trim"],      "dB",  2),
-    ("Input P1dB",                ["p1db_trim"],    "dBm", 2),
-    ("Bias settling",             ["startup_trim"], "us",  2),
-    ("Supply power at tt",        ["power_trim"],   "mW",  2),
+    ("Power gain S21",            ["s21_trim"],      "dB",  2),
+    ("Least S21 in the band",     ["s21_band_trim"], "dB",  2),
+    ("Input reflection S11",      ["s11_trim"],      "dB",  2),
+    ("Noise figure",              ["nf_trim"],       "dB",  2),
+    ("Input P1dB",                ["p1db_trim"],     "dBm", 2),
+    ("Bias settling",             ["startup_trim"],  "us",  2),
+    ("Supply power at tt",        ["power_trim"],    "mW",  2),
 ]
 
 # figure, rows, unit, decimals, the value taken where a row has several at a

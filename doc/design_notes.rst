@@ -156,10 +156,9 @@ sample at ff_cold comes from the s11_mismatch runs there.
 The least S21 in the band is 10.44 dB at ss_hot and 10.04 dB in the worst
 of its ten mismatch samples (11.16 and 10.50 dB before the gain step). The
 samples draw every device and rsil unit on its own, in the order of the
-netlist, so a unit added to the bias draws other samples. 15 of 100
-samples at ss_hot fall under 10 dB (section 13.6), so the IP covers 0.3 to
-2.2 GHz with 10 dB of gain at every corner but not in every sample at
-ss_hot. The -3 dB bandwidth stretch row
+netlist, so a unit added to the bias draws other samples. The IP covers
+0.3 to 2.2 GHz with 10 dB of gain at every corner but not in every sample
+at ss_hot (section 13.6). The -3 dB bandwidth stretch row
 still misses at ss_hot (2.17 GHz against 2.5 GHz) and is on the pending
 list. S22 is no row in full gain, and is -3.1 dB at worst because the
 follower's output resistance is about 10 ohm at ff_cold. The input P1dB
@@ -411,11 +410,11 @@ hot crossings. The follower's gain into the load at ss, wcs, 85 C, 1.08 V
 is 0.605 at code 00 and 0.609 at code 01, under the follower_gain row's
 0.62 since the gain step was drawn (section 13.2). ``make crossings`` exits
 non-zero for the two misses, and for the off current at the four fast
-crossings at 85 C in either step state (section 11.4). Since the power bench carries the
-power-down rows, the run also prints the power rows, which the
-specification states at tt alone: 11.1 to 33.1 mW over the crossings and
-codes, over 20 mW at the fast, low-resistance ones, as at ff_cold in the
-datasheet's power table.
+crossings at 85 C in either step state (section 11.4). Since the power
+bench carries the power-down rows, the run also prints the power rows,
+which the specification states at tt alone: 11.1 to 33.1 mW over the
+crossings and codes, over 20 mW at the fast, low-resistance ones, as at
+ff_cold in the datasheet's power table.
 
 5.2 Mismatch
 ------------
@@ -1463,12 +1462,12 @@ EN = ENB = 0 (mA)               0.307    0.158    0.112    0.498
 EN = ENB = 1 (uA)               0.53     0.65     0.13     0.39
 ==============================  =======  =======  =======  =======
 
-Every row of the mode holds. From a zero start the off current reads up
-to 0.22 uA (ss_hot, 1 us ramp), a little more than after EN falls on a
-running LNA (0.19 uA at most, at ss_hot). With both pins low the PMOS clamp holds BP at VDD while the ungated
-start-up pulls it down, and the LNA draws up to 0.50 mA with no gain; with
-both high every bias line but BP is clamped low, and the current is
-leakage.
+Every row of the mode holds. From a zero start the off current reads up to
+0.22 uA (ss_hot, 1 us ramp), a little more than after EN falls on a running
+LNA (0.19 uA at most, at ss_hot). With both pins low the PMOS clamp holds
+BP at VDD while the ungated start-up pulls it down, and the LNA draws up to
+0.50 mA with no gain; with both high every bias line but BP is clamped low,
+and the current is leakage.
 
 The planted fault enable_slip (tests/faults/enable_slip.patch) puts MS2's
 gate back on VSS and leaves SU unclamped, so with EN = 0 MS1 pulls BP
@@ -1513,17 +1512,17 @@ ff bcs 85 C 1.32 V    1.558    1.554    0.34     1.505    -37.8    0.630    2.84
 ====================  =======  =======  =======  =======  =======  =======  =======
 
 The enable time, the isolation and the current with EN = ENB hold their
-rows at every crossing. The off current holds 1 uA at the 12 crossings
-that are cold or slow (0.197 uA at most after EN falls, 0.226 uA from
-power-up and 0.114 uA in the step), and reads 1.41 to 1.57 uA at the four
-fast crossings at 85 C after EN falls, 1.40 to 1.55 uA there in the step
-and 1.36 to 1.52 uA from power-up. There the plan holds it to 5 uA
+rows at every crossing. The off current holds 1 uA at the 12 crossings that
+are cold or slow (0.197 uA at most after EN falls, 0.226 uA from power-up
+and 0.114 uA in the step), and reads 1.41 to 1.57 uA at the four fast
+crossings at 85 C after EN falls, 1.40 to 1.55 uA there in the step and
+1.36 to 1.52 uA from power-up. There the plan holds it to 5 uA
 (off_current_hot, 1.56 uA at ff, bcs, 85 C, 1.32 V), since the core's
-devices leak with their gates at a rail and the core has no switch;
-against the 1 uA of off_current those four are listed on the pending list
-with their figures. The crossings configuration also
-runs the enable bench at 85 C at every crossing, for off_current_hot,
-which repeats the hot crossings' figures.
+devices leak with their gates at a rail and the core has no switch; against
+the 1 uA of off_current those four are listed on the pending list with
+their figures. The crossings configuration also runs the enable bench at
+85 C at every crossing, for off_current_hot, which repeats the hot
+crossings' figures.
 
 11.5 The running LNA
 --------------------
